@@ -1,0 +1,70 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace gipicap {
+
+struct PinSpec {
+  std::string name;
+  std::string direction;  // input or output
+  bool clock = false;
+  std::string function;   // outputs
+  std::string node;       // node of the deck templates
+};
+
+struct PgPinSpec {
+  std::string name;
+  std::string pg_type;    // primary_power, primary_ground, nwell, pwell
+  std::string node;
+};
+
+struct FfSpec {
+  std::string state, state_inverted;
+  std::string clocked_on, next_state;
+  std::string clear, preset;
+};
+
+// levels of the side pins during one arc's measurement, by pin name
+struct SideState {
+  std::map<std::string, int> levels;
+  std::string label() const;  // "CLK=0 D=1", or "-" for none
+};
+
+struct ArcSpec {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;
+  std::string timing_sense;
+  std::string deck;                 // template name under decks/
+  std::vector<std::string> tables;  // cell_rise, rise_transition, cell_fall, fall_transition
+  std::vector<SideState> side_states;
+  std::string label() const;        // "CLK->Q rising_edge"
+};
+
+// stimulus window of one event: base + per_pf * load + 2 * input ramp
+struct Window {
+  double base_ns = 0;
+  double per_pf_ns = 0;
+  double step_ps = 0;  // largest time step of a transient
+};
+
+struct CellSpec {
+  std::string name;
+  std::vector<PinSpec> pins;
+  std::vector<PgPinSpec> pg_pins;
+  std::optional<FfSpec> ff;
+  std::vector<ArcSpec> arcs;
+  Window window;
+  std::filesystem::path source;
+
+  const PinSpec& pin(const std::string& name) const;
+  std::string node(const std::string& port) const;  // node of a pin or pg_pin
+};
+
+CellSpec read_cell(const std::filesystem::path& toml);
+
+}  // namespace gipicap

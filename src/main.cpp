@@ -1,0 +1,198 @@
+#include <CLI/CLI.hpp>
+#include <toml++/toml.hpp>
+
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <thread>
+
+#include "cell/cell.h"
+#include "liberty/corner.h"
+#include "spice/digest.h"
+#include "spice/engine.h"
+#include "timing/characterise.h"
+#include "views/lef.h"
+#include "views/liberty_writer.h"
+
+namespace fs = std::filesystem;
+using namespace gipicap;
+
+namespace {
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw InputError("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// arc_error_pct and arc_error_ps of the specification's limits file
+std::pair<double, double> arc_bound(const fs::path& limits) {
+  toml::table table;
+  try {
+    table = toml::parse_file(limits.string());
+  } catch (const toml::parse_error& error) {
+    throw InputError(limits.string() + ": " + std::string(error.description()));
+  }
+  auto pct = table["limits"]["arc_error_pct"].value<double>();
+  auto ps = table["limits"]["arc_error_ps"].value<double>();
+  if (!pct || !ps) throw InputError(limits.string() + " has no [limits] arc_error_pct and arc_error_ps");
+  return {*pct, *ps};
+}
+
+// keys of the pending list, the first word of each row
+std::set<std::string> pending_keys(const fs::path& pending) {
+  std::set<std::string> keys;
+  std::istringstream in(read_text(pending));
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string key;
+    if (!(words >> key) || key[0] == '#') continue;
+    keys.insert(key);
+  }
+  return keys;
+}
+
+std::string arc_key(const CellSpec& cell, const Corner& corner, const ArcSpec& arc) {
+  return "arc:" + cell.name + "/" + corner.spec.name + "/" + arc.related_pin + "/" + arc.pin + "/" + arc.timing_type;
+}
+
+struct Characterise {
+  std::vector<std::string> cells;
+  std::vector<std::string> corners;
+  std::string out = "liberty";
+  std::string build = "build";
+  std::string netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  std::string netlist_label = "the kit's plain SPICE netlist";
+  std::string limits = "signoff/gipicap.limits.toml";
+  std::string pending;
+  std::string cache;
+  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  int points_per_deck = 48;
+  bool kit_grid = false;
+  bool no_cache = false;
+};
+
+int characterise_command(const Characterise& args) {
+  auto start = std::chrono::steady_clock::now();
+  auto [pct, ps] = arc_bound(args.limits);
+
+  // decks name project files through $GIPICAP_ROOT, which the digests expand here too
+  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
+
+  std::vector<CellSpec> cells;
+  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path("cells") / (name + ".toml")));
+  std::vector<Corner> corners;
+  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path("corners") / (name + ".toml"))));
+
+  CharacteriseOptions options;
+  options.netlist = args.netlist;
+  options.ngspice_version = spice::ngspice_version("ngspice");
+  options.spiceinit = read_text("decks/spiceinit");
+  options.refine = !args.kit_grid;
+  options.bound_fraction = pct / 100.0 / 4.0;
+  options.bound_seconds = ps * 1e-12 / 4.0;
+  options.points_per_deck = args.points_per_deck;
+
+  spice::PoolOptions pool;
+  pool.workers = args.jobs;
+  pool.runs = fs::path(args.build) / "runs";
+  pool.project_root = fs::current_path();
+  pool.spiceinit = options.spiceinit;
+  fs::path cache = args.cache.empty() ? fs::path(args.build) / "cache" : fs::path(args.cache);
+  spice::Engine engine(pool, spice::Cache(cache, !args.no_cache));
+
+  std::vector<CellCornerResult> results = characterise(cells, corners, options, engine);
+
+  std::set<std::string> listed;
+  if (!args.pending.empty()) listed = pending_keys(args.pending);
+  int unlisted = 0;
+  for (const CellCornerResult& result : results) {
+    const Corner& corner = *result.corner;
+    fs::path lef = fs::path(std::getenv("PDK_ROOT")) / corner.spec.pdk / "libs.ref" / corner.spec.kit / "lef" /
+                   (corner.spec.kit + ".lef");
+    LibertyCell input;
+    input.cell = result.cell;
+    input.corner = result.corner;
+    input.area = lef_area(lef, result.cell->name);
+    std::ostringstream provenance;
+    provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell "
+               << result.cell->name << " --corner " << corner.spec.name << (args.kit_grid ? " --kit-grid" : "")
+               << ", netlist " << netlist_of(options, *result.cell) << " (" << args.netlist_label << "), models " << options.models
+               << " section " << corner.spec.section << ", " << options.ngspice_version
+               << ". Header values from the kit's " << corner.spec.liberty << ", area from the kit's LEF.";
+    input.provenance = provenance.str();
+
+    for (const ArcResult& arc : result.arcs) {
+      std::string key = arc_key(*result.cell, corner, arc.arc);
+      for (const std::string& note : arc.notes) std::cout << "note: " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": " << note << "\n";
+      if (arc.ok) {
+        input.arcs.push_back(&arc);
+        std::cout << "arc " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": "
+                  << arc.index_1.size() << " x " << arc.index_2.size() << " after " << arc.rounds << " rounds\n";
+        if (listed.count(key)) {
+          std::cout << "error: " << key << " passes now; remove its row from " << args.pending << "\n";
+          ++unlisted;
+        }
+        continue;
+      }
+      std::cout << "LEFT OUT " << key << "\n";
+      for (const std::string& failure : arc.failures) std::cout << "  " << failure << "\n";
+      if (!args.pending.empty() && !listed.count(key)) {
+        std::cout << "error: " << key << " is left out but not on " << args.pending << "\n";
+        ++unlisted;
+      }
+    }
+    fs::path file = fs::path(args.out) / corner.spec.name / (result.cell->name + ".lib");
+    fs::create_directories(file.parent_path());
+    std::string text = write_liberty(input);
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + file.string());
+    std::cout << "wrote " << file.string() << "\n";
+  }
+
+  const spice::EngineStats& stats = engine.stats();
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::printf("ngspice: %ld decks, %ld points run, %ld from cache, %ld run again alone, %ld failed, %.1f s in ngspice, %.1f s wall on %d workers\n",
+              stats.decks_run, stats.points_run, stats.points_cached, stats.reruns, stats.failed, stats.ngspice_seconds,
+              wall, args.jobs);
+  return unlisted ? 1 : 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  CLI::App app{"Gipicap: sequential cell characterisation with ngspice"};
+  app.require_subcommand(1);
+
+  Characterise args;
+  CLI::App* characterise = app.add_subcommand("characterise", "Characterise cells at corners and write Liberty");
+  characterise->add_option("--cell", args.cells, "cell name, read from cells/NAME.toml")->required();
+  characterise->add_option("--corner", args.corners, "corner name, read from corners/NAME.toml")->required();
+  characterise->add_option("--out", args.out, "folder of the written library, as OUT/CORNER/CELL.lib");
+  characterise->add_option("--build", args.build, "folder of run folders and the cache");
+  characterise->add_option("--cache", args.cache, "cache folder (default BUILD/cache)");
+  characterise->add_option("--netlist", args.netlist, "netlist the decks include, named with $PDK_ROOT or $GIPICAP_ROOT");
+  characterise->add_option("--netlist-label", args.netlist_label, "words for the netlist in the Liberty comment");
+  characterise->add_option("--limits", args.limits, "the specification's limits file");
+  characterise->add_option("--pending", args.pending, "pending list on which every left-out arc must stand");
+  characterise->add_option("-j,--jobs", args.jobs, "ngspice runs at once")->check(CLI::PositiveNumber);
+  characterise->add_option("--points-per-deck", args.points_per_deck, "points of one deck")->check(CLI::PositiveNumber);
+  characterise->add_flag("--kit-grid", args.kit_grid, "the kit's own grid, without refinement");
+  characterise->add_flag("--no-cache", args.no_cache, "neither read nor write the cache");
+
+  CLI11_PARSE(app, argc, argv);
+  try {
+    if (characterise->parsed()) return characterise_command(args);
+  } catch (const std::exception& error) {
+    std::cerr << "gipicap: " << error.what() << "\n";
+    return 2;
+  }
+  return 0;
+}

@@ -1,0 +1,58 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "cell/cell.h"
+#include "liberty/corner.h"
+#include "spice/digest.h"
+#include "spice/template.h"
+
+namespace gipicap::spice {
+
+// The deck templates of one arc kind: decks/NAME.sp holds the circuit and the
+// .control block, decks/NAME.point one point of the alterparam loop.
+struct DeckTemplates {
+  Template body;
+  Template point;
+  int windows = 0;  // stimulus windows in one transient, from the "* windows N" line
+};
+
+DeckTemplates load_deck_templates(const std::filesystem::path& folder, const std::string& name);
+
+// the netlist and models a deck includes, with the provenance comment block
+struct DeckSources {
+  std::string models;   // as the deck names it, $PDK_ROOT/...
+  std::string section;  // tt, ss
+  std::string netlist;  // $PDK_ROOT/... or $GIPICAP_ROOT/...
+  std::string provenance;
+};
+
+DeckSources deck_sources(const std::string& models, const std::string& section, const std::string& netlist,
+                         const std::string& ngspice_version, const std::string& spiceinit);
+
+// ports of .subckt CELL in the netlist, in order
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell);
+
+struct DeckPoint {
+  int id = 0;
+  double slew = 0;  // library time unit
+  double load = 0;  // library capacitance unit
+};
+
+struct DeckContext {
+  const CellSpec* cell = nullptr;
+  const ArcSpec* arc = nullptr;
+  const SideState* state = nullptr;
+  const Corner* corner = nullptr;
+  const DeckTemplates* templates = nullptr;
+  const DeckSources* sources = nullptr;
+  std::vector<std::string> ports;
+  double fast_slew = 0;  // library time unit, for the edges of the other pins
+};
+
+std::string render_deck(const DeckContext& context, const std::vector<DeckPoint>& points, double stop_scale);
+
+}  // namespace gipicap::spice

@@ -1,0 +1,55 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "spice/cache.h"
+#include "spice/pool.h"
+#include "spice/results.h"
+
+namespace gipicap::spice {
+
+// One deck's worth of points. render(points, stop_scale) gives the deck text for
+// any subset of the points, with every stimulus window scaled by stop_scale.
+struct DeckRequest {
+  std::string label;
+  std::vector<int> points;
+  std::vector<std::string> names;
+  std::function<std::string(const std::vector<int>&, double)> render;
+};
+
+struct EngineStats {
+  long decks_run = 0;
+  long points_run = 0;     // points in the decks that ran
+  long points_cached = 0;
+  long reruns = 0;         // points run again alone
+  long failed = 0;         // points that failed twice, or in a failed deck
+  double ngspice_seconds = 0;
+};
+
+class Engine {
+ public:
+  Engine(PoolOptions pool, Cache cache);
+
+  // results for each request and point, in request order
+  std::vector<std::map<int, PointResult>> run(const std::vector<DeckRequest>& requests);
+  const EngineStats& stats() const { return stats_; }
+
+ private:
+  struct Job {
+    std::size_t request;
+    std::vector<int> points;
+    std::string text;
+    std::string key;
+  };
+  void execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests,
+               std::vector<std::map<int, PointResult>>& results, std::vector<std::pair<std::size_t, int>>* failed);
+
+  PoolOptions pool_;
+  Cache cache_;
+  EngineStats stats_;
+};
+
+}  // namespace gipicap::spice

@@ -1,0 +1,119 @@
+#include "spice/pool.h"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <atomic>
+#include <chrono>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+extern char** environ;
+
+namespace gipicap::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string read_all(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+void write_all(const fs::path& path, const std::string& text) {
+  std::ofstream out(path, std::ios::binary | std::ios::trunc);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+RunOutput run_one(const fs::path& folder, const std::string& deck, const PoolOptions& options,
+                  const std::vector<std::string>& environment) {
+  write_all(folder / "deck.sp", deck);
+  fs::path log = folder / "deck.log";
+
+  std::vector<char*> env;
+  for (const std::string& entry : environment) env.push_back(const_cast<char*>(entry.c_str()));
+  env.push_back(nullptr);
+  std::string program = options.ngspice;
+  std::vector<std::string> args = {program, "-b", "deck.sp"};
+  std::vector<char*> argv;
+  for (std::string& arg : args) argv.push_back(arg.data());
+  argv.push_back(nullptr);
+  std::string folder_text = folder.string();
+  std::string log_text = log.string();
+
+  auto start = std::chrono::steady_clock::now();
+  pid_t pid = fork();
+  if (pid < 0) throw std::runtime_error("fork failed");
+  if (pid == 0) {
+    if (chdir(folder_text.c_str()) != 0) _exit(126);
+    int fd = open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (fd < 0) _exit(126);
+    dup2(fd, 1);
+    dup2(fd, 2);
+    int null = open("/dev/null", O_RDONLY);
+    if (null >= 0) dup2(null, 0);
+    execvpe(argv[0], argv.data(), env.data());
+    _exit(127);
+  }
+  int status = 0;
+  while (waitpid(pid, &status, 0) < 0) {
+    if (errno != EINTR) throw std::runtime_error("waitpid failed");
+  }
+  RunOutput result;
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  result.exit_status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+  result.output = read_all(log);
+  if (result.exit_status == 127) result.output += "\nError: cannot start " + program + "\n";
+  return result;
+}
+
+}  // namespace
+
+std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options) {
+  std::vector<RunOutput> results(decks.size());
+  if (decks.empty()) return results;
+  int workers = std::max(1, std::min<int>(options.workers, static_cast<int>(decks.size())));
+
+  std::vector<std::string> environment;
+  for (char** entry = environ; *entry; ++entry) {
+    std::string text = *entry;
+    if (text.rfind("OMP_NUM_THREADS=", 0) == 0 || text.rfind("GIPICAP_ROOT=", 0) == 0) continue;
+    environment.push_back(text);
+  }
+  environment.push_back("OMP_NUM_THREADS=1");
+  environment.push_back("GIPICAP_ROOT=" + fs::absolute(options.project_root).lexically_normal().string());
+
+  std::atomic<std::size_t> next{0};
+  std::vector<std::string> errors(workers);
+  std::vector<std::thread> threads;
+  for (int k = 0; k < workers; ++k) {
+    threads.emplace_back([&, k] {
+      try {
+        fs::path folder = fs::absolute(options.runs / ("w" + std::to_string(k)));
+        fs::create_directories(folder);
+        write_all(folder / ".spiceinit", options.spiceinit);
+        while (true) {
+          std::size_t index = next++;
+          if (index >= decks.size()) break;
+          results[index] = run_one(folder, decks[index], options, environment);
+        }
+      } catch (const std::exception& error) {
+        errors[k] = error.what();
+      }
+    });
+  }
+  for (std::thread& thread : threads) thread.join();
+  for (const std::string& error : errors)
+    if (!error.empty()) throw std::runtime_error("job pool: " + error);
+  return results;
+}
+
+}  // namespace gipicap::spice

@@ -1,0 +1,27 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace gipicap::spice {
+
+struct PoolOptions {
+  int workers = 1;
+  std::filesystem::path runs;          // build/runs; worker k uses runs/wk
+  std::filesystem::path project_root;  // given to decks as $GIPICAP_ROOT
+  std::string ngspice = "ngspice";
+  std::string spiceinit;               // written as .spiceinit in each run folder
+};
+
+struct RunOutput {
+  int exit_status = -1;
+  std::string output;  // stdout and stderr
+  double seconds = 0;  // wall time of the ngspice run
+};
+
+// Runs each deck once with `ngspice -b`, one single-threaded ngspice per worker,
+// and returns the outputs in the order of the decks.
+std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options);
+
+}  // namespace gipicap::spice

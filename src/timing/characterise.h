@@ -1,0 +1,58 @@
+#pragma once
+
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell/cell.h"
+#include "liberty/corner.h"
+#include "spice/engine.h"
+#include "timing/refine.h"
+#include "timing/table.h"
+
+namespace gipicap {
+
+struct CharacteriseOptions {
+  std::filesystem::path decks = "decks";
+  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+  std::string netlist;          // as decks name it, with $PDK_ROOT or $GIPICAP_ROOT; {cell} is the cell name
+  std::string ngspice_version;
+  std::string spiceinit;        // text of the .spiceinit that every run folder gets
+  bool refine = true;
+  double bound_fraction = 0;    // a quarter of the arc bound
+  double bound_seconds = 0;
+  int points_per_deck = 32;
+  int max_rounds = 4;
+  std::size_t max_axis_points = 25;
+  // the kit's own delay axes unless set (tests give small grids)
+  std::function<Axes(const CellSpec&, const ArcSpec&, const Corner&)> axes;
+};
+
+struct ArcResult {
+  ArcSpec arc;
+  std::vector<double> index_1, index_2;
+  std::map<std::string, Table> tables;  // slowest side state at each point
+  bool ok = true;
+  std::vector<std::string> failures;     // cell, arc, corner, slew, load and reason of each failed point
+  std::vector<std::string> notes;
+  int rounds = 0;
+};
+
+struct CellCornerResult {
+  const CellSpec* cell = nullptr;
+  const Corner* corner = nullptr;
+  std::vector<ArcResult> arcs;
+};
+
+// the netlist of one cell, with {cell} replaced
+std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell);
+
+// the slowest side state: the larger of each table's value, entry by entry
+void keep_slowest(std::vector<double>& kept, const std::vector<double>& values);
+
+std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
+                                           const CharacteriseOptions& options, spice::Engine& engine);
+
+}  // namespace gipicap

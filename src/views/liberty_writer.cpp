@@ -1,0 +1,167 @@
+#include "views/liberty_writer.h"
+
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+namespace gipicap {
+
+namespace {
+
+std::string number(double value) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, "%.10f", value);
+  return buffer;
+}
+
+std::string plain(double value) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  return buffer;
+}
+
+std::string list(const std::vector<double>& values) {
+  std::string out;
+  for (double value : values) {
+    if (!out.empty()) out += ", ";
+    out += number(value);
+  }
+  return out;
+}
+
+std::string template_name(const ArcSpec& arc) {
+  return "delay_" + arc.related_pin + "_" + arc.pin + "_" + arc.timing_type;
+}
+
+void write_table(std::ostringstream& out, const std::string& name, const std::string& tmpl, const Table& table,
+                 const std::string& indent) {
+  out << indent << name << " (\"" << tmpl << "\") {\n";
+  out << indent << "  index_1 (\"" << list(table.index_1) << "\");\n";
+  out << indent << "  index_2 (\"" << list(table.index_2) << "\");\n";
+  out << indent << "  values (";
+  for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+    std::vector<double> row;
+    for (std::size_t j = 0; j < table.index_2.size(); ++j) row.push_back(table.at(i, j));
+    if (i) out << ", \\\n" << indent << "    ";
+    out << "\"" << list(row) << "\"";
+  }
+  out << ");\n";
+  out << indent << "}\n";
+}
+
+}  // namespace
+
+std::string library_name(const CellSpec& cell, const Corner& corner) {
+  return "gipicap_" + corner.spec.name + "_" + cell.name;
+}
+
+std::string write_liberty(const LibertyCell& input) {
+  const CellSpec& cell = *input.cell;
+  const Corner& corner = *input.corner;
+  const Thresholds& t = corner.thresholds;
+  std::ostringstream out;
+
+  // FIRST COMMENT
+  out << "/* " << input.provenance << " */\n";
+  out << "library (\"" << library_name(cell, corner) << "\") {\n";
+
+  // HEADER
+  out << "  technology (\"cmos\");\n";
+  out << "  delay_model : \"table_lookup\";\n";
+  out << "  time_unit : \"" << corner.time_unit << "\";\n";
+  out << "  voltage_unit : \"" << corner.voltage_unit << "\";\n";
+  out << "  current_unit : \"" << corner.current_unit << "\";\n";
+  out << "  pulling_resistance_unit : \"" << corner.pulling_resistance_unit << "\";\n";
+  out << "  leakage_power_unit : \"" << corner.leakage_power_unit << "\";\n";
+  out << "  capacitive_load_unit (" << plain(corner.capacitive_load_value) << ", \"" << corner.capacitive_load_unit
+      << "\");\n";
+  out << "  nom_process : " << plain(corner.nom_process) << ";\n";
+  out << "  nom_temperature : " << plain(corner.nom_temperature) << ";\n";
+  out << "  nom_voltage : " << plain(corner.nom_voltage) << ";\n";
+  out << "  operating_conditions (\"" << corner.operating_conditions << "\") {\n";
+  out << "    process : " << plain(corner.process) << ";\n";
+  out << "    temperature : " << plain(corner.temperature) << ";\n";
+  out << "    voltage : " << plain(corner.voltage) << ";\n";
+  out << "    tree_type : \"" << corner.tree_type << "\";\n";
+  out << "  }\n";
+  out << "  default_operating_conditions : \"" << corner.operating_conditions << "\";\n";
+  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
+  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
+  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
+  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
+  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
+  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
+  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
+  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+  out << "  slew_derate_from_library : " << plain(t.slew_derate) << ";\n";
+  out << "  default_max_transition : " << plain(corner.default_max_transition) << ";\n";
+  for (const PgPinSpec& pg : cell.pg_pins) {
+    bool found = false;
+    for (const auto& [name, volts] : corner.voltage_map)
+      if (name == pg.name) {
+        out << "  voltage_map (\"" << name << "\", " << plain(volts) << ");\n";
+        found = true;
+      }
+    if (!found) throw std::runtime_error(corner.kit_path.filename().string() + " has no voltage_map for " + pg.name);
+  }
+
+  // TEMPLATES
+  for (const ArcResult* arc : input.arcs) {
+    out << "  lu_table_template (\"" << template_name(arc->arc) << "\") {\n";
+    out << "    variable_1 : \"input_net_transition\";\n";
+    out << "    variable_2 : \"total_output_net_capacitance\";\n";
+    out << "    index_1 (\"" << list(arc->index_1) << "\");\n";
+    out << "    index_2 (\"" << list(arc->index_2) << "\");\n";
+    out << "  }\n";
+  }
+
+  // CELL
+  std::string power, ground;
+  for (const PgPinSpec& pg : cell.pg_pins) {
+    if (pg.pg_type == "primary_power") power = pg.name;
+    if (pg.pg_type == "primary_ground") ground = pg.name;
+  }
+  if (power.empty() || ground.empty()) throw std::runtime_error(cell.name + " needs a primary_power and a primary_ground pg_pin");
+
+  out << "  cell (\"" << cell.name << "\") {\n";
+  out << "    area : " << number(input.area) << ";\n";
+  if (cell.ff) {
+    const FfSpec& ff = *cell.ff;
+    out << "    ff (\"" << ff.state << "\", \"" << ff.state_inverted << "\") {\n";
+    if (!ff.clear.empty()) out << "      clear : \"" << ff.clear << "\";\n";
+    out << "      clocked_on : \"" << ff.clocked_on << "\";\n";
+    out << "      next_state : \"" << ff.next_state << "\";\n";
+    if (!ff.preset.empty()) out << "      preset : \"" << ff.preset << "\";\n";
+    out << "    }\n";
+  }
+  for (const PgPinSpec& pg : cell.pg_pins) {
+    out << "    pg_pin (\"" << pg.name << "\") {\n";
+    out << "      pg_type : \"" << pg.pg_type << "\";\n";
+    out << "      voltage_name : \"" << pg.name << "\";\n";
+    out << "    }\n";
+  }
+  for (const PinSpec& pin : cell.pins) {
+    out << "    pin (\"" << pin.name << "\") {\n";
+    out << "      direction : \"" << pin.direction << "\";\n";
+    if (pin.clock) out << "      clock : \"true\";\n";
+    if (!pin.function.empty()) out << "      function : \"" << pin.function << "\";\n";
+    out << "      related_power_pin : \"" << power << "\";\n";
+    out << "      related_ground_pin : \"" << ground << "\";\n";
+    for (const ArcResult* arc : input.arcs) {
+      if (arc->arc.pin != pin.name) continue;
+      out << "      timing () {\n";
+      out << "        related_pin : \"" << arc->arc.related_pin << "\";\n";
+      out << "        timing_sense : \"" << arc->arc.timing_sense << "\";\n";
+      out << "        timing_type : \"" << arc->arc.timing_type << "\";\n";
+      for (const std::string& name : arc->arc.tables)
+        write_table(out, name, template_name(arc->arc), arc->tables.at(name), "        ");
+      out << "      }\n";
+    }
+    out << "    }\n";
+  }
+  out << "  }\n";
+  out << "}\n";
+  return out.str();
+}
+
+}  // namespace gipicap

@@ -1,0 +1,206 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include "timing/characterise.h"
+#include "timing/refine.h"
+
+using gipicap::refine::Bound;
+using gipicap::refine::middle;
+using gipicap::refine::misses;
+using gipicap::refine::needed_points;
+using gipicap::refine::Point;
+using gipicap::refine::refine_step;
+using gipicap::refine::Samples;
+
+namespace {
+
+// a quarter of 5 % or 2 ps, in ps
+const Bound quarter{0.0125, 0.5};
+
+const std::vector<double> x{1, 4};
+const std::vector<double> y{1, 4};
+
+Samples flat(double value) {
+  Samples samples;
+  for (const Point& point : needed_points(x, y)) samples[point] = {value};
+  return samples;
+}
+
+}  // namespace
+
+// MISSES
+
+TEST_CASE("refine: fraction bound, just past and just inside", "[refine]") {
+  Bound fraction{0.0125, 0};
+
+  CHECK(misses(101.26, 100, fraction));
+  CHECK(misses(98.74, 100, fraction));
+  CHECK_FALSE(misses(101.24, 100, fraction));
+  CHECK_FALSE(misses(98.76, 100, fraction));
+}
+
+TEST_CASE("refine: absolute bound, just past and just inside", "[refine]") {
+  Bound absolute{0, 0.5};
+
+  CHECK(misses(10.51, 10, absolute));
+  CHECK(misses(9.49, 10, absolute));
+  CHECK_FALSE(misses(10.49, 10, absolute));
+  CHECK_FALSE(misses(9.51, 10, absolute));
+}
+
+TEST_CASE("refine: larger fraction bound applies", "[refine]") {
+  // 1.25 ps allowed at 100 ps
+  CHECK_FALSE(misses(101.24, 100, quarter));
+  CHECK(misses(101.26, 100, quarter));
+}
+
+TEST_CASE("refine: larger absolute bound applies", "[refine]") {
+  // 0.125 ps from the fraction at 10 ps, so the 0.5 ps floor governs
+  CHECK_FALSE(misses(10.49, 10, quarter));
+  CHECK(misses(10.51, 10, quarter));
+}
+
+TEST_CASE("refine: fraction applies to the size of a negative value", "[refine]") {
+  CHECK(misses(-101.26, -100, quarter));
+  CHECK_FALSE(misses(-101.24, -100, quarter));
+}
+
+// MIDDLES AND NEEDED POINTS
+
+TEST_CASE("refine: middle is geometric", "[refine]") {
+  CHECK(middle(1, 4) == 2);
+  CHECK(middle(2, 8) == 4);
+  CHECK(middle(0.25, 1) == 0.5);
+}
+
+TEST_CASE("refine: middle rejects a at or below zero", "[refine]") {
+  CHECK_THROWS(middle(0, 1));
+  CHECK_THROWS(middle(-1, 4));
+  CHECK_THROWS(middle(4, 4));
+  CHECK_THROWS(middle(4, 1));
+}
+
+TEST_CASE("refine: needed points of a 2x3 grid", "[refine]") {
+  auto points = needed_points({1, 4}, {1, 4, 16});
+
+  // 6 grid, 3 middles along index_1, 4 along index_2, 2 centres
+  std::vector<Point> expected{
+      {1, 1}, {1, 2}, {1, 4}, {1, 8}, {1, 16},
+      {2, 1}, {2, 2}, {2, 4}, {2, 8}, {2, 16},
+      {4, 1}, {4, 2}, {4, 4}, {4, 8}, {4, 16},
+  };
+  CHECK(points.size() == 15);
+  CHECK(points == expected);
+}
+
+// REFINE STEP
+
+TEST_CASE("refine: smooth samples change nothing", "[refine]") {
+  auto step = refine_step(x, y, flat(120), quarter);
+
+  CHECK_FALSE(step.changed());
+  CHECK(step.x == x);
+  CHECK(step.y == y);
+}
+
+TEST_CASE("refine: index_1 middle just past the bound is split", "[refine]") {
+  Samples samples = flat(121.51);
+  samples[{2, 1}] = {120};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  CHECK(step.x == std::vector<double>{1, 2, 4});
+  CHECK(step.y == y);
+  REQUIRE(step.misses.size() == 1);
+  CHECK(step.misses[0].at == Point{2, 1});
+  CHECK(step.misses[0].table == 0);
+  CHECK(step.misses[0].interpolated == 121.51);
+  CHECK(step.misses[0].simulated == 120);
+}
+
+TEST_CASE("refine: index_1 middle just inside the bound is kept", "[refine]") {
+  Samples samples = flat(121.49);
+  samples[{2, 1}] = {120};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  CHECK_FALSE(step.changed());
+  CHECK(step.x == x);
+}
+
+TEST_CASE("refine: index_2 middle just past the bound is split", "[refine]") {
+  Samples samples = flat(20.51);
+  samples[{4, 2}] = {20};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  CHECK(step.x == x);
+  CHECK(step.y == std::vector<double>{1, 2, 4});
+  REQUIRE(step.misses.size() == 1);
+  CHECK(step.misses[0].at == Point{4, 2});
+}
+
+TEST_CASE("refine: index_2 middle just inside the bound is kept", "[refine]") {
+  Samples samples = flat(20.49);
+  samples[{4, 2}] = {20};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  CHECK_FALSE(step.changed());
+  CHECK(step.y == y);
+}
+
+TEST_CASE("refine: square centre that misses splits both intervals", "[refine]") {
+  Samples samples = flat(121.51);
+  samples[{2, 2}] = {120};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  CHECK(step.x == std::vector<double>{1, 2, 4});
+  CHECK(step.y == std::vector<double>{1, 2, 4});
+  REQUIRE(step.misses.size() == 1);
+  CHECK(step.misses[0].at == Point{2, 2});
+}
+
+TEST_CASE("refine: miss names the table that missed", "[refine]") {
+  Samples samples;
+  for (const Point& point : needed_points(x, y)) samples[point] = {120, 121.51};
+  samples[{2, 1}] = {120, 120};
+
+  auto step = refine_step(x, y, samples, quarter);
+
+  REQUIRE(step.misses.size() == 1);
+  CHECK(step.misses[0].table == 1);
+}
+
+TEST_CASE("refine: missing sample throws", "[refine]") {
+  Samples samples = flat(120);
+  samples.erase({2, 2});
+
+  CHECK_THROWS(refine_step(x, y, samples, quarter));
+}
+
+// SLOWEST SIDE STATE
+
+TEST_CASE("keep_slowest: first state is taken whole", "[refine]") {
+  std::vector<double> kept;
+  gipicap::keep_slowest(kept, {1.5, 2.5});
+
+  CHECK(kept == std::vector<double>{1.5, 2.5});
+}
+
+TEST_CASE("keep_slowest: larger value is kept per table in either order", "[refine]") {
+  std::vector<double> first{1, 5};
+  gipicap::keep_slowest(first, {3, 2});
+  CHECK(first == std::vector<double>{3, 5});
+
+  std::vector<double> second{3, 2};
+  gipicap::keep_slowest(second, {1, 5});
+  CHECK(second == std::vector<double>{3, 5});
+}
+
+TEST_CASE("keep_slowest: different lengths throw", "[refine]") {
+  std::vector<double> kept{1, 2};
+
+  CHECK_THROWS(gipicap::keep_slowest(kept, {1, 2, 3}));
+  CHECK_THROWS(gipicap::keep_slowest(kept, {1}));
+}

@@ -1,0 +1,73 @@
+# Gipicap
+
+Gipicap characterises sky130_fd_sc_hd sequential cells with ngspice and writes the standard timing views. Every number in a written table comes from the project's own ngspice runs of the kit's transistor netlists, with the kit's device models. The kit's Liberty files are read only for their header (units, thresholds, voltage, temperature), for each cell's index grid, and by `signoff` as the reference that our tables are compared with.
+
+Gipicap is one C++17 program with subcommands. `gipicap characterise` renders SPICE decks from the templates in `decks/`, runs them through a job pool with a cache, refines each table's grid until linear interpolation holds, and writes one Liberty library per cell and corner under `liberty/CORNER/CELL.lib`.
+
+## Set-up
+
+On a fresh machine these two commands do all the set-up. Both install the Debian packages they use.
+
+```
+make library    # builds gipicap and characterises the written library into liberty/
+make check      # unit tests, the rebuilt CI sample, signoff run, and the pending list
+```
+
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread).
+
+The project needs these tools on the machine, where `make` does not install them:
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off: `signoff run signoff/gipicap.toml` judges the written library against fresh ngspice runs and the kit's tables |
+| `$PDK_ROOT` with sky130A | device models (`libs.tech/combined/sky130.lib.spice`), cell netlists, Liberty headers and LEF |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the one list of unmet figures and unbuilt parts, which CI prints at the end. No release is cut while that list holds a row.
+
+## Cells and corners
+
+| Cell | Kind | Arcs | State |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | flop, active-low asynchronous clear | CLK→Q rising_edge, RESET_B→Q clear (slowest of the four CLK and D levels) | characterised |
+| sky130_fd_sc_hd__sdfxtp_4 | scan flop | CLK→Q rising_edge, slowest SCE state | pending |
+| sky130_fd_sc_hd__edfxtp_1 | enable flop | CLK→Q rising_edge with DE=1 | pending |
+| sky130_fd_sc_hd__dlxtn_2 | latch, active-low gate | GATE_N→Q, D→Q | pending |
+| sky130_fd_sc_hd__dlclkp_4 | clock gate | CLK→GCLK (the cell has no GATE→GCLK path, so GATE is constrained against CLK) | pending |
+| sky130_fd_sc_hd__dfxbp_2 | flop, two outputs | CLK→Q, CLK→Q_N rising_edge | pending |
+
+| Corner | Model section | VDD | Temperature | Kit Liberty |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C | sky130_fd_sc_hd__tt_025C_1v80.lib |
+| ss_100C_1v60 | ss | 1.60 V | 100 C | sky130_fd_sc_hd__ss_100C_1v60.lib |
+
+A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median. `make library` reads those rows and writes only the other corners. `make left-out` characterises the left-out corners into `build/left-out/` so that their medians can be measured again.
+
+## Method
+
+Each arc is simulated in decks of up to 48 points. A deck loads the models once and then, in a `.control` loop, sets each point with `alterparam`, runs one transient and prints one `gipicap point=N name=value` line for each measure. The input edge is a straight ramp whose 0 to 100 % time is the table slew divided by the span of the slew thresholds, which are read from the kit header of the corner. Delays are taken between the 50 % crossings and slews between the 20 % and 80 % crossings.
+
+A clock-to-output deck first holds the clear, releases it and captures a high and then a low D, so that both output edges are real transitions with settled data. The clear deck captures a high D and then drops RESET_B with CLK and D at each of their four levels, and the table keeps the slowest.
+
+Each point is judged on its own. A point with a missing, garbled or non-finite measure or an `Error` line of its own is run once more alone, with every stimulus window doubled. A point that fails again leaves its arc out of the written library, listed by cell, arc, corner, slew and load. `gipicap characterise --pending signoff/pending` stops with an error when a left-out arc has no row on the pending list.
+
+The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals, at most four rounds. The refined grid is written to the Liberty file.
+
+Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every model and netlist file it includes. Decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only, so a copy of the project finds its cache.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `src/` | C++17 sources: `cell`, `liberty`, `spice`, `timing`, `views` |
+| `decks/` | SPICE deck templates (`NAME.sp` with its point block `NAME.point`) and the `.spiceinit` |
+| `cells/`, `corners/` | one TOML description per cell and per corner |
+| `liberty/` | the written library, generated by `make library` and committed |
+| `signoff/` | `gipicap.toml`, the locked limits files and `pending` |
+| `reports/` | short reports, each naming the run that made it |
+| `docs/` | the project's review table and design notes |
+| `tests/unit/` | Catch2 tests, run by ctest |
+| `tests/cases/` | inputs the project writes for its tests |
+| `scripts/` | package install and the extracted-netlist measurement |
+
+Runs, caches and bulk results stay under `build/`, which is not committed.
