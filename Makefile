@@ -14,7 +14,7 @@ WRITTEN := $(filter-out $(LEFT_OUT),$(CORNERS))
 SAMPLE_CELL := sky130_fd_sc_hd__dfrtp_1
 SAMPLE_CORNER := tt_025C_1v80
 
-.PHONY: deps build library left-out unit rebuilt signoff pending check clean
+.PHONY: deps build library left-out unit rebuilt signoff pending check kit-reference clean
 
 deps:
 	scripts/install-deps
@@ -49,6 +49,10 @@ pending:
 	@cat signoff/pending
 
 check: unit rebuilt signoff pending
+
+# medians of the written library, the left-out corners and three netlists on the kit grid
+kit-reference: build left-out
+	scripts/kit-reference $(JOBS) "$(CELLS)" "$(CORNERS)" "$(LEFT_OUT)"
 
 clean:
 	rm -rf $(BUILD)
