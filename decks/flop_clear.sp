@@ -7,7 +7,7 @@ gipicap {{cell}} {{arc}} {{corner}} side state {{state}}
 .lib {{models}} {{section}}
 .include {{netlist}}
 .temp {{temperature}}
-* tight truncation error with a 20 ps largest step keeps every measure within 0.3 ps of a 0.1 ps step run
+* trtol=1 and reltol=1e-5 keep the edges on fine steps, so the largest step can be 100 ps
 .option trtol=1 reltol=1e-5
 .param vdd={{vdd}} {{params}}
 .param side_clk={{side_CLK}} side_d={{side_D}}
