@@ -43,6 +43,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median. `make library` reads those rows and writes only the other corners. `make left-out` characterises the left-out corners into `build/left-out/` so that their medians can be measured again.
 
+## Results
+
+`signoff run signoff/gipicap.toml` at commit f256986 ends in `SIGNOFF OPEN`. All 12 arc items of dfrtp_1 at tt, at grid points and between them, lie within 1.2 ps of the slowest side state in fresh ngspice runs, and the median error against the kit's tt tables is 21.7 % (bound 25 %). The only open item is the ss corner, left out because its plain median is 34.1 %.
+
+`make kit-reference` measured dfrtp_1 (both arcs) on the kit's own 7 × 7 grid with three netlists. The planning probe, which measured CLK→Q only, is given beside it.
+
+| Netlist | tt median | ss median | Bound | Planning probe, tt / ss |
+|---|---|---|---|---|
+| plain kit SPICE | 22.7 % | 33.9 % | 25 % | 25.1 % / 37.7 % |
+| Magic extraction, capacitance only | 5.2 % | 14.0 % | 10 % | 7.1 % / 10.4 % |
+| Magic extraction, resistance and capacitance | 12.8 % | 11.9 % | 10 % | 15.7 % / 10.9 % |
+
+No netlist meets its bound at ss, and all three lean fast against the kit there. Every entry of the RC netlist's tables is 0 to 40 % slower than the kit at tt, while at ss most of its delay and fall-slew entries are 0 to 20 % faster. The histograms are in `reports/kit-reference.md` and the costs in `reports/performance.md`.
+
 ## Method
 
 Each arc is simulated in decks of up to 48 points. A deck loads the models once and then, in a `.control` loop, sets each point with `alterparam`, runs one transient and prints one `gipicap point=N name=value` line for each measure. The input edge is a straight ramp whose 0 to 100 % time is the table slew divided by the span of the slew thresholds, which are read from the kit header of the corner. Delays are taken between the 50 % crossings and slews between the 20 % and 80 % crossings.

@@ -13,7 +13,7 @@ Each deck loads the models and the kit's netlist once and then runs its points i
 
 The transients of the 47 points therefore take 11 to 14 s, about 0.28 s a point, and the model loading adds about 0.21 s a point. A point costs about 0.49 s of one core, against 0.28 s for its transient alone.
 
-The whole run agrees. `make library` at tt reported 89 decks, 3987 points and 2103.9 s in ngspice, which is 0.53 s a point. Taking 10 s of loading for each of the 89 decks leaves 0.30 s of transient a point.
+The whole run agrees. `make library` at tt (commit 9d162ac, 8 workers) reported 89 decks, 3987 points and 1942.7 s in ngspice, which is 0.49 s a point. Taking 10 s of loading for each of the 89 decks leaves 0.26 s of transient a point.
 
 The transients use `.option trtol=1 reltol=1e-5` with a largest step of 100 ps. Throwaway decks run while choosing these settings compared them with a run at a 0.1 ps step and reltol=1e-5, on CLK→Q of dfrtp_1 at tt at five points between 0.5 and 175 fF. Every delay and slew stayed within 0.43 ps, and within 0.2 ps below 10 fF. With the default trtol, a 20 ps step put the 19 ps light-load slews 8 ps off. These decks were not committed.
 
@@ -23,8 +23,8 @@ Each ngspice runs one thread. Without `set num_threads=1` in the `.spiceinit`, n
 
 | Run | Corners | Points | ngspice time | Wall time |
 |---|---|---|---|---|
-| `make library JOBS=8`, empty cache, commit f256986 plus the deck comment now committed | tt_025C_1v80 | 3987 | 2104 s | 5 min 10 s |
-| first `make library JOBS=6`, empty cache, with two other simulation jobs on the machine | tt_025C_1v80 and ss_100C_1v60 | 12546 | 7986 s | 23 min 23 s |
+| `make library JOBS=8`, empty cache, commit 9d162ac | tt_025C_1v80 | 3987 | 1943 s | 4 min 41 s |
+| first `make library JOBS=6`, empty cache, with other simulation jobs on the machine | tt_025C_1v80 and ss_100C_1v60 | 12546 | 7986 s | 23 min 23 s |
 
 The ss corner is now left out of the written library, so `make library` builds tt only. The ss tables are slower to simulate because the ss slews reach 5 ns, and the clear arc refines to 24 × 22 points there against 16 × 15 at tt.
 
