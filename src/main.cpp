@@ -14,6 +14,7 @@
 #include "spice/digest.h"
 #include "spice/engine.h"
 #include "timing/characterise.h"
+#include "timing/pending.h"
 #include "views/lef.h"
 #include "views/liberty_writer.h"
 
@@ -21,14 +22,6 @@ namespace fs = std::filesystem;
 using namespace gipicap;
 
 namespace {
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw InputError("cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 // arc_error_pct and arc_error_ps of the specification's limits file
 std::pair<double, double> arc_bound(const fs::path& limits) {
@@ -42,24 +35,6 @@ std::pair<double, double> arc_bound(const fs::path& limits) {
   auto ps = table["limits"]["arc_error_ps"].value<double>();
   if (!pct || !ps) throw InputError(limits.string() + " has no [limits] arc_error_pct and arc_error_ps");
   return {*pct, *ps};
-}
-
-// keys of the pending list, the first word of each row
-std::set<std::string> pending_keys(const fs::path& pending) {
-  std::set<std::string> keys;
-  std::istringstream in(read_text(pending));
-  std::string line;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    std::string key;
-    if (!(words >> key) || key[0] == '#') continue;
-    keys.insert(key);
-  }
-  return keys;
-}
-
-std::string arc_key(const CellSpec& cell, const Corner& corner, const ArcSpec& arc) {
-  return "arc:" + cell.name + "/" + corner.spec.name + "/" + arc.related_pin + "/" + arc.pin + "/" + arc.timing_type;
 }
 
 struct Characterise {
@@ -81,6 +56,8 @@ struct Characterise {
 int characterise_command(const Characterise& args) {
   auto start = std::chrono::steady_clock::now();
   auto [pct, ps] = arc_bound(args.limits);
+  PendingList pending;
+  if (!args.pending.empty()) pending = PendingList::read(args.pending);
 
   // decks name project files through $GIPICAP_ROOT, which the digests expand here too
   setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
@@ -93,7 +70,7 @@ int characterise_command(const Characterise& args) {
   CharacteriseOptions options;
   options.netlist = args.netlist;
   options.ngspice_version = spice::ngspice_version("ngspice");
-  options.spiceinit = read_text("decks/spiceinit");
+  options.spiceinit = spice::read_text("decks/spiceinit");
   options.refine = !args.kit_grid;
   options.bound_fraction = pct / 100.0 / 4.0;
   options.bound_seconds = ps * 1e-12 / 4.0;
@@ -109,9 +86,8 @@ int characterise_command(const Characterise& args) {
 
   std::vector<CellCornerResult> results = characterise(cells, corners, options, engine);
 
-  std::set<std::string> listed;
-  if (!args.pending.empty()) listed = pending_keys(args.pending);
-  int unlisted = 0;
+  std::vector<std::string> problems;
+  if (!args.pending.empty()) problems = pending_problems(results, pending);
   for (const CellCornerResult& result : results) {
     const Corner& corner = *result.corner;
     fs::path lef = fs::path(std::getenv("PDK_ROOT")) / corner.spec.pdk / "libs.ref" / corner.spec.kit / "lef" /
@@ -129,24 +105,16 @@ int characterise_command(const Characterise& args) {
     input.provenance = provenance.str();
 
     for (const ArcResult& arc : result.arcs) {
-      std::string key = arc_key(*result.cell, corner, arc.arc);
-      for (const std::string& note : arc.notes) std::cout << "note: " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": " << note << "\n";
+      for (const std::string& note : arc.notes)
+        std::cout << "note: " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": " << note << "\n";
       if (arc.ok) {
         input.arcs.push_back(&arc);
         std::cout << "arc " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": "
                   << arc.index_1.size() << " x " << arc.index_2.size() << " after " << arc.rounds << " rounds\n";
-        if (listed.count(key)) {
-          std::cout << "error: " << key << " passes now; remove its row from " << args.pending << "\n";
-          ++unlisted;
-        }
         continue;
       }
-      std::cout << "LEFT OUT " << key << "\n";
+      std::cout << "LEFT OUT " << arc_key(*result.cell, corner, arc.arc) << "\n";
       for (const std::string& failure : arc.failures) std::cout << "  " << failure << "\n";
-      if (!args.pending.empty() && !listed.count(key)) {
-        std::cout << "error: " << key << " is left out but not on " << args.pending << "\n";
-        ++unlisted;
-      }
     }
     fs::path file = fs::path(args.out) / corner.spec.name / (result.cell->name + ".lib");
     fs::create_directories(file.parent_path());
@@ -162,7 +130,8 @@ int characterise_command(const Characterise& args) {
   std::printf("ngspice: %ld decks, %ld points run, %ld from cache, %ld run again alone, %ld failed, %.1f s in ngspice, %.1f s wall on %d workers\n",
               stats.decks_run, stats.points_run, stats.points_cached, stats.reruns, stats.failed, stats.ngspice_seconds,
               wall, args.jobs);
-  return unlisted ? 1 : 0;
+  for (const std::string& problem : problems) std::cout << "error: " << problem << " (" << args.pending << ")\n";
+  return problems.empty() ? 0 : 1;
 }
 
 }  // namespace

@@ -33,14 +33,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
 // include lines of a SPICE file: (kind, argument, section)
 struct IncludeLine {
   std::string kind;
@@ -93,25 +85,19 @@ void walk(const std::string& shown, const fs::path& path, const std::string& sec
       continue;
     }
     if (!inside) continue;
-    if ((head == ".include" || head == ".inc") && parts.size() >= 2) {
-      std::string target = parts[1];
-      std::string next_shown = target;
-      fs::path next = expand_environment(target);
-      if (next.is_relative()) {
-        next = path.parent_path() / next;
-        next_shown = shown.substr(0, shown.find_last_of('/') + 1) + target;
-      }
-      walk(next_shown, next, "", out, seen);
-    } else if (head == ".lib" && parts.size() >= 3) {
-      std::string target = parts[1];
-      std::string next_shown = target;
-      fs::path next = expand_environment(target);
-      if (next.is_relative()) {
-        next = path.parent_path() / next;
-        next_shown = shown.substr(0, shown.find_last_of('/') + 1) + target;
-      }
-      walk(next_shown, next, parts[2], out, seen);
+    bool include = (head == ".include" || head == ".inc") && parts.size() >= 2;
+    bool library = head == ".lib" && parts.size() >= 3;
+    if (!include && !library) continue;
+
+    // a relative name is relative to the including file
+    const std::string& target = parts[1];
+    std::string next_shown = target;
+    fs::path next = expand_environment(target);
+    if (next.is_relative()) {
+      next = path.parent_path() / next;
+      next_shown = shown.substr(0, shown.find_last_of('/') + 1) + target;
     }
+    walk(next_shown, next, library ? parts[2] : "", out, seen);
   }
 }
 
@@ -123,6 +109,14 @@ std::string sha256_hex(const std::string& data) {
   if (EVP_Digest(data.data(), data.size(), digest, &size, EVP_sha256(), nullptr) != 1)
     throw std::runtime_error("SHA-256 failed");
   return hex(digest, size);
+}
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
 }
 
 std::string sha256_file(const fs::path& path) { return sha256_hex(read_text(path)); }

@@ -6,6 +6,9 @@
 
 namespace gipicap::spice {
 
+// the whole file; throws if it cannot be read
+std::string read_text(const std::filesystem::path& path);
+
 std::string sha256_hex(const std::string& data);
 std::string sha256_file(const std::filesystem::path& path);
 

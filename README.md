@@ -63,7 +63,7 @@ Each arc is simulated in decks of up to 48 points. A deck loads the models once 
 
 A clock-to-output deck first holds the clear, releases it and captures a high and then a low D, so that both output edges are real transitions with settled data. The clear deck captures a high D and then drops RESET_B with CLK and D at each of their four levels, and the table keeps the slowest.
 
-Each point is judged on its own. A point with a missing, garbled or non-finite measure or an `Error` line of its own is run once more alone, with every stimulus window doubled. A point that fails again leaves its arc out of the written library, listed by cell, arc, corner, slew and load. `gipicap characterise --pending signoff/pending` stops with an error when a left-out arc has no row on the pending list.
+Each point is judged on its own. A point with a missing, garbled or non-finite measure or an `Error` line of its own is run once more alone, with every stimulus window doubled. A point that fails again leaves its arc out of the written library, listed by cell, arc, corner, slew and load. `gipicap characterise --pending signoff/pending` stops with an error when a left-out arc has no row on the pending list, under the key `arc:CELL/CORNER/RELATED_PIN/PIN/TIMING_TYPE`, or when a listed arc passes.
 
 The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals, at most four rounds. The refined grid is written to the Liberty file.
 
