@@ -30,13 +30,15 @@ The ss corner is now left out of the written library, so `make library` builds t
 
 ## CI
 
-`.ci/run` on a clean clone of commit f256986, under `taskset -c 0,1` with an empty HOME, ended in 22 min 3 s with `SIGNOFF OPEN`.
+`.ci/run` on a clean clone of commit 06ef9c4 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 19 min 16 s with `SIGNOFF OPEN` and exit status 0. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (116 tests) | about 3 min, of which ctest 117 s |
-| rebuilt sample, dfrtp_1 at tt afresh: 89 decks, 3987 points, 2119 s in ngspice | 1077 s |
+| build and unit tests (120 tests) | about 3 min, of which ctest 93 s |
+| rebuilt sample, dfrtp_1 at tt afresh: 89 decks, 3987 points, 1849 s in ngspice | 941 s |
 | `signoff run signoff/gipicap.toml` | under 30 s |
+
+An earlier clean-clone run of commit f256986 took 22 min 3 s.
 
 ## Netlists on the kit grid
 
