@@ -33,13 +33,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-// include lines of a SPICE file: (kind, argument, section)
-struct IncludeLine {
-  std::string kind;
-  std::string file;
-  std::string section;
-};
-
 std::vector<std::string> words(const std::string& line) {
   std::vector<std::string> out;
   std::size_t pos = 0;
