@@ -47,6 +47,10 @@ struct Characterise {
   std::string limits = "signoff/gipicap.limits.toml";
   std::string pending;
   std::string cache;
+  std::string cell_dir = "cells";
+  std::string corner_dir = "corners";
+  std::string decks = "decks";
+  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
   int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
   int points_per_deck = 48;
   bool kit_grid = false;
@@ -63,14 +67,16 @@ int characterise_command(const Characterise& args) {
   setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
 
   std::vector<CellSpec> cells;
-  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path("cells") / (name + ".toml")));
+  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path(args.cell_dir) / (name + ".toml")));
   std::vector<Corner> corners;
-  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path("corners") / (name + ".toml"))));
+  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path(args.corner_dir) / (name + ".toml"))));
 
   CharacteriseOptions options;
+  options.decks = args.decks;
+  options.models = args.models;
   options.netlist = args.netlist;
   options.ngspice_version = spice::ngspice_version("ngspice");
-  options.spiceinit = spice::read_text("decks/spiceinit");
+  options.spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
   options.refine = !args.kit_grid;
   options.bound_fraction = pct / 100.0 / 4.0;
   options.bound_seconds = ps * 1e-12 / 4.0;
@@ -147,6 +153,10 @@ int main(int argc, char** argv) {
   characterise->add_option("--out", args.out, "folder of the written library, as OUT/CORNER/CELL.lib");
   characterise->add_option("--build", args.build, "folder of run folders and the cache");
   characterise->add_option("--cache", args.cache, "cache folder (default BUILD/cache)");
+  characterise->add_option("--cell-dir", args.cell_dir, "folder of the cell descriptions");
+  characterise->add_option("--corner-dir", args.corner_dir, "folder of the corner descriptions");
+  characterise->add_option("--decks", args.decks, "folder of the deck templates and the .spiceinit");
+  characterise->add_option("--models", args.models, "device model library the decks load, named with $PDK_ROOT");
   characterise->add_option("--netlist", args.netlist, "netlist the decks include, named with $PDK_ROOT or $GIPICAP_ROOT");
   characterise->add_option("--netlist-label", args.netlist_label, "words for the netlist in the Liberty comment");
   characterise->add_option("--limits", args.limits, "the specification's limits file");

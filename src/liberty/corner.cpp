@@ -225,8 +225,10 @@ Axes delay_axes(const Corner& corner, const std::string& cell, const std::string
   if (!kit_pin) throw InputError(where + ": " + cell + " has no pin " + pin);
   for (const liberty::Group* timing : kit_pin->children("timing")) {
     const liberty::Attribute* related = timing->find("related_pin");
+    // Liberty's default timing_type is combinational
     const liberty::Attribute* type = timing->find("timing_type");
-    if (!related || !type || text_of(related) != related_pin || text_of(type) != timing_type) continue;
+    std::string kind = type ? text_of(type) : "combinational";
+    if (!related || text_of(related) != related_pin || kind != timing_type) continue;
     Axes axes;
     bool found = false;
     for (const char* table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
