@@ -10,9 +10,13 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LEFT_OUT := $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/present.*#\1#p' signoff/pending)
 WRITTEN := $(filter-out $(LEFT_OUT),$(CORNERS))
 
-# CI sample, rebuilt afresh and compared with the committed files by [[rebuilt]]
+# CI sample, rebuilt afresh at two workers and compared byte for byte below the first
+# comment with the committed files, which were built at eight
 SAMPLE_CELL := sky130_fd_sc_hd__dfrtp_1
 SAMPLE_CORNER := tt_025C_1v80
+SAMPLE_JOBS := 2
+SAMPLE_FILES := $(foreach kind,lib crossings,liberty/$(SAMPLE_CORNER)/$(SAMPLE_CELL).$(kind) \
+  $(BUILD)/rebuilt/liberty/$(SAMPLE_CORNER)/$(SAMPLE_CELL).$(kind))
 
 .PHONY: deps build library left-out unit rebuilt signoff pending check kit-reference clean
 
@@ -39,7 +43,8 @@ unit: build
 rebuilt: build
 	rm -rf $(BUILD)/rebuilt
 	$(GIPICAP) characterise --cell $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --out $(BUILD)/rebuilt/liberty \
-	  --cache $(BUILD)/rebuilt/cache --build $(BUILD)/rebuilt --pending signoff/pending -j $(JOBS)
+	  --cache $(BUILD)/rebuilt/cache --build $(BUILD)/rebuilt --pending signoff/pending -j $(SAMPLE_JOBS)
+	$(GIPICAP) compare $(SAMPLE_FILES)
 
 signoff:
 	signoff run signoff/gipicap.toml -j $(JOBS)

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <thread>
@@ -17,6 +18,7 @@
 #include "timing/pending.h"
 #include "views/lef.h"
 #include "views/liberty_writer.h"
+#include "views/provenance.h"
 
 namespace fs = std::filesystem;
 using namespace gipicap;
@@ -57,8 +59,18 @@ struct Characterise {
   bool no_cache = false;
 };
 
+void write_file(const fs::path& file, const std::string& text) {
+  std::ofstream out(file, std::ios::binary | std::ios::trunc);
+  out << text;
+  if (!out) throw std::runtime_error("cannot write " + file.string());
+  std::cout << "wrote " << file.string() << "\n";
+}
+
 int characterise_command(const Characterise& args) {
   auto start = std::chrono::steady_clock::now();
+
+  // before the run, so that its own outputs do not count as changes
+  GitState git = git_state(fs::current_path(), {args.out, args.build});
   auto [pct, ps] = arc_bound(args.limits);
   PendingList pending;
   if (!args.pending.empty()) pending = PendingList::read(args.pending);
@@ -102,12 +114,32 @@ int characterise_command(const Characterise& args) {
     input.cell = result.cell;
     input.corner = result.corner;
     input.area = lef_area(lef, result.cell->name);
+    // INPUTS OF THE RUN
+    std::vector<std::pair<std::string, std::string>> inputs = {
+        {result.cell->source.string(), spice::read_text(result.cell->source)},
+        {corner.spec.source.string(), spice::read_text(corner.spec.source)},
+        {(fs::path(args.decks) / "spiceinit").string(), options.spiceinit},
+        {args.limits, spice::read_text(args.limits)},
+        {corner.spec.liberty, spice::read_text(corner.kit_path)},
+        {lef.filename().string(), spice::read_text(lef)},
+        {"deck sources", result.sources}};
+    std::set<std::string> decks;
+    for (const ArcSpec& arc : result.cell->arcs) decks.insert(arc.deck);
+    for (const std::string& deck : decks)
+      for (const char* suffix : {".sp", ".point"}) {
+        fs::path path = fs::path(args.decks) / (deck + suffix);
+        inputs.emplace_back(path.string(), spice::read_text(path));
+      }
+
     std::ostringstream provenance;
     provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell "
                << result.cell->name << " --corner " << corner.spec.name << (args.kit_grid ? " --kit-grid" : "")
-               << ", netlist " << netlist_of(options, *result.cell) << " (" << args.netlist_label << "), models " << options.models
-               << " section " << corner.spec.section << ", " << options.ngspice_version
-               << ". Header values from the kit's " << corner.spec.liberty << ", area from the kit's LEF.";
+               << " on " << args.jobs << " workers at " << describe(git) << "; inputs sha256 " << inputs_digest(inputs)
+               << " (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and"
+               << " netlist digests). Netlist " << netlist_of(options, *result.cell) << " (" << args.netlist_label
+               << "), models " << options.models << " section " << corner.spec.section << ", "
+               << options.ngspice_version << ". Header values from the kit's " << corner.spec.liberty
+               << ", area from the kit's LEF.";
     input.provenance = provenance.str();
 
     for (const ArcResult& arc : result.arcs) {
@@ -122,13 +154,10 @@ int characterise_command(const Characterise& args) {
       std::cout << "LEFT OUT " << arc_key(*result.cell, corner, arc.arc) << "\n";
       for (const std::string& failure : arc.failures) std::cout << "  " << failure << "\n";
     }
-    fs::path file = fs::path(args.out) / corner.spec.name / (result.cell->name + ".lib");
-    fs::create_directories(file.parent_path());
-    std::string text = write_liberty(input);
-    std::ofstream out(file, std::ios::binary | std::ios::trunc);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + file.string());
-    std::cout << "wrote " << file.string() << "\n";
+    fs::path folder = fs::path(args.out) / corner.spec.name;
+    fs::create_directories(folder);
+    write_file(folder / (result.cell->name + ".lib"), write_liberty(input));
+    write_file(folder / (result.cell->name + ".crossings"), write_crossings(input));
   }
 
   const spice::EngineStats& stats = engine.stats();
@@ -138,6 +167,23 @@ int characterise_command(const Characterise& args) {
               wall, args.jobs);
   for (const std::string& problem : problems) std::cout << "error: " << problem << " (" << args.pending << ")\n";
   return problems.empty() ? 0 : 1;
+}
+
+// byte for byte below the first comment, which names the run
+int compare_command(const std::vector<std::string>& files) {
+  if (files.size() % 2 != 0) throw InputError("compare takes pairs of files: COMMITTED BUILT ...");
+  int failed = 0;
+  for (std::size_t k = 0; k < files.size(); k += 2) {
+    std::optional<std::string> difference =
+        difference_below_first_comment(spice::read_text(files[k]), spice::read_text(files[k + 1]));
+    if (difference) {
+      std::cout << "DIFFERS " << files[k] << " and " << files[k + 1] << ": " << *difference << "\n";
+      ++failed;
+    } else {
+      std::cout << "same below the first comment: " << files[k] << " and " << files[k + 1] << "\n";
+    }
+  }
+  return failed ? 1 : 0;
 }
 
 }  // namespace
@@ -166,9 +212,14 @@ int main(int argc, char** argv) {
   characterise->add_flag("--kit-grid", args.kit_grid, "the kit's own grid, without refinement");
   characterise->add_flag("--no-cache", args.no_cache, "neither read nor write the cache");
 
+  std::vector<std::string> compared;
+  CLI::App* compare = app.add_subcommand("compare", "Compare committed and built files below their first comment");
+  compare->add_option("files", compared, "COMMITTED BUILT, in pairs")->required();
+
   CLI11_PARSE(app, argc, argv);
   try {
     if (characterise->parsed()) return characterise_command(args);
+    if (compare->parsed()) return compare_command(compared);
   } catch (const std::exception& error) {
     std::cerr << "gipicap: " << error.what() << "\n";
     return 2;

@@ -1,6 +1,7 @@
 #include "cell/cell.h"
 
 #include <set>
+#include <stdexcept>
 #include <toml++/toml.hpp>
 
 #include "liberty/corner.h"
@@ -51,6 +52,27 @@ std::string SideState::label() const {
 }
 
 std::string ArcSpec::label() const { return related_pin + "->" + pin + " " + timing_type; }
+
+std::vector<std::string> ArcSpec::crossings() const {
+  std::vector<std::string> out;
+  for (const std::string& table : tables) {
+    if (table == "cell_rise") out.insert(out.end(), {"rise_slew_lower", "rise_slew_upper"});
+    if (table == "cell_fall") out.insert(out.end(), {"fall_slew_upper", "fall_slew_lower"});
+  }
+  return out;
+}
+
+std::vector<std::string> ArcSpec::measures() const {
+  std::vector<std::string> out = tables;
+  for (const std::string& name : crossings()) out.push_back(name);
+  return out;
+}
+
+std::string edge_of(const std::string& name) {
+  for (const char* edge : {"rise", "fall"})
+    if (name.find(edge) != std::string::npos) return edge;
+  throw std::invalid_argument("'" + name + "' names no edge");
+}
 
 const PinSpec& CellSpec::pin(const std::string& name) const {
   for (const PinSpec& spec : pins)

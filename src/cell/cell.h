@@ -43,7 +43,15 @@ struct ArcSpec {
   std::vector<std::string> tables;  // cell_rise, rise_transition, cell_fall, fall_transition
   std::vector<SideState> side_states;
   std::string label() const;        // "CLK->Q rising_edge"
+
+  // crossing times the deck prints beside each delay: rise_slew_lower and rise_slew_upper
+  // for cell_rise, fall_slew_upper and fall_slew_lower for cell_fall
+  std::vector<std::string> crossings() const;
+  std::vector<std::string> measures() const;  // tables, then crossings
 };
+
+// the edge of a crossing or delay name ("rise" or "fall")
+std::string edge_of(const std::string& name);
 
 // stimulus window of one event: base + per_pf * load + 2 * input ramp
 struct Window {

@@ -1,6 +1,7 @@
 #include "timing/characterise.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <memory>
 #include <set>
@@ -27,7 +28,8 @@ struct Work {
   std::vector<std::string> ports;
   std::vector<double> x, y;
   double fast_slew = 0;
-  refine::Samples samples;
+  refine::Samples samples;                                 // tables, in the arc's order
+  std::map<refine::Point, std::vector<double>> crossings;  // in the order of arc->crossings()
   ArcResult result;
   bool done = false;
 };
@@ -41,14 +43,52 @@ std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell)
   return netlist;
 }
 
-void keep_slowest(std::vector<double>& kept, const std::vector<double>& values) {
-  if (kept.empty()) {
-    kept = values;
-    return;
+std::map<std::string, double> slowest_state(const std::vector<std::map<std::string, double>>& states,
+                                            const ArcSpec& arc) {
+  if (states.empty()) throw std::logic_error("a point has no side state");
+  for (const auto& state : states)
+    for (const std::string& name : arc.measures())
+      if (!state.count(name)) throw std::logic_error("a side state lacks " + name);
+  std::map<std::string, double> out;
+  for (const std::string& name : arc.tables)
+    for (const auto& state : states) {
+      double value = state.at(name);
+      auto [slot, fresh] = out.emplace(name, value);
+      if (!fresh) slot->second = std::max(slot->second, value);
+    }
+  for (const std::string& name : arc.crossings()) {
+    std::string delay = "cell_" + edge_of(name);
+    const std::map<std::string, double>* slowest = &states.front();
+    for (const auto& state : states)
+      if (state.at(delay) > slowest->at(delay)) slowest = &state;
+    out[name] = slowest->at(name);
   }
-  if (kept.size() != values.size()) throw std::logic_error("side states give different numbers of tables");
-  for (std::size_t t = 0; t < values.size(); ++t) kept[t] = std::max(kept[t], values[t]);
+  return out;
 }
+
+namespace {
+
+// the miss furthest past its allowance, for the failure of an arc left out at its count
+std::string worst_miss(const refine::Step& step, const ArcSpec& arc, const refine::Bound& bound) {
+  const refine::Miss* worst = nullptr;
+  double worst_ratio = 0;
+  for (const refine::Miss& miss : step.misses) {
+    double allowed = std::max(bound.fraction * std::fabs(miss.simulated), bound.absolute);
+    double ratio = std::fabs(miss.interpolated - miss.simulated) / allowed;
+    if (!worst || ratio > worst_ratio) {
+      worst = &miss;
+      worst_ratio = ratio;
+    }
+  }
+  double allowed = std::max(bound.fraction * std::fabs(worst->simulated), bound.absolute);
+  return std::to_string(step.misses.size()) + " middles still miss; worst " + arc.tables.at(worst->table) + " at slew " +
+         format(worst->at.first) + " load " + format(worst->at.second) + ": interpolated " + format(worst->interpolated) +
+         ", simulated " + format(worst->simulated) + ", off by " + format(std::fabs(worst->interpolated - worst->simulated)) +
+         " against " + format(allowed) + " allowed (" + format(100.0 * (worst->interpolated - worst->simulated) / worst->simulated) +
+         " %)";
+}
+
+}  // namespace
 
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
                                            const CharacteriseOptions& options, spice::Engine& engine) {
@@ -131,7 +171,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
           request.label = work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name + " [" +
                           context.state->label() + "]";
           for (std::size_t k = 0; k < chunk.size(); ++k) request.points.push_back(static_cast<int>(k + 1));
-          request.names = work.arc->tables;
+          request.names = work.arc->measures();
           request.render = [context, chunk](const std::vector<int>& ids, double scale) {
             std::vector<spice::DeckPoint> points;
             for (int id : ids) points.push_back({id, chunk.at(id - 1).first, chunk.at(id - 1).second});
@@ -147,9 +187,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     // SIMULATE
     std::vector<std::map<int, spice::PointResult>> results = engine.run(requests);
 
-    // SLOWEST SIDE STATE
-    std::map<std::size_t, std::map<refine::Point, std::vector<double>>> gathered;
-    std::map<std::size_t, std::map<refine::Point, std::size_t>> state_count;
+    // EVERY SIDE STATE OF EACH POINT, IN STATE ORDER
+    std::map<std::size_t, std::map<refine::Point, std::vector<std::map<std::string, double>>>> gathered;
     for (std::size_t r = 0; r < requests.size(); ++r) {
       const Owner& owner = owners[r];
       Work& work = works[owner.work];
@@ -163,15 +202,13 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
                                          work.arc->side_states[owner.state].label() + "]: " + point.reason);
           continue;
         }
-        std::vector<double> values;
-        for (const std::string& name : work.arc->tables) {
-          double seconds = point.values.at(name);
-          double value = seconds / work.corner->time_unit_seconds;
+        std::map<std::string, double> values;
+        for (const std::string& name : work.arc->measures()) {
+          double value = point.values.at(name) / work.corner->time_unit_seconds;
           if (name.find("transition") != std::string::npos) value /= work.corner->thresholds.slew_derate;
-          values.push_back(value);
+          values[name] = value;
         }
-        keep_slowest(gathered[owner.work][p], values);
-        ++state_count[owner.work][p];
+        gathered[owner.work][p].push_back(values);
       }
     }
 
@@ -183,30 +220,44 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
         work.done = true;
         continue;
       }
-      for (const auto& [p, values] : gathered[w]) {
-        if (state_count[w][p] != work.arc->side_states.size()) throw std::logic_error("a side state is missing");
-        work.samples[p] = values;
+      for (const auto& [p, states] : gathered[w]) {
+        if (states.size() != work.arc->side_states.size()) throw std::logic_error("a side state is missing");
+        std::map<std::string, double> slowest = slowest_state(states, *work.arc);
+        std::vector<double>& tables = work.samples[p];
+        std::vector<double>& crossings = work.crossings[p];
+        tables.clear();
+        crossings.clear();
+        for (const std::string& name : work.arc->tables) tables.push_back(slowest.at(name));
+        for (const std::string& name : work.arc->crossings()) crossings.push_back(slowest.at(name));
       }
       if (!options.refine) {
         work.done = true;
         continue;
       }
+
+      // The middles of the grid are simulated before it is judged, so an arc that still
+      // misses after its last split is left out rather than written unchecked.
       refine::Bound bound{options.bound_fraction, options.bound_seconds / work.corner->time_unit_seconds};
       refine::Step step = refine::refine_step(work.x, work.y, work.samples, bound);
-      ++work.result.rounds;
       if (!step.changed()) {
+        work.done = true;
+        continue;
+      }
+      if (work.result.rounds >= options.max_rounds || step.x.size() > options.max_axis_points ||
+          step.y.size() > options.max_axis_points) {
+        work.result.ok = false;
+        work.result.failures.push_back(work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name +
+                                       ": refinement stopped at its count (splits " + std::to_string(work.result.rounds) +
+                                       " of " + std::to_string(options.max_rounds) + ", grid " +
+                                       std::to_string(work.x.size()) + " x " + std::to_string(work.y.size()) +
+                                       ", at most " + std::to_string(options.max_axis_points) + " points an axis); " +
+                                       worst_miss(step, *work.arc, bound));
         work.done = true;
         continue;
       }
       work.x = step.x;
       work.y = step.y;
-      if (work.result.rounds >= options.max_rounds || work.x.size() > options.max_axis_points ||
-          work.y.size() > options.max_axis_points) {
-        work.result.notes.push_back("refinement stopped at its count after " + std::to_string(work.result.rounds) +
-                                    " rounds with " + std::to_string(step.misses.size()) +
-                                    " middles still off by more than a quarter of the bound");
-        work.done = true;
-      }
+      ++work.result.rounds;
     }
   }
 
@@ -226,12 +277,23 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
           }
         work.result.tables[work.arc->tables[t]] = table;
       }
+      std::vector<std::string> crossing_names = work.arc->crossings();
+      for (std::size_t c = 0; c < crossing_names.size(); ++c) {
+        Table table(work.x, work.y);
+        for (std::size_t i = 0; i < work.x.size(); ++i)
+          for (std::size_t j = 0; j < work.y.size(); ++j) table.at(i, j) = work.crossings.at({work.x[i], work.y[j]})[c];
+        work.result.crossings[crossing_names[c]] = table;
+      }
+      for (const char* edge : {"rise", "fall"}) {
+        auto delay = work.result.tables.find(std::string("cell_") + edge);
+        if (delay != work.result.tables.end()) work.result.crossings[std::string(edge) + "_output"] = delay->second;
+      }
     }
     CellCornerResult* slot = nullptr;
     for (CellCornerResult& entry : out)
       if (entry.cell == work.cell && entry.corner == work.corner) slot = &entry;
     if (!slot) {
-      out.push_back({work.cell, work.corner, {}});
+      out.push_back({work.cell, work.corner, {}, work.sources->provenance});
       slot = &out.back();
     }
     slot->arcs.push_back(std::move(work.result));

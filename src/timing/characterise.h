@@ -24,7 +24,7 @@ struct CharacteriseOptions {
   double bound_fraction = 0;    // a quarter of the arc bound
   double bound_seconds = 0;
   int points_per_deck = 32;
-  int max_rounds = 4;
+  int max_rounds = 4;                   // splits of the grid; the grid after the last one is checked too
   std::size_t max_axis_points = 25;
   // the kit's own delay axes unless set (tests give small grids)
   std::function<Axes(const CellSpec&, const ArcSpec&, const Corner&)> axes;
@@ -33,24 +33,29 @@ struct CharacteriseOptions {
 struct ArcResult {
   ArcSpec arc;
   std::vector<double> index_1, index_2;
-  std::map<std::string, Table> tables;  // slowest side state at each point
+  std::map<std::string, Table> tables;     // slowest side state at each point
+  std::map<std::string, Table> crossings;  // rise_slew_lower, rise_output, rise_slew_upper and the fall ones
   bool ok = true;
-  std::vector<std::string> failures;     // cell, arc, corner, slew, load and reason of each failed point
+  std::vector<std::string> failures;       // cell, arc, corner, slew, load and reason of each failed point
   std::vector<std::string> notes;
-  int rounds = 0;
+  int rounds = 0;                          // times the grid was split
 };
 
 struct CellCornerResult {
   const CellSpec* cell = nullptr;
   const Corner* corner = nullptr;
   std::vector<ArcResult> arcs;
+  std::string sources;  // the decks' provenance block: simulator and digests of models and netlist
 };
 
 // the netlist of one cell, with {cell} replaced
 std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell);
 
-// the slowest side state: the larger of each table's value, entry by entry
-void keep_slowest(std::vector<double>& kept, const std::vector<double>& values);
+// One point over its side states, in library units. Each table keeps its largest value,
+// and the crossings of an edge come from the state whose delay of that edge is largest
+// (the first such state on a tie), so that they describe one real waveform.
+std::map<std::string, double> slowest_state(const std::vector<std::map<std::string, double>>& states,
+                                            const ArcSpec& arc);
 
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
                                            const CharacteriseOptions& options, spice::Engine& engine);

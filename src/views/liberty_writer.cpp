@@ -29,6 +29,8 @@ std::string list(const std::vector<double>& values) {
   return out;
 }
 
+}  // namespace
+
 std::string template_name(const ArcSpec& arc) {
   return "delay_" + arc.related_pin + "_" + arc.pin + "_" + arc.timing_type;
 }
@@ -48,8 +50,6 @@ void write_table(std::ostringstream& out, const std::string& name, const std::st
   out << ");\n";
   out << indent << "}\n";
 }
-
-}  // namespace
 
 std::string library_name(const CellSpec& cell, const Corner& corner) {
   return "gipicap_" + corner.spec.name + "_" + cell.name;
@@ -160,6 +160,53 @@ std::string write_liberty(const LibertyCell& input) {
     out << "    }\n";
   }
   out << "  }\n";
+  out << "}\n";
+  return out.str();
+}
+
+}  // namespace gipicap
+
+namespace gipicap {
+
+std::string write_crossings(const LibertyCell& input) {
+  const CellSpec& cell = *input.cell;
+  const Corner& corner = *input.corner;
+  const Thresholds& t = corner.thresholds;
+  std::ostringstream out;
+
+  out << "/* " << input.provenance << " */\n";
+  out << "/* Output threshold crossings of each delay table, timed like the delay from the related pin's input "
+         "threshold crossing, not derated. */\n";
+  out << "crossings (\"" << cell.name << "\") {\n";
+  out << "  library : \"" << library_name(cell, corner) << "\";\n";
+  out << "  time_unit : \"" << corner.time_unit << "\";\n";
+  out << "  capacitive_load_unit (" << plain(corner.capacitive_load_value) << ", \"" << corner.capacitive_load_unit
+      << "\");\n";
+  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
+  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
+  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
+  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
+  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
+  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
+  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
+  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+  for (const ArcResult* arc : input.arcs) {
+    out << "  timing () {\n";
+    out << "    related_pin : \"" << arc->arc.related_pin << "\";\n";
+    out << "    pin : \"" << arc->arc.pin << "\";\n";
+    out << "    timing_type : \"" << arc->arc.timing_type << "\";\n";
+    for (const char* edge : {"rise", "fall"}) {
+      std::string e = edge;
+      std::vector<std::string> order = e == "rise"
+                                           ? std::vector<std::string>{"rise_slew_lower", "rise_output", "rise_slew_upper"}
+                                           : std::vector<std::string>{"fall_slew_upper", "fall_output", "fall_slew_lower"};
+      for (const std::string& name : order) {
+        auto found = arc->crossings.find(name);
+        if (found != arc->crossings.end()) write_table(out, name, template_name(arc->arc), found->second, "    ");
+      }
+    }
+    out << "  }\n";
+  }
   out << "}\n";
   return out.str();
 }

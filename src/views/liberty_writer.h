@@ -1,5 +1,6 @@
 #pragma once
 
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -18,8 +19,16 @@ struct LibertyCell {
 };
 
 std::string library_name(const CellSpec& cell, const Corner& corner);
+std::string template_name(const ArcSpec& arc);  // one lu_table_template per arc
+
+// NAME ("TEMPLATE") { index_1 index_2 values } with ten decimals
+void write_table(std::ostringstream& out, const std::string& name, const std::string& tmpl, const Table& table,
+                 const std::string& indent);
 
 // a whole library holding one cell, with the corner's header
 std::string write_liberty(const LibertyCell& input);
+
+// the crossing tables of the written arcs, in Liberty syntax, for the Ceff stage
+std::string write_crossings(const LibertyCell& input);
 
 }  // namespace gipicap

@@ -45,30 +45,56 @@ struct Run {
   spice::EngineStats stats;
 };
 
-// one characterisation on a small grid of the kit's own axis values; the results point into cells
-Run characterise_small(const std::vector<CellSpec>& cells, const fs::path& work, const fs::path& root, int jobs, bool cache,
-                       std::vector<double> slews, std::vector<double> loads, const std::string& netlist = kKitNetlist,
-                       int points_per_deck = 1) {
+const fs::path kFake = kSource / "tests/cases/fake_ngspice/ngspice";
+
+struct Setup {
+  std::vector<double> slews, loads;
+  int jobs = 1;
+  bool cache = true;
+  std::string netlist = kKitNetlist;
+  int points_per_deck = 1;
+  std::string ngspice = "ngspice";
+  std::string version;  // default: what ngspice -v says
+  bool refine = false;
+  int max_rounds = 4;
+  std::size_t max_axis_points = 25;
+};
+
+// one characterisation on a small grid; the results point into cells
+Run characterise_small(const std::vector<CellSpec>& cells, const fs::path& work, const fs::path& root, const Setup& setup) {
   CharacteriseOptions options;
   options.decks = kSource / "decks";
-  options.netlist = netlist;
-  options.ngspice_version = spice::ngspice_version("ngspice");
+  options.netlist = setup.netlist;
+  options.ngspice_version = setup.version.empty() ? spice::ngspice_version("ngspice") : setup.version;
   options.spiceinit = read_text(kSource / "decks/spiceinit");
-  options.refine = false;
-  options.points_per_deck = points_per_deck;
-  options.axes = [&](const CellSpec&, const ArcSpec&, const Corner&) { return Axes{slews, loads}; };
+  options.refine = setup.refine;
+  options.bound_fraction = 0.05 / 4;
+  options.bound_seconds = 2e-12 / 4;
+  options.max_rounds = setup.max_rounds;
+  options.max_axis_points = setup.max_axis_points;
+  options.points_per_deck = setup.points_per_deck;
+  options.axes = [&](const CellSpec&, const ArcSpec&, const Corner&) { return Axes{setup.slews, setup.loads}; };
 
   spice::PoolOptions pool;
-  pool.workers = jobs;
+  pool.workers = setup.jobs;
   pool.runs = work / "runs";
   pool.project_root = root;
   pool.spiceinit = options.spiceinit;
-  spice::Engine engine(pool, spice::Cache(work / "cache", cache));
+  pool.ngspice = setup.ngspice;
+  spice::Engine engine(pool, spice::Cache(work / "cache", setup.cache));
   Run run;
   static const std::vector<Corner> corners = {tt()};
   run.results = characterise(cells, corners, options, engine);
   run.stats = engine.stats();
   return run;
+}
+
+long cache_entries(const fs::path& folder) {
+  long entries = 0;
+  if (fs::exists(folder))
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+      if (entry.is_regular_file()) ++entries;
+  return entries;
 }
 
 std::string liberty_of(const Run& run) {
@@ -87,10 +113,13 @@ std::string liberty_of(const Run& run) {
 
 TEST_CASE("one and four workers write byte-identical Liberty", "[engine][ngspice]") {
   std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
-  fs::path one = fresh_folder("jobs1");
-  fs::path four = fresh_folder("jobs4");
-  Run serial = characterise_small(cell, one, kSource, 1, false, {0.01, 0.122474}, {0.0005, 0.0248204});
-  Run parallel = characterise_small(cell, four, kSource, 4, false, {0.01, 0.122474}, {0.0005, 0.0248204});
+  Setup setup;
+  setup.slews = {0.01, 0.122474};
+  setup.loads = {0.0005, 0.0248204};
+  setup.cache = false;
+  Run serial = characterise_small(cell, fresh_folder("jobs1"), kSource, setup);
+  setup.jobs = 4;
+  Run parallel = characterise_small(cell, fresh_folder("jobs4"), kSource, setup);
   REQUIRE(serial.stats.decks_run == 4);
   REQUIRE(parallel.stats.decks_run == 4);
   REQUIRE(serial.results.at(0).arcs.at(0).ok);
@@ -100,7 +129,11 @@ TEST_CASE("one and four workers write byte-identical Liberty", "[engine][ngspice
 TEST_CASE("a point that fails once and passes alone at twice the stop time is kept", "[engine][ngspice]") {
   std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_short_window.toml")};
   fs::path work = fresh_folder("rerun");
-  Run run = characterise_small(cell, work, kSource, 2, true, {0.01, 0.0230506}, {0.0658824});
+  Setup setup;
+  setup.slews = {0.01, 0.0230506};
+  setup.loads = {0.0658824};
+  setup.jobs = 2;
+  Run run = characterise_small(cell, work, kSource, setup);
   const ArcResult& arc = run.results.at(0).arcs.at(0);
   INFO((arc.failures.empty() ? std::string() : arc.failures.front()));
   REQUIRE(arc.ok);
@@ -111,12 +144,9 @@ TEST_CASE("a point that fails once and passes alone at twice the stop time is ke
   CHECK(delay < 0.8);
 
   // the failed first runs left no cache entry, the reruns did
-  long entries = 0;
-  for (const auto& entry : fs::recursive_directory_iterator(work / "cache"))
-    if (entry.is_regular_file()) ++entries;
-  CHECK(entries == 2);
+  CHECK(cache_entries(work / "cache") == 2);
 
-  Run again = characterise_small(cell, work, kSource, 2, true, {0.01, 0.0230506}, {0.0658824});
+  Run again = characterise_small(cell, work, kSource, setup);
   CHECK(again.stats.decks_run == 0);
   CHECK(again.stats.points_cached == 2);
 }
@@ -124,7 +154,11 @@ TEST_CASE("a point that fails once and passes alone at twice the stop time is ke
 TEST_CASE("a point that fails twice leaves its arc out and lists it by slew and load", "[engine][ngspice]") {
   std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_no_window.toml")};
   fs::path work = fresh_folder("fail");
-  Run run = characterise_small(cell, work, kSource, 1, true, {0.01}, {0.0005, 0.00132718}, kKitNetlist, 2);
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005, 0.00132718};
+  setup.points_per_deck = 2;
+  Run run = characterise_small(cell, work, kSource, setup);
   const ArcResult& arc = run.results.at(0).arcs.at(0);
   CHECK_FALSE(arc.ok);
   REQUIRE(arc.failures.size() == 2);
@@ -132,12 +166,7 @@ TEST_CASE("a point that fails twice leaves its arc out and lists it by slew and 
   CHECK(run.stats.reruns == 2);
   CHECK(run.stats.failed == 2);
   CHECK(liberty_of(run).find("timing ()") == std::string::npos);
-
-  long entries = 0;
-  if (fs::exists(work / "cache"))
-    for (const auto& entry : fs::recursive_directory_iterator(work / "cache"))
-      if (entry.is_regular_file()) ++entries;
-  CHECK(entries == 0);
+  CHECK(cache_entries(work / "cache") == 0);
 }
 
 TEST_CASE("a copy of the project in another folder finds the cache", "[engine][ngspice]") {
@@ -148,9 +177,12 @@ TEST_CASE("a copy of the project in another folder finds the cache", "[engine][n
   std::string kit = read_text(spice::expand_environment(kKitNetlist));
   fs::create_directories(first / "build");
   std::ofstream(first / "build/cells.spice") << kit;
-  std::string netlist = "$GIPICAP_ROOT/build/cells.spice";
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005};
+  setup.netlist = "$GIPICAP_ROOT/build/cells.spice";
   setenv("GIPICAP_ROOT", first.c_str(), 1);
-  Run original = characterise_small(cell, first / "build", first, 1, true, {0.01}, {0.0005}, netlist);
+  Run original = characterise_small(cell, first / "build", first, setup);
   REQUIRE(original.stats.decks_run == 1);
 
   fs::path second = fresh_folder("copy_b");
@@ -158,29 +190,131 @@ TEST_CASE("a copy of the project in another folder finds the cache", "[engine][n
   fs::copy(first, second, fs::copy_options::recursive);
   fs::remove_all(first);
   setenv("GIPICAP_ROOT", second.c_str(), 1);
-  Run copy = characterise_small(cell, second / "build", second, 1, true, {0.01}, {0.0005}, netlist);
+  Run copy = characterise_small(cell, second / "build", second, setup);
   unsetenv("GIPICAP_ROOT");
   CHECK(copy.stats.decks_run == 0);
   CHECK(copy.stats.points_cached == 1);
   CHECK(liberty_of(copy) == liberty_of(original));
 }
 
-TEST_CASE("a changed included file or ngspice version gives another key", "[engine]") {
-  fs::path folder = fresh_folder("keys");
-  std::string kit = read_text(spice::expand_environment(kKitNetlist));
-  std::ofstream(folder / "cells.spice") << kit;
-  setenv("GIPICAP_KEY_ROOT", folder.c_str(), 1);
+// FAKE SIMULATOR
+
+TEST_CASE("a changed included file or ngspice version gives another key and a cache miss", "[engine]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  fs::path work = fresh_folder("keys");
+  std::ofstream(work / "cells.spice") << read_text(spice::expand_environment(kKitNetlist));
+  setenv("GIPICAP_KEY_ROOT", work.c_str(), 1);
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005};
+  setup.netlist = "$GIPICAP_KEY_ROOT/cells.spice";
+  setup.ngspice = kFake.string();
+  setup.version = "ngspice-45";
+
+  // two decks rendered from the same point, before and after each change
   std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-  std::string netlist = "$GIPICAP_KEY_ROOT/cells.spice";
   std::string init = read_text(kSource / "decks/spiceinit");
+  spice::DeckTemplates templates = spice::load_deck_templates(kSource / "decks", "flop_clk_to_q");
+  auto key = [&](const std::string& version) {
+    spice::DeckSources sources = spice::deck_sources(models, "tt", setup.netlist, version, init);
+    spice::DeckContext context{&cell[0], &cell[0].arcs[0], &cell[0].arcs[0].side_states[0], &tt(), &templates, &sources,
+                               spice::subckt_ports(setup.netlist, cell[0].name), 0.01};
+    return spice::sha256_hex(spice::render_deck(context, {{1, 0.01, 0.0005}}, 1.0));
+  };
+  std::string before = key("ngspice-45");
+  CHECK(key("ngspice-45") == before);
 
-  std::string base = spice::deck_sources(models, "tt", netlist, "ngspice-45", init).provenance;
-  CHECK(spice::deck_sources(models, "tt", netlist, "ngspice-45", init).provenance == base);
-  CHECK(spice::deck_sources(models, "tt", netlist, "ngspice-46", init).provenance != base);
-  CHECK(spice::deck_sources(models, "tt", netlist, "ngspice-45", init + "set noinit\n").provenance != base);
-  CHECK(spice::deck_sources(models, "ss", netlist, "ngspice-45", init).provenance != base);
+  Run first = characterise_small(cell, work, kSource, setup);
+  REQUIRE(first.stats.decks_run == 1);
+  Run cached = characterise_small(cell, work, kSource, setup);
+  CHECK(cached.stats.decks_run == 0);
+  CHECK(cached.stats.points_cached == 1);
 
-  std::ofstream(folder / "cells.spice", std::ios::app) << "* one more line\n";
-  CHECK(spice::deck_sources(models, "tt", netlist, "ngspice-45", init).provenance != base);
+  SECTION("a changed netlist") {
+    std::ofstream(work / "cells.spice", std::ios::app) << "* one more line\n";
+    CHECK(key("ngspice-45") != before);
+    Run changed = characterise_small(cell, work, kSource, setup);
+    CHECK(changed.stats.decks_run == 1);
+    CHECK(changed.stats.points_cached == 0);
+  }
+  SECTION("another ngspice version") {
+    CHECK(key("ngspice-46") != before);
+    setup.version = "ngspice-46";
+    Run changed = characterise_small(cell, work, kSource, setup);
+    CHECK(changed.stats.decks_run == 1);
+    CHECK(changed.stats.points_cached == 0);
+  }
   unsetenv("GIPICAP_KEY_ROOT");
+}
+
+TEST_CASE("a failed point is never cached, while the good points of its deck are", "[engine]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  fs::path work = fresh_folder("never_cached");
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005, 0.00132718};
+  setup.points_per_deck = 2;
+  setup.ngspice = kFake.string();
+  setup.version = "fake";
+  setenv("FAKE_NGSPICE_FAIL", "2", 1);
+  Run run = characterise_small(cell, work, kSource, setup);
+  CHECK_FALSE(run.results.at(0).arcs.at(0).ok);
+  CHECK(run.stats.decks_run == 2);  // the deck, then point 2 alone
+  CHECK(run.stats.failed == 1);
+  CHECK(cache_entries(work / "cache") == 1);
+
+  // point 1 comes from the cache, point 2 is simulated once more
+  Run again = characterise_small(cell, work, kSource, setup);
+  unsetenv("FAKE_NGSPICE_FAIL");
+  CHECK(again.stats.points_cached == 1);
+  CHECK(again.stats.failed == 1);
+  CHECK(cache_entries(work / "cache") == 1);
+}
+
+TEST_CASE("refinement at its count leaves a curved arc out with its worst miss", "[engine][refine]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  Setup setup;
+  setup.slews = {0.01, 0.1};
+  setup.loads = {0.0005, 0.1};
+  setup.points_per_deck = 64;
+  setup.ngspice = kFake.string();
+  setup.version = "fake";
+  setup.refine = true;
+
+  SECTION("one split is not enough") {
+    setup.max_rounds = 1;
+    Run run = characterise_small(cell, fresh_folder("count_one"), kSource, setup);
+    const ArcResult& arc = run.results.at(0).arcs.at(0);
+    CHECK_FALSE(arc.ok);
+    CHECK(arc.rounds == 1);
+    REQUIRE(arc.failures.size() == 1);
+    INFO(arc.failures[0]);
+    CHECK(arc.failures[0].find("refinement stopped at its count (splits 1 of 1, grid 3 x 3,") != std::string::npos);
+    CHECK(arc.failures[0].find("middles still miss; worst cell_") != std::string::npos);
+    CHECK(liberty_of(run).find("timing ()") == std::string::npos);
+  }
+  SECTION("the cap of an axis") {
+    setup.max_axis_points = 4;
+    Run run = characterise_small(cell, fresh_folder("count_cap"), kSource, setup);
+    const ArcResult& arc = run.results.at(0).arcs.at(0);
+    CHECK_FALSE(arc.ok);
+    REQUIRE(arc.failures.size() == 1);
+    CHECK(arc.failures[0].find("at most 4 points an axis") != std::string::npos);
+  }
+  SECTION("enough splits") {
+    setup.max_rounds = 8;
+    Run run = characterise_small(cell, fresh_folder("count_eight"), kSource, setup);
+    const ArcResult& arc = run.results.at(0).arcs.at(0);
+    INFO((arc.failures.empty() ? std::string() : arc.failures.front()));
+    REQUIRE(arc.ok);
+    CHECK(arc.rounds >= 2);
+    CHECK(arc.index_2.size() > 3);
+    CHECK(arc.index_2.size() <= 25);
+
+    // every table of the arc and its crossings on the one refined grid
+    for (const auto& [name, table] : arc.crossings) {
+      CHECK(table.index_2 == arc.index_2);
+    }
+    CHECK(arc.crossings.at("rise_output").values == arc.tables.at("cell_rise").values);
+  }
 }

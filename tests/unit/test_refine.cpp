@@ -181,26 +181,61 @@ TEST_CASE("refine: missing sample throws", "[refine]") {
 
 // SLOWEST SIDE STATE
 
-TEST_CASE("keep_slowest: first state is taken whole", "[refine]") {
-  std::vector<double> kept;
-  gipicap::keep_slowest(kept, {1.5, 2.5});
+namespace {
 
-  CHECK(kept == std::vector<double>{1.5, 2.5});
+gipicap::ArcSpec clock_arc() {
+  gipicap::ArcSpec arc;
+  arc.tables = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+  return arc;
 }
 
-TEST_CASE("keep_slowest: larger value is kept per table in either order", "[refine]") {
-  std::vector<double> first{1, 5};
-  gipicap::keep_slowest(first, {3, 2});
-  CHECK(first == std::vector<double>{3, 5});
-
-  std::vector<double> second{3, 2};
-  gipicap::keep_slowest(second, {1, 5});
-  CHECK(second == std::vector<double>{3, 5});
+std::map<std::string, double> state(double rise, double rise_slew, double fall, double fall_slew) {
+  return {{"cell_rise", rise},
+          {"rise_transition", rise_slew},
+          {"cell_fall", fall},
+          {"fall_transition", fall_slew},
+          {"rise_slew_lower", rise - 0.4 * rise_slew},
+          {"rise_slew_upper", rise + 0.6 * rise_slew},
+          {"fall_slew_upper", fall - 0.5 * fall_slew},
+          {"fall_slew_lower", fall + 0.5 * fall_slew}};
 }
 
-TEST_CASE("keep_slowest: different lengths throw", "[refine]") {
-  std::vector<double> kept{1, 2};
+}  // namespace
 
-  CHECK_THROWS(gipicap::keep_slowest(kept, {1, 2, 3}));
-  CHECK_THROWS(gipicap::keep_slowest(kept, {1}));
+TEST_CASE("slowest_state: one state is taken whole", "[refine]") {
+  auto only = state(0.2, 0.05, 0.25, 0.04);
+  CHECK(gipicap::slowest_state({only}, clock_arc()) == only);
+}
+
+TEST_CASE("slowest_state: each table keeps its largest value in either order", "[refine]") {
+  auto a = state(0.20, 0.09, 0.30, 0.04);
+  auto b = state(0.25, 0.05, 0.28, 0.06);
+  for (const auto& states : {std::vector<std::map<std::string, double>>{a, b}, std::vector<std::map<std::string, double>>{b, a}}) {
+    auto kept = gipicap::slowest_state(states, clock_arc());
+    CHECK(kept.at("cell_rise") == 0.25);
+    CHECK(kept.at("rise_transition") == 0.09);
+    CHECK(kept.at("cell_fall") == 0.30);
+    CHECK(kept.at("fall_transition") == 0.06);
+  }
+}
+
+TEST_CASE("slowest_state: the crossings of an edge come from the state of its largest delay", "[refine]") {
+  // the slower rise is b's, the slower fall is a's, whatever the order
+  auto a = state(0.20, 0.09, 0.30, 0.04);
+  auto b = state(0.25, 0.05, 0.28, 0.06);
+  for (const auto& states : {std::vector<std::map<std::string, double>>{a, b}, std::vector<std::map<std::string, double>>{b, a}}) {
+    auto kept = gipicap::slowest_state(states, clock_arc());
+    CHECK(kept.at("rise_slew_lower") == b.at("rise_slew_lower"));
+    CHECK(kept.at("rise_slew_upper") == b.at("rise_slew_upper"));
+    CHECK(kept.at("fall_slew_upper") == a.at("fall_slew_upper"));
+    CHECK(kept.at("fall_slew_lower") == a.at("fall_slew_lower"));
+  }
+}
+
+TEST_CASE("slowest_state: a missing measure or no state throws", "[refine]") {
+  auto a = state(0.20, 0.09, 0.30, 0.04);
+  auto b = a;
+  b.erase("fall_slew_lower");
+  CHECK_THROWS(gipicap::slowest_state({a, b}, clock_arc()));
+  CHECK_THROWS(gipicap::slowest_state({}, clock_arc()));
 }
