@@ -97,6 +97,29 @@ class InputTest(unittest.TestCase):
                 report.read_cost(write(folder / "b.log", line))
 
 
+class StudyTest(unittest.TestCase):
+    def test_empty_or_missing_study_fails(self):
+        with Scratch() as folder:
+            with self.assertRaises(OSError):
+                report.read_study(folder / "missing.txt")
+            for text in ["", "ss_cause study, commit abc\n", "ss_cause study, commit abc\n\n  \n"]:
+                with self.assertRaises(report.ReportError, msg=text):
+                    report.read_study(write(folder / "study.txt", text))
+
+    def test_study_in_report(self):
+        with Scratch() as folder:
+            study = write(folder / "study.txt", "ss_cause study, commit abc\ninv_1  combined  -4.1 %\n")
+            out = folder / "kit-reference.md"
+            report.main(["--run", f"plain={CASES / 'run'}", "--study", f"Cause=tests/cases/ss_cause/run={study}",
+                         "--out", str(out), "--command", "make kit-reference at commit abc with 2 jobs"])
+            text = out.read_text()
+            self.assertIn("## Cause\n\nPrinted by `tests/cases/ss_cause/run`, run by `make kit-reference` "
+                          "(ss_cause study, commit abc).\n\n```\ninv_1  combined  -4.1 %\n```\n", text)
+            with self.assertRaises(report.ReportError):
+                report.main(["--run", f"plain={CASES / 'run'}", "--study", f"Cause={study}",
+                             "--out", str(out), "--command", "test"])
+
+
 class RenderTest(unittest.TestCase):
     def test_report(self):
         with Scratch() as folder:

@@ -1,27 +1,29 @@
 # Design rules for the parts still to be built
 
-These rules bind the stages that stand on `signoff/pending` and are not built yet. They come from cases raised against the plan and from the short runs that checked them, which are recorded in `doc/design_review.rst`. Each part keeps its rule when it is built, and its test comes with it.
+These rules bind the stages that stand on `signoff/pending` and are not built yet. They come from cases raised against the plan and from short runs that checked them, which are recorded in the cases of the second review. Each figure below names the committed study that makes it again, and each part keeps its rule when it is built, with its test.
 
 ## Constraints
 
 A setup, hold, recovery or removal point passes only if the output switches to the right value, its clock-to-output delay stays within 10 % of the settled-data delay at the same slews and load, and the output is still correct at the end of the clock phase. The transient stops only after that phase. The search then bisects on this criterion and not on the first sight of capture.
 
-The reason is push-out. On dfrtp_1 at tt (slews 0.0531329 ns, load 0.0035228 pF) the last D arrival that is still captured lies at a setup of 33.99 ps, where CLK→Q is 1.5 to 6 times its settled 207.6 ps, depending only on how far the bisection runs. The 10 % rule puts the setup at 41.02 ps. On dlclkp_4 the same rule moves the GATE limit from 109.71 ps before CLK to 90.14 ps (light load).
+The reason is push-out. On dfrtp_1 at tt (slews 0.0531329 ns, load 0.0035228 pF), the last D arrival that is still captured lies at a setup of 33.98 ps. There CLK→Q grows with the depth of the bisection, from 317.8 ps after 8 steps to 811.8 ps after 24, against 207.5 ps with settled data. The 10 % rule puts the setup at 41.04 ps. On dlclkp_4 at light load (0.0005 pF), the rule moves the GATE setup from 42.13 ps to 92.17 ps before CLK, and the GATE hold from 106.15 ps to 86.56 ps before CLK. All of these come from `tests/cases/constraint_pushout/run`.
 
 ## Sink waveforms
 
 The waveform at each sink is computed from the state equations of the whole RC tree, with R_d at its root and the fitted Thevenin ramp as input, by a symmetric eigen-decomposition (Eigen). No pole-zero model matched to moments is used, because such a fit can have a pole in the right half plane on an ordinary tree.
 
-The test case is R_d = 1 kΩ with three 20 fF nodes joined by two 500 Ω segments, sink at the middle node. The tree crosses 50 % at 55.59 ps after a step. A zero and two poles matched to the first four moments give a pole at +2.25 per 20 ps and a crossing at 25.7 ps, after which the model diverges.
+The test case is R_d = 1 kΩ with three 20 fF nodes joined by two 500 Ω segments, sink at the middle node. The tree crosses 50 % at 55.59 ps after a step, in the eigen solution and in ngspice alike. A zero and two poles matched to the first four moments give a pole at +2.254 per 20 ps and a crossing at 25.67 ps, after which the model diverges. With equal nodes, the model is unstable for segments from 0.193 to 1.0 times R_d. These figures come from `tests/cases/sink_two_pole/run`.
 
 ## Receiver pin capacitance
 
-A SPEF written by Gipicap holds wire capacitance only. The input pin capacitance of each receiver is measured in ngspice (charge over swing), written to its Liberty, and added at its sink node before the net is reduced. OpenSTA adds the same pin capacitance to a net read from SPEF, so the two agree and nothing is counted twice. Verify runs one short net with many receivers (the clock gate driving flop clock pins), with the receivers' transistor netlists in the deck.
+A SPEF written by Gipicap holds wire capacitance only. The input pin capacitance of each receiver is measured in ngspice (charge over swing), written to its Liberty, and added at its sink node before the net is reduced, per edge. OpenSTA adds the same pin capacitance to a net read from SPEF. On a made-up library with 2.5 fF pins, two receivers and 10 fF of SPEF wire, OpenSTA 3.1.0 reports 15 fF for the net and drives a pi model of 15 fF in all, and a SPEF that already holds the pins gives 20 fF (`tests/cases/receiver_pins/run`). Verify runs one short net with many receivers (the clock gate driving flop clock pins), with the receivers' transistor netlists in the deck.
 
 ## Driver-pin and sink slew
 
-The verify runs of the cell on the whole tree measure the slew at the driver pin and at every sink, and each is compared with Gipicap's figure within 5 % or 2 ps, whichever is larger, for every tree. The driver fit that gives the reported slew also matches the table's 80 % crossing, because the 20 % point of a real output edge is neither at the ramp's nor at the exponential's place: on dfrtp_1 at tt into 65.9 fF, the rising edge spends 0.436 of its 20/80 span before 50 % and the falling edge 0.531.
+The Thevenin driver is fitted at the table's own 20 % and 50 % crossings, which characterisation writes beside each Liberty file as crossing tables. A straight-line 20 % point half a slew before 50 % is never used, because real output edges are neither ramps nor exponentials. Into 65.9 fF at tt, the rising Q edge of dfrtp_1 spends 0.436 of its 20/80 span before its 50 % crossing and the falling edge 0.468, where a ramp spends 0.5 and an exponential 0.339 (`tests/cases/driver_slew/run`). The verify runs of the cell on the whole tree measure the slew at the driver pin and at every sink, and each is compared with Gipicap's figure within 5 % or 2 ps, whichever is larger, for every tree.
+
+Note that a ramp behind a fixed R_d, matched at the real 20 % and 50 % crossings, does not return the real 20/80 slew even on a purely capacitive net. For that rising edge the fitted response's slew is 15.8 % low to 9.0 % high as R_d C goes from 100 to 500 ps, and for the falling edge no ramp fits at all once R_d C exceeds about 284 ps, because its 20 % to 50 % time (133.6 ps) is shorter than any ramp behind that R_d C can give (0.470 R_d C). The same study gives these figures. The Ceff stage must therefore meet the slew bound by its own means (for example by reading the driver-pin slew of a capacitive net from the table at Ceff) and must report, not hide, an R_d for which no ramp fits. The case stands on the pending list as `spec:review:driver_slew_fit`.
 
 ## Planted faults
 
-A planted fault counts as caught only where the unpatched program passes the same `gipicap verify` command on the same net at the same corner, in the same CI run. A fault whose only catching net also fails without the patch stays on the pending list with its largest shift.
+A planted fault counts as caught only where the unpatched program passes the same `gipicap verify` command on the same net at the same corner. signoff's faults check runs each `[[fault]]` command on a clean copy of the project as well as on the patched one, so the project writes no control of its own and keeps each fault to one net at one corner. A fault whose only catching net also fails without the patch stays on the pending list with its largest shift.

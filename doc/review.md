@@ -1,21 +1,57 @@
 # Review table
 
-Each finding of the design review of the first plan is named here with the test or run that covers it, or with the row of `signoff/pending` that stands for it until its part is built. Tests are named by their Catch2 test case, with the file under `tests/unit/` in parentheses.
+Each finding of the design review of the first plan, and each repair that the first landing needed, is named here with the test or run that covers it, or with the row of `signoff/pending` that stands for it until its part is built. Tests are named by their Catch2 test case or Python test, with the file under `tests/` in parentheses. Studies are named by the command that runs them.
+
+## Findings of the first review
 
 | No. | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | Slew axis from the driver waveform | "corner: dfrtp_1 delay axes at tt are its own delay tables" and "corner: dfrtp_1 delay axes at ss differ from tt" (`test_corner.cpp`); `gipicap characterise` takes every arc's axes from the cell's own delay tables | built, tested |
+| R1 | Slew axis from the driver waveform | "corner: dfrtp_1 delay axes at tt are its own delay tables" and "corner: dfrtp_1 delay axes at ss differ from tt" (`unit/test_corner.cpp`); `gipicap characterise` takes every arc's axes from the cell's own delay tables | built, tested |
 | R2 | Parallel fingers summed into one device | `spec:device:fit` and the seed parameter rows | pending |
-| R3 | D2M sink delay behind a slow ramp | `spec:timing:sink_response`, with the eigen-decomposition rule of `docs/design.md` | pending |
+| R3 | D2M sink delay behind a slow ramp | `spec:timing:sink_response`, with the sink waveform rule of the design notes | pending |
 | R4 | Cells mapped by abc on timed paths | `spec:design:paths` | pending |
 | R5 | Worst-corner hold took the smallest value | `spec:view:datasheet` | pending |
-| R6 | One failed point threw away its deck | "a point that fails once and passes alone at twice the stop time is kept", "a point that fails twice leaves its arc out and lists it by slew and load" (`test_engine.cpp`), and the point rules of `test_results.cpp` | built, tested |
+| R6 | One failed point threw away its deck | "a point that fails once and passes alone at twice the stop time is kept", "a point that fails twice leaves its arc out and lists it by slew and load", "a failed point is never cached, while the good points of its deck are" (`unit/test_engine.cpp`), and the point rules of `unit/test_results.cpp` | built, tested |
 | R7 | Lumped-load search could not converge on light trees | `spec:verify:acceptance` | pending |
 | R8 | Planted faults could end in an error or fail on Ceff only | `spec:fault:swapped_pi`, `spec:fault:far_end_ceff`, `spec:fault:lambda_sign`, and `spec:review:fault_control` | pending |
-| R9 | CI overran with one acceptance set per fault | "a copy of the project in another folder finds the cache" (`test_engine.cpp`); decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only; CI timed under `taskset -c 0,1` in `reports/performance.md`. The per-fault verify net is part of `spec:fault:*` | built in part |
-| R10 | A full library build took most of an issue | Table points run in decks of up to 48 with one model load each (`reports/performance.md`); the batched constraint searches stand with `spec:constraint:*` | built in part |
-| R11 | Interpolation alone could use the whole bound | The refinement tests of `test_refine.cpp`; the refined grids of `liberty/`, and signoff's between-point items in `signoff run signoff/gipicap.toml` | built, tested |
-| R12 | The kit median missed and the plan had no next step | `reports/kit-reference.md`: plain, C-only and RC medians of dfrtp_1 at both corners; the extracted variant stands as `spec:variant:extracted` | built in part |
+| R9 | CI overran with one acceptance set per fault | "a copy of the project in another folder finds the cache" (`unit/test_engine.cpp`); decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only; CI timed under `taskset -c 0,1` in the performance report. The per-fault verify net is part of `spec:fault:*` | built in part |
+| R10 | A full library build took most of an issue | Table points run in decks of up to 48 with one model load each (performance report); the batched constraint searches stand with `spec:constraint:*` | built in part |
+| R11 | Interpolation alone could use the whole bound | The refinement tests of `unit/test_refine.cpp` and "refinement at its count leaves a curved arc out with its worst miss" (`unit/test_engine.cpp`); the refined grids of `liberty/`, and signoff's between-point items in `signoff run signoff/gipicap.toml` | built, tested |
+| R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of dfrtp_1 at both corners, each beside signoff's arcs verdict of the same run; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
 | R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners that are not on the pending list as `gipicap:liberty:CORNER/present`; the later steps stand with their own rows | built in part |
 | R14 | Thevenin driver fitted to 20/80 missed on resistive nets | `spec:timing:ceff` | pending |
 | R15 | Trees from an arbitrary resistance range | `spec:verify:acceptance` and `spec:verify:stress` | pending |
+
+## Repairs of the first review
+
+| No. | Repair | Covered by | State |
+|---|---|---|---|
+| 1 | Every figure names a committed run | The studies `tests/cases/constraint_pushout/run`, `sink_two_pole/run`, `receiver_pins/run`, `driver_slew/run`, `step_settings/run`, `ss_cause/run` and `deck_cost/run`, each with its printed figures beside it, cited where the design notes, the second review's cases, the reports and the README use a figure. Figures that did not come out again are replaced by the study's own and say so | done |
+| 2 | Provenance that tells runs apart | The first comment of every written Liberty and crossings file names the git commit (and uncommitted changes), the worker count and a SHA-256 over every input of the run; "git state: commit, uncommitted changes and excluded output folders", "git state: a folder outside git has no commit", "inputs digest: any changed input, name or order gives another digest" (`unit/test_provenance.cpp`) | built, tested |
+| 3 | Reports run what they report | `scripts/kit-reference` runs `signoff run --only reference,arcs` on the written library, the left-out corner and each kit-grid netlist, and the report prints the arcs verdict beside each median; `test_arcs` (`scripts/test_kit_reference.py`) | built, tested |
+| 4 | Refinement at its count | The middles of the grid after the last split are simulated and judged; an arc that still misses is left out and listed with its worst miss. "refinement at its count leaves a curved arc out with its worst miss" (`unit/test_engine.cpp`) covers one split, the cap of an axis and enough splits. The README gives the count (four splits) and the cap (25 points an axis) | built, tested |
+| 5 | Engine tests as wide as their names | `make rebuilt` rebuilds the CI sample at two workers and `gipicap compare` compares it byte for byte below the first comment with the committed files built at eight, failing CI on any difference ("compare: …" in `unit/test_provenance.cpp`); "a changed included file or ngspice version gives another key and a cache miss" and "a failed point is never cached, while the good points of its deck are" (`unit/test_engine.cpp`), which run a stand-in simulator (`tests/cases/fake_ngspice/ngspice`) | built, tested |
+| 6 | One folder of documents | Documents live in `doc/`; `__pycache__` is ignored | done |
+| 7 | The ss row names its run | The reason of `gipicap:liberty:ss_100C_1v60/present` names `make kit-reference` with its commit and the study of the cause | done |
+| 8 | Crossings for the Ceff stage | The decks print the output's crossings at the slew thresholds, and `make library` writes `liberty/CORNER/CELL.crossings` beside each Liberty file; the sample's crossings are compared like its Liberty. "crossings: …" (`unit/test_crossings.cpp`), with the committed dfrtp_1 table against a waveform simulated apart, and "slowest_state: the crossings of an edge come from the state of its largest delay" (`unit/test_refine.cpp`) | built, tested |
+| 9 | The cause of the ss miss, measured | `tests/cases/ss_cause/run`: inv_1 and buf_2 on the kit grid at three corners with the combined models and at two with the discrete ones, each median from signoff; its table stands in the kit reference report | done |
+
+## Findings of the review of the second turn's orders
+
+| No. | Finding | Covered by | State |
+|---|---|---|---|
+| T1 | The Ceff stage's crossings and r_DS lived only in `build/` | Crossing tables are written by `make library` and committed beside each Liberty file (repair 8); the r_DS files stand with `spec:device:r_ds` | built in part |
+| T2 | The five-cell build would run before the deck change that adds crossings | The crossings were added to the decks, and refinement repaired at its count, before any other cell was characterised | done |
+| T3 | The orders together brought CI near its budget | CI rebuilds one sample at two workers and compares it byte for byte with the committed files built at eight (repair 5); the CI time is in the performance report | built |
+| T4 | A delay error grows several times as a Ceff error | `spec:timing:ceff` | pending |
+| T5 | Step 2 of the Ceff iteration estimated the 20 % crossing from the slew | The crossing tables exist (repair 8); the test that a stored 20 % crossing drives the fit stands with `spec:timing:ceff` | pending |
+
+## Cases of the second review
+
+| No. | Case | Covered by | State |
+|---|---|---|---|
+| S1 | Constraint searches accepted the first sight of capture | `tests/cases/constraint_pushout/run`; the constraint rule of the design notes; `spec:review:constraint_pushout` | rule written, pending |
+| S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; `spec:review:sink_eigen` | rule written, pending |
+| S3 | No stage owned the receivers' pin capacitance | `tests/cases/receiver_pins/run`; `spec:review:receiver_pins` | rule written, pending |
+| S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; `spec:review:net_slews` and `spec:review:driver_slew_fit` | rule written, pending |
+| S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
