@@ -2,7 +2,7 @@
 
 Gipicap characterises sky130_fd_sc_hd sequential cells with ngspice and writes the standard timing views. Every number in a written table comes from the project's own ngspice runs of the kit's transistor netlists, with the kit's device models. The kit's Liberty files are read only for their header (units, thresholds, voltage, temperature), for each cell's index grid, and by `signoff` as the reference that our tables are compared with.
 
-Gipicap is one C++17 program with subcommands. `gipicap characterise` renders SPICE decks from the templates in `decks/`, runs them through a job pool with a cache, refines each table's grid until linear interpolation holds, and writes one Liberty library per cell and corner under `liberty/CORNER/CELL.lib`.
+Gipicap is one C++17 program with subcommands. `gipicap characterise` renders SPICE decks from the templates in `decks/`, runs them through a job pool with a cache, refines each table's grid until linear interpolation holds, and writes one Liberty library per cell and corner under `liberty/CORNER/CELL.lib`, with the output's threshold crossings for the Ceff stage beside it in `liberty/CORNER/CELL.crossings`. `gipicap compare` tells whether two such files agree byte for byte below their first comment.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread).
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80, at two workers and fails unless the sample's Liberty and crossings files equal the committed ones byte for byte below their first comment.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -65,7 +65,11 @@ A clock-to-output deck first holds the clear, releases it and captures a high an
 
 Each point is judged on its own. A point with a missing, garbled or non-finite measure or an `Error` line of its own is run once more alone, with every stimulus window doubled. A point that fails again leaves its arc out of the written library, listed by cell, arc, corner, slew and load. `gipicap characterise --pending signoff/pending` stops with an error when a left-out arc has no row on the pending list, under the key `arc:CELL/CORNER/RELATED_PIN/PIN/TIMING_TYPE`, or when a listed arc passes.
 
-The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals, at most four rounds. The refined grid is written to the Liberty file.
+The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals. The count is four splits of the grid, and the cap is 25 points on either axis. The middles of the grid after the last split are simulated and judged like the others, and an arc that still misses, or whose next split would pass the cap, is left out of the written library and listed under its arc key with its worst miss. The refined grid is written to the Liberty file.
+
+Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept.
+
+The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the models and the netlist.
 
 Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every model and netlist file it includes. Decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only, so a copy of the project finds its cache.
 
@@ -76,12 +80,12 @@ Results are cached in `build/cache/`, one entry per passed point, keyed by the S
 | `src/` | C++17 sources: `cell`, `liberty`, `spice`, `timing`, `views` |
 | `decks/` | SPICE deck templates (`NAME.sp` with its point block `NAME.point`) and the `.spiceinit` |
 | `cells/`, `corners/` | one TOML description per cell and per corner |
-| `liberty/` | the written library, generated by `make library` and committed |
+| `liberty/` | the written library and its crossing tables, generated by `make library` and committed |
 | `signoff/` | `gipicap.toml`, the locked limits files and `pending` |
 | `reports/` | short reports, each naming the run that made it |
-| `docs/` | the project's review table and design notes |
+| `doc/` | the review table, the design notes and the cases of the second review |
 | `tests/unit/` | Catch2 tests, run by ctest |
-| `tests/cases/` | inputs the project writes for its tests |
-| `scripts/` | package install and the extracted-netlist measurement |
+| `tests/cases/` | inputs the project writes for its tests, and one folder per study with its `run` command and printed figures |
+| `scripts/` | package install and the kit reference measurement |
 
 Runs, caches and bulk results stay under `build/`, which is not committed.
