@@ -148,7 +148,7 @@ int characterise_command(const Characterise& args) {
       if (arc.ok) {
         input.arcs.push_back(&arc);
         std::cout << "arc " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": "
-                  << arc.index_1.size() << " x " << arc.index_2.size() << " after " << arc.rounds << " rounds\n";
+                  << arc.index_1.size() << " x " << arc.index_2.size() << " after " << arc.rounds << " splits\n";
         continue;
       }
       std::cout << "LEFT OUT " << arc_key(*result.cell, corner, arc.arc) << "\n";

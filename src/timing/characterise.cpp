@@ -66,10 +66,8 @@ std::map<std::string, double> slowest_state(const std::vector<std::map<std::stri
   return out;
 }
 
-namespace {
-
-// the miss furthest past its allowance, for the failure of an arc left out at its count
-std::string worst_miss(const refine::Step& step, const ArcSpec& arc, const refine::Bound& bound) {
+std::string describe_worst_miss(const refine::Step& step, const ArcSpec& arc, const refine::Bound& bound) {
+  if (step.misses.empty()) throw std::logic_error("no miss to describe");
   const refine::Miss* worst = nullptr;
   double worst_ratio = 0;
   for (const refine::Miss& miss : step.misses) {
@@ -87,8 +85,6 @@ std::string worst_miss(const refine::Step& step, const ArcSpec& arc, const refin
          " against " + format(allowed) + " allowed (" + format(100.0 * (worst->interpolated - worst->simulated) / worst->simulated) +
          " %)";
 }
-
-}  // namespace
 
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
                                            const CharacteriseOptions& options, spice::Engine& engine) {
@@ -251,7 +247,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
                                        " of " + std::to_string(options.max_rounds) + ", grid " +
                                        std::to_string(work.x.size()) + " x " + std::to_string(work.y.size()) +
                                        ", at most " + std::to_string(options.max_axis_points) + " points an axis); " +
-                                       worst_miss(step, *work.arc, bound));
+                                       describe_worst_miss(step, *work.arc, bound));
         work.done = true;
         continue;
       }

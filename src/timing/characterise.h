@@ -57,6 +57,9 @@ std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell)
 std::map<std::string, double> slowest_state(const std::vector<std::map<std::string, double>>& states,
                                             const ArcSpec& arc);
 
+// the miss furthest past its allowance, with its table, slew, load and values
+std::string describe_worst_miss(const refine::Step& step, const ArcSpec& arc, const refine::Bound& bound);
+
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
                                            const CharacteriseOptions& options, spice::Engine& engine);
 

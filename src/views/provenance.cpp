@@ -30,13 +30,14 @@ std::string quoted(const std::string& text) {
   return out + "'";
 }
 
-std::string below_first_comment(const std::string& text, const std::string& which) {
+// where the text below the first comment starts
+std::size_t below_first_comment(const std::string& text, const std::string& which) {
   std::size_t start = text.find_first_not_of(" \t\r\n");
   if (start == std::string::npos || text.compare(start, 2, "/*") != 0)
     throw InputError("the " + which + " file does not begin with a comment");
   std::size_t end = text.find("*/", start + 2);
   if (end == std::string::npos) throw InputError("the first comment of the " + which + " file is not closed");
-  return text.substr(end + 2);
+  return end + 2;
 }
 
 }  // namespace
@@ -66,22 +67,26 @@ std::string inputs_digest(const std::vector<std::pair<std::string, std::string>>
 }
 
 std::optional<std::string> difference_below_first_comment(const std::string& committed, const std::string& built) {
-  std::string a = below_first_comment(committed, "committed");
-  std::string b = below_first_comment(built, "built");
-  if (a == b) return std::nullopt;
+  std::size_t a = below_first_comment(committed, "committed");
+  std::size_t b = below_first_comment(built, "built");
+  if (committed.compare(a, std::string::npos, built, b, std::string::npos) == 0) return std::nullopt;
 
-  // the line of the first byte that differs
-  std::size_t at = 0;
-  while (at < a.size() && at < b.size() && a[at] == b[at]) ++at;
-  std::size_t begin = a.rfind('\n', at == 0 ? 0 : at - 1);
-  begin = begin == std::string::npos || at == 0 ? 0 : begin + 1;
-  long line = 1 + static_cast<long>(std::count(a.begin(), a.begin() + static_cast<long>(begin), '\n'));
-  auto line_of = [begin](const std::string& text) {
-    if (begin >= text.size()) return std::string("(end of file)");
-    return "'" + text.substr(begin, text.find('\n', begin) - begin) + "'";
+  // the first byte that differs, and its line in each file
+  std::size_t k = 0;
+  while (a + k < committed.size() && b + k < built.size() && committed[a + k] == built[b + k]) ++k;
+  auto line_of = [k](const std::string& text, std::size_t below) {
+    std::size_t at = below + k;
+    std::size_t begin = at == 0 ? 0 : text.rfind('\n', at - 1);
+    begin = begin == std::string::npos || at == 0 ? 0 : begin + 1;
+    if (begin < below) begin = below;
+    long number = 1 + static_cast<long>(std::count(text.begin(), text.begin() + static_cast<long>(begin), '\n'));
+    std::string shown = begin >= text.size() ? "(end of file)" : "'" + text.substr(begin, text.find('\n', begin) - begin) + "'";
+    return std::make_pair(number, shown);
   };
-  return "line " + std::to_string(line) + " below the first comment differs: committed " + line_of(a) + ", built " +
-         line_of(b);
+  auto [committed_line, committed_text] = line_of(committed, a);
+  auto [built_line, built_text] = line_of(built, b);
+  return "committed line " + std::to_string(committed_line) + " " + committed_text + " differs from built line " +
+         std::to_string(built_line) + " " + built_text;
 }
 
 }  // namespace gipicap

@@ -1,5 +1,8 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include <sys/wait.h>
+
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -301,13 +304,13 @@ TEST_CASE("refinement at its count leaves a curved arc out with its worst miss",
     REQUIRE(arc.failures.size() == 1);
     CHECK(arc.failures[0].find("at most 4 points an axis") != std::string::npos);
   }
-  SECTION("enough splits") {
+  SECTION("enough splits, then the count and the cap just inside and just past") {
     setup.max_rounds = 8;
     Run run = characterise_small(cell, fresh_folder("count_eight"), kSource, setup);
     const ArcResult& arc = run.results.at(0).arcs.at(0);
     INFO((arc.failures.empty() ? std::string() : arc.failures.front()));
     REQUIRE(arc.ok);
-    CHECK(arc.rounds >= 2);
+    REQUIRE(arc.rounds >= 2);
     CHECK(arc.index_2.size() > 3);
     CHECK(arc.index_2.size() <= 25);
 
@@ -316,5 +319,39 @@ TEST_CASE("refinement at its count leaves a curved arc out with its worst miss",
       CHECK(table.index_2 == arc.index_2);
     }
     CHECK(arc.crossings.at("rise_output").values == arc.tables.at("cell_rise").values);
+
+    int splits = arc.rounds;
+    std::size_t widest = std::max(arc.index_1.size(), arc.index_2.size());
+    fs::path work = fresh_folder("count_edges");
+    setup.max_rounds = splits;
+    CHECK(characterise_small(cell, work, kSource, setup).results.at(0).arcs.at(0).ok);
+    setup.max_rounds = splits - 1;
+    CHECK_FALSE(characterise_small(cell, work, kSource, setup).results.at(0).arcs.at(0).ok);
+    setup.max_rounds = 8;
+    setup.max_axis_points = widest;
+    CHECK(characterise_small(cell, work, kSource, setup).results.at(0).arcs.at(0).ok);
+    setup.max_axis_points = widest - 1;
+    CHECK_FALSE(characterise_small(cell, work, kSource, setup).results.at(0).arcs.at(0).ok);
   }
+}
+
+// COMMAND LINE
+
+TEST_CASE("gipicap compare: equal, differing, missing and unpaired files", "[engine]") {
+  fs::path folder = fresh_folder("compare");
+  std::ofstream(folder / "a.lib") << "/* built at 8 workers */\nlibrary (a) {\n}\n";
+  std::ofstream(folder / "b.lib") << "/* built at 2 workers */\nlibrary (a) {\n}\n";
+  std::ofstream(folder / "c.lib") << "/* built at 2 workers */\nlibrary (c) {\n}\n";
+  auto status = [&](const std::string& files) {
+    std::string command = "cd '" + folder.string() + "' && '" + std::string(GIPICAP_BINARY) + "' compare " + files + " > out.txt 2>&1";
+    int raw = std::system(command.c_str());
+    return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  };
+  CHECK(status("a.lib b.lib") == 0);
+  CHECK(status("a.lib c.lib") == 1);
+  CHECK(status("c.lib a.lib") == 1);
+  CHECK(read_text(folder / "out.txt").find("DIFFERS c.lib and a.lib: committed line 2 'library (c) {' differs from built line 2 'library (a) {'") != std::string::npos);
+  CHECK(status("a.lib b.lib a.lib c.lib") == 1);
+  CHECK(status("a.lib missing.lib") == 2);
+  CHECK(status("a.lib b.lib c.lib") == 2);
 }

@@ -44,9 +44,14 @@ TEST_CASE("compare: one changed digit is found on its line, in either order", "[
   auto backward = difference_below_first_comment("/* a */\n" + changed, "/* b */\n" + kBody);
   REQUIRE(forward);
   REQUIRE(backward);
-  CHECK_THAT(*forward, ContainsSubstring("line 4 below the first comment differs"));
-  CHECK_THAT(*forward, ContainsSubstring("committed '  values (\"0.1, 0.2\");', built '  values (\"0.1, 0.3\");'"));
-  CHECK_THAT(*backward, ContainsSubstring("line 4 below the first comment differs"));
+  CHECK(*forward == "committed line 4 '  values (\"0.1, 0.2\");' differs from built line 4 '  values (\"0.1, 0.3\");'");
+  CHECK(*backward == "committed line 4 '  values (\"0.1, 0.3\");' differs from built line 4 '  values (\"0.1, 0.2\");'");
+
+  // a first comment of two lines moves the built file's line numbers only
+  auto longer = difference_below_first_comment("/* a */\n" + kBody, "/* b\n   c */\n" + changed);
+  REQUIRE(longer);
+  CHECK_THAT(*longer, ContainsSubstring("committed line 4 "));
+  CHECK_THAT(*longer, ContainsSubstring("built line 5 "));
 }
 
 TEST_CASE("compare: a file cut short or one byte longer differs", "[provenance]") {

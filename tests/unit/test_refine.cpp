@@ -239,3 +239,30 @@ TEST_CASE("slowest_state: a missing measure or no state throws", "[refine]") {
   CHECK_THROWS(gipicap::slowest_state({a, b}, clock_arc()));
   CHECK_THROWS(gipicap::slowest_state({}, clock_arc()));
 }
+
+// WORST MISS AT THE COUNT
+
+TEST_CASE("describe_worst_miss: the miss furthest past its allowance, in either order", "[refine]") {
+  gipicap::ArcSpec arc = clock_arc();
+  // 3 ps off at 100 ps (allowed 1.25 ps) against 1 ps off at 10 ps (allowed the 0.5 ps floor)
+  gipicap::refine::Miss big{{0.1, 0.01}, 0, 103, 100};
+  gipicap::refine::Miss floor{{0.01, 0.002}, 2, 11, 10};
+  for (const auto& misses : {std::vector<gipicap::refine::Miss>{big, floor}, std::vector<gipicap::refine::Miss>{floor, big}}) {
+    gipicap::refine::Step step;
+    step.misses = misses;
+    std::string text = gipicap::describe_worst_miss(step, arc, quarter);
+    CAPTURE(text);
+    CHECK(text.find("2 middles still miss; worst cell_rise at slew 0.1 load 0.01: interpolated 103, simulated 100") == 0);
+    CHECK(text.find("against 1.25 allowed (3 %)") != std::string::npos);
+  }
+
+  // the larger absolute error loses to the larger share of its allowance
+  gipicap::refine::Miss near{{0.1, 0.01}, 0, 101.3, 100};
+  gipicap::refine::Step step;
+  step.misses = {near, floor};
+  CHECK(gipicap::describe_worst_miss(step, arc, quarter).find("worst cell_fall at slew 0.01 load 0.002") != std::string::npos);
+  step.misses = {floor, near};
+  CHECK(gipicap::describe_worst_miss(step, arc, quarter).find("worst cell_fall at slew 0.01 load 0.002") != std::string::npos);
+
+  CHECK_THROWS(gipicap::describe_worst_miss(gipicap::refine::Step{}, arc, quarter));
+}

@@ -45,9 +45,9 @@ A corner whose median error against the kit misses the specification's bound is 
 
 ## Results
 
-`signoff run signoff/gipicap.toml` at commit f256986 ends in `SIGNOFF OPEN`. All 12 arc items of dfrtp_1 at tt, at grid points and between them, lie within 1.2 ps of the slowest side state in fresh ngspice runs, and the median error against the kit's tt tables is 21.7 % (bound 25 %). The only open item is the ss corner, left out because its plain median is 34.1 %.
+`make kit-reference` at commit a49eb61 ran signoff's reference and arcs checks on the written library and on every other set of tables below. All 12 arc items of dfrtp_1 at tt, at grid points and between them, lie within 1.2 ps of the slowest side state in fresh ngspice runs, and the median error against the kit's tt tables is 21.7 % (bound 25 %). The ss corner is left out, because its plain median is 34.1 %, although its own 12 arc items pass as well.
 
-`make kit-reference` measured dfrtp_1 (both arcs) on the kit's own 7 × 7 grid with three netlists. The planning probe, which measured CLK→Q only, is given beside it.
+The same run measured dfrtp_1 (both arcs) on the kit's own 7 × 7 grid with three netlists. The planning probe, which measured CLK→Q only, is given beside it.
 
 | Netlist | tt median | ss median | Bound | Planning probe, tt / ss |
 |---|---|---|---|---|
@@ -55,7 +55,7 @@ A corner whose median error against the kit misses the specification's bound is 
 | Magic extraction, capacitance only | 5.2 % | 14.0 % | 10 % | 7.1 % / 10.4 % |
 | Magic extraction, resistance and capacitance | 12.8 % | 11.9 % | 10 % | 15.7 % / 10.9 % |
 
-No netlist meets its bound at ss, and all three lean fast against the kit there. Every entry of the RC netlist's tables is 0 to 40 % slower than the kit at tt, while at ss most of its delay and fall-slew entries are 0 to 20 % faster. The histograms are in `reports/kit-reference.md` and the costs in `reports/performance.md`.
+No netlist meets its bound at ss, and all three lean fast against the kit there. Every entry of the RC netlist's tables is 0 to 40 % slower than the kit at tt, while at ss most of its delay and fall-slew entries are 0 to 20 % faster. The shift lies in the device models. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The histograms and that table are in `reports/kit-reference.md`, and the costs in `reports/performance.md`.
 
 ## Method
 
