@@ -114,6 +114,7 @@ int characterise_command(const Characterise& args) {
     input.cell = result.cell;
     input.corner = result.corner;
     input.area = lef_area(lef, result.cell->name);
+
     // INPUTS OF THE RUN
     std::vector<std::pair<std::string, std::string>> inputs = {
         {result.cell->source.string(), spice::read_text(result.cell->source)},

@@ -29,6 +29,17 @@ std::string list(const std::vector<double>& values) {
   return out;
 }
 
+void write_thresholds(std::ostringstream& out, const Thresholds& t) {
+  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
+  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
+  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
+  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
+  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
+  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
+  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
+  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+}
+
 }  // namespace
 
 std::string template_name(const ArcSpec& arc) {
@@ -85,14 +96,7 @@ std::string write_liberty(const LibertyCell& input) {
   out << "    tree_type : \"" << corner.tree_type << "\";\n";
   out << "  }\n";
   out << "  default_operating_conditions : \"" << corner.operating_conditions << "\";\n";
-  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
-  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
-  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
-  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
-  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
-  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
-  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
-  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+  write_thresholds(out, t);
   out << "  slew_derate_from_library : " << plain(t.slew_derate) << ";\n";
   out << "  default_max_transition : " << plain(corner.default_max_transition) << ";\n";
   for (const PgPinSpec& pg : cell.pg_pins) {
@@ -164,10 +168,6 @@ std::string write_liberty(const LibertyCell& input) {
   return out.str();
 }
 
-}  // namespace gipicap
-
-namespace gipicap {
-
 std::string write_crossings(const LibertyCell& input) {
   const CellSpec& cell = *input.cell;
   const Corner& corner = *input.corner;
@@ -182,14 +182,7 @@ std::string write_crossings(const LibertyCell& input) {
   out << "  time_unit : \"" << corner.time_unit << "\";\n";
   out << "  capacitive_load_unit (" << plain(corner.capacitive_load_value) << ", \"" << corner.capacitive_load_unit
       << "\");\n";
-  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
-  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
-  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
-  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
-  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
-  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
-  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
-  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+  write_thresholds(out, t);
   for (const ArcResult* arc : input.arcs) {
     out << "  timing () {\n";
     out << "    related_pin : \"" << arc->arc.related_pin << "\";\n";
