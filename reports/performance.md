@@ -1,53 +1,45 @@
 # Performance
 
-All figures were taken on the development machine (8 cores, Intel Xeon at 2.0 GHz) with ngspice 45, except the CI figure, which was taken on the same machine under `taskset -c 0,1`.
+All figures were taken on the development machine (8 hardware threads) with ngspice 45, except the CI figure, which was taken on the same machine under `taskset -c 0,1`. Each names the committed command that made it.
 
 ## One table point
 
-Each deck loads the models and the kit's netlist once and then runs its points in an `alterparam` loop. The cost of one point was split by running one deck of the `make library` run of commit f256986 twice, alone on an idle machine. The deck was the 47-point RESET_B→Q clear deck of dfrtp_1 at tt, side state CLK=1 D=1, that worker 2 left in `build/runs/w2/deck.sp`. It ran once as written and once with its control block cut to the first point and a 10 ps transient.
+Each deck loads the models and the kit's netlist once and then runs its points in an `alterparam` loop. `tests/cases/deck_cost/run` renders the 49-point deck of the dfrtp_1 clear arc at tt on the kit's own grid (side state CLK=1 D=1) and runs it alone, once as written and once with its control block cut to the first point and a 10 ps transient with no measures.
 
 | Run | Wall time |
 |---|---|
-| models, netlist and one 10 ps transient | 9.9 and 10.4 s |
-| the whole deck, 47 points | 21.5, 22.9 and 24.3 s |
+| models, netlist and one 10 ps transient | 10.5 and 8.9 s |
+| the whole deck, 49 points | 19.4, 21.3 and 21.5 s |
 
-The transients of the 47 points therefore take 11 to 14 s, about 0.28 s a point, and the model loading adds about 0.21 s a point. A point costs about 0.49 s of one core, against 0.28 s for its transient alone.
+The transients of the 49 points therefore take about 11 s, 0.23 s a point, and the model loading adds about 0.2 s a point. A point costs about 0.42 s of one core.
 
-The whole run agrees. `make library` at tt (commit 9d162ac, 8 workers) reported 89 decks, 3987 points and 1942.7 s in ngspice, which is 0.49 s a point. Taking 10 s of loading for each of the 89 decks leaves 0.26 s of transient a point.
+The whole build agrees. `make library JOBS=8` at commit c9fea7b, from an empty cache, reported 89 decks, 3987 points and 2032.6 s in ngspice for dfrtp_1 at tt, which is 0.51 s a point with the loading of decks that are not full.
 
-The transients use `.option trtol=1 reltol=1e-5` with a largest step of 100 ps. Throwaway decks run while choosing these settings compared them with a run at a 0.1 ps step and reltol=1e-5, on CLK→Q of dfrtp_1 at tt at five points between 0.5 and 175 fF. Every delay and slew stayed within 0.43 ps, and within 0.2 ps below 10 fF. With the default trtol, a 20 ps step put the 19 ps light-load slews 8 ps off. These decks were not committed.
+Each ngspice runs one thread. In the same study, eight copies of the deck at once took 18.9 to 23.3 s each with `set num_threads=1` in the `.spiceinit` and `OMP_NUM_THREADS=1`, and 309 to 314 s each without either (the run that wrote `tests/cases/deck_cost/figures.txt`). The second figure varies from run to run: two earlier runs of the same step gave 115 to 122 s and 201 to 205 s.
 
-Each ngspice runs one thread. Without `set num_threads=1` in the `.spiceinit`, ngspice 45 starts a second OpenMP thread. Eight such runs at once then took 330 s each for a deck that takes 17 s alone, while with one thread each they took 26 to 30 s.
+## Transient settings
+
+The transients use `.option trtol=1 reltol=1e-5` with a largest step of 100 ps. `tests/cases/step_settings/run` compares these settings with a reference at a 0.1 ps largest step (trtol=1, reltol=1e-5), on CLK→Q of dfrtp_1 at tt with a CLK slew of 0.0531329 ns, at five loads of the kit's axis from 0.5 to 175 fF. Every delay and slew stays within 1.564 ps of the reference (the 698.8 ps rising slew at 65.9 fF, 0.22 % of it), and within 0.186 ps below 10 fF. With ngspice's default trtol and a 20 ps largest step, the light-load slews of about 19 ps move by up to 0.95 ps.
 
 ## make library
 
 | Run | Corners | Points | ngspice time | Wall time |
 |---|---|---|---|---|
-| `make library JOBS=8`, empty cache, commit 9d162ac | tt_025C_1v80 | 3987 | 1943 s | 4 min 41 s |
-| first `make library JOBS=6`, empty cache, with other simulation jobs on the machine | tt_025C_1v80 and ss_100C_1v60 | 12546 | 7986 s | 23 min 23 s |
+| `make library JOBS=8`, empty cache, commit c9fea7b | tt_025C_1v80 | 3987 | 2032.6 s | 4 min 57 s |
+| `make left-out JOBS=8`, run by `make kit-reference JOBS=8` at commit a49eb61, empty cache | ss_100C_1v60 | 8559 | 4889.8 s | 11 min 3 s |
 
-The ss corner is now left out of the written library, so `make library` builds tt only. The ss tables are slower to simulate because the ss slews reach 5 ns, and the clear arc refines to 24 × 22 points there against 16 × 15 at tt.
+The ss corner is left out of the written library, so `make library` builds tt only. The ss tables cost more because the ss slews reach 5 ns, and the clear arc refines to 24 × 22 points there against 16 × 15 at tt.
 
 ## CI
 
-`.ci/run` on a clean clone of commit 06ef9c4 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 19 min 16 s with `SIGNOFF OPEN` and exit status 0. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
+`.ci/run` on a clean clone of commit dc3d418 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 17 min 21 s with `SIGNOFF OPEN` and exit status 0. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (120 tests) | about 3 min, of which ctest 93 s |
-| rebuilt sample, dfrtp_1 at tt afresh: 89 decks, 3987 points, 1849 s in ngspice | 941 s |
+| build and unit tests (136 tests) | about 4 min, of which ctest 103 s |
+| rebuilt sample, dfrtp_1 at tt afresh on two workers: 89 decks, 3987 points, 1565 s in ngspice, then `gipicap compare` | 797 s |
 | `signoff run signoff/gipicap.toml` | under 30 s |
-
-An earlier clean-clone run of commit f256986 took 22 min 3 s.
 
 ## Netlists on the kit grid
 
-From `make kit-reference` (see `reports/kit-reference.md`), dfrtp_1 on the kit's 7 × 7 grid at both corners, 490 points each, 6 workers:
-
-| Netlist | ngspice time | Per point, model loading included |
-|---|---|---|
-| plain kit SPICE | 374 s | 0.76 s |
-| Magic extraction, capacitance only | 371 s | 0.76 s |
-| Magic extraction, resistance and capacitance | 1001 s | 2.04 s |
-
-The RC netlist (196 resistors and 360 capacitors for dfrtp_1) costs 2.7 times as much a point as the plain one.
+`make kit-reference` characterises dfrtp_1 on the kit's 7 × 7 grid at both corners with three netlists. Its costs per point are in the kit reference report.
