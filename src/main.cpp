@@ -144,8 +144,6 @@ int characterise_command(const Characterise& args) {
     input.provenance = provenance.str();
 
     for (const ArcResult& arc : result.arcs) {
-      for (const std::string& note : arc.notes)
-        std::cout << "note: " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": " << note << "\n";
       if (arc.ok) {
         input.arcs.push_back(&arc);
         std::cout << "arc " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": "

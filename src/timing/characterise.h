@@ -37,7 +37,6 @@ struct ArcResult {
   std::map<std::string, Table> crossings;  // rise_slew_lower, rise_output, rise_slew_upper and the fall ones
   bool ok = true;
   std::vector<std::string> failures;       // cell, arc, corner, slew, load and reason of each failed point
-  std::vector<std::string> notes;
   int rounds = 0;                          // times the grid was split
 };
 

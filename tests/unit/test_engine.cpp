@@ -218,14 +218,17 @@ TEST_CASE("a changed included file or ngspice version gives another key and a ca
   std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
   std::string init = read_text(kSource / "decks/spiceinit");
   spice::DeckTemplates templates = spice::load_deck_templates(kSource / "decks", "flop_clk_to_q");
-  auto key = [&](const std::string& version) {
-    spice::DeckSources sources = spice::deck_sources(models, "tt", setup.netlist, version, init);
+  auto key = [&](const std::string& version, const std::string& section = "tt", const std::string& spiceinit = "") {
+    spice::DeckSources sources =
+        spice::deck_sources(models, section, setup.netlist, version, spiceinit.empty() ? init : spiceinit);
     spice::DeckContext context{&cell[0], &cell[0].arcs[0], &cell[0].arcs[0].side_states[0], &tt(), &templates, &sources,
                                spice::subckt_ports(setup.netlist, cell[0].name), 0.01};
     return spice::sha256_hex(spice::render_deck(context, {{1, 0.01, 0.0005}}, 1.0));
   };
   std::string before = key("ngspice-45");
   CHECK(key("ngspice-45") == before);
+  CHECK(key("ngspice-45", "ss") != before);
+  CHECK(key("ngspice-45", "tt", init + "set noinit\n") != before);
 
   Run first = characterise_small(cell, work, kSource, setup);
   REQUIRE(first.stats.decks_run == 1);
