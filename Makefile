@@ -3,20 +3,22 @@
 JOBS ?= $(shell nproc)
 BUILD := build
 GIPICAP := $(BUILD)/cmake/gipicap
-CELLS := sky130_fd_sc_hd__dfrtp_1
+CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_4 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtn_2 \
+  sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__dfxbp_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
 
-# corners left out of the written library stand on the pending list
+# Corners and cells left out of the written library stand on the pending list. They are
+# still characterised, into left-out/, so that their errors can be measured.
 LEFT_OUT := $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/present.*#\1#p' signoff/pending)
 WRITTEN := $(filter-out $(LEFT_OUT),$(CORNERS))
+left_out_cells = $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/$(1)/present.*#\1#p' signoff/pending)
+written_cells = $(filter-out $(call left_out_cells,$(1)),$(CELLS))
 
-# CI sample, rebuilt afresh at two workers and compared byte for byte below the first
+# CI samples, rebuilt afresh at two workers and compared byte for byte below the first
 # comment with the committed files, which were built at eight
-SAMPLE_CELL := sky130_fd_sc_hd__dfrtp_1
-SAMPLE_CORNER := tt_025C_1v80
 SAMPLE_JOBS := 2
-SAMPLE_FILES := $(foreach kind,lib crossings,liberty/$(SAMPLE_CORNER)/$(SAMPLE_CELL).$(kind) \
-  $(BUILD)/rebuilt/liberty/$(SAMPLE_CORNER)/$(SAMPLE_CELL).$(kind))
+SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1 left-out/ss_100C_1v60/sky130_fd_sc_hd__dlclkp_4
+SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sample).$(kind) $(BUILD)/rebuilt/$(sample).$(kind)))
 
 .PHONY: deps build library left-out unit rebuilt signoff pending check kit-reference clean
 
@@ -28,13 +30,15 @@ build: deps
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target gipicap
 
 library: build
-	$(GIPICAP) characterise $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(WRITTEN)) \
-	  --out liberty --pending signoff/pending -j $(JOBS)
+	$(foreach corner,$(WRITTEN),$(GIPICAP) characterise $(addprefix --cell ,$(call written_cells,$(corner))) \
+	  --corner $(corner) --out liberty --pending signoff/pending -j $(JOBS) &&) true
 
-# left-out corners are still characterised, into build/, so that their medians can be measured
 left-out: build
-	$(if $(LEFT_OUT),$(GIPICAP) characterise $(addprefix --cell ,$(CELLS)) $(addprefix --corner ,$(LEFT_OUT)) \
-	  --out $(BUILD)/left-out/liberty --pending signoff/pending -j $(JOBS),@echo "no corner is left out")
+	$(foreach corner,$(LEFT_OUT),$(GIPICAP) characterise $(addprefix --cell ,$(CELLS)) --corner $(corner) \
+	  --out left-out --pending signoff/pending -j $(JOBS) &&) \
+	$(foreach corner,$(WRITTEN),$(if $(call left_out_cells,$(corner)),$(GIPICAP) characterise \
+	  $(addprefix --cell ,$(call left_out_cells,$(corner))) --corner $(corner) --out left-out \
+	  --pending signoff/pending -j $(JOBS) &&)) true
 
 unit: build
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
@@ -42,8 +46,9 @@ unit: build
 
 rebuilt: build
 	rm -rf $(BUILD)/rebuilt
-	$(GIPICAP) characterise --cell $(SAMPLE_CELL) --corner $(SAMPLE_CORNER) --out $(BUILD)/rebuilt/liberty \
-	  --cache $(BUILD)/rebuilt/cache --build $(BUILD)/rebuilt --pending signoff/pending -j $(SAMPLE_JOBS)
+	$(foreach sample,$(SAMPLES),$(GIPICAP) characterise --cell $(notdir $(sample)) --corner $(notdir $(patsubst %/,%,$(dir $(sample)))) \
+	  --out $(BUILD)/rebuilt/$(patsubst %/,%,$(dir $(patsubst %/,%,$(dir $(sample))))) --cache $(BUILD)/rebuilt/cache \
+	  --build $(BUILD)/rebuilt --pending signoff/pending -j $(SAMPLE_JOBS) &&) true
 	$(GIPICAP) compare $(SAMPLE_FILES)
 
 signoff:

@@ -12,6 +12,7 @@ import csv
 import json
 import math
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -83,6 +84,18 @@ def read_errors(path):
     return classes
 
 
+def cell_medians(path):
+    """Median of the absolute error of each cell, in percent, from the same file."""
+    read_errors(path)
+    cells = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        next(reader, None)
+        for row in reader:
+            cells.setdefault(row[0], []).append(abs(100.0 * (float(row[5]) - float(row[6])) / float(row[6])))
+    return {cell: (len(values), statistics.median(values)) for cell, values in sorted(cells.items())}
+
+
 def histogram(errors):
     """Counts below the first edge, between edges, and from the last edge up."""
     counts = [0] * (len(BINS) + 1)
@@ -141,8 +154,13 @@ def render(runs, costs, command, studies=()):
     labels = bin_labels()
     for label, folder, rows, errors, _ in runs:
         for corner, classes in errors:
-            lines += ["", f"## {label}, {corner}", "", f"Read from {folder}/models/reference.{corner}.csv.", "",
-                      "| Arc class | Entries | " + " | ".join(labels) + " |",
+            path = Path(folder) / "models" / f"reference.{corner}.csv"
+            lines += ["", f"## {label}, {corner}", "", f"Read from {folder}/models/reference.{corner}.csv. The median of "
+                      "each cell is that of the absolute errors of its entries, worked out here from the same file.", "",
+                      "| Cell | Entries | Median |", "|---|---|---|"]
+            for cell, (entries, median) in cell_medians(path).items():
+                lines.append(f"| {cell} | {entries} | {median:.1f} % |")
+            lines += ["", "| Arc class | Entries | " + " | ".join(labels) + " |",
                       "|---|---|" + "---|" * len(labels)]
             for (timing_type, table), values in sorted(classes.items()):
                 counts = histogram(values)

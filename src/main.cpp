@@ -12,9 +12,12 @@
 
 #include "cell/cell.h"
 #include "liberty/corner.h"
+#include "spice/deck.h"
 #include "spice/digest.h"
 #include "spice/engine.h"
 #include "timing/characterise.h"
+#include "timing/max_capacitance.h"
+#include "timing/pin_capacitance.h"
 #include "timing/pending.h"
 #include "views/lef.h"
 #include "views/liberty_writer.h"
@@ -104,6 +107,31 @@ int characterise_command(const Characterise& args) {
 
   std::vector<CellCornerResult> results = characterise(cells, corners, options, engine);
 
+  // INPUT PIN CAPACITANCE, ONE DECK PER CELL AND CORNER
+  // The input edge is the fastest slew of the cell's first arc, and the charge is taken over
+  // the ramp and the cell's base window, so that internal nodes have settled.
+  spice::DeckTemplates pin_templates = spice::load_deck_templates(args.decks, "pin_capacitance");
+  std::vector<spice::DeckSources> pin_sources;
+  pin_sources.reserve(results.size());
+  std::vector<PinCapacitanceDeck> pin_decks;
+  for (const CellCornerResult& result : results) {
+    const CellSpec& cell = *result.cell;
+    const Corner& corner = *result.corner;
+    pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options, cell),
+                                              options.ngspice_version, options.spiceinit));
+    const ArcSpec& first = cell.arcs.front();
+    PinCapacitanceDeck deck;
+    deck.cell = &cell;
+    deck.corner = &corner;
+    deck.templates = &pin_templates;
+    deck.sources = &pin_sources.back();
+    deck.ports = spice::subckt_ports(netlist_of(options, cell), cell.name);
+    deck.slew = delay_axes(corner, cell.name, first.pin, first.related_pin, first.timing_type).index_1.front();
+    deck.settle = cell.window.base_ns * 1e-9;
+    pin_decks.push_back(deck);
+  }
+  std::vector<std::map<int, spice::PointResult>> pin_points = engine.run(pin_capacitance_requests(pin_decks));
+
   std::vector<std::string> problems;
   if (!args.pending.empty()) problems = pending_problems(results, pending);
   for (const CellCornerResult& result : results) {
@@ -114,6 +142,12 @@ int characterise_command(const Characterise& args) {
     input.cell = result.cell;
     input.corner = result.corner;
     input.area = lef_area(lef, result.cell->name);
+    std::size_t index = &result - results.data();
+    for (const auto& [pin, figure] : pin_capacitance_results(pin_decks[index], pin_points[index])) {
+      input.capacitance[pin] = {figure.rise, figure.fall, figure.capacitance};
+      std::cout << "capacitance " << result.cell->name << " " << pin << " " << corner.spec.name << ": rise " << figure.rise
+                << " [" << figure.rise_state << "], fall " << figure.fall << " [" << figure.fall_state << "]\n";
+    }
 
     // INPUTS OF THE RUN
     std::vector<std::pair<std::string, std::string>> inputs = {
@@ -124,7 +158,7 @@ int characterise_command(const Characterise& args) {
         {corner.spec.liberty, spice::read_text(corner.kit_path)},
         {lef.filename().string(), spice::read_text(lef)},
         {"deck sources", result.sources}};
-    std::set<std::string> decks;
+    std::set<std::string> decks = {"pin_capacitance"};
     for (const ArcSpec& arc : result.cell->arcs) decks.insert(arc.deck);
     for (const std::string& deck : decks)
       for (const char* suffix : {".sp", ".point"}) {
@@ -153,6 +187,29 @@ int characterise_command(const Characterise& args) {
       std::cout << "LEFT OUT " << arc_key(*result.cell, corner, arc.arc) << "\n";
       for (const std::string& failure : arc.failures) std::cout << "  " << failure << "\n";
     }
+
+    // MAX_CAPACITANCE OF EACH OUTPUT, FROM OUR OWN TRANSITION TABLES
+    for (const PinSpec& pin : result.cell->pins) {
+      if (pin.direction != "output") continue;
+      std::vector<std::pair<std::string, const Table*>> transitions;
+      for (const ArcResult* arc : input.arcs) {
+        if (arc->arc.pin != pin.name) continue;
+        for (const auto& [name, table] : arc->tables)
+          if (name.find("transition") != std::string::npos) transitions.emplace_back(arc->arc.label() + " " + name, &table);
+      }
+      if (transitions.empty()) {
+        std::cout << "max_capacitance " << result.cell->name << " " << pin.name << " " << corner.spec.name
+                  << ": not written, no arc to the pin is written\n";
+        continue;
+      }
+      MaxCapacitance max = max_capacitance(transitions, corner.default_max_transition);
+      input.max_capacitance[pin.name] = max.load;
+      std::cout << "max_capacitance " << result.cell->name << " " << pin.name << " " << corner.spec.name << ": " << max.load
+                << " (" << (max.reached ? "where " + max.table + " at slew " + std::to_string(max.slew) + " reaches "
+                                        : "the largest load of " + max.table + ", where no transition reaches ")
+                << corner.default_max_transition << ")\n";
+    }
+
     fs::path folder = fs::path(args.out) / corner.spec.name;
     fs::create_directories(folder);
     write_file(folder / (result.cell->name + ".lib"), write_liberty(input));

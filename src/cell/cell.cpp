@@ -42,11 +42,14 @@ class Reader {
 }  // namespace
 
 std::string SideState::label() const {
-  if (levels.empty()) return "-";
+  std::map<std::string, std::string> shown;
+  for (const auto& [pin, level] : levels) shown[pin] = std::to_string(level);
+  if (!data.empty()) shown[data] = "data";
+  if (shown.empty()) return "-";
   std::string out;
-  for (const auto& [pin, level] : levels) {
+  for (const auto& [pin, value] : shown) {
     if (!out.empty()) out += ' ';
-    out += pin + "=" + std::to_string(level);
+    out += pin + "=" + value;
   }
   return out;
 }
@@ -96,7 +99,8 @@ CellSpec read_cell(const std::filesystem::path& path) {
   } catch (const toml::parse_error& error) {
     reader.fail(std::string(error.description()));
   }
-  reader.only(root, {"name", "window", "pin", "pg_pin", "ff", "arc"}, "the cell");
+  reader.only(root, {"name", "window", "pin", "pg_pin", "ff", "latch", "clock_gating_integrated_cell", "statetable", "arc"},
+              "the cell");
   CellSpec cell;
   cell.source = path;
   cell.name = reader.text(root, "name", "the cell");
@@ -116,7 +120,7 @@ CellSpec read_cell(const std::filesystem::path& path) {
   for (const toml::node& node : *pins) {
     const toml::table* table = node.as_table();
     if (!table) reader.fail("a [[pin]] is not a table");
-    reader.only(*table, {"name", "direction", "clock", "function", "node"}, "a [[pin]]");
+    reader.only(*table, {"name", "direction", "clock", "function", "state_function", "clock_gate", "node"}, "a [[pin]]");
     PinSpec pin;
     pin.name = reader.text(*table, "name", "a [[pin]]");
     pin.direction = reader.text(*table, "direction", "pin " + pin.name);
@@ -127,7 +131,14 @@ CellSpec read_cell(const std::filesystem::path& path) {
       pin.clock = *clock;
     }
     pin.function = reader.optional_text(*table, "function");
-    if (pin.direction == "output" && pin.function.empty()) reader.fail("output " + pin.name + " has no function");
+    pin.state_function = reader.optional_text(*table, "state_function");
+    if (pin.direction == "output" && pin.function.empty() == pin.state_function.empty())
+      reader.fail("output " + pin.name + " needs exactly one of function and state_function");
+    if (pin.direction == "input" && !(pin.function.empty() && pin.state_function.empty()))
+      reader.fail("input " + pin.name + " has a function");
+    pin.clock_gate = reader.optional_text(*table, "clock_gate");
+    if (!pin.clock_gate.empty() && pin.clock_gate != "clock" && pin.clock_gate != "enable" && pin.clock_gate != "out")
+      reader.fail("pin " + pin.name + ": clock_gate must be clock, enable or out");
     pin.node = reader.text(*table, "node", "pin " + pin.name);
     if (!names.insert(pin.name).second) reader.fail("pin " + pin.name + " is given twice");
     cell.pins.push_back(pin);
@@ -157,6 +168,42 @@ CellSpec read_cell(const std::filesystem::path& path) {
     spec.preset = reader.optional_text(*ff, "preset");
     cell.ff = spec;
   }
+
+  if (const toml::table* latch = root["latch"].as_table()) {
+    reader.only(*latch, {"state", "state_inverted", "enable", "data_in"}, "[latch]");
+    LatchSpec spec;
+    spec.state = reader.text(*latch, "state", "[latch]");
+    spec.state_inverted = reader.text(*latch, "state_inverted", "[latch]");
+    spec.enable = reader.text(*latch, "enable", "[latch]");
+    spec.data_in = reader.text(*latch, "data_in", "[latch]");
+    cell.latch = spec;
+  }
+  if (cell.ff && cell.latch) reader.fail("the cell has both [ff] and [latch]");
+
+  if (root.contains("clock_gating_integrated_cell")) {
+    cell.clock_gating = reader.text(root, "clock_gating_integrated_cell", "the cell");
+    if (cell.clock_gating != "latch_posedge") reader.fail("clock_gating_integrated_cell must be latch_posedge");
+  }
+  if (const toml::table* statetable = root["statetable"].as_table()) {
+    reader.only(*statetable, {"inputs", "internal", "table"}, "[statetable]");
+    StatetableSpec spec;
+    spec.inputs = reader.text(*statetable, "inputs", "[statetable]");
+    spec.internal = reader.text(*statetable, "internal", "[statetable]");
+    spec.table = reader.text(*statetable, "table", "[statetable]");
+    cell.statetable = spec;
+  }
+  if (!cell.clock_gating.empty()) {
+    for (const char* role : {"clock", "enable", "out"}) {
+      int count = 0;
+      for (const PinSpec& pin : cell.pins) count += pin.clock_gate == role;
+      if (count != 1) reader.fail(std::string("a clock gate needs one pin with clock_gate = \"") + role + "\"");
+    }
+  } else {
+    for (const PinSpec& pin : cell.pins)
+      if (!pin.clock_gate.empty()) reader.fail("pin " + pin.name + " has clock_gate but the cell is no clock gate");
+  }
+  for (const PinSpec& pin : cell.pins)
+    if (!pin.state_function.empty() && !cell.statetable) reader.fail("pin " + pin.name + " has a state_function but the cell has no [statetable]");
 
   const toml::array* arcs = root["arc"].as_array();
   if (!arcs || arcs->empty()) reader.fail("the cell has no [[arc]]");
@@ -190,14 +237,22 @@ CellSpec read_cell(const std::filesystem::path& path) {
           std::string pin(key.str());
           if (cell.pin(pin).direction != "input" || pin == arc.related_pin)
             reader.fail("arc " + arc.label() + ": side pin " + pin + " is not another input");
+          if (value.value<std::string>() == std::optional<std::string>("data")) {
+            if (!state.data.empty()) reader.fail("arc " + arc.label() + ": a side state has two data pins");
+            state.data = pin;
+            continue;
+          }
           auto level = value.value<int64_t>();
-          if (!level || (*level != 0 && *level != 1)) reader.fail("arc " + arc.label() + ": side level of " + pin + " must be 0 or 1");
+          if (!level || (*level != 0 && *level != 1))
+            reader.fail("arc " + arc.label() + ": side level of " + pin + " must be 0, 1 or \"data\"");
           state.levels[pin] = static_cast<int>(*level);
         }
         arc.side_states.push_back(state);
       }
     }
     if (arc.side_states.empty()) arc.side_states.push_back(SideState{});
+    const std::string& function = cell.pin(arc.pin).function;
+    arc.inverting = (cell.ff && function == cell.ff->state_inverted) || (cell.latch && function == cell.latch->state_inverted);
     cell.arcs.push_back(arc);
   }
   return cell;

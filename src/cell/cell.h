@@ -12,8 +12,10 @@ struct PinSpec {
   std::string name;
   std::string direction;  // input or output
   bool clock = false;
-  std::string function;   // outputs
-  std::string node;       // node of the deck templates
+  std::string function;        // outputs
+  std::string state_function;  // outputs of a statetable cell
+  std::string clock_gate;      // clock, enable or out, on an integrated clock gate
+  std::string node;            // node of the deck templates
 };
 
 struct PgPinSpec {
@@ -28,10 +30,23 @@ struct FfSpec {
   std::string clear, preset;
 };
 
-// levels of the side pins during one arc's measurement, by pin name
+struct LatchSpec {
+  std::string state, state_inverted;
+  std::string enable, data_in;
+};
+
+struct StatetableSpec {
+  std::string inputs;    // "CLK GATE"
+  std::string internal;  // internal node, "M0"
+  std::string table;
+};
+
+// Levels of the side pins during one arc's measurement, by pin name. The data pin, if
+// any, carries the value that the cell stores, as the deck's stimulus moves it.
 struct SideState {
   std::map<std::string, int> levels;
-  std::string label() const;  // "CLK=0 D=1", or "-" for none
+  std::string data;
+  std::string label() const;  // "CLK=0 D=1", "SCE=1 SCD=data", or "-" for none
 };
 
 struct ArcSpec {
@@ -43,6 +58,7 @@ struct ArcSpec {
   std::vector<std::string> tables;  // cell_rise, rise_transition, cell_fall, fall_transition
   std::vector<SideState> side_states;
   std::string label() const;        // "CLK->Q rising_edge"
+  bool inverting = false;           // the pin drives the inverted state, so its edges swap in the decks
 
   // crossing times the deck prints beside each delay: rise_slew_lower and rise_slew_upper
   // for cell_rise, fall_slew_upper and fall_slew_lower for cell_fall
@@ -65,6 +81,9 @@ struct CellSpec {
   std::vector<PinSpec> pins;
   std::vector<PgPinSpec> pg_pins;
   std::optional<FfSpec> ff;
+  std::optional<LatchSpec> latch;
+  std::string clock_gating;  // clock_gating_integrated_cell, "latch_posedge"
+  std::optional<StatetableSpec> statetable;
   std::vector<ArcSpec> arcs;
   Window window;
   std::filesystem::path source;

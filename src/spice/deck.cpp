@@ -26,11 +26,22 @@ DeckTemplates load_deck_templates(const fs::path& folder, const std::string& nam
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream words(line);
-    std::string star, key;
+    std::string star, key, word;
     int count = 0;
-    if (words >> star >> key >> count && star == "*" && key == "windows") templates.windows = count;
+    if (!(words >> star >> key) || star != "*") continue;
+    if (key == "windows" && words >> count) templates.windows = count;
+    if ((key == "rise" || key == "fall") && words >> word >> count && word == "window")
+      (key == "rise" ? templates.rise_window : templates.fall_window) = count;
   }
   if (templates.windows <= 0) throw std::runtime_error("deck template " + name + ".sp has no '* windows N' line");
+  for (int window : {templates.rise_window, templates.fall_window})
+    if (window < 0 || window >= templates.windows)
+      throw std::runtime_error("deck template " + name + ".sp names an output window outside its windows");
+  for (const Template* part : {&templates.body, &templates.point})
+    for (const std::string& field : part->fields())
+      if ((field == "rise_at" && !templates.rise_window) || (field == "fall_at" && !templates.fall_window))
+        throw std::runtime_error("deck template " + name + " uses " + field + " but has no '* " + field.substr(0, 4) +
+                                 " window N' line");
   return templates;
 }
 
@@ -126,6 +137,14 @@ std::string render_deck(const DeckContext& c, const std::vector<DeckPoint>& poin
     v.volts("slew_high_rise", vdd * t.slew_upper_rise / 100.0);
     v.volts("slew_low_fall", vdd * t.slew_lower_fall / 100.0);
     v.volts("slew_high_fall", vdd * t.slew_upper_fall / 100.0);
+    v.text("out", c.cell->node(c.arc->pin));
+    v.text("related", c.cell->node(c.arc->related_pin));
+    if (c.templates->rise_window) {
+      int rise = c.arc->inverting ? c.templates->fall_window : c.templates->rise_window;
+      int fall = c.arc->inverting ? c.templates->rise_window : c.templates->fall_window;
+      v.seconds("rise_at", rise * s.window);
+      v.seconds("fall_at", fall * s.window);
+    }
     blocks += c.templates->point.render(v, true);
   }
 
@@ -151,8 +170,33 @@ std::string render_deck(const DeckContext& c, const std::vector<DeckPoint>& poin
   v.volts("vdd", vdd);
   v.text("instance", instance);
   v.text("params", params);
-  for (const auto& [pin, level] : c.state->levels) v.volts("side_" + pin, level ? vdd : 0.0);
   v.text("points", blocks);
+
+  // NODES OF THE ARC, FOR TEMPLATES THAT NAME THEM
+  std::vector<std::string> fields = c.templates->body.fields();
+  auto uses = [&](const std::string& field) { return std::find(fields.begin(), fields.end(), field) != fields.end(); };
+  for (const auto& [pin, level] : c.state->levels) {
+    if (uses("side_" + pin)) {
+      v.volts("side_" + pin, level ? vdd : 0.0);
+    } else if (!uses("sources")) {
+      throw std::runtime_error(c.arc->deck + " sets no level for side pin " + pin);
+    }
+  }
+  if (uses("out")) v.text("out", c.cell->node(c.arc->pin));
+  if (uses("related")) v.text("related", c.cell->node(c.arc->related_pin));
+  if (uses("data")) {
+    if (c.state->data.empty()) throw std::runtime_error(c.arc->deck + " needs a data pin in side state " + c.state->label());
+    v.text("data", c.cell->node(c.state->data));
+  }
+  if (uses("sources")) {
+    std::string sources;
+    for (const auto& [pin, level] : c.state->levels) {
+      std::string node = c.cell->node(pin);
+      sources += "vside_" + node + " " + node + " 0 " + format_si(level ? vdd : 0.0) + "\n";
+    }
+    if (!sources.empty()) sources.pop_back();
+    v.text("sources", sources.empty() ? "* no side pins" : sources);
+  }
   return c.templates->body.render(v);
 }
 

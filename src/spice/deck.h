@@ -18,6 +18,9 @@ struct DeckTemplates {
   Template body;
   Template point;
   int windows = 0;  // stimulus windows in one transient, from the "* windows N" line
+  // windows in which a non-inverting output rises and falls ("* rise window N"), or 0
+  int rise_window = 0;
+  int fall_window = 0;
 };
 
 DeckTemplates load_deck_templates(const std::filesystem::path& folder, const std::string& name);

@@ -129,6 +129,7 @@ std::string write_liberty(const LibertyCell& input) {
 
   out << "  cell (\"" << cell.name << "\") {\n";
   out << "    area : " << number(input.area) << ";\n";
+  if (!cell.clock_gating.empty()) out << "    clock_gating_integrated_cell : \"" << cell.clock_gating << "\";\n";
   if (cell.ff) {
     const FfSpec& ff = *cell.ff;
     out << "    ff (\"" << ff.state << "\", \"" << ff.state_inverted << "\") {\n";
@@ -136,6 +137,13 @@ std::string write_liberty(const LibertyCell& input) {
     out << "      clocked_on : \"" << ff.clocked_on << "\";\n";
     out << "      next_state : \"" << ff.next_state << "\";\n";
     if (!ff.preset.empty()) out << "      preset : \"" << ff.preset << "\";\n";
+    out << "    }\n";
+  }
+  if (cell.latch) {
+    const LatchSpec& latch = *cell.latch;
+    out << "    latch (\"" << latch.state << "\", \"" << latch.state_inverted << "\") {\n";
+    out << "      data_in : \"" << latch.data_in << "\";\n";
+    out << "      enable : \"" << latch.enable << "\";\n";
     out << "    }\n";
   }
   for (const PgPinSpec& pg : cell.pg_pins) {
@@ -148,7 +156,20 @@ std::string write_liberty(const LibertyCell& input) {
     out << "    pin (\"" << pin.name << "\") {\n";
     out << "      direction : \"" << pin.direction << "\";\n";
     if (pin.clock) out << "      clock : \"true\";\n";
+    if (!pin.clock_gate.empty()) out << "      clock_gate_" << pin.clock_gate << "_pin : \"true\";\n";
+    if (pin.direction == "input") {
+      auto found = input.capacitance.find(pin.name);
+      if (found == input.capacitance.end()) throw std::runtime_error(cell.name + " pin " + pin.name + " has no measured capacitance");
+      out << "      capacitance : " << number(found->second.capacitance) << ";\n";
+      out << "      rise_capacitance : " << number(found->second.rise) << ";\n";
+      out << "      fall_capacitance : " << number(found->second.fall) << ";\n";
+    }
     if (!pin.function.empty()) out << "      function : \"" << pin.function << "\";\n";
+    if (!pin.state_function.empty()) out << "      state_function : \"" << pin.state_function << "\";\n";
+    if (pin.direction == "output") {
+      auto found = input.max_capacitance.find(pin.name);
+      if (found != input.max_capacitance.end()) out << "      max_capacitance : " << number(found->second) << ";\n";
+    }
     out << "      related_power_pin : \"" << power << "\";\n";
     out << "      related_ground_pin : \"" << ground << "\";\n";
     for (const ArcResult* arc : input.arcs) {
@@ -161,6 +182,16 @@ std::string write_liberty(const LibertyCell& input) {
         write_table(out, name, template_name(arc->arc), arc->tables.at(name), "        ");
       out << "      }\n";
     }
+    out << "    }\n";
+  }
+  if (cell.statetable) {
+    const StatetableSpec& table = *cell.statetable;
+    out << "    pin (\"" << table.internal << "\") {\n";
+    out << "      direction : \"internal\";\n";
+    out << "      internal_node : \"" << table.internal << "\";\n";
+    out << "    }\n";
+    out << "    statetable (\"" << table.inputs << "\", \"" << table.internal << "\") {\n";
+    out << "      table : \"" << table.table << "\";\n";
     out << "    }\n";
   }
   out << "  }\n";

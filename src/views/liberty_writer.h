@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -10,12 +11,18 @@
 
 namespace gipicap {
 
+struct InputCapacitance {
+  double rise = 0, fall = 0, capacitance = 0;  // library capacitance unit
+};
+
 struct LibertyCell {
   const CellSpec* cell = nullptr;
   const Corner* corner = nullptr;
   double area = 0;                      // square microns, from the kit's LEF
   std::vector<const ArcResult*> arcs;   // arcs that passed; the others are left out
   std::string provenance;               // the first comment: who wrote it and from which run
+  std::map<std::string, InputCapacitance> capacitance;  // every input pin
+  std::map<std::string, double> max_capacitance;        // every output pin
 };
 
 std::string library_name(const CellSpec& cell, const Corner& corner);

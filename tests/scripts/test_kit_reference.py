@@ -48,6 +48,21 @@ class HistogramTest(unittest.TestCase):
         self.assertAlmostEqual(classes[("clear", "cell_fall")][0], 50.0)
 
 
+    def test_cell_medians_by_hand(self):
+        # cellx: 10, 10.1, 50 and 50 % off, median 30.05; celly: 20 and 40 % off, median 30
+        with Scratch() as folder:
+            text = (CASES / "run" / "models" / "reference.tt_025C_1v80.csv").read_text()
+            path = write(folder / "reference.csv", text + "celly,CLK-Q,rising_edge,cell_rise,0 0,120,100\n"
+                         "celly,CLK-Q,rising_edge,cell_fall,0 0,60,100\n")
+            medians = report.cell_medians(path)
+            self.assertEqual(list(medians), ["cellx", "celly"])
+            self.assertEqual(medians["cellx"][0], 4)
+            self.assertAlmostEqual(medians["cellx"][1], 30.05)
+            self.assertAlmostEqual(medians["celly"][1], 30.0)
+            with self.assertRaises(report.ReportError):
+                report.cell_medians(write(folder / "garbled.csv", HEADER + "a,b,c,d,e,1x,2\n"))
+
+
 class InputTest(unittest.TestCase):
     def test_garbled_csv_fails(self):
         with Scratch() as folder:

@@ -92,7 +92,102 @@ TEST_CASE("cell: side state on an output fails", "[cell]") {
 
 TEST_CASE("cell: side level of 2 fails", "[cell]") {
   CHECK_THROWS_MATCHES(read_cell(cell_case("side_level_2")), InputError,
-                       MessageMatches(ContainsSubstring("0 or 1")));
+                       MessageMatches(ContainsSubstring("must be 0, 1")));
+}
+
+TEST_CASE("cell: side level that is another word fails", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("side_level_word")), InputError,
+                       MessageMatches(ContainsSubstring("must be 0, 1")));
+}
+
+TEST_CASE("cell: a data pin in a side state is named in its label", "[cell]") {
+  CellSpec cell = read_cell(cell_case("data_side_state"));
+  const gipicap::SideState& state = cell.arcs.at(0).side_states.at(0);
+  CHECK(state.data == "D");
+  CHECK(state.levels == std::map<std::string, int>{{"CLK", 0}});
+  CHECK(state.label() == "CLK=0 D=data");
+}
+
+TEST_CASE("cell: two data pins in one side state fail", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("two_data_pins")), InputError,
+                       MessageMatches(ContainsSubstring("two data pins")));
+}
+
+TEST_CASE("cell: scan flop has four side states, two for each data path", "[cell]") {
+  CellSpec cell = read_cell(source / "cells/sky130_fd_sc_hd__sdfxtp_4.toml");
+  REQUIRE(cell.ff);
+  CHECK(cell.ff->next_state == "(D&!SCE) | (SCD&SCE)");
+  REQUIRE(cell.arcs.size() == 1);
+  const gipicap::ArcSpec& arc = cell.arcs[0];
+  CHECK_FALSE(arc.inverting);
+  REQUIRE(arc.side_states.size() == 4);
+  CHECK(arc.side_states[0].label() == "D=data SCD=0 SCE=0");
+  CHECK(arc.side_states[1].label() == "D=data SCD=1 SCE=0");
+  CHECK(arc.side_states[2].label() == "D=0 SCD=data SCE=1");
+  CHECK(arc.side_states[3].label() == "D=1 SCD=data SCE=1");
+}
+
+TEST_CASE("cell: the inverted output of a flop swaps its edges", "[cell]") {
+  CellSpec cell = read_cell(source / "cells/sky130_fd_sc_hd__dfxbp_2.toml");
+  REQUIRE(cell.arcs.size() == 2);
+  CHECK(cell.arcs[0].label() == "CLK->Q rising_edge");
+  CHECK_FALSE(cell.arcs[0].inverting);
+  CHECK(cell.arcs[1].label() == "CLK->Q_N rising_edge");
+  CHECK(cell.arcs[1].inverting);
+}
+
+TEST_CASE("cell: latch with an active-low gate", "[cell]") {
+  CellSpec cell = read_cell(source / "cells/sky130_fd_sc_hd__dlxtn_2.toml");
+  CHECK_FALSE(cell.ff);
+  REQUIRE(cell.latch);
+  CHECK(cell.latch->enable == "!GATE_N");
+  CHECK(cell.latch->data_in == "D");
+  REQUIRE(cell.arcs.size() == 2);
+  CHECK(cell.arcs[0].label() == "GATE_N->Q falling_edge");
+  CHECK(cell.arcs[0].side_states.at(0).data == "D");
+  CHECK(cell.arcs[1].label() == "D->Q combinational");
+  CHECK(cell.arcs[1].side_states.at(0).label() == "GATE_N=0");
+}
+
+TEST_CASE("cell: clock gate with its statetable and pin roles", "[cell]") {
+  CellSpec cell = read_cell(source / "cells/sky130_fd_sc_hd__dlclkp_4.toml");
+  CHECK(cell.clock_gating == "latch_posedge");
+  REQUIRE(cell.statetable);
+  CHECK(cell.statetable->inputs == "CLK GATE");
+  CHECK(cell.statetable->internal == "M0");
+  CHECK(cell.pin("CLK").clock_gate == "clock");
+  CHECK(cell.pin("GATE").clock_gate == "enable");
+  CHECK(cell.pin("GCLK").clock_gate == "out");
+  CHECK(cell.pin("GCLK").state_function == "(CLK*M0)");
+  CHECK(cell.pin("GCLK").function.empty());
+  REQUIRE(cell.arcs.size() == 1);
+  CHECK(cell.arcs[0].label() == "CLK->GCLK combinational");
+  CHECK(cell.arcs[0].side_states.at(0).label() == "GATE=1");
+}
+
+TEST_CASE("cell: ff and latch together fail", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("ff_and_latch")), InputError,
+                       MessageMatches(ContainsSubstring("both [ff] and [latch]")));
+}
+
+TEST_CASE("cell: clock gate without its pin roles fails", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("clock_gate_without_roles")), InputError,
+                       MessageMatches(ContainsSubstring("clock_gate")));
+}
+
+TEST_CASE("cell: clock gate role on a cell that is no clock gate fails", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("clock_gate_role_without_gate")), InputError,
+                       MessageMatches(ContainsSubstring("no clock gate")));
+}
+
+TEST_CASE("cell: state_function without a statetable fails", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("state_function_without_table")), InputError,
+                       MessageMatches(ContainsSubstring("statetable")));
+}
+
+TEST_CASE("cell: function and state_function together fail", "[cell]") {
+  CHECK_THROWS_MATCHES(read_cell(cell_case("function_and_state_function")), InputError,
+                       MessageMatches(ContainsSubstring("exactly one")));
 }
 
 TEST_CASE("cell: output without function fails", "[cell]") {

@@ -107,6 +107,8 @@ std::string liberty_of(const Run& run) {
   input.corner = result.corner;
   input.area = 25.024;
   input.provenance = "engine test";
+  for (const PinSpec& pin : result.cell->pins)
+    if (pin.direction == "input") input.capacitance[pin.name] = {0.0018, 0.0017, 0.00175};
   for (const ArcResult& arc : result.arcs)
     if (arc.ok) input.arcs.push_back(&arc);
   return write_liberty(input);

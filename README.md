@@ -27,14 +27,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Cells and corners
 
-| Cell | Kind | Arcs | State |
+| Cell | Kind | Arcs | Side states simulated |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | flop, active-low asynchronous clear | CLK→Q rising_edge, RESET_B→Q clear (slowest of the four CLK and D levels) | characterised |
-| sky130_fd_sc_hd__sdfxtp_4 | scan flop | CLK→Q rising_edge, slowest SCE state | pending |
-| sky130_fd_sc_hd__edfxtp_1 | enable flop | CLK→Q rising_edge with DE=1 | pending |
-| sky130_fd_sc_hd__dlxtn_2 | latch, active-low gate | GATE_N→Q, D→Q | pending |
-| sky130_fd_sc_hd__dlclkp_4 | clock gate | CLK→GCLK (the cell has no GATE→GCLK path, so GATE is constrained against CLK) | pending |
-| sky130_fd_sc_hd__dfxbp_2 | flop, two outputs | CLK→Q, CLK→Q_N rising_edge | pending |
+| sky130_fd_sc_hd__dfrtp_1 | flop, active-low asynchronous clear | CLK→Q rising_edge, RESET_B→Q clear | clear: the four levels of CLK and D |
+| sky130_fd_sc_hd__sdfxtp_4 | scan flop | CLK→Q rising_edge | SCE at each level, with the unselected data pin at each level |
+| sky130_fd_sc_hd__edfxtp_1 | enable flop | CLK→Q rising_edge | DE=1 |
+| sky130_fd_sc_hd__dlxtn_2 | latch, active-low gate | GATE_N→Q falling_edge, D→Q combinational | D→Q with GATE_N=0 |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate, latch_posedge | CLK→GCLK combinational, positive_unate | GATE=1 |
+| sky130_fd_sc_hd__dfxbp_2 | flop, two outputs | CLK→Q and CLK→Q_N rising_edge | none |
+
+The clock gate has no timing path from GATE to GCLK. Its latch holds GATE while CLK is high, and GCLK is low while CLK is low, so the GCLK edge that a user means by "gate to gated clock" is the one that follows CLK once GATE has been captured. It is written as the CLK→GCLK arc, and GATE is constrained against the rising edge of CLK (the constraints are not built yet). Where a cell allows several side states, every state is simulated and each table keeps the slowest. The four-finger output stages of sdfxtp_4 and dlclkp_4 are simulated as drawn, since the decks include the kit's netlist unchanged.
 
 | Corner | Model section | VDD | Temperature | Kit Liberty |
 |---|---|---|---|---|
@@ -62,6 +64,12 @@ No netlist meets its bound at ss, and all three lean fast against the kit there.
 Each arc is simulated in decks of up to 48 points. A deck loads the models once and then, in a `.control` loop, sets each point with `alterparam`, runs one transient and prints one `gipicap point=N name=value` line for each measure. The input edge is a straight ramp whose 0 to 100 % time is the table slew divided by the span of the slew thresholds, which are read from the kit header of the corner. Delays are taken between the 50 % crossings and slews between the 20 % and 80 % crossings.
 
 A clock-to-output deck first holds the clear, releases it and captures a high and then a low D, so that both output edges are real transitions with settled data. The clear deck captures a high D and then drops RESET_B with CLK and D at each of their four levels, and the table keeps the slowest.
+
+The flops without a clear use one deck (`flop_capture`). CLK first captures a low data pin, so that the flop starts from a known state, and then captures a high and a low one. The data pin of a side state is the one that the function selects (D, or SCD on the scan flop with SCE=1), and the other inputs hold their levels. An inverted output such as Q_N is timed on the other capture. The latch deck (`latch_open_low`) closes the gate, moves D and opens the gate again for each output edge. The latch's D→Q arc and the clock gate's CLK→GCLK arc use one combinational deck, in which the related pin rises and falls while the side pins hold their levels. Every measure is taken after the start of its own stimulus window, so an earlier edge of the same output is never counted.
+
+Input pin capacitance is measured in ngspice as charge over swing, in one deck per cell and corner. Each input in turn rises and falls twice with the fastest slew of the cell's grid while the other inputs hold one of their level combinations, and the charge that its source delivers over the second rise and the second fall, each with the ramp and the cell's base window of settling, is divided by VDD. Each of `rise_capacitance` and `fall_capacitance` keeps its largest value over the combinations, and `capacitance` is their mean. Because the charge is taken until the internal nodes have settled, the rise and fall figures of one combination come out nearly equal. The charge is integrated inside the transient by a behavioural source into 1 F.
+
+`max_capacitance` of each output is the smallest load at which any row of any of its written transition tables reaches the library's `default_max_transition`, found by linear interpolation along the load axis, as the table is looked up. When no row reaches it, the largest load of the table is written, because the table says nothing beyond it.
 
 Each point is judged on its own. A point with a missing, garbled or non-finite measure or an `Error` line of its own is run once more alone, with every stimulus window doubled. A point that fails again leaves its arc out of the written library, listed by cell, arc, corner, slew and load. `gipicap characterise --pending signoff/pending` stops with an error when a left-out arc has no row on the pending list, under the key `arc:CELL/CORNER/RELATED_PIN/PIN/TIMING_TYPE`, or when a listed arc passes.
 
