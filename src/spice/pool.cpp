@@ -1,6 +1,7 @@
 #include "spice/pool.h"
 
 #include <fcntl.h>
+#include <sys/file.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -81,6 +82,20 @@ std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const Po
   std::vector<RunOutput> results(decks.size());
   if (decks.empty()) return results;
   int workers = std::max(1, std::min<int>(options.workers, static_cast<int>(decks.size())));
+
+  // Two runs in one folder would read each other's logs, so the second one stops here.
+  fs::create_directories(options.runs);
+  std::string lock_path = (options.runs / "lock").string();
+  int lock = open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+  if (lock < 0) throw std::runtime_error("job pool: cannot open " + lock_path);
+  if (flock(lock, LOCK_EX | LOCK_NB) != 0) {
+    close(lock);
+    throw std::runtime_error("job pool: another run holds " + options.runs.string() + "; give each run its own --build");
+  }
+  struct Unlock {
+    int fd;
+    ~Unlock() { close(fd); }
+  } unlock{lock};
 
   std::vector<std::string> environment;
   for (char** entry = environ; *entry; ++entry) {
