@@ -1,4 +1,4 @@
-/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80 on 8 workers at commit c9fea7b6f0d0; inputs sha256 1b827fe91ef8acae24fd12604d61dd3fc7bdf0df7cb7733eff64b78ada04a21c (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, area from the kit's LEF. */
+/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80 on 8 workers at commit 5c544413c9c3 with uncommitted changes; inputs sha256 b83d0e044f6e83671a3ed9f67e048ba33dfa0f42af663cb463a00d4a8b2ee487 (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, area from the kit's LEF. */
 library ("gipicap_tt_025C_1v80_sky130_fd_sc_hd__dfrtp_1") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -70,22 +70,32 @@ library ("gipicap_tt_025C_1v80_sky130_fd_sc_hd__dfrtp_1") {
     pin ("CLK") {
       direction : "input";
       clock : "true";
+      capacitance : 0.0013311750;
+      rise_capacitance : 0.0013311800;
+      fall_capacitance : 0.0013311700;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : "input";
+      capacitance : 0.0010901700;
+      rise_capacitance : 0.0010901800;
+      fall_capacitance : 0.0010901600;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("RESET_B") {
       direction : "input";
+      capacitance : 0.0018659300;
+      rise_capacitance : 0.0018659900;
+      fall_capacitance : 0.0018658700;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("Q") {
       direction : "output";
       function : "IQ";
+      max_capacitance : 0.1421452350;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       timing () {

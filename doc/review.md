@@ -7,7 +7,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | No. | Finding | Covered by | State |
 |---|---|---|---|
 | R1 | Slew axis from the driver waveform | "corner: dfrtp_1 delay axes at tt are its own delay tables" and "corner: dfrtp_1 delay axes at ss differ from tt" (`unit/test_corner.cpp`); `gipicap characterise` takes every arc's axes from the cell's own delay tables | built, tested |
-| R2 | Parallel fingers summed into one device | `spec:device:fit` and the seed parameter rows | pending |
+| R2 | Parallel fingers summed into one device | The decks include the kit's netlist unchanged, so the four-finger output stages of sdfxtp_4 and dlclkp_4 are characterised as drawn; the device fit stands as `spec:device:fit` and the seed parameter rows | built in part |
 | R3 | D2M sink delay behind a slow ramp | `spec:timing:sink_response`, with the sink waveform rule of the design notes | pending |
 | R4 | Cells mapped by abc on timed paths | `spec:design:paths` | pending |
 | R5 | Worst-corner hold took the smallest value | `spec:view:datasheet` | pending |
@@ -41,7 +41,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | No. | Finding | Covered by | State |
 |---|---|---|---|
 | T1 | The Ceff stage's crossings and r_DS lived only in `build/` | Crossing tables are written by `make library` and committed beside each Liberty file (repair 8); the r_DS files stand with `spec:device:r_ds` | built in part |
-| T2 | The five-cell build would run before the deck change that adds crossings | The crossings were added to the decks, and refinement repaired at its count, before any other cell was characterised | done |
+| T2 | The five-cell build would run before the deck change that adds crossings | The crossings were added to the decks, and refinement repaired at its count, before any other cell was characterised; every cell's crossing tables are written beside its Liberty file | done |
 | T3 | The orders together brought CI near its budget | CI rebuilds one sample at two workers and compares it byte for byte with the committed files built at eight (repair 5); the CI time is in the performance report | built |
 | T4 | A delay error grows several times as a Ceff error | `spec:timing:ceff` | pending |
 | T5 | Step 2 of the Ceff iteration estimated the 20 % crossing from the slew | The crossing tables exist (repair 8); the test that a stored 20 % crossing drives the fit stands with `spec:timing:ceff` | pending |
@@ -55,3 +55,16 @@ Each finding of the design review of the first plan, and each repair that the fi
 | S3 | No stage owned the receivers' pin capacitance | `tests/cases/receiver_pins/run`; `spec:review:receiver_pins` | rule written, pending |
 | S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; `spec:review:net_slews` and `spec:review:driver_slew_fit` | rule written, pending |
 | S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
+
+## The five other cells
+
+| Part | Covered by | State |
+|---|---|---|
+| Scan, enable and two-output flops, the latch and the clock gate at both corners | `cells/*.toml` with the decks `flop_capture`, `latch_open_low` and `combinational`; "cell: …" (`unit/test_cell.cpp`) and "deck: …" (`unit/test_deck.cpp`), among them the inverted output timed on the other capture and each scan side state driving its own data pin; the written tt library and the left-out ss files, with signoff's arcs check of both in the kit reference report | built, tested |
+| Liberty groups: `ff` with its next_state, `latch` with enable and data_in, the clock gate's `clock_gating_integrated_cell`, `statetable`, internal pin, `state_function` and pin roles | "liberty writer: …" (`unit/test_liberty_writer.cpp`); signoff's liberty and logic checks in `signoff run signoff/gipicap.toml` | built, tested |
+| Every side state simulated and the slowest written | "slowest_state: each table keeps its largest value in either order" and "slowest_state: the crossings of an edge come from the state of its largest delay" (`unit/test_refine.cpp`); sdfxtp_4 runs four states (SCE at each level, the unselected data pin at each level) | built, tested |
+| Input pin capacitance, charge over swing, rise and fall, every input of every cell | "pin capacitance: …" (`unit/test_pin_capacitance.cpp`), with a stand-in of known capacitors through the same deck and engine; "pin capacitance: the committed dfrtp_1 RESET_B figure agrees with a run apart" (`unit/test_pin_capacitance_simulated.cpp`); signoff's arcs check compares each figure within a factor of 1.35 | built, tested; one listed miss, `spec:pin:capacitance_history` |
+| `max_capacitance` from our own transition tables at `default_max_transition` | "max_capacitance: …" (`unit/test_max_capacitance.cpp`), with loads just past and just inside the limit and the smallest over rows and tables in both orders; "max_capacitance: the committed dfrtp_1 figure gives the transition limit in a run apart" (`unit/test_max_capacitance_simulated.cpp`) | built, tested |
+| Two runs sharing one run folder read each other's logs | Found while building this library: 279 ss points of the dfrtp_1 clear arc failed when a second run used the same `build/runs`, and no bad value was kept. The pool now holds a lock on its run folder, "pool: a second run in the same run folder stops before it starts" (`unit/test_pool.cpp`) | fixed, tested |
+| The CI sample grows by a clock-gate arc at ss | `make rebuilt` rebuilds dlclkp_4 at ss_100C_1v60 beside dfrtp_1 at tt and compares both with the committed files; the CI time is in the performance report | built |
+| Medians per corner and histograms per arc class over the whole library | `make kit-reference`, written to the kit reference report, with each cell's median worked out from signoff's CSV; `test_cell_medians_by_hand` (`scripts/test_kit_reference.py`) | built, tested |
