@@ -1,4 +1,4 @@
-/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dlclkp_4 --corner ss_100C_1v60 on 8 workers at commit 95b138c1bf25 with uncommitted changes; inputs sha256 dc48b7fc3f37f24a943aa483fefb34b97feeed0546de17837187b32153761324 (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib, area from the kit's LEF. */
+/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dlclkp_4 --corner ss_100C_1v60 on 8 workers at commit 7dc7d94ae3ea with uncommitted changes; inputs sha256 db296df5af66f8090ededf9bc943eaf38503e29724ae02e8de5841713a96693d (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section ss, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__ss_100C_1v60.lib, area from the kit's LEF. */
 library ("gipicap_ss_100C_1v60_sky130_fd_sc_hd__dlclkp_4") {
   technology ("cmos");
   delay_model : "table_lookup";
@@ -107,14 +107,14 @@ library ("gipicap_ss_100C_1v60_sky130_fd_sc_hd__dlclkp_4") {
         rise_transition ("delay_CLK_GCLK_combinational") {
           index_1 ("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.3753181175, 0.4862466212, 0.6299610000, 1.0573721596, 1.7747700000, 2.2993181119, 2.9789008040, 3.8593398425, 5.0000000000");
           index_2 ("0.0005000000, 0.0006889541, 0.0009493155, 0.0013080697, 0.0018024000, 0.0024835397, 0.0034220870, 0.0047153179, 0.0064972700, 0.0089526362, 0.0123359033, 0.0169977320, 0.0234213000, 0.0322724018, 0.0444684077, 0.0844291000, 0.1602994453, 0.3043490000, 0.5778471899, 1.0971200000");
-          values ("0.0291249000, 0.0299290000, 0.0310599000, 0.0326200000, 0.0347270000, 0.0375861000, 0.0412745000, 0.0461758000, 0.0525473000, 0.0610673000, 0.0725945000, 0.0881929000, 0.1097080000, 0.1394150000, 0.1812020000, 0.3214900000, 0.5920070000, 1.1086500000, 2.0866800000, 3.9462500000", \
-            "0.0290710000, 0.0299347000, 0.0310734000, 0.0327098000, 0.0347399000, 0.0375971000, 0.0412634000, 0.0461212000, 0.0525485000, 0.0610837000, 0.0725260000, 0.0881712000, 0.1096560000, 0.1394130000, 0.1812510000, 0.3213980000, 0.5920940000, 1.1078100000, 2.0870800000, 3.9457800000", \
-            "0.0290339000, 0.0298933000, 0.0310630000, 0.0326647000, 0.0347654000, 0.0376261000, 0.0412978000, 0.0461523000, 0.0525365000, 0.0610686000, 0.0725574000, 0.0882434000, 0.1097010000, 0.1394210000, 0.1812320000, 0.3212410000, 0.5921750000, 1.1078100000, 2.0869400000, 3.9458800000", \
-            "0.0292959000, 0.0302295000, 0.0313628000, 0.0329246000, 0.0350224000, 0.0378290000, 0.0415661000, 0.0463827000, 0.0527725000, 0.0612661000, 0.0728132000, 0.0883669000, 0.1097940000, 0.1395830000, 0.1814400000, 0.3215090000, 0.5914980000, 1.1073000000, 2.0868300000, 3.9460600000", \
-            "0.0322077000, 0.0329534000, 0.0342376000, 0.0357787000, 0.0378837000, 0.0406701000, 0.0442785000, 0.0491321000, 0.0553210000, 0.0637358000, 0.0750292000, 0.0902855000, 0.1112840000, 0.1406560000, 0.1821510000, 0.3216430000, 0.5923010000, 1.1076800000, 2.0871100000, 3.9461500000", \
-            "0.0339004000, 0.0348519000, 0.0361674000, 0.0377948000, 0.0399045000, 0.0426869000, 0.0462570000, 0.0511822000, 0.0574759000, 0.0658145000, 0.0770595000, 0.0922833000, 0.1132900000, 0.1424810000, 0.1832580000, 0.3218960000, 0.5922390000, 1.1072500000, 2.0867000000, 3.9461500000", \
-            "0.0364228000, 0.0374469000, 0.0385073000, 0.0402126000, 0.0423852000, 0.0451712000, 0.0488878000, 0.0536444000, 0.0600279000, 0.0683690000, 0.0795012000, 0.0947017000, 0.1155050000, 0.1445140000, 0.1851070000, 0.3230370000, 0.5927610000, 1.1078800000, 2.0868200000, 3.9459300000", \
-            "0.0441495000, 0.0448841000, 0.0461522000, 0.0479379000, 0.0499345000, 0.0529886000, 0.0567902000, 0.0616196000, 0.0677801000, 0.0757319000, 0.0866521000, 0.1014340000, 0.1217120000, 0.1499920000, 0.1899380000, 0.3261550000, 0.5941150000, 1.1091700000, 2.0871300000, 3.9463000000", \
+          values ("0.0291249000, 0.0299290000, 0.0310599000, 0.0326200000, 0.0347270000, 0.0375861000, 0.0412745000, 0.0461758000, 0.0525473000, 0.0610673000, 0.0725945000, 0.0881929000, 0.1097080000, 0.1394150000, 0.1812020000, 0.3214900000, 0.5920070000, 1.1086500000, 2.0863700000, 3.9459300000", \
+            "0.0290710000, 0.0299347000, 0.0310734000, 0.0327098000, 0.0347399000, 0.0375971000, 0.0412634000, 0.0461212000, 0.0525485000, 0.0610837000, 0.0725260000, 0.0881712000, 0.1096560000, 0.1394130000, 0.1812510000, 0.3213980000, 0.5920940000, 1.1078100000, 2.0862500000, 3.9460100000", \
+            "0.0290339000, 0.0298933000, 0.0310630000, 0.0326647000, 0.0347654000, 0.0376261000, 0.0412978000, 0.0461523000, 0.0525365000, 0.0610686000, 0.0725574000, 0.0882434000, 0.1097010000, 0.1394210000, 0.1812320000, 0.3212410000, 0.5921750000, 1.1078100000, 2.0862600000, 3.9462200000", \
+            "0.0292959000, 0.0302295000, 0.0313628000, 0.0329246000, 0.0350224000, 0.0378290000, 0.0415661000, 0.0463827000, 0.0527725000, 0.0612661000, 0.0728132000, 0.0883669000, 0.1097940000, 0.1395830000, 0.1814400000, 0.3215090000, 0.5914980000, 1.1073000000, 2.0867900000, 3.9460200000", \
+            "0.0322077000, 0.0329534000, 0.0342376000, 0.0357787000, 0.0378837000, 0.0406701000, 0.0442785000, 0.0491321000, 0.0553210000, 0.0637358000, 0.0750292000, 0.0902855000, 0.1112840000, 0.1406560000, 0.1821510000, 0.3216430000, 0.5923010000, 1.1076800000, 2.0871100000, 3.9458700000", \
+            "0.0339004000, 0.0348519000, 0.0361674000, 0.0377948000, 0.0399045000, 0.0426869000, 0.0462570000, 0.0511822000, 0.0574759000, 0.0658145000, 0.0770595000, 0.0922833000, 0.1132900000, 0.1424810000, 0.1832580000, 0.3218960000, 0.5922390000, 1.1072500000, 2.0867000000, 3.9462600000", \
+            "0.0364228000, 0.0374469000, 0.0385073000, 0.0402126000, 0.0423852000, 0.0451712000, 0.0488878000, 0.0536444000, 0.0600279000, 0.0683690000, 0.0795012000, 0.0947017000, 0.1155050000, 0.1445140000, 0.1851070000, 0.3230370000, 0.5927610000, 1.1078800000, 2.0868200000, 3.9462300000", \
+            "0.0441495000, 0.0448841000, 0.0461522000, 0.0479379000, 0.0499345000, 0.0529886000, 0.0567902000, 0.0616196000, 0.0677801000, 0.0757319000, 0.0866521000, 0.1014340000, 0.1217120000, 0.1499920000, 0.1899380000, 0.3261550000, 0.5941150000, 1.1091700000, 2.0871300000, 3.9461000000", \
             "0.0563534000, 0.0572684000, 0.0587615000, 0.0604887000, 0.0629738000, 0.0659896000, 0.0700665000, 0.0750389000, 0.0813678000, 0.0888427000, 0.0992652000, 0.1134110000, 0.1324070000, 0.1594230000, 0.1976520000, 0.3308050000, 0.5965610000, 1.1099600000, 2.0872900000, 3.9462700000", \
             "0.0642348000, 0.0654321000, 0.0668103000, 0.0690842000, 0.0717420000, 0.0750295000, 0.0788197000, 0.0845483000, 0.0910227000, 0.0985576000, 0.1085440000, 0.1222010000, 0.1406080000, 0.1666110000, 0.2037870000, 0.3341050000, 0.5979200000, 1.1102600000, 2.0885700000, 3.9464600000", \
             "0.0737730000, 0.0750653000, 0.0767766000, 0.0789543000, 0.0816794000, 0.0856623000, 0.0901880000, 0.0952677000, 0.1027750000, 0.1106040000, 0.1205690000, 0.1337310000, 0.1515380000, 0.1767770000, 0.2122120000, 0.3393340000, 0.5997120000, 1.1118200000, 2.0892400000, 3.9467800000", \
@@ -124,36 +124,36 @@ library ("gipicap_ss_100C_1v60_sky130_fd_sc_hd__dlclkp_4") {
         cell_fall ("delay_CLK_GCLK_combinational") {
           index_1 ("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.3753181175, 0.4862466212, 0.6299610000, 1.0573721596, 1.7747700000, 2.2993181119, 2.9789008040, 3.8593398425, 5.0000000000");
           index_2 ("0.0005000000, 0.0006889541, 0.0009493155, 0.0013080697, 0.0018024000, 0.0024835397, 0.0034220870, 0.0047153179, 0.0064972700, 0.0089526362, 0.0123359033, 0.0169977320, 0.0234213000, 0.0322724018, 0.0444684077, 0.0844291000, 0.1602994453, 0.3043490000, 0.5778471899, 1.0971200000");
-          values ("0.1461220000, 0.1470740000, 0.1483970000, 0.1500650000, 0.1522680000, 0.1550070000, 0.1584650000, 0.1627590000, 0.1680040000, 0.1744170000, 0.1822240000, 0.1917470000, 0.2034160000, 0.2178870000, 0.2360860000, 0.2897280000, 0.3845650000, 0.5599070000, 0.8838950000, 1.4825600000", \
-            "0.1547000000, 0.1556740000, 0.1569800000, 0.1586130000, 0.1608320000, 0.1635950000, 0.1670550000, 0.1713100000, 0.1765700000, 0.1830000000, 0.1908050000, 0.2003330000, 0.2119970000, 0.2264830000, 0.2446720000, 0.2983090000, 0.3931730000, 0.5687330000, 0.8933880000, 1.4930200000", \
-            "0.1795880000, 0.1806050000, 0.1818880000, 0.1835320000, 0.1857390000, 0.1885080000, 0.1919450000, 0.1962500000, 0.2015060000, 0.2078940000, 0.2157070000, 0.2252170000, 0.2369050000, 0.2513860000, 0.2695660000, 0.3232390000, 0.4181000000, 0.5940430000, 0.9203340000, 1.5226700000", \
-            "0.2512880000, 0.2522470000, 0.2535650000, 0.2551590000, 0.2573820000, 0.2601590000, 0.2636150000, 0.2678820000, 0.2730660000, 0.2794720000, 0.2872560000, 0.2967140000, 0.3084010000, 0.3228530000, 0.3410770000, 0.3947750000, 0.4897330000, 0.6660840000, 0.9960660000, 1.6052500000", \
-            "0.3268540000, 0.3278460000, 0.3291620000, 0.3308270000, 0.3330040000, 0.3357600000, 0.3391920000, 0.3434640000, 0.3486860000, 0.3550660000, 0.3628410000, 0.3723120000, 0.3839940000, 0.3984580000, 0.4167200000, 0.4705020000, 0.5654870000, 0.7421980000, 1.0739500000, 1.6893800000", \
-            "0.3783820000, 0.3794880000, 0.3809190000, 0.3827600000, 0.3851250000, 0.3880300000, 0.3917400000, 0.3962050000, 0.4016680000, 0.4082670000, 0.4162040000, 0.4258640000, 0.4376560000, 0.4522470000, 0.4705530000, 0.5244510000, 0.6194790000, 0.7963570000, 1.1290900000, 1.7478700000", \
-            "0.4387770000, 0.4398300000, 0.4414630000, 0.4434590000, 0.4460640000, 0.4492240000, 0.4533360000, 0.4581690000, 0.4641040000, 0.4711770000, 0.4796460000, 0.4897620000, 0.5021470000, 0.5172390000, 0.5359520000, 0.5902410000, 0.6854080000, 0.8622180000, 1.1956500000, 1.8181800000", \
-            "0.5906780000, 0.5921490000, 0.5940550000, 0.5965700000, 0.5997050000, 0.6036650000, 0.6085540000, 0.6145180000, 0.6216410000, 0.6301370000, 0.6401340000, 0.6518950000, 0.6657480000, 0.6823480000, 0.7025690000, 0.7594920000, 0.8560400000, 1.0329300000, 1.3668400000, 1.9958100000", \
-            "0.7955460000, 0.7974180000, 0.7996970000, 0.8028370000, 0.8067590000, 0.8116470000, 0.8177750000, 0.8251320000, 0.8339440000, 0.8443760000, 0.8565850000, 0.8708540000, 0.8873460000, 0.9065770000, 0.9292300000, 0.9902740000, 1.0892900000, 1.2668600000, 1.6010200000, 2.2335100000", \
-            "0.9230070000, 0.9251890000, 0.9277490000, 0.9312170000, 0.9355670000, 0.9410660000, 0.9478480000, 0.9561010000, 0.9659750000, 0.9775190000, 0.9910950000, 1.0068900000, 1.0251600000, 1.0462400000, 1.0707900000, 1.1349700000, 1.2359900000, 1.4140600000, 1.7481900000, 2.3813000000", \
-            "1.0709000000, 1.0732500000, 1.0761900000, 1.0799600000, 1.0848000000, 1.0909900000, 1.0984800000, 1.1077500000, 1.1187000000, 1.1316200000, 1.1467500000, 1.1643300000, 1.1846100000, 1.2078200000, 1.2347800000, 1.3032300000, 1.4069800000, 1.5858700000, 1.9198900000, 2.5532700000", \
-            "1.2424800000, 1.2449800000, 1.2482100000, 1.2524400000, 1.2579100000, 1.2647100000, 1.2732200000, 1.2834400000, 1.2956700000, 1.3101700000, 1.3270200000, 1.3465700000, 1.3690100000, 1.3949200000, 1.4245800000, 1.4986900000, 1.6062500000, 1.7865400000, 2.1201200000, 2.7534700000", \
-            "1.4423800000, 1.4452200000, 1.4487100000, 1.4532900000, 1.4594000000, 1.4668800000, 1.4763100000, 1.4876100000, 1.5013400000, 1.5174200000, 1.5363100000, 1.5579600000, 1.5829500000, 1.6116900000, 1.6444100000, 1.7254900000, 1.8385500000, 2.0211700000, 2.3548400000, 2.9873200000");
+          values ("0.1461150000, 0.1470870000, 0.1484120000, 0.1500740000, 0.1522760000, 0.1550110000, 0.1584700000, 0.1627640000, 0.1680160000, 0.1744120000, 0.1822220000, 0.1917370000, 0.2034150000, 0.2178740000, 0.2360710000, 0.2897090000, 0.3845660000, 0.5599050000, 0.8840370000, 1.4826100000", \
+            "0.1546770000, 0.1556510000, 0.1569480000, 0.1586630000, 0.1608360000, 0.1635830000, 0.1670540000, 0.1713270000, 0.1765880000, 0.1829970000, 0.1907950000, 0.2003370000, 0.2119990000, 0.2264670000, 0.2446740000, 0.2983210000, 0.3931720000, 0.5687400000, 0.8934970000, 1.4930200000", \
+            "0.1796080000, 0.1805990000, 0.1818910000, 0.1835740000, 0.1857230000, 0.1884760000, 0.1919750000, 0.1962550000, 0.2014800000, 0.2079020000, 0.2157210000, 0.2252090000, 0.2369060000, 0.2513830000, 0.2695650000, 0.3232440000, 0.4180910000, 0.5940210000, 0.9203910000, 1.5227200000", \
+            "0.2512630000, 0.2522480000, 0.2535710000, 0.2552490000, 0.2574100000, 0.2601610000, 0.2636190000, 0.2678890000, 0.2730970000, 0.2794710000, 0.2872200000, 0.2967120000, 0.3084010000, 0.3228610000, 0.3409950000, 0.3947230000, 0.4897260000, 0.6661740000, 0.9960540000, 1.6053100000", \
+            "0.3268570000, 0.3278450000, 0.3291100000, 0.3308360000, 0.3329990000, 0.3357670000, 0.3391880000, 0.3434580000, 0.3486960000, 0.3550130000, 0.3628370000, 0.3723270000, 0.3839900000, 0.3984710000, 0.4167350000, 0.4704900000, 0.5654810000, 0.7421150000, 1.0739700000, 1.6893100000", \
+            "0.3784050000, 0.3795470000, 0.3809210000, 0.3827980000, 0.3851280000, 0.3880400000, 0.3917310000, 0.3962300000, 0.4016760000, 0.4082610000, 0.4162170000, 0.4258680000, 0.4376420000, 0.4522480000, 0.4705660000, 0.5244470000, 0.6194460000, 0.7963580000, 1.1290600000, 1.7478000000", \
+            "0.4387480000, 0.4398600000, 0.4414510000, 0.4434520000, 0.4460730000, 0.4492810000, 0.4532970000, 0.4581760000, 0.4640640000, 0.4710850000, 0.4796550000, 0.4898280000, 0.5020730000, 0.5172520000, 0.5359740000, 0.5902690000, 0.6854100000, 0.8622210000, 1.1956500000, 1.8181800000", \
+            "0.5906480000, 0.5922310000, 0.5940550000, 0.5966040000, 0.5997450000, 0.6036770000, 0.6085760000, 0.6145310000, 0.6216280000, 0.6300880000, 0.6401240000, 0.6519050000, 0.6657680000, 0.6824000000, 0.7025970000, 0.7594640000, 0.8560420000, 1.0328900000, 1.3667500000, 1.9958100000", \
+            "0.7955310000, 0.7973920000, 0.7997210000, 0.8028290000, 0.8067620000, 0.8116760000, 0.8177530000, 0.8251230000, 0.8339810000, 0.8443960000, 0.8565890000, 0.8707820000, 0.8873390000, 0.9065730000, 0.9292350000, 0.9903060000, 1.0892800000, 1.2669100000, 1.6009900000, 2.2334800000", \
+            "0.9230530000, 0.9251840000, 0.9277620000, 0.9312940000, 0.9355440000, 0.9411040000, 0.9478470000, 0.9561220000, 0.9659560000, 0.9775310000, 0.9911280000, 1.0068500000, 1.0251500000, 1.0462300000, 1.0707700000, 1.1350300000, 1.2359900000, 1.4140600000, 1.7482200000, 2.3813900000", \
+            "1.0709000000, 1.0731800000, 1.0760400000, 1.0798600000, 1.0847500000, 1.0908900000, 1.0984700000, 1.1076700000, 1.1187400000, 1.1316600000, 1.1467700000, 1.1643200000, 1.1845900000, 1.2078900000, 1.2348000000, 1.3032900000, 1.4069800000, 1.5859400000, 1.9198900000, 2.5533300000", \
+            "1.2426600000, 1.2449800000, 1.2483800000, 1.2525500000, 1.2579000000, 1.2646900000, 1.2731600000, 1.2834300000, 1.2956800000, 1.3101500000, 1.3270400000, 1.3466000000, 1.3691100000, 1.3948800000, 1.4245200000, 1.4986900000, 1.6062100000, 1.7865600000, 2.1202800000, 2.7534700000", \
+            "1.4424200000, 1.4452200000, 1.4486600000, 1.4534300000, 1.4593100000, 1.4668000000, 1.4761700000, 1.4877000000, 1.5012600000, 1.5174200000, 1.5362700000, 1.5579600000, 1.5829500000, 1.6116300000, 1.6444200000, 1.7255600000, 1.8384900000, 2.0211000000, 2.3548200000, 2.9874000000");
         }
         fall_transition ("delay_CLK_GCLK_combinational") {
           index_1 ("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.3753181175, 0.4862466212, 0.6299610000, 1.0573721596, 1.7747700000, 2.2993181119, 2.9789008040, 3.8593398425, 5.0000000000");
           index_2 ("0.0005000000, 0.0006889541, 0.0009493155, 0.0013080697, 0.0018024000, 0.0024835397, 0.0034220870, 0.0047153179, 0.0064972700, 0.0089526362, 0.0123359033, 0.0169977320, 0.0234213000, 0.0322724018, 0.0444684077, 0.0844291000, 0.1602994453, 0.3043490000, 0.5778471899, 1.0971200000");
-          values ("0.0245580000, 0.0250954000, 0.0257620000, 0.0267329000, 0.0279157000, 0.0294490000, 0.0314921000, 0.0340761000, 0.0373683000, 0.0416902000, 0.0473476000, 0.0548084000, 0.0647467000, 0.0781597000, 0.0964426000, 0.1570120000, 0.2759380000, 0.5080420000, 0.9530320000, 1.7985700000", \
-            "0.0245637000, 0.0250887000, 0.0257822000, 0.0267345000, 0.0279064000, 0.0294868000, 0.0314699000, 0.0340747000, 0.0373849000, 0.0417152000, 0.0473570000, 0.0548145000, 0.0647482000, 0.0781770000, 0.0964117000, 0.1569780000, 0.2759520000, 0.5080060000, 0.9529570000, 1.7988800000", \
-            "0.0245506000, 0.0250944000, 0.0257590000, 0.0267369000, 0.0279260000, 0.0294781000, 0.0314991000, 0.0340741000, 0.0373854000, 0.0416771000, 0.0473342000, 0.0547855000, 0.0647297000, 0.0781683000, 0.0964694000, 0.1569750000, 0.2759270000, 0.5080320000, 0.9530210000, 1.7988000000", \
-            "0.0245753000, 0.0250380000, 0.0257885000, 0.0267456000, 0.0279151000, 0.0294892000, 0.0315174000, 0.0341033000, 0.0374398000, 0.0418045000, 0.0474512000, 0.0549407000, 0.0648969000, 0.0782833000, 0.0965170000, 0.1570320000, 0.2759590000, 0.5079600000, 0.9530610000, 1.7979900000", \
-            "0.0252480000, 0.0257881000, 0.0264720000, 0.0273770000, 0.0285712000, 0.0301476000, 0.0320838000, 0.0347134000, 0.0380103000, 0.0423429000, 0.0479186000, 0.0553928000, 0.0652621000, 0.0785654000, 0.0967767000, 0.1571440000, 0.2759770000, 0.5078240000, 0.9529710000, 1.7988400000", \
-            "0.0286289000, 0.0291527000, 0.0298007000, 0.0305991000, 0.0318099000, 0.0332329000, 0.0351681000, 0.0375099000, 0.0406508000, 0.0447067000, 0.0500164000, 0.0570488000, 0.0665970000, 0.0796366000, 0.0975774000, 0.1575640000, 0.2760880000, 0.5080630000, 0.9530690000, 1.7979900000", \
-            "0.0328229000, 0.0333248000, 0.0339897000, 0.0350183000, 0.0361592000, 0.0376334000, 0.0396608000, 0.0420284000, 0.0451775000, 0.0491944000, 0.0544758000, 0.0612762000, 0.0704782000, 0.0830746000, 0.1004400000, 0.1590900000, 0.2766890000, 0.5081570000, 0.9528870000, 1.7988400000", \
-            "0.0440538000, 0.0447072000, 0.0453242000, 0.0464794000, 0.0479143000, 0.0496680000, 0.0517705000, 0.0545094000, 0.0578434000, 0.0620059000, 0.0671765000, 0.0737504000, 0.0826468000, 0.0947437000, 0.1108610000, 0.1670690000, 0.2813340000, 0.5098130000, 0.9528100000, 1.7987300000", \
-            "0.0600297000, 0.0606331000, 0.0615642000, 0.0628212000, 0.0644428000, 0.0665722000, 0.0691472000, 0.0721554000, 0.0761275000, 0.0806409000, 0.0859494000, 0.0929283000, 0.1016830000, 0.1131670000, 0.1284490000, 0.1805880000, 0.2899470000, 0.5144300000, 0.9550810000, 1.7993700000", \
-            "0.0698711000, 0.0709409000, 0.0719444000, 0.0732452000, 0.0750313000, 0.0773029000, 0.0798804000, 0.0835273000, 0.0873765000, 0.0926934000, 0.0985152000, 0.1056850000, 0.1145410000, 0.1259530000, 0.1408090000, 0.1913900000, 0.2966250000, 0.5176640000, 0.9565430000, 1.8002800000", \
-            "0.0818343000, 0.0827454000, 0.0837940000, 0.0852931000, 0.0873613000, 0.0898266000, 0.0928544000, 0.0965573000, 0.1011090000, 0.1062360000, 0.1124930000, 0.1204880000, 0.1298150000, 0.1410280000, 0.1560230000, 0.2047180000, 0.3057660000, 0.5222400000, 0.9589180000, 1.8015300000", \
-            "0.0955558000, 0.0965549000, 0.0978630000, 0.0994554000, 0.1014470000, 0.1044300000, 0.1078110000, 0.1118330000, 0.1167380000, 0.1225410000, 0.1297530000, 0.1375390000, 0.1472930000, 0.1598260000, 0.1750080000, 0.2215270000, 0.3178450000, 0.5283430000, 0.9609070000, 1.8029100000", \
-            "0.1115930000, 0.1122690000, 0.1137840000, 0.1156510000, 0.1180850000, 0.1210790000, 0.1248520000, 0.1293690000, 0.1347520000, 0.1417000000, 0.1489940000, 0.1571210000, 0.1677750000, 0.1811380000, 0.1966900000, 0.2430100000, 0.3354940000, 0.5374960000, 0.9647560000, 1.8048500000");
+          values ("0.0245725000, 0.0250938000, 0.0257817000, 0.0267234000, 0.0279200000, 0.0294538000, 0.0314943000, 0.0340664000, 0.0373994000, 0.0416984000, 0.0473372000, 0.0547705000, 0.0647340000, 0.0781617000, 0.0965048000, 0.1569980000, 0.2759530000, 0.5079620000, 0.9525460000, 1.7986500000", \
+            "0.0245603000, 0.0250380000, 0.0257918000, 0.0266797000, 0.0279122000, 0.0294456000, 0.0314705000, 0.0340748000, 0.0374086000, 0.0417069000, 0.0473445000, 0.0548055000, 0.0647653000, 0.0781709000, 0.0964642000, 0.1569520000, 0.2759520000, 0.5080120000, 0.9526260000, 1.7988800000", \
+            "0.0245595000, 0.0250964000, 0.0257642000, 0.0267035000, 0.0279184000, 0.0294610000, 0.0315325000, 0.0340798000, 0.0374099000, 0.0417167000, 0.0473512000, 0.0548180000, 0.0647471000, 0.0781474000, 0.0964357000, 0.1570120000, 0.2759500000, 0.5080100000, 0.9528780000, 1.7986500000", \
+            "0.0245523000, 0.0250380000, 0.0257692000, 0.0266902000, 0.0279113000, 0.0294875000, 0.0315130000, 0.0341246000, 0.0374300000, 0.0418037000, 0.0474463000, 0.0549414000, 0.0648942000, 0.0782907000, 0.0965152000, 0.1570220000, 0.2759500000, 0.5080290000, 0.9530510000, 1.7988300000", \
+            "0.0252479000, 0.0257880000, 0.0264849000, 0.0273732000, 0.0285670000, 0.0301473000, 0.0321530000, 0.0347137000, 0.0379910000, 0.0422769000, 0.0479188000, 0.0553922000, 0.0652624000, 0.0785615000, 0.0967643000, 0.1571150000, 0.2759720000, 0.5078320000, 0.9529370000, 1.7987500000", \
+            "0.0285954000, 0.0291329000, 0.0297920000, 0.0306530000, 0.0318098000, 0.0332443000, 0.0352105000, 0.0375394000, 0.0406334000, 0.0446996000, 0.0500143000, 0.0570510000, 0.0666061000, 0.0796375000, 0.0976022000, 0.1575640000, 0.2760150000, 0.5080940000, 0.9527980000, 1.7985300000", \
+            "0.0328175000, 0.0334467000, 0.0339702000, 0.0350108000, 0.0361597000, 0.0376493000, 0.0395716000, 0.0420987000, 0.0451993000, 0.0492638000, 0.0544798000, 0.0612324000, 0.0705416000, 0.0830515000, 0.1004240000, 0.1591640000, 0.2766920000, 0.5081810000, 0.9530790000, 1.7983200000", \
+            "0.0440564000, 0.0446354000, 0.0453234000, 0.0464786000, 0.0478883000, 0.0496417000, 0.0517067000, 0.0545073000, 0.0578824000, 0.0619710000, 0.0671600000, 0.0737561000, 0.0824918000, 0.0947265000, 0.1109210000, 0.1671070000, 0.2812330000, 0.5096300000, 0.9531710000, 1.7985600000", \
+            "0.0599617000, 0.0606960000, 0.0616232000, 0.0628851000, 0.0644881000, 0.0665802000, 0.0690547000, 0.0723360000, 0.0758585000, 0.0806589000, 0.0862974000, 0.0928266000, 0.1017850000, 0.1131010000, 0.1285420000, 0.1807860000, 0.2900570000, 0.5143970000, 0.9550530000, 1.7991100000", \
+            "0.0700294000, 0.0709178000, 0.0719500000, 0.0731489000, 0.0750725000, 0.0772543000, 0.0798867000, 0.0835228000, 0.0873862000, 0.0927534000, 0.0982484000, 0.1056700000, 0.1145260000, 0.1259130000, 0.1407920000, 0.1915000000, 0.2966280000, 0.5176650000, 0.9565690000, 1.8003100000", \
+            "0.0818329000, 0.0827367000, 0.0838435000, 0.0853967000, 0.0874228000, 0.0899266000, 0.0929075000, 0.0964881000, 0.1008640000, 0.1067420000, 0.1128420000, 0.1204320000, 0.1298760000, 0.1413720000, 0.1563340000, 0.2045070000, 0.3058920000, 0.5221640000, 0.9589150000, 1.8014200000", \
+            "0.0958561000, 0.0965552000, 0.0975996000, 0.0992884000, 0.1015690000, 0.1043120000, 0.1077340000, 0.1118510000, 0.1167900000, 0.1222460000, 0.1292980000, 0.1378030000, 0.1476670000, 0.1598950000, 0.1743630000, 0.2215290000, 0.3182290000, 0.5285820000, 0.9613920000, 1.8027700000", \
+            "0.1115590000, 0.1122690000, 0.1138410000, 0.1156540000, 0.1180070000, 0.1208770000, 0.1248460000, 0.1292290000, 0.1346640000, 0.1414060000, 0.1488800000, 0.1573340000, 0.1677750000, 0.1808590000, 0.1963100000, 0.2431830000, 0.3348740000, 0.5374700000, 0.9649370000, 1.8047400000");
         }
       }
     }

@@ -162,7 +162,8 @@ TEST_CASE("cell: clock gate with its statetable and pin roles", "[cell]") {
   CHECK(cell.pin("GCLK").function.empty());
   REQUIRE(cell.arcs.size() == 1);
   CHECK(cell.arcs[0].label() == "CLK->GCLK combinational");
-  CHECK(cell.arcs[0].side_states.at(0).label() == "GATE=1");
+  REQUIRE(cell.arcs[0].side_states.size() == 1);
+  CHECK(cell.arcs[0].side_states[0].label() == "GATE=1");
 }
 
 TEST_CASE("cell: ff and latch together fail", "[cell]") {

@@ -88,13 +88,16 @@ TEST_CASE("deck: each scan side state drives its own data pin and holds the othe
   CHECK_FALSE(has(scan, "vdata d "));
 }
 
-TEST_CASE("deck: the clock gate holds GATE high while CLK moves GCLK", "[deck]") {
+TEST_CASE("deck: the clock gate captures GATE high and then moves it to its side level", "[deck]") {
   CellSpec cell = read_cell(kSource / "cells/sky130_fd_sc_hd__dlclkp_4.toml");
-  std::string text = render(cell, 0, 0);
-  CHECK(has(text, "vinput clk 0 pwl("));
-  CHECK(has(text, "vside_gate gate 0 1.8\n"));
-  CHECK(has(text, "cload gclk 0 {cload}"));
-  CHECK(has(text, "meas tran cell_fall trig v(clk) val=0.9 fall=1"));
+  std::string held = render(cell, 0, 0);
+  CHECK(has(held, "vclock clk 0 pwl("));
+  CHECK(has(held, "vgate gate 0 pwl(0 {vdd} {1.5*tw} {vdd} {1.5*tw+ramp_fast} 1.8)"));
+  CHECK(has(held, "cload gclk 0 {cload}"));
+  CHECK(has(held, "meas tran cell_fall trig v(clk) val=0.9 fall=1"));
+  cell.arcs[0].side_states.push_back(SideState{{{"GATE", 0}}, ""});
+  std::string dropped = render(cell, 0, 1);
+  CHECK(has(dropped, "vgate gate 0 pwl(0 {vdd} {1.5*tw} {vdd} {1.5*tw+ramp_fast} 0)"));
 }
 
 TEST_CASE("deck: a deck that needs a data pin fails on a state without one", "[deck]") {
@@ -104,8 +107,9 @@ TEST_CASE("deck: a deck that needs a data pin fails on a state without one", "[d
 }
 
 TEST_CASE("deck: a side pin that the deck drives nowhere fails", "[deck]") {
-  CellSpec cell = read_cell(kSource / "cells/sky130_fd_sc_hd__dlclkp_4.toml");
+  CellSpec cell = read_cell(kSource / "cells/sky130_fd_sc_hd__dlxtn_2.toml");
+  cell.arcs.erase(cell.arcs.begin());
   cell.arcs[0].deck = "no_side_sources";
   CHECK_THROWS_MATCHES(render(cell, 0, 0, kSource / "tests/cases/decks"), std::runtime_error,
-                       MessageMatches(ContainsSubstring("side pin GATE")));
+                       MessageMatches(ContainsSubstring("side pin GATE_N")));
 }

@@ -33,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | sky130_fd_sc_hd__sdfxtp_4 | scan flop | CLK→Q rising_edge | SCE at each level, with the unselected data pin at each level |
 | sky130_fd_sc_hd__edfxtp_1 | enable flop | CLK→Q rising_edge | DE=1 |
 | sky130_fd_sc_hd__dlxtn_2 | latch, active-low gate | GATE_N→Q falling_edge, D→Q combinational | D→Q with GATE_N=0 |
-| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate, latch_posedge | CLK→GCLK combinational, positive_unate | GATE=1 |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate, latch_posedge | CLK→GCLK combinational, positive_unate | GATE high when CLK rises, then high or low while CLK is high |
 | sky130_fd_sc_hd__dfxbp_2 | flop, two outputs | CLK→Q and CLK→Q_N rising_edge | none |
 
 The clock gate has no timing path from GATE to GCLK. Its latch holds GATE while CLK is high, and GCLK is low while CLK is low, so the GCLK edge that a user means by "gate to gated clock" is the one that follows CLK once GATE has been captured. It is written as the CLK→GCLK arc, and GATE is constrained against the rising edge of CLK (the constraints are not built yet). Where a cell allows several side states, every state is simulated and each table keeps the slowest. The four-finger output stages of sdfxtp_4 and dlclkp_4 are simulated as drawn, since the decks include the kit's netlist unchanged.
