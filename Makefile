@@ -20,7 +20,10 @@ SAMPLE_JOBS := 2
 SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1 left-out/ss_100C_1v60/sky130_fd_sc_hd__dlclkp_4
 SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sample).$(kind) $(BUILD)/rebuilt/$(sample).$(kind)))
 
-.PHONY: deps build library left-out unit rebuilt signoff pending check kit-reference clean
+# one device fit refitted afresh
+DEVICE_SAMPLE := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1
+
+.PHONY: deps build library left-out device-report unit rebuilt signoff pending check kit-reference clean
 
 deps:
 	scripts/install-deps
@@ -29,16 +32,26 @@ build: deps
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=RelWithDebInfo -DBUILD_TESTING=ON
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target gipicap
 
+# tables, crossings and the device fit of each written cell and corner
 library: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) characterise $(addprefix --cell ,$(call written_cells,$(corner))) \
-	  --corner $(corner) --out liberty --pending signoff/pending -j $(JOBS) &&) true
+	  --corner $(corner) --out liberty --pending signoff/pending -j $(JOBS) && \
+	  $(GIPICAP) devices $(addprefix --cell ,$(call written_cells,$(corner))) --corner $(corner) --out liberty \
+	  -j $(JOBS) &&) true
 
 left-out: build
 	$(foreach corner,$(LEFT_OUT),$(GIPICAP) characterise $(addprefix --cell ,$(CELLS)) --corner $(corner) \
-	  --out left-out --pending signoff/pending -j $(JOBS) &&) \
+	  --out left-out --pending signoff/pending -j $(JOBS) && \
+	  $(GIPICAP) devices $(addprefix --cell ,$(CELLS)) --corner $(corner) --out left-out -j $(JOBS) &&) \
 	$(foreach corner,$(WRITTEN),$(if $(call left_out_cells,$(corner)),$(GIPICAP) characterise \
 	  $(addprefix --cell ,$(call left_out_cells,$(corner))) --corner $(corner) --out left-out \
-	  --pending signoff/pending -j $(JOBS) &&)) true
+	  --pending signoff/pending -j $(JOBS) && $(GIPICAP) devices $(addprefix --cell ,$(call left_out_cells,$(corner))) \
+	  --corner $(corner) --out left-out -j $(JOBS) &&)) true
+
+# every output group of the committed .devices files
+device-report:
+	python3 scripts/device_fit_report.py $(wildcard liberty/*/*.devices left-out/*/*.devices) --out reports/device-fit.md \
+	  --command "make device-report at commit $$(git rev-parse --short HEAD)"
 
 unit: build
 	cmake --build $(BUILD)/cmake -j $(JOBS) --target unit_tests
@@ -49,7 +62,9 @@ rebuilt: build
 	$(foreach sample,$(SAMPLES),$(GIPICAP) characterise --cell $(notdir $(sample)) --corner $(notdir $(patsubst %/,%,$(dir $(sample)))) \
 	  --out $(BUILD)/rebuilt/$(patsubst %/,%,$(dir $(patsubst %/,%,$(dir $(sample))))) --cache $(BUILD)/rebuilt/cache \
 	  --build $(BUILD)/rebuilt --pending signoff/pending -j $(SAMPLE_JOBS) &&) true
-	$(GIPICAP) compare $(SAMPLE_FILES)
+	$(GIPICAP) devices --cell $(notdir $(DEVICE_SAMPLE)) --corner $(notdir $(patsubst %/,%,$(dir $(DEVICE_SAMPLE)))) \
+	  --out $(BUILD)/rebuilt/liberty --build $(BUILD)/rebuilt -j $(SAMPLE_JOBS)
+	$(GIPICAP) compare $(SAMPLE_FILES) $(DEVICE_SAMPLE).devices $(BUILD)/rebuilt/$(DEVICE_SAMPLE).devices
 
 signoff:
 	signoff run signoff/gipicap.toml -j $(JOBS)

@@ -11,6 +11,7 @@
 #include <thread>
 
 #include "cell/cell.h"
+#include "device/seed.h"
 #include "liberty/corner.h"
 #include "spice/deck.h"
 #include "spice/digest.h"
@@ -225,6 +226,83 @@ int characterise_command(const Characterise& args) {
   return problems.empty() ? 0 : 1;
 }
 
+struct Devices {
+  std::vector<std::string> cells;
+  std::vector<std::string> corners;
+  std::string out = "liberty";
+  std::string build = "build";
+  std::string netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+  std::string cell_dir = "cells";
+  std::string corner_dir = "corners";
+  std::string decks = "decks";
+  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+};
+
+int devices_command(const Devices& args) {
+  GitState git = git_state(fs::current_path(), {args.out, args.build});
+  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
+
+  std::vector<CellSpec> cells;
+  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path(args.cell_dir) / (name + ".toml")));
+  std::vector<Corner> corners;
+  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path(args.corner_dir) / (name + ".toml"))));
+
+  device::SeedOptions options;
+  options.models = args.models;
+  options.netlist = args.netlist;
+  options.decks = args.decks;
+  std::string spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
+  spice::PoolOptions pool;
+  pool.workers = args.jobs;
+  pool.runs = fs::path(args.build) / "device-runs";
+  pool.project_root = fs::current_path();
+  pool.spiceinit = spiceinit;
+  std::vector<device::CellSeed> seeds = device::fit_seeds(cells, corners, options, pool);
+
+  std::string version = spice::ngspice_version("ngspice");
+  int failed = 0;
+  for (const device::CellSeed& seed : seeds) {
+    const CellSpec& cell = *seed.cell;
+    const Corner& corner = *seed.corner;
+    std::string netlist = args.netlist;
+    std::size_t at = netlist.find("{cell}");
+    if (at != std::string::npos) netlist.replace(at, 6, cell.name);
+    spice::DeckSources sources = spice::deck_sources(args.models, corner.spec.section, netlist, version, spiceinit);
+    std::vector<std::pair<std::string, std::string>> inputs = {
+        {cell.source.string(), spice::read_text(cell.source)},
+        {corner.spec.source.string(), spice::read_text(corner.spec.source)},
+        {(fs::path(args.decks) / "spiceinit").string(), spiceinit},
+        {"deck sources", sources.provenance}};
+    for (const char* deck : {"device_lambda.sp", "device_diode.sp", "device_playback.sp"})
+      inputs.emplace_back((fs::path(args.decks) / deck).string(), spice::read_text(fs::path(args.decks) / deck));
+    std::ostringstream provenance;
+    provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap devices --cell " << cell.name
+               << " --corner " << corner.spec.name << " on " << args.jobs << " workers at " << describe(git)
+               << "; inputs sha256 " << inputs_digest(inputs)
+               << " (cell and corner descriptions, device deck templates, .spiceinit, model and netlist digests). Netlist "
+               << netlist << ", models " << args.models << " section " << corner.spec.section << ", " << version << ".";
+
+    for (const device::GroupFit& fit : seed.groups) {
+      std::printf("device %s %s %s %s %s w=%g l=%g m=%d: ", cell.name.c_str(), corner.spec.name.c_str(),
+                  fit.group.pin.c_str(), fit.group.side.c_str(), fit.group.model.c_str(), fit.group.w * 1e6,
+                  fit.group.l * 1e6, fit.group.fingers);
+      if (fit.ok) {
+        std::printf("k %.4e A/V^2, Vt %.4f V, lambda %.4f 1/V, r_DS %.1f ohm, RMS error %.3f, playback %+.2e\n", fit.law.k,
+                    fit.law.vt, fit.law.lambda, fit.r_ds, fit.law.rms_error,
+                    fit.playback.simulated / fit.playback.predicted - 1);
+      } else {
+        std::printf("FAILED, no r_DS: %s\n", fit.failure.c_str());
+        ++failed;
+      }
+    }
+    fs::path folder = fs::path(args.out) / corner.spec.name;
+    fs::create_directories(folder);
+    write_file(folder / (cell.name + ".devices"), device::write_devices(seed, provenance.str()));
+  }
+  return failed ? 1 : 0;
+}
+
 // byte for byte below the first comment, which names the run
 int compare_command(const std::vector<std::string>& files) {
   if (files.size() % 2 != 0) throw InputError("compare takes pairs of files: COMMITTED BUILT ...");
@@ -268,6 +346,19 @@ int main(int argc, char** argv) {
   characterise->add_flag("--kit-grid", args.kit_grid, "the kit's own grid, without refinement");
   characterise->add_flag("--no-cache", args.no_cache, "neither read nor write the cache");
 
+  Devices device_args;
+  CLI::App* devices = app.add_subcommand("devices", "Fit the output devices of cells and write their r_DS seeds");
+  devices->add_option("--cell", device_args.cells, "cell name, read from cells/NAME.toml")->required();
+  devices->add_option("--corner", device_args.corners, "corner name, read from corners/NAME.toml")->required();
+  devices->add_option("--out", device_args.out, "folder of the written files, as OUT/CORNER/CELL.devices");
+  devices->add_option("--build", device_args.build, "folder of the run folders");
+  devices->add_option("--cell-dir", device_args.cell_dir, "folder of the cell descriptions");
+  devices->add_option("--corner-dir", device_args.corner_dir, "folder of the corner descriptions");
+  devices->add_option("--decks", device_args.decks, "folder of the deck templates and the .spiceinit");
+  devices->add_option("--models", device_args.models, "device model library the decks load, named with $PDK_ROOT");
+  devices->add_option("--netlist", device_args.netlist, "netlist holding the cells, named with $PDK_ROOT or $GIPICAP_ROOT");
+  devices->add_option("-j,--jobs", device_args.jobs, "ngspice runs at once")->check(CLI::PositiveNumber);
+
   std::vector<std::string> compared;
   CLI::App* compare = app.add_subcommand("compare", "Compare committed and built files below their first comment");
   compare->add_option("files", compared, "COMMITTED BUILT, in pairs")->required();
@@ -276,6 +367,7 @@ int main(int argc, char** argv) {
   try {
     if (characterise->parsed()) return characterise_command(args);
     if (compare->parsed()) return compare_command(compared);
+    if (devices->parsed()) return devices_command(device_args);
   } catch (const std::exception& error) {
     std::cerr << "gipicap: " << error.what() << "\n";
     return 2;

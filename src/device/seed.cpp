@@ -1,0 +1,202 @@
+#include "device/seed.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/digest.h"
+
+namespace gipicap::device {
+
+namespace {
+
+std::string number(double value) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, "%.6e", value);
+  return buffer;
+}
+
+std::string plain(double value) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  return buffer;
+}
+
+std::string netlist_of(const SeedOptions& options, const CellSpec& cell) {
+  std::string netlist = options.netlist;
+  std::size_t at = netlist.find("{cell}");
+  if (at != std::string::npos) netlist.replace(at, 6, cell.name);
+  return netlist;
+}
+
+// the numbers the device line carries under the combined library's scale of 1 um
+DeviceUnderTest device_of(const Group& group) {
+  DeviceUnderTest device;
+  device.line_model = group.model;
+  device.subckt = true;
+  device.p_channel = group.p_channel;
+  device.w = group.w * 1e6;
+  device.l = group.l * 1e6;
+  device.m = group.fingers;
+  return device;
+}
+
+DeviceConditions conditions_of(const SeedOptions& options, const Corner& corner) {
+  return {options.models, corner.spec.section, corner.spec.vdd, corner.spec.temperature, options.decks};
+}
+
+}  // namespace
+
+bool CellSeed::ok() const {
+  for (const GroupFit& fit : groups)
+    if (!fit.ok) return false;
+  return true;
+}
+
+double CellSeed::r_ds(const std::string& pin, const std::string& edge) const {
+  std::string side = edge == "rise" ? "pull_up" : edge == "fall" ? "pull_down" : "";
+  if (side.empty()) throw std::invalid_argument("edge must be rise or fall, not " + edge);
+  double conductance = 0;
+  for (const GroupFit& fit : groups) {
+    if (fit.group.pin != pin || fit.group.side != side) continue;
+    if (!fit.ok) throw std::runtime_error(cell->name + " " + pin + " " + side + " group has no r_DS: " + fit.failure);
+    conductance += 1.0 / fit.r_ds;
+  }
+  if (conductance <= 0) throw std::runtime_error(cell->name + " " + pin + " has no " + side + " group");
+  return 1.0 / conductance;
+}
+
+std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
+                                const SeedOptions& options, const spice::PoolOptions& pool) {
+  // GROUPS OF EVERY CELL AND CORNER
+  std::vector<CellSeed> seeds;
+  for (const CellSpec& cell : cells) {
+    std::string text = spice::read_text(spice::expand_environment(netlist_of(options, cell)));
+    std::vector<Transistor> transistors = read_transistors(text, cell.name);
+    std::vector<std::string> outputs;
+    for (const PinSpec& pin : cell.pins)
+      if (pin.direction == "output") outputs.push_back(pin.name);
+    std::vector<Group> groups = output_groups(transistors, outputs);
+    for (const Corner& corner : corners) {
+      CellSeed seed;
+      seed.cell = &cell;
+      seed.corner = &corner;
+      for (const Group& group : groups) seed.groups.push_back({group, false, "", {}, 0, {}});
+      seeds.push_back(seed);
+    }
+  }
+
+  // LAMBDA AND DIODE DECKS
+  std::vector<std::string> decks;
+  for (const CellSeed& seed : seeds)
+    for (const GroupFit& fit : seed.groups) {
+      DeviceUnderTest device = device_of(fit.group);
+      DeviceConditions conditions = conditions_of(options, *seed.corner);
+      decks.push_back(render_lambda_deck(device, conditions));
+      decks.push_back(render_diode_deck(device, conditions));
+    }
+  std::vector<spice::RunOutput> runs = spice::run_decks(decks, pool);
+
+  // FITS
+  std::size_t next = 0;
+  for (CellSeed& seed : seeds)
+    for (GroupFit& fit : seed.groups) {
+      DeviceUnderTest device = device_of(fit.group);
+      std::string name = device_name(device);
+      double vdd = seed.corner->spec.vdd;
+      const spice::RunOutput& lambda_run = runs.at(next++);
+      const spice::RunOutput& diode_run = runs.at(next++);
+      try {
+        LambdaPoints q = parse_lambda_output(lambda_run, name, vdd);
+        DiodeSweep sweep = parse_diode_output(diode_run, name, vdd);
+        double lambda = lambda_from_points(q.v_ds, q.i_d, q.v_ds2, q.i_d2);
+        fit.law = fit_square_law(sweep.v, sweep.i, lambda, vdd);
+        fit.r_ds = r_ds(fit.law, vdd);
+        fit.ok = true;
+      } catch (const FitError& error) {
+        fit.failure = error.what();
+      }
+    }
+
+  // PLAYBACK OF EACH FITTED CARD
+  std::vector<std::string> playbacks;
+  for (const CellSeed& seed : seeds)
+    for (const GroupFit& fit : seed.groups)
+      if (fit.ok) playbacks.push_back(render_playback_deck(fit.law, device_of(fit.group), conditions_of(options, *seed.corner)));
+  std::vector<spice::RunOutput> played = spice::run_decks(playbacks, pool);
+  next = 0;
+  for (CellSeed& seed : seeds)
+    for (GroupFit& fit : seed.groups) {
+      if (!fit.ok) continue;
+      DeviceUnderTest device = device_of(fit.group);
+      double vdd = seed.corner->spec.vdd;
+      try {
+        fit.playback.card = level1_card(fit.law, device.p_channel, seed.corner->spec.temperature);
+        fit.playback.simulated = parse_playback_output(played.at(next++), device_name(device), vdd);
+        fit.playback.predicted = square_law_current(fit.law, vdd, vdd);
+        if (!playback_within(fit.playback.simulated, fit.playback.predicted, options.playback_fraction))
+          throw FitError("the level-1 card gives " + number(fit.playback.simulated) + " A where the fit gives " +
+                         number(fit.playback.predicted) + " A");
+      } catch (const FitError& error) {
+        fit.ok = false;
+        fit.failure = std::string("playback: ") + error.what();
+      }
+    }
+  return seeds;
+}
+
+std::string write_devices(const CellSeed& seed, const std::string& provenance) {
+  const CellSpec& cell = *seed.cell;
+  std::ostringstream out;
+  out << "/* " << provenance << " */\n";
+  out << "/* Square-law fit of each output group, one finger at its drawn W and L with m fingers. Units: V, A, "
+         "ohm, um; k in A/V^2, lambda in 1/V. rise_r_ds is the pull-up groups in parallel, fall_r_ds the "
+         "pull-down ones. */\n";
+  out << "devices (\"" << cell.name << "\") {\n";
+  out << "  corner : \"" << seed.corner->spec.name << "\";\n";
+  out << "  vdd : " << plain(seed.corner->spec.vdd) << ";\n";
+  for (const PinSpec& pin : cell.pins) {
+    if (pin.direction != "output") continue;
+    out << "  pin (\"" << pin.name << "\") {\n";
+    for (const char* edge : {"rise", "fall"}) {
+      try {
+        out << "    " << edge << "_r_ds : " << number(seed.r_ds(pin.name, edge)) << ";\n";
+      } catch (const std::runtime_error&) {
+        // no seed for a side with a failed group; the group below says why
+      }
+    }
+    for (const GroupFit& fit : seed.groups) {
+      if (fit.group.pin != pin.name) continue;
+      std::string names;
+      for (const std::string& name : fit.group.names) names += (names.empty() ? "" : " ") + name;
+      out << "    group (\"" << fit.group.side << "\") {\n";
+      out << "      model : \"" << fit.group.model << "\";\n";
+      out << "      devices : \"" << names << "\";\n";
+      out << "      w : " << plain(fit.group.w * 1e6) << ";\n";
+      out << "      l : " << plain(fit.group.l * 1e6) << ";\n";
+      out << "      m : " << fit.group.fingers << ";\n";
+      if (!fit.ok) {
+        std::string failure = fit.failure;
+        for (char& c : failure)
+          if (c == '"' || c == '\n') c = '\'';
+        out << "      failed : \"" << failure << "\";\n";
+      } else {
+        out << "      k : " << number(fit.law.k) << ";\n";
+        out << "      vt : " << number(fit.law.vt) << ";\n";
+        out << "      lambda : " << number(fit.law.lambda) << ";\n";
+        out << "      r_ds : " << number(fit.r_ds) << ";\n";
+        out << "      rms_error : " << number(fit.law.rms_error) << ";\n";
+        out << "      window : \"" << plain(fit.law.window_low) << " " << plain(fit.law.window_high) << " "
+            << fit.law.points << "\";\n";
+        out << "      playback : \"" << number(fit.playback.simulated) << " " << number(fit.playback.predicted) << "\";\n";
+      }
+      out << "    }\n";
+    }
+    out << "  }\n";
+  }
+  out << "}\n";
+  return out.str();
+}
+
+}  // namespace gipicap::device

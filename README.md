@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80, at two workers and fails unless the sample's Liberty and crossings files equal the committed ones byte for byte below their first comment.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, and fails unless each sample's Liberty, crossings and device files equal the committed ones byte for byte below their first comment. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -33,31 +33,31 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | sky130_fd_sc_hd__sdfxtp_4 | scan flop | CLK→Q rising_edge | SCE at each level, with the unselected data pin at each level |
 | sky130_fd_sc_hd__edfxtp_1 | enable flop | CLK→Q rising_edge | DE=1 |
 | sky130_fd_sc_hd__dlxtn_2 | latch, active-low gate | GATE_N→Q falling_edge, D→Q combinational | D→Q with GATE_N=0 |
-| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate, latch_posedge | CLK→GCLK combinational, positive_unate | GATE high when CLK rises, then high or low while CLK is high |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate, latch_posedge | CLK→GCLK combinational, positive_unate | GATE high; GATE low while CLK is high stands on the pending list |
 | sky130_fd_sc_hd__dfxbp_2 | flop, two outputs | CLK→Q and CLK→Q_N rising_edge | none |
 
-The clock gate has no timing path from GATE to GCLK. Its latch holds GATE while CLK is high, and GCLK is low while CLK is low, so the GCLK edge that a user means by "gate to gated clock" is the one that follows CLK once GATE has been captured. It is written as the CLK→GCLK arc, and GATE is constrained against the rising edge of CLK (the constraints are not built yet). Where a cell allows several side states, every state is simulated and each table keeps the slowest. The four-finger output stages of sdfxtp_4 and dlclkp_4 are simulated as drawn, since the decks include the kit's netlist unchanged.
+The clock gate has no timing path from GATE to GCLK. Its latch holds GATE while CLK is high, and GCLK is low while CLK is low, so the GCLK edge that a user means by "gate to gated clock" is the one that follows CLK once GATE has been captured. It is written as the CLK→GCLK arc, and GATE is constrained against the rising edge of CLK (the constraints are not built yet). Where a cell allows several side states, every state is simulated and each table keeps the slowest, except the clock gate's GATE low while CLK is high, whose fall tables do not refine within the count and which stands on the pending list. The four-finger output stages of sdfxtp_4 and dlclkp_4 are simulated as drawn, since the decks include the kit's netlist unchanged.
 
 | Corner | Model section | VDD | Temperature | Kit Liberty |
 |---|---|---|---|---|
 | tt_025C_1v80 | tt | 1.80 V | 25 C | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | sky130_fd_sc_hd__ss_100C_1v60.lib |
 
-A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median. `make library` reads those rows and writes only the other corners. `make left-out` characterises the left-out corners into `build/left-out/` so that their medians can be measured again.
+A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median, and a cell that misses its arcs check at a corner stands there as `gipicap:liberty:CELL/CORNER/present`. `make library` reads those rows and writes only the rest. `make left-out` characterises what is left out into `left-out/CORNER/`, which is committed so that its errors can be measured again, and which nothing downstream reads.
 
 ## Results
 
-`make kit-reference` at commit a49eb61 ran signoff's reference and arcs checks on the written library and on every other set of tables below. All 12 arc items of dfrtp_1 at tt, at grid points and between them, lie within 1.2 ps of the slowest side state in fresh ngspice runs, and the median error against the kit's tt tables is 21.7 % (bound 25 %). The ss corner is left out, because its plain median is 34.1 %, although its own 12 arc items pass as well.
+`make kit-reference` runs signoff's reference and arcs checks on the written library and on every other set of tables below, and writes the medians, the arcs verdicts, each cell's median and the histograms per arc class to `reports/kit-reference.md`. At tt_025C_1v80 all six cells are written. Their 84 arc, slew and capacitance items, at grid points and between them, pass in fresh ngspice runs, and the median error against the kit's tables is 20.6 % (bound 25 %). The ss_100C_1v60 corner is left out, because its plain median is 32.0 %, although its own 84 items pass as well. Its files are characterised by `make left-out` and committed under `left-out/`, so that the figures can be made again.
 
-The same run measured dfrtp_1 (both arcs) on the kit's own 7 × 7 grid with three netlists. The planning probe, which measured CLK→Q only, is given beside it.
+The same run measures the six cells on the kit's own 7 × 7 grid with three netlists.
 
-| Netlist | tt median | ss median | Bound | Planning probe, tt / ss |
-|---|---|---|---|---|
-| plain kit SPICE | 22.7 % | 33.9 % | 25 % | 25.1 % / 37.7 % |
-| Magic extraction, capacitance only | 5.2 % | 14.0 % | 10 % | 7.1 % / 10.4 % |
-| Magic extraction, resistance and capacitance | 12.8 % | 11.9 % | 10 % | 15.7 % / 10.9 % |
+| Netlist | tt median | ss median | Bound |
+|---|---|---|---|
+| plain kit SPICE | 20.3 % | 32.3 % | 25 % |
+| Magic extraction, capacitance only | 4.8 % | 14.9 % | 10 % |
+| Magic extraction, resistance and capacitance | 13.5 % | 8.7 % | 10 % |
 
-No netlist meets its bound at ss, and all three lean fast against the kit there. Every entry of the RC netlist's tables is 0 to 40 % slower than the kit at tt, while at ss most of its delay and fall-slew entries are 0 to 20 % faster. The shift lies in the device models. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The histograms and that table are in `reports/kit-reference.md`, and the costs in `reports/performance.md`.
+All three netlists lean fast against the kit at ss. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The extracted variant is not built yet, so no extracted corner is written. The costs are in `reports/performance.md`.
 
 ## Method
 
@@ -77,6 +77,8 @@ The grid of each arc starts as the kit's own delay axes. The middle of every int
 
 Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept.
 
+The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated.
+
 The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the models and the netlist.
 
 Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every model and netlist file it includes. Decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only, so a copy of the project finds its cache.
@@ -85,15 +87,16 @@ Results are cached in `build/cache/`, one entry per passed point, keyed by the S
 
 | Folder | Holds |
 |---|---|
-| `src/` | C++17 sources: `cell`, `liberty`, `spice`, `timing`, `views` |
+| `src/` | C++17 sources: `cell`, `device`, `liberty`, `spice`, `timing`, `views` |
 | `decks/` | SPICE deck templates (`NAME.sp` with its point block `NAME.point`) and the `.spiceinit` |
 | `cells/`, `corners/` | one TOML description per cell and per corner |
-| `liberty/` | the written library and its crossing tables, generated by `make library` and committed |
+| `liberty/` | the written library with its crossing tables and device fits, generated by `make library` and committed |
+| `left-out/` | the tables of corners and cells left out of the written library, generated by `make left-out` and committed |
 | `signoff/` | `gipicap.toml`, the locked limits files and `pending` |
 | `reports/` | short reports, each naming the run that made it |
 | `doc/` | the review table, the design notes and the cases of the second review |
 | `tests/unit/` | Catch2 tests, run by ctest |
 | `tests/cases/` | inputs the project writes for its tests, and one folder per study with its `run` command and printed figures |
-| `scripts/` | package install and the kit reference measurement |
+| `scripts/` | package install, the kit reference measurement and the device fit report |
 
 Runs, caches and bulk results stay under `build/`, which is not committed.

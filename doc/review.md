@@ -7,7 +7,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | No. | Finding | Covered by | State |
 |---|---|---|---|
 | R1 | Slew axis from the driver waveform | "corner: dfrtp_1 delay axes at tt are its own delay tables" and "corner: dfrtp_1 delay axes at ss differ from tt" (`unit/test_corner.cpp`); `gipicap characterise` takes every arc's axes from the cell's own delay tables | built, tested |
-| R2 | Parallel fingers summed into one device | The decks include the kit's netlist unchanged, so the four-finger output stages of sdfxtp_4 and dlclkp_4 are characterised as drawn; the device fit stands as `spec:device:fit` and the seed parameter rows | built in part |
+| R2 | Parallel fingers summed into one device | `gipicap devices` simulates each output group as one finger at its drawn W and L with m equal to its finger count; "device: sdfxtp_4 Q is four pull-up and four pull-down fingers" and "device: dfxbp_2 Q and Q_N each have their own stage" (`unit/test_device_netlist.cpp`), "device fit: level-1 devices of known KP, VTO and LAMBDA come back through the decks" and the limits of the fit (`unit/test_device_fit.cpp`); the decks of the tables include the kit's netlist unchanged, so the four-finger stages of sdfxtp_4 and dlclkp_4 are characterised as drawn | built, tested |
 | R3 | D2M sink delay behind a slow ramp | `spec:timing:sink_response`, with the sink waveform rule of the design notes | pending |
 | R4 | Cells mapped by abc on timed paths | `spec:design:paths` | pending |
 | R5 | Worst-corner hold took the smallest value | `spec:view:datasheet` | pending |
@@ -17,8 +17,8 @@ Each finding of the design review of the first plan, and each repair that the fi
 | R9 | CI overran with one acceptance set per fault | "a copy of the project in another folder finds the cache" (`unit/test_engine.cpp`); decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only; CI timed under `taskset -c 0,1` in the performance report. The per-fault verify net is part of `spec:fault:*` | built in part |
 | R10 | A full library build took most of an issue | Table points run in decks of up to 48 with one model load each (performance report); the batched constraint searches stand with `spec:constraint:*` | built in part |
 | R11 | Interpolation alone could use the whole bound | The refinement tests of `unit/test_refine.cpp` and "refinement at its count leaves a curved arc out with its worst miss" (`unit/test_engine.cpp`); the refined grids of `liberty/`, and signoff's between-point items in `signoff run signoff/gipicap.toml` | built, tested |
-| R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of dfrtp_1 at both corners, each beside signoff's arcs verdict of the same run; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
-| R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners that are not on the pending list as `gipicap:liberty:CORNER/present`; the later steps stand with their own rows | built in part |
+| R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of the six cells at both corners, each beside signoff's arcs verdict of the same run, with each cell's median and the histograms per arc class; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
+| R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners and cells that are not on the pending list as `gipicap:liberty:CORNER/present` or `gipicap:liberty:CELL/CORNER/present`, and `make left-out` writes the rest under `left-out/`; the later steps stand with their own rows | built in part |
 | R14 | Thevenin driver fitted to 20/80 missed on resistive nets | `spec:timing:ceff` | pending |
 | R15 | Trees from an arbitrary resistance range | `spec:verify:acceptance` and `spec:verify:stress` | pending |
 
@@ -40,7 +40,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 
 | No. | Finding | Covered by | State |
 |---|---|---|---|
-| T1 | The Ceff stage's crossings and r_DS lived only in `build/` | Crossing tables are written by `make library` and committed beside each Liberty file (repair 8); the r_DS files stand with `spec:device:r_ds` | built in part |
+| T1 | The Ceff stage's crossings and r_DS lived only in `build/` | Crossing tables and `.devices` files with each output's r_DS are written by `make library` (and `make left-out`) and committed beside each Liberty file; CI refits dfrtp_1 at tt and compares its `.devices` file byte for byte below the first comment (`make rebuilt`); "device_fit_report" (`scripts/test_device_fit_report.py`) | built, tested |
 | T2 | The five-cell build would run before the deck change that adds crossings | The crossings were added to the decks, and refinement repaired at its count, before any other cell was characterised; every cell's crossing tables are written beside its Liberty file | done |
 | T3 | The orders together brought CI near its budget | CI rebuilds one sample at two workers and compares it byte for byte with the committed files built at eight (repair 5); the CI time is in the performance report | built |
 | T4 | A delay error grows several times as a Ceff error | `spec:timing:ceff` | pending |
@@ -68,3 +68,13 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Two runs sharing one run folder read each other's logs | Found while building this library: 279 ss points of the dfrtp_1 clear arc failed when a second run used the same `build/runs`, and no bad value was kept. The pool now holds a lock on its run folder, "pool: a second run in the same run folder stops before it starts" (`unit/test_pool.cpp`) | fixed, tested |
 | The CI sample grows by a clock-gate arc at ss | `make rebuilt` rebuilds dlclkp_4 at ss_100C_1v60 beside dfrtp_1 at tt and compares both with the committed files; the CI time is in the performance report | built |
 | Medians per corner and histograms per arc class over the whole library | `make kit-reference`, written to the kit reference report, with each cell's median worked out from signoff's CSV; `test_cell_medians_by_hand` (`scripts/test_kit_reference.py`) | built, tested |
+
+## The device fit
+
+| Part | Covered by | State |
+|---|---|---|
+| Output groups by model, W and L, one finger with m | "device: …" (`unit/test_device_netlist.cpp`), with every cell of the kit's netlist and made-up netlists with two widths, a source-side output and garbled lines | built, tested |
+| Lambda from two drain points, k and Vt from the diode sweep, r_DS | "device fit: …" (`unit/test_device_fit.cpp`): an exact square law, a level-1 n- and p-channel device of known KP, VTO and LAMBDA through the decks within 1 %, swapped drain voltages refused, a window one point short and one just long enough, a dropped or garbled line with no r_DS | built, tested |
+| Level-1 playback within 1 % | "device fit: playback within 1 % in both directions" and "device fit: sky130 output devices at tt play back within 1 %"; `gipicap devices` refuses a group whose card misses. The card is the fit's own law, so the playback proves the card and its units, not how well a square law fits the kit's device; the RMS error in the device fit report says that | built, tested |
+| Every output group of the six cells at both corners | `make library`, `make left-out` and `make device-report`, which writes the device fit report | built |
+| The common-source stage of one fitted nfet | `spec:device:common_source` | pending |

@@ -23,23 +23,25 @@ The transients use `.option trtol=1 reltol=1e-5` with a largest step of 100 ps. 
 
 ## make library
 
-| Run | Corners | Points | ngspice time | Wall time |
+| Run | Corner | Points | ngspice time | Wall time |
 |---|---|---|---|---|
-| `make library JOBS=8`, empty cache, commit c9fea7b | tt_025C_1v80 | 3987 | 2032.6 s | 4 min 57 s |
-| `make left-out JOBS=8`, run by `make kit-reference JOBS=8` at commit a49eb61, empty cache | ss_100C_1v60 | 8559 | 4889.8 s | 11 min 3 s |
+| `make library JOBS=8`, empty cache, commit c9fea7b, dfrtp_1 only | tt_025C_1v80 | 3987 | 2032.6 s | 4 min 57 s |
+| `gipicap characterise` of the six cells with `-j 6`, empty cache, the code of commit 5c54441 | tt_025C_1v80 | 8339 | 2876.4 s | 8 min 24 s |
+| the same at ss | ss_100C_1v60 | 13533 | 4798.2 s | 13 min 53 s |
 
-The ss corner is left out of the written library, so `make library` builds tt only. The ss tables cost more because the ss slews reach 5 ns, and the clear arc refines to 24 × 22 points there against 16 × 15 at tt.
+The second and third rows are the first builds of the six cells, whose cache `make library` and `make left-out` then read. In the ss run 279 points of the dfrtp_1 clear arc failed, because a second run used the same run folders; they were run again by `make left-out JOBS=8` (723 points, 282.4 s in ngspice, with the refinement that followed), and the pool now refuses a second run in one folder. The clock gate's deck changed after these runs, and `make library` and `make left-out` then ran its 92 tt and 975 ss points afresh. The ss tables cost more than the tt ones because the ss slews reach 5 ns, and the dfrtp_1 clear arc refines to 24 × 22 points there against 16 × 15 at tt.
 
 ## CI
 
-`.ci/run` on a clean clone of commit dc3d418 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 17 min 21 s with `SIGNOFF OPEN` and exit status 0. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
+`.ci/run` on a clean clone of commit 879ade8 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 16 min 9 s (969 s) with `SIGNOFF OPEN` and exit status 0, while `make kit-reference` ran on the other six cores. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (136 tests) | about 4 min, of which ctest 103 s |
-| rebuilt sample, dfrtp_1 at tt afresh on two workers: 89 decks, 3987 points, 1565 s in ngspice, then `gipicap compare` | 797 s |
-| `signoff run signoff/gipicap.toml` | under 30 s |
+| build and unit tests (179 tests) | about 3 min, of which ctest 72 s |
+| rebuilt sample, dfrtp_1 at tt afresh on two workers: 90 decks, 3999 points, 1247.8 s in ngspice | 638 s |
+| rebuilt sample, dlclkp_4 at ss afresh on two workers: 23 decks, 979 points, 265.8 s in ngspice | 147 s |
+| `signoff run signoff/gipicap.toml` | under 40 s |
 
 ## Netlists on the kit grid
 
-`make kit-reference` characterises dfrtp_1 on the kit's 7 × 7 grid at both corners with three netlists. Its costs per point are in the kit reference report.
+`make kit-reference` characterises the six cells on the kit's 7 × 7 grid at both corners with three netlists. Its costs per point are in the kit reference report.
