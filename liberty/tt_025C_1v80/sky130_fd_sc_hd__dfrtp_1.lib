@@ -1,4 +1,4 @@
-/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80 on 8 workers at commit 7dc7d94ae3ea with uncommitted changes; inputs sha256 b83d0e044f6e83671a3ed9f67e048ba33dfa0f42af663cb463a00d4a8b2ee487 (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, area from the kit's LEF. */
+/* Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80 on 8 workers at commit 2e9a515a017e; inputs sha256 b83d0e044f6e83671a3ed9f67e048ba33dfa0f42af663cb463a00d4a8b2ee487 (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and netlist digests). Netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice (the kit's plain SPICE netlist), models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt, ngspice-45 : Circuit level simulation program. Header values from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, area from the kit's LEF. */
 library ("gipicap_tt_025C_1v80_sky130_fd_sc_hd__dfrtp_1") {
   technology ("cmos");
   delay_model : "table_lookup";
