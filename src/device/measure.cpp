@@ -6,11 +6,15 @@
 #include <cstdlib>
 #include <sstream>
 
+#include "spice/digest.h"
 #include "spice/template.h"
 
 namespace gipicap::device {
 
 namespace {
+
+using spice::starts_with;
+using spice::trim;
 
 constexpr double kGateFraction = 0.6;   // V_GS of Q and Q', of VDD
 constexpr double kDrainFraction = 0.75;  // V_DS of Q, of VDD
@@ -22,17 +26,6 @@ std::string number(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.6g", value);
   return buffer;
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
-
-std::string trim(const std::string& text) {
-  std::size_t start = text.find_first_not_of(" \t\r");
-  if (start == std::string::npos) return "";
-  std::size_t end = text.find_last_not_of(" \t\r");
-  return text.substr(start, end - start + 1);
 }
 
 // the lines "gipicap KIND name=value ..." of one run, each with the names in order

@@ -96,6 +96,17 @@ void walk(const std::string& shown, const fs::path& path, const std::string& sec
 
 }  // namespace
 
+std::string trim(const std::string& text) {
+  std::size_t start = text.find_first_not_of(" \t\r");
+  if (start == std::string::npos) return "";
+  std::size_t end = text.find_last_not_of(" \t\r");
+  return text.substr(start, end - start + 1);
+}
+
+bool starts_with(const std::string& text, const std::string& prefix) {
+  return text.compare(0, prefix.size(), prefix) == 0;
+}
+
 std::string sha256_hex(const std::string& data) {
   unsigned char digest[EVP_MAX_MD_SIZE];
   unsigned size = 0;

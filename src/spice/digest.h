@@ -9,6 +9,10 @@ namespace gipicap::spice {
 // the whole file; throws if it cannot be read
 std::string read_text(const std::filesystem::path& path);
 
+// a line of simulator output without its surrounding blanks
+std::string trim(const std::string& text);
+bool starts_with(const std::string& text, const std::string& prefix);
+
 std::string sha256_hex(const std::string& data);
 std::string sha256_file(const std::filesystem::path& path);
 

@@ -6,20 +6,11 @@
 #include <set>
 #include <sstream>
 
+#include "spice/digest.h"
+
 namespace gipicap::spice {
 
 namespace {
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
-
-std::string trim(const std::string& text) {
-  std::size_t start = text.find_first_not_of(" \t\r");
-  if (start == std::string::npos) return "";
-  std::size_t end = text.find_last_not_of(" \t\r");
-  return text.substr(start, end - start + 1);
-}
 
 int point_number(const std::string& field, const std::string& line) {
   if (!starts_with(field, "point=")) throw DeckError("line does not parse: " + line);

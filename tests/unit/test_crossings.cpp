@@ -18,6 +18,8 @@
 #include "timing/crossings.h"
 #include "views/liberty_writer.h"
 
+#include "apart.h"
+
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
 using namespace gipicap;
@@ -147,24 +149,14 @@ TEST_CASE("crossings: the committed dfrtp_1 table agrees with a waveform simulat
                      ((t.slew_upper_rise - t.slew_lower_rise) / 100);
   double window = (cell.window.base_ns + cell.window.per_pf_ns * load / 1e-12) * 1e-9 + 2 * std::max(ramp_rise, ramp_fall);
 
-  spice::Values values;
-  values.text("models", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice") + "\"");
-  values.text("netlist", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") + "\"");
-  values.celsius("temperature", corner.spec.temperature);
-  values.volts("vdd", vdd);
+  spice::Values values = apart::kit_values(corner);
   values.seconds("ramp_rise", ramp_rise);
   values.seconds("ramp_fall", ramp_fall);
   values.seconds("ramp_fast", ramp_fast);
   values.seconds("tw", window);
   values.farads("cload", load);
   values.seconds("stop", 6 * window);
-  fs::path folder = fs::temp_directory_path() / ("gipicap-crossings-" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::ofstream(folder / "deck.sp") << spice::Template::load(kSource / "tests/cases/crossings/clk_to_q_waveform.sp").render(values);
-  std::ofstream(folder / ".spiceinit") << read_text(kSource / "decks/spiceinit");
-  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-  REQUIRE(std::system(command.c_str()) == 0);
+  fs::path folder = apart::run("crossings/clk_to_q_waveform.sp", values, "crossings");
 
   std::vector<double> time, clk, q;
   std::ifstream data(folder / "waveform.txt");

@@ -17,19 +17,14 @@
 #include "spice/template.h"
 #include "timing/max_capacitance.h"
 
+#include "apart.h"
+
 namespace fs = std::filesystem;
 using namespace gipicap;
 
 namespace {
 
 const fs::path kSource = GIPICAP_SOURCE_DIR;
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 Table table_of(const liberty::Group& group) {
   Table table(liberty::parse_numbers(group.find("index_1")->values.at(0)),
@@ -74,11 +69,7 @@ TEST_CASE("max_capacitance: the committed dfrtp_1 figure gives the transition li
   double ramp_fall = slew * t.slew_derate / ((t.slew_upper_fall - t.slew_lower_fall) / 100);
   double ramp_fast = 0.01e-9 * t.slew_derate / ((t.slew_upper_rise - t.slew_lower_rise) / 100);
   double window = (cell.window.base_ns + cell.window.per_pf_ns * load / 1e-12) * 1e-9 + 2 * std::max(ramp_rise, ramp_fall);
-  spice::Values values;
-  values.text("models", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice") + "\"");
-  values.text("netlist", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") + "\"");
-  values.celsius("temperature", corner.spec.temperature);
-  values.volts("vdd", vdd);
+  spice::Values values = apart::kit_values(corner);
   values.seconds("ramp_rise", ramp_rise);
   values.seconds("ramp_fall", ramp_fall);
   values.seconds("ramp_fast", ramp_fast);
@@ -89,19 +80,10 @@ TEST_CASE("max_capacitance: the committed dfrtp_1 figure gives the transition li
   values.volts("slew_high_rise", vdd * t.slew_upper_rise / 100);
   values.volts("slew_low_fall", vdd * t.slew_lower_fall / 100);
   values.volts("slew_high_fall", vdd * t.slew_upper_fall / 100);
-  fs::path folder = fs::temp_directory_path() / ("gipicap-max-capacitance-" + std::to_string(getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::ofstream(folder / "deck.sp") << spice::Template::load(kSource / "tests/cases/max_capacitance/clk_to_q_slew.sp").render(values);
-  std::ofstream(folder / ".spiceinit") << read_text(kSource / "decks/spiceinit");
-  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-  REQUIRE(std::system(command.c_str()) == 0);
-
+  fs::path folder = apart::run("max_capacitance/clk_to_q_slew.sp", values, "max-capacitance");
   std::map<std::string, double> simulated;
-  std::regex line("gipicap (rise_transition|fall_transition)=([-+0-9.eE]+)");
-  std::string log = read_text(folder / "deck.log");
-  for (auto match = std::sregex_iterator(log.begin(), log.end(), line); match != std::sregex_iterator(); ++match)
-    simulated[(*match)[1]] = std::stod((*match)[2]) / corner.time_unit_seconds / t.slew_derate;
+  for (const auto& [name, seconds] : apart::printed(folder / "deck.log"))
+    simulated[name] = seconds / corner.time_unit_seconds / t.slew_derate;
   std::string edge = found.table.substr(found.table.find(' ') + 1);
   REQUIRE(simulated.count(edge));
 

@@ -15,19 +15,14 @@
 #include "spice/digest.h"
 #include "spice/template.h"
 
+#include "apart.h"
+
 namespace fs = std::filesystem;
 using namespace gipicap;
 
 namespace {
 
 const fs::path kSource = GIPICAP_SOURCE_DIR;
-
-std::string read_text(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 double attribute(const liberty::Group& pin, const std::string& name) {
   const liberty::Attribute* found = pin.find(name);
@@ -60,31 +55,16 @@ Charges simulate_reset_b(bool start_high, int before) {
   }
   double stop = std::max(rise_from, fall_from) + 3e-9;
 
-  spice::Values values;
-  values.text("models", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice") + "\"");
-  values.text("netlist", "\"" + spice::expand_environment("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice") + "\"");
-  values.celsius("temperature", corner.spec.temperature);
-  values.volts("vdd", vdd);
+  spice::Values values = apart::kit_values(corner);
   values.text("waveform", waveform.str());
   values.seconds("rise_from", rise_from);
   values.seconds("rise_to", rise_from + ramp + 1.5e-9);
   values.seconds("fall_from", fall_from);
   values.seconds("fall_to", fall_from + ramp + 1.5e-9);
   values.seconds("stop", stop);
-  fs::path folder = fs::temp_directory_path() /
-                    ("gipicap-pin-capacitance-" + std::to_string(getpid()) + (start_high ? "-high" : "-low"));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  std::ofstream(folder / "deck.sp") << spice::Template::load(kSource / "tests/cases/pin_capacitance/dfrtp_1_reset_b.sp").render(values);
-  std::ofstream(folder / ".spiceinit") << read_text(kSource / "decks/spiceinit");
-  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
-  REQUIRE(std::system(command.c_str()) == 0);
-
-  std::map<std::string, double> charge;
-  std::regex line("gipicap (rise_charge|fall_charge)=([-+0-9.eE]+)");
-  std::string log = read_text(folder / "deck.log");
-  for (auto match = std::sregex_iterator(log.begin(), log.end(), line); match != std::sregex_iterator(); ++match)
-    charge[(*match)[1]] = std::stod((*match)[2]);
+  fs::path folder = apart::run("pin_capacitance/dfrtp_1_reset_b.sp", values,
+                               std::string("pin-capacitance-") + (start_high ? "high" : "low"));
+  std::map<std::string, double> charge = apart::printed(folder / "deck.log");
   REQUIRE(charge.size() == 2);
   fs::remove_all(folder);
 
