@@ -23,7 +23,7 @@ SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sampl
 # one device fit refitted afresh
 DEVICE_SAMPLE := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1
 
-.PHONY: deps build library left-out device-report unit rebuilt signoff pending check kit-reference clean
+.PHONY: deps build library left-out device-report nets sta-nets unit rebuilt signoff pending check kit-reference clean
 
 deps:
 	scripts/install-deps
@@ -48,6 +48,14 @@ left-out: build
 	  --pending signoff/pending -j $(JOBS) && $(GIPICAP) devices $(addprefix --cell ,$(call left_out_cells,$(corner))) \
 	  --corner $(corner) --out left-out -j $(JOBS) &&)) true
 
+# the nets of each written corner, their SPEF and the pi models against the whole trees
+NETS_ARGS = $(addprefix --cell ,$(CELLS))
+nets: build
+	$(foreach corner,$(WRITTEN),$(GIPICAP) nets --corner $(corner) $(NETS_ARGS) --report reports/nets.md &&) true
+
+sta-nets:
+	scripts/sta-nets
+
 # every output group of the committed .devices files
 device-report:
 	python3 scripts/device_fit_report.py $(wildcard liberty/*/*.devices left-out/*/*.devices) --out reports/device-fit.md \
@@ -65,6 +73,8 @@ rebuilt: build
 	$(GIPICAP) devices --cell $(notdir $(DEVICE_SAMPLE)) --corner $(notdir $(patsubst %/,%,$(dir $(DEVICE_SAMPLE)))) \
 	  --out $(BUILD)/rebuilt/liberty --build $(BUILD)/rebuilt -j $(SAMPLE_JOBS)
 	$(GIPICAP) compare $(SAMPLE_FILES) $(DEVICE_SAMPLE).devices $(BUILD)/rebuilt/$(DEVICE_SAMPLE).devices
+	$(foreach corner,$(WRITTEN),$(GIPICAP) nets --corner $(corner) $(NETS_ARGS) --out $(BUILD)/rebuilt/nets && \
+	  cmp tests/cases/nets/$(corner)/acceptance.spef $(BUILD)/rebuilt/nets/$(corner)/acceptance.spef &&) true
 
 signoff:
 	signoff run signoff/gipicap.toml -j $(JOBS)
@@ -73,7 +83,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: unit rebuilt signoff pending
+check: unit rebuilt sta-nets signoff pending
 
 # medians of the written library, the left-out corners and three netlists on the kit grid
 kit-reference: build left-out

@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/liberty_parser.h"
 #include "spice/digest.h"
 
 namespace gipicap::device {
@@ -144,6 +145,17 @@ std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::v
       }
     }
   return seeds;
+}
+
+double read_seed_r_ds(const std::filesystem::path& devices, const std::string& pin, const std::string& edge) {
+  liberty::Group file = liberty::parse_file(devices);
+  const liberty::Group* group = file.child("pin", pin);
+  if (!group) throw std::runtime_error(devices.string() + " has no pin " + pin);
+  const liberty::Attribute* value = group->find(edge + "_r_ds");
+  if (!value || value->values.empty()) throw std::runtime_error(devices.string() + " pin " + pin + " has no " + edge + "_r_ds");
+  double ohms = std::stod(value->values[0]);
+  if (!(ohms > 0) || !std::isfinite(ohms)) throw std::runtime_error(devices.string() + " pin " + pin + ": " + edge + "_r_ds is not positive");
+  return ohms;
 }
 
 std::string write_devices(const CellSeed& seed, const std::string& provenance) {

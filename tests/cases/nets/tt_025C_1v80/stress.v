@@ -1,0 +1,37 @@
+// Written by gipicap nets: every driver and receiver of the stress set on its net.
+module nets_stress (tie);
+  input tie;
+  wire s_dfrtp_1_0;
+  wire s_sdfxtp_4_0;
+  wire s_edfxtp_1_0;
+  wire s_dlxtn_2_0;
+  wire s_dlclkp_4_0;
+  wire s_dfxbp_2_0;
+  sky130_fd_sc_hd__dfrtp_1 s_dfrtp_1_0_u0 (.Q(s_dfrtp_1_0));
+  sky130_fd_sc_hd__sdfxtp_4 s_dfrtp_1_0_u1 (.SCD(s_dfrtp_1_0));
+  sky130_fd_sc_hd__sdfxtp_4 s_sdfxtp_4_0_u0 (.Q(s_sdfxtp_4_0));
+  sky130_fd_sc_hd__dlclkp_4 s_sdfxtp_4_0_u1 (.CLK(s_sdfxtp_4_0));
+  sky130_fd_sc_hd__edfxtp_1 s_sdfxtp_4_0_u2 (.DE(s_sdfxtp_4_0));
+  sky130_fd_sc_hd__edfxtp_1 s_edfxtp_1_0_u0 (.Q(s_edfxtp_1_0));
+  sky130_fd_sc_hd__edfxtp_1 s_edfxtp_1_0_u1 (.DE(s_edfxtp_1_0));
+  sky130_fd_sc_hd__dlxtn_2 s_edfxtp_1_0_u2 (.D(s_edfxtp_1_0));
+  sky130_fd_sc_hd__dfrtp_1 s_edfxtp_1_0_u3 (.D(s_edfxtp_1_0));
+  sky130_fd_sc_hd__dlxtn_2 s_dlxtn_2_0_u0 (.Q(s_dlxtn_2_0));
+  sky130_fd_sc_hd__dlxtn_2 s_dlxtn_2_0_u1 (.D(s_dlxtn_2_0));
+  sky130_fd_sc_hd__dfrtp_1 s_dlxtn_2_0_u2 (.D(s_dlxtn_2_0));
+  sky130_fd_sc_hd__dfrtp_1 s_dlxtn_2_0_u3 (.CLK(s_dlxtn_2_0));
+  sky130_fd_sc_hd__dfxbp_2 s_dlxtn_2_0_u4 (.D(s_dlxtn_2_0));
+  sky130_fd_sc_hd__dlclkp_4 s_dlclkp_4_0_u0 (.GCLK(s_dlclkp_4_0));
+  sky130_fd_sc_hd__dfrtp_1 s_dlclkp_4_0_u1 (.D(s_dlclkp_4_0));
+  sky130_fd_sc_hd__dfrtp_1 s_dlclkp_4_0_u2 (.CLK(s_dlclkp_4_0));
+  sky130_fd_sc_hd__dfxbp_2 s_dlclkp_4_0_u3 (.D(s_dlclkp_4_0));
+  sky130_fd_sc_hd__sdfxtp_4 s_dlclkp_4_0_u4 (.SCD(s_dlclkp_4_0));
+  sky130_fd_sc_hd__dlclkp_4 s_dlclkp_4_0_u5 (.CLK(s_dlclkp_4_0));
+  sky130_fd_sc_hd__dfxbp_2 s_dfxbp_2_0_u0 (.Q(s_dfxbp_2_0));
+  sky130_fd_sc_hd__dfrtp_1 s_dfxbp_2_0_u1 (.CLK(s_dfxbp_2_0));
+  sky130_fd_sc_hd__dfxbp_2 s_dfxbp_2_0_u2 (.D(s_dfxbp_2_0));
+  sky130_fd_sc_hd__sdfxtp_4 s_dfxbp_2_0_u3 (.SCD(s_dfxbp_2_0));
+  sky130_fd_sc_hd__dlclkp_4 s_dfxbp_2_0_u4 (.CLK(s_dfxbp_2_0));
+  sky130_fd_sc_hd__edfxtp_1 s_dfxbp_2_0_u5 (.DE(s_dfxbp_2_0));
+  sky130_fd_sc_hd__dlxtn_2 s_dfxbp_2_0_u6 (.D(s_dfxbp_2_0));
+endmodule

@@ -1,0 +1,3 @@
+trees_per_cell = 10
+acceptance = 5
+short = 6

@@ -1,0 +1,4 @@
+trees_per_cell = 10
+acceptance = 5
+short = 5
+stress = 7

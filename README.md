@@ -10,10 +10,10 @@ On a fresh machine these two commands do all the set-up. Both install the Debian
 
 ```
 make library    # builds gipicap and characterises the written library into liberty/
-make check      # unit tests, the rebuilt CI sample, signoff run, and the pending list
+make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, and fails unless each sample's Liberty, crossings and device files equal the committed ones byte for byte below their first comment. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless each sample's Liberty, crossings and device files equal the committed ones byte for byte below their first comment and the acceptance SPEF equals the committed one. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -22,6 +22,8 @@ The project needs these tools on the machine, where `make` does not install them
 | ngspice 45 | every simulation |
 | `signoff` | the project's sign-off: `signoff run signoff/gipicap.toml` judges the written library against fresh ngspice runs and the kit's tables |
 | `$PDK_ROOT` with sky130A | device models (`libs.tech/combined/sky130.lib.spice`), cell netlists, Liberty headers and LEF |
+| OpenSTA (`sta`) | reads every SPEF of the nets, and its `report_dcalc` is compared with our pi models |
+| `$FLOW_HOME` with the sky130hd platform | the per-micron wire RC and via resistances of the nets (`platforms/sky130hd/setRC.tcl`) |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the one list of unmet figures and unbuilt parts, which CI prints at the end. No release is cut while that list holds a row.
 
@@ -79,6 +81,8 @@ Beside each delay, the decks measure the output's crossings of the two slew thre
 
 The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated.
 
+The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`make nets`) from the seeds in `tests/cases/nets/seeds.toml`: ten acceptance trees for each cell at each written corner, with one to six sinks and loads spread from just above the pins to the driver's `max_capacitance`, the clock gate driving eight flop clock pins over 4 fF of wire, and a stress set of long li1 runs and far loads, which gates nothing. Each tree is routed in li1 and met1 to met4, with the per-micron resistance and capacitance and the via resistances of `$FLOW_HOME/platforms/sky130hd/setRC.tcl`, in sections of at most 10 µm. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes the worst difference of the driving-point delays to `reports/nets.md`.
+
 The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the models and the netlist.
 
 Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every model and netlist file it includes. Decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only, so a copy of the project finds its cache.
@@ -87,16 +91,17 @@ Results are cached in `build/cache/`, one entry per passed point, keyed by the S
 
 | Folder | Holds |
 |---|---|
-| `src/` | C++17 sources: `cell`, `device`, `liberty`, `spice`, `timing`, `views` |
+| `src/` | C++17 sources: `cell`, `device`, `liberty`, `net`, `spice`, `timing`, `views` |
 | `decks/` | SPICE deck templates (`NAME.sp` with its point block `NAME.point`) and the `.spiceinit` |
 | `cells/`, `corners/` | one TOML description per cell and per corner |
 | `liberty/` | the written library with its crossing tables and device fits, generated by `make library` and committed |
 | `left-out/` | the tables of corners and cells left out of the written library, generated by `make left-out` and committed |
 | `signoff/` | `gipicap.toml`, the locked limits files and `pending` |
 | `reports/` | short reports, each naming the run that made it |
+| `sta/` | Tcl for OpenSTA |
 | `doc/` | the review table, the design notes and the cases of the second review |
 | `tests/unit/` | Catch2 tests, run by ctest |
 | `tests/cases/` | inputs the project writes for its tests, and one folder per study with its `run` command and printed figures |
-| `scripts/` | package install, the kit reference measurement and the device fit report |
+| `scripts/` | package install, the kit reference measurement, the device fit report and the OpenSTA read of the nets |
 
 Runs, caches and bulk results stay under `build/`, which is not committed.

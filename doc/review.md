@@ -20,7 +20,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of the six cells at both corners, each beside signoff's arcs verdict of the same run, with each cell's median and the histograms per arc class; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
 | R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners and cells that are not on the pending list as `gipicap:liberty:CORNER/present` or `gipicap:liberty:CELL/CORNER/present`, and `make left-out` writes the rest under `left-out/`; the later steps stand with their own rows | built in part |
 | R14 | Thevenin driver fitted to 20/80 missed on resistive nets | `spec:timing:ceff` | pending |
-| R15 | Trees from an arbitrary resistance range | `spec:verify:acceptance` and `spec:verify:stress` | pending |
+| R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set" (`unit/test_sets.cpp`); the verify runs stand as `spec:verify:acceptance` and `spec:verify:stress` | built in part |
 
 ## Repairs of the first review
 
@@ -52,7 +52,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 |---|---|---|---|
 | S1 | Constraint searches accepted the first sight of capture | `tests/cases/constraint_pushout/run`; the constraint rule of the design notes; `spec:review:constraint_pushout` | rule written, pending |
 | S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; `spec:review:sink_eigen` | rule written, pending |
-| S3 | No stage owned the receivers' pin capacitance | `tests/cases/receiver_pins/run`; `spec:review:receiver_pins` | rule written, pending |
+| S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; the verify run of the short net stands as `spec:review:receiver_pins` | built in part |
 | S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; `spec:review:net_slews` and `spec:review:driver_slew_fit` | rule written, pending |
 | S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
 
@@ -78,3 +78,13 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Level-1 playback within 1 % | "device fit: playback within 1 % in both directions" and "device fit: sky130 output devices at tt play back within 1 %"; `gipicap devices` refuses a group whose card misses. The card is the fit's own law, so the playback proves the card and its units, not how well a square law fits the kit's device; the RMS error in the device fit report says that | built, tested |
 | Every output group of the six cells at both corners | `make library`, `make left-out` and `make device-report`, which writes the device fit report | built |
 | The common-source stage of one fitted nfet | `spec:device:common_source` | pending |
+
+## Nets, SPEF and the pi model
+
+| Part | Covered by | State |
+|---|---|---|
+| Acceptance, short and stress sets from committed seeds, as SPEF with their netlists | `make nets` writes `tests/cases/nets/CORNER/`; "sets: the seeds give byte-identical SPEF on two runs, equal to the committed files" (`unit/test_sets.cpp`); CI grows the sets afresh and compares the acceptance SPEF byte for byte (`make rebuilt`) | built, tested |
+| SPEF writer and reader, tree checks | "spef: …" and "tree: …" (`unit/test_spef.cpp`), with units, a name map and each garbled file and tree error | built, tested |
+| Pi model per edge with the receivers' pins | "pi: …" (`unit/test_pi.cpp`): the 100-section line against C/6, 5C/6 and 12R/25, a two-branch tree worked out in the test, unequal receivers in both orders; OpenSTA's `report_dcalc` on the same SPEF | built, tested |
+| Pi model against the whole tree in ngspice | `make nets` writes the nets report; "pi: …" ngspice tests on the ladder, where a swapped C1 and C2 moves the delay by 33 % | built, tested |
+| OpenSTA reads every SPEF | `scripts/sta-nets`, run by `make check` | built |
