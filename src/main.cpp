@@ -398,8 +398,8 @@ int nets_command(const Nets& args) {
     }
     report << "| " << set.name << " | " << set.nets.size() << " | " << format_number("%.1f", c_low * 1e15) << " to "
            << format_number("%.1f", c_high * 1e15) << " | " << format_number("%.0f", r_high) << " | "
-           << format_number("%+.2f %%", 100 * worst["rise"].first) << " (" << worst["rise"].second << ") | "
-           << format_number("%+.2f %%", 100 * worst["fall"].first) << " (" << worst["fall"].second << ") |\n";
+           << format_number("%+.3f %%", 100 * worst["rise"].first) << " (" << worst["rise"].second << ") | "
+           << format_number("%+.3f %%", 100 * worst["fall"].first) << " (" << worst["fall"].second << ") |\n";
   }
   write_file(args.report, report.str());
   return 0;
