@@ -150,16 +150,20 @@ std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, 
       spec.name = (is_stress ? "s_" : "a_") + name + "_" + std::to_string(is_stress ? 0 : k);
       spec.driver = {"u0:" + output, "u0", driver.cell, output};
       int sinks = 1 + (is_stress ? static_cast<int>(c) : k) % kMaxSinks;
-      double pins = 0;
+      double pins = 0, rise = 0, fall = 0;
       for (int j = 0; j < sinks; ++j) {
         const auto& [cell, pin] = kReceivers[(c + static_cast<std::size_t>(k + j)) % kReceivers.size()];
         spec.receivers.push_back(receiver(cell, pin));
-        pins += 0.5 * (spec.receivers.back().rise_capacitance + spec.receivers.back().fall_capacitance);
+        rise += spec.receivers.back().rise_capacitance;
+        fall += spec.receivers.back().fall_capacitance;
       }
+      pins = 0.5 * (rise + fall);
 
-      // loads spread evenly in log from just above the pins to the driver's max_capacitance
+      // Loads spread evenly in log from just above the pins to the driver's max_capacitance, which
+      // the larger of the rising and falling pins must not take the tree past.
       double low = std::max(1.5 * pins, pins + 2e-15);
-      double high = liberty_max_capacitance(liberty_of(liberty_folder, driver.cell), driver.cell, output);
+      double high = liberty_max_capacitance(liberty_of(liberty_folder, driver.cell), driver.cell, output) -
+                    (std::max(rise, fall) - pins);
       if (high <= low) throw std::runtime_error(driver.cell + " " + output + ": max_capacitance is below the smallest tree");
       double share = is_stress ? 0.5 : static_cast<double>(k) / (seeds.trees_per_cell - 1);
       spec.total_capacitance = low * std::pow(high / low, share);

@@ -60,16 +60,18 @@ TEST_CASE("sets: ten trees a cell from the pins to max_capacitance, the short ne
     CHECK(net.sinks.size() <= 6);
   }
 
-  // the last tree of dfrtp_1 carries its max_capacitance, wire and mean pin capacitance together
+  // the last tree of dfrtp_1 carries its max_capacitance with the larger of its rising and falling pins
   const RcNet& largest = acceptance.nets[9];
-  double total = 0;
-  for (const auto& [node, farads] : largest.capacitance) total += farads;
+  double wire = 0, rise = 0, fall = 0;
+  for (const auto& [node, farads] : largest.capacitance) wire += farads;
   for (const Connection& sink : largest.sinks) {
     Receiver pin = liberty_inputs(kLiberty / (sink.cell + ".lib"), sink.cell).at(sink.pin);
-    total += 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+    rise += pin.rise_capacitance;
+    fall += pin.fall_capacitance;
   }
   double max = liberty_max_capacitance(kLiberty / "sky130_fd_sc_hd__dfrtp_1.lib", "sky130_fd_sc_hd__dfrtp_1", "Q");
-  CHECK(std::fabs(total - max) < 1e-3 * max);
+  CHECK(wire + std::max(rise, fall) <= max * (1 + 1e-9));
+  CHECK(std::fabs(wire + std::max(rise, fall) - max) < 1e-3 * max);
 
   REQUIRE(sets[1].nets.size() == 1);
   CHECK(sets[1].nets[0].driver.cell == "sky130_fd_sc_hd__dlclkp_4");
