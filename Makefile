@@ -14,16 +14,18 @@ WRITTEN := $(filter-out $(LEFT_OUT),$(CORNERS))
 left_out_cells = $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/$(1)/present.*#\1#p' signoff/pending)
 written_cells = $(filter-out $(call left_out_cells,$(1)),$(CELLS))
 
-# CI samples, rebuilt afresh at two workers and compared byte for byte below the first
-# comment with the committed files, which were built at eight
+# CI sample, rebuilt afresh at two workers and compared byte for byte below the first comment
+# with the committed files, which were built at eight. It is the clock gate's one arc at ss,
+# because verify of every written cell takes the rest of CI's time.
 SAMPLE_JOBS := 2
-SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1 left-out/ss_100C_1v60/sky130_fd_sc_hd__dlclkp_4
+SAMPLES := left-out/ss_100C_1v60/sky130_fd_sc_hd__dlclkp_4
 SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sample).$(kind) $(BUILD)/rebuilt/$(sample).$(kind)))
 
 # one device fit refitted afresh
 DEVICE_SAMPLE := liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1
 
-.PHONY: deps build library left-out device-report nets sta-nets unit rebuilt signoff pending check kit-reference clean
+.PHONY: deps build library left-out device-report nets sta-nets verify verify-report unit rebuilt signoff pending check \
+  kit-reference clean
 
 deps:
 	scripts/install-deps
@@ -56,6 +58,16 @@ nets: build
 sta-nets:
 	scripts/sta-nets
 
+# every written cell on the acceptance nets of each written corner, against direct ngspice runs
+VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS)
+verify: build
+	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) --nets tests/cases/nets/$(corner)/acceptance.spef \
+	  $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
+
+verify-report: build
+	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) --nets tests/cases/nets/$(corner)/acceptance.spef \
+	  $(VERIFY_ARGS) --report reports/verify.md &&) true
+
 # every output group of the committed .devices files
 device-report:
 	python3 scripts/device_fit_report.py $(wildcard liberty/*/*.devices left-out/*/*.devices) --out reports/device-fit.md \
@@ -83,7 +95,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: unit rebuilt sta-nets signoff pending
+check: unit rebuilt sta-nets verify signoff pending
 
 # medians of the written library, the left-out corners and three netlists on the kit grid
 kit-reference: build left-out

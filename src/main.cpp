@@ -17,6 +17,9 @@
 #include "net/sets.h"
 #include "net/spef.h"
 #include "net/tree.h"
+#include "timing/ceff.h"
+#include "verify/bounds.h"
+#include "verify/direct.h"
 #include "liberty/corner.h"
 #include "spice/deck.h"
 #include "spice/digest.h"
@@ -405,6 +408,148 @@ int nets_command(const Nets& args) {
   return 0;
 }
 
+struct Verify {
+  std::string corner;
+  std::string nets;
+  std::vector<std::string> cells;
+  std::string liberty = "liberty";
+  std::string report;
+  std::string build = "build";
+  std::string cell_dir = "cells";
+  double slew = 0.1;  // library time unit
+  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+};
+
+std::string show(const verify::Worst& worst) {
+  char buffer[200];
+  std::snprintf(buffer, sizeof buffer, "%+.2f %% (%.2f of its bound) %s", 100 * worst.error, worst.ratio, worst.where.c_str());
+  return buffer;
+}
+
+int verify_command(const Verify& args) {
+  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
+  Corner corner = read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml")));
+  fs::path liberty = fs::path(args.liberty) / args.corner;
+  net::SpefFile spef = net::read_spef_file(args.nets);
+  std::string spiceinit = spice::read_text("decks/spiceinit");
+  spice::PoolOptions pool;
+  pool.workers = args.jobs;
+  pool.runs = fs::path(args.build) / "verify-runs";
+  pool.project_root = fs::current_path();
+  pool.spiceinit = spiceinit;
+
+  // TREES BY DRIVING CELL
+  std::map<std::string, std::vector<verify::Tree>> trees;
+  std::vector<std::string> order;
+  for (const net::RcNet& rc : spef.nets) {
+    const std::string& cell = rc.driver.cell;
+    if (!args.cells.empty() && std::find(args.cells.begin(), args.cells.end(), cell) == args.cells.end()) continue;
+    if (!fs::exists(liberty / (cell + ".lib"))) {
+      std::cout << "left out: " << cell << " is not written at " << args.corner << "\n";
+      continue;
+    }
+    if (!trees.count(cell)) order.push_back(cell);
+    trees[cell].push_back({rc, verify::receiver_pins(rc, liberty)});
+  }
+  if (trees.empty()) throw std::runtime_error("no net of " + args.nets + " is driven by a written cell");
+
+  std::ostringstream table;
+  int failed = 0;
+  for (const std::string& name : order) {
+    CellSpec cell = read_cell(fs::path(args.cell_dir) / (name + ".toml"));
+    Crossings crossings = read_crossings(liberty / (name + ".crossings"));
+    std::vector<verify::Tree>& group = trees[name];
+    std::map<std::string, std::vector<const verify::Tree*>> by_pin;
+    for (const verify::Tree& tree : group) by_pin[tree.net.driver.pin].push_back(&tree);
+
+    verify::Worst delay, slew, ceff;
+    for (const auto& [pin, members] : by_pin) {
+      const ArcSpec* arc = nullptr;
+      for (const ArcSpec& candidate : cell.arcs)
+        if (candidate.pin == pin && candidate.tables.size() == 4) {
+          arc = &candidate;
+          break;
+        }
+      if (!arc) throw std::runtime_error(name + " has no arc to " + pin + " with both edges");
+      const CrossingArc& tables = crossings.arc(arc->related_pin, arc->pin, arc->timing_type);
+      const Table& half = tables.tables.at("rise_output");
+      std::vector<verify::Tree> these;
+      for (const verify::Tree* tree : members) these.push_back(*tree);
+
+      // DIRECT RUNS
+      verify::Stimulus stimulus;
+      stimulus.cell = &cell;
+      stimulus.arc = arc;
+      stimulus.corner = &corner;
+      stimulus.slew = args.slew;
+      stimulus.fast_slew = half.index_1.front();
+      stimulus.models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+      stimulus.netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+      verify::LoadRange range{half.index_2.front() * corner.capacitance_unit_farads,
+                              half.index_2.back() * corner.capacitance_unit_farads};
+      // The window carries half as much again as the largest tree, so that the equal-delay
+      // search has room above it without every deck running as long as the largest table load.
+      double largest = 0;
+      for (const verify::Tree& tree : these) {
+        double total = 0;
+        for (const auto& [node, farads] : tree.net.capacitance) total += farads;
+        for (const auto& [node, load] : tree.pins) total += std::max(load.rise, load.fall);
+        largest = std::max(largest, total);
+      }
+      stimulus.window = verify::stimulus_window(cell, corner, args.slew, these, std::min(1.5 * largest, range.highest));
+      std::vector<verify::TreeRun> runs = verify::run_trees(stimulus, these, pool);
+      std::vector<verify::EqualLoad> equal = verify::equal_delay_loads(stimulus, these, runs, range, pool);
+
+      // OURS AGAINST THEM
+      for (std::size_t k = 0; k < these.size(); ++k) {
+        const net::RcNet& rc = these[k].net;
+        for (const char* edge : {"rise", "fall"}) {
+          bool rising = std::string(edge) == "rise";
+          std::map<std::string, double> pins;
+          for (const auto& [node, load] : these[k].pins) pins[node] = rising ? load.rise : load.fall;
+          double r_driver = device::read_seed_r_ds(liberty / (name + ".devices"), pin, edge);
+          CeffResult ours = effective_capacitance(rc, pins, edge_tables(tables, crossings, corner, edge), args.slew, r_driver);
+          const verify::CopyRun& direct = rising ? runs[k].rise : runs[k].fall;
+          double lumped = rising ? equal[k].rise : equal[k].fall;
+          std::string where = rc.name + " " + edge;
+          verify::judge(delay, ours.delay, direct.driver.delay, verify::kDelayBound, where + " driver pin");
+          verify::judge(slew, ours.slew, direct.driver.slew, verify::kDelayBound, where + " driver pin");
+          for (std::size_t j = 0; j < rc.sinks.size(); ++j) {
+            const std::string& sink = rc.sinks[j].node;
+            verify::judge(delay, ours.sink_delay.at(sink), direct.sinks.at(j).delay, verify::kDelayBound, where + " " + sink);
+            verify::judge(slew, ours.sink_slew.at(sink), direct.sinks.at(j).slew, verify::kDelayBound, where + " " + sink);
+          }
+          verify::judge(ceff, ours.ceff, lumped, verify::kCeffBound, where);
+          std::printf("verify %s %s: delay %.2f ps (ngspice %.2f), slew %.2f ps (ngspice %.2f), Ceff %.3f fF (equal-delay %.3f, charge %.3f)\n",
+                      rc.name.c_str(), edge, ours.delay * 1e12, direct.driver.delay * 1e12, ours.slew * 1e12,
+                      direct.driver.slew * 1e12, ours.ceff * 1e15, lumped * 1e15, ours.charge_ceff * 1e15);
+        }
+      }
+    }
+    bool passed = delay.passes() && slew.passes() && ceff.passes();
+    if (!passed) ++failed;
+    std::string row = "| " + name + " | " + std::to_string(group.size()) + " | " + show(delay) + " | " + show(slew) + " | " +
+                      show(ceff) + " | " + (passed ? "pass" : "MISS") + " |\n";
+    std::cout << row << std::flush;
+    table << row;
+  }
+
+  if (!args.report.empty()) {
+    std::ostringstream report;
+    report << "<!-- Generated by gipicap verify (gipicap verify --corner " << args.corner << " --nets " << args.nets
+           << " --slew " << args.slew << " at " << describe(git_state(fs::current_path(), {args.build})) << "); do not edit. -->\n\n";
+    report << "# Verify against direct runs\n\n";
+    report << "ngspice runs each cell's transistor netlist on every whole tree of `" << args.nets << "`, with the receivers' "
+           << "pin capacitance of the edge at the sinks, at an input slew of " << args.slew << " ns, and finds the lumped load "
+           << "of equal driver-pin delay by a bracketed secant search. Gipicap's figures come from the Ceff stage on the "
+           << "committed crossing tables and r_DS seeds. Each column gives the worst tree of the cell as ours less ngspice, "
+           << "with the share of its bound (delay and slew 5 % or 2 ps, Ceff 5 % or 0.5 fF, whichever is larger).\n\n";
+    report << "| Cell | Trees | Worst delay | Worst slew | Worst Ceff | Verdict |\n|---|---|---|---|---|---|\n" << table.str();
+    write_file(args.report, report.str());
+  }
+  return failed ? 1 : 0;
+}
+
 // byte for byte below the first comment, which names the run
 int compare_command(const std::vector<std::string>& files) {
   if (files.size() % 2 != 0) throw InputError("compare takes pairs of files: COMMITTED BUILT ...");
@@ -473,6 +618,17 @@ int main(int argc, char** argv) {
   nets->add_option("--build", net_args.build, "folder of the check runs");
   nets->add_option("--cell-dir", net_args.cell_dir, "folder of the cell descriptions");
 
+  Verify verify_args;
+  CLI::App* verify = app.add_subcommand("verify", "Check the Ceff stage against ngspice running the cells on whole trees");
+  verify->add_option("--corner", verify_args.corner, "corner of the written library")->required();
+  verify->add_option("--nets", verify_args.nets, "SPEF of the trees")->required();
+  verify->add_option("--cell", verify_args.cells, "only the trees of these driving cells");
+  verify->add_option("--liberty", verify_args.liberty, "folder of the written library");
+  verify->add_option("--report", verify_args.report, "write the report here");
+  verify->add_option("--build", verify_args.build, "folder of the run folders");
+  verify->add_option("--slew", verify_args.slew, "input slew of the related pin, library time unit");
+  verify->add_option("-j,--jobs", verify_args.jobs, "ngspice runs at once")->check(CLI::PositiveNumber);
+
   std::vector<std::string> compared;
   CLI::App* compare = app.add_subcommand("compare", "Compare committed and built files below their first comment");
   compare->add_option("files", compared, "COMMITTED BUILT, in pairs")->required();
@@ -483,6 +639,7 @@ int main(int argc, char** argv) {
     if (compare->parsed()) return compare_command(compared);
     if (devices->parsed()) return devices_command(device_args);
     if (nets->parsed()) return nets_command(net_args);
+    if (verify->parsed()) return verify_command(verify_args);
   } catch (const std::exception& error) {
     std::cerr << "gipicap: " << error.what() << "\n";
     return 2;

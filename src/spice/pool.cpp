@@ -86,7 +86,7 @@ std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const Po
   // Two runs in one folder would read each other's logs, so the second one stops here.
   fs::create_directories(options.runs);
   std::string lock_path = (options.runs / "lock").string();
-  int lock = open(lock_path.c_str(), O_RDWR | O_CREAT, 0644);
+  int lock = open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
   if (lock < 0) throw std::runtime_error("job pool: cannot open " + lock_path);
   if (flock(lock, LOCK_EX | LOCK_NB) != 0) {
     close(lock);

@@ -174,16 +174,26 @@ CeffResult effective_capacitance(const net::RcNet& net, const std::map<std::stri
   result.charge_ceff = ceff;
   net::Ramp ramp{result.driver.t0, result.driver.dt, 1.0};
   result.delay = driving.crossing("pi:1", ramp, tables.half_fraction);
-  result.slew = (driving.crossing("pi:1", ramp, tables.last_fraction) - driving.crossing("pi:1", ramp, tables.first_fraction)) /
-                tables.slew_derate;
+  result.ramp_slew =
+      (driving.crossing("pi:1", ramp, tables.last_fraction) - driving.crossing("pi:1", ramp, tables.first_fraction)) /
+      tables.slew_derate;
+  double tau = r_driver * ceff;
+  double lumped_slew = (rc_ramp_crossing(tau, result.driver.dt, tables.last_fraction) -
+                        rc_ramp_crossing(tau, result.driver.dt, tables.first_fraction)) /
+                       tables.slew_derate;
+  result.slew = (lookup(tables, tables.last, input_slew, ceff) - t_first) / tables.slew_derate * result.ramp_slew / lumped_slew;
   result.ceff = load_of_delay(tables, input_slew, result.delay);
 
+  // SINKS THROUGH THE WHOLE TREE
   net::TreeResponse tree(net, pin_capacitance, r_driver);
+  auto slew_of = [&](const std::string& node) {
+    return (tree.crossing(node, ramp, tables.last_fraction) - tree.crossing(node, ramp, tables.first_fraction)) /
+           tables.slew_derate;
+  };
+  double driving_slew = slew_of(net.driver.node);
   for (const net::Connection& sink : net.sinks) {
     result.sink_delay[sink.node] = tree.crossing(sink.node, ramp, tables.half_fraction);
-    result.sink_slew[sink.node] =
-        (tree.crossing(sink.node, ramp, tables.last_fraction) - tree.crossing(sink.node, ramp, tables.first_fraction)) /
-        tables.slew_derate;
+    result.sink_slew[sink.node] = result.slew * slew_of(sink.node) / driving_slew;
   }
   return result;
 }

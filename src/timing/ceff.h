@@ -50,7 +50,12 @@ struct CeffResult {
   int iterations = 0;
   Thevenin driver;
   double delay = 0;           // seconds from the related pin's threshold to the driving point's half crossing
-  double slew = 0;            // seconds, the driving point's first to last crossing, over the derate
+  // Seconds over the derate. A ramp behind a fixed R_d does not keep the real edge's shape past
+  // its half crossing, so the driver-pin slew is the table's at the input slew and Ceff, scaled by
+  // the fitted ramp's slew into the pi model over its slew into the lumped Ceff, and each sink's
+  // slew is that scaled by the sink's to the driving point's slew in the tree's response.
+  double slew = 0;
+  double ramp_slew = 0;       // the driving point's first to last crossing under the fitted ramp
   std::map<std::string, double> sink_delay, sink_slew;  // seconds, by sink node
 };
 

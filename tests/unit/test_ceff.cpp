@@ -114,14 +114,15 @@ TEST_CASE("ceff: the stored first crossing drives the fit, not a straight line f
   CeffResult result = effective_capacitance(lumped(10e-15), {}, edge_of(s), 0.01, kR);
   double table_slew = (s.last.at(0, 1) - s.first.at(0, 1)) * 1e-9;
   CHECK(std::fabs(result.slew - table_slew) < 1e-3 * table_slew);
+  CHECK(std::fabs(result.ramp_slew - table_slew) < 1e-3 * table_slew);
 
   Synthetic straight = synthetic();
   for (std::size_t i = 0; i < 3; ++i)
     for (std::size_t j = 0; j < 3; ++j)
       straight.first.at(i, j) = straight.half.at(i, j) - 0.5 * (straight.last.at(i, j) - straight.first.at(i, j));
   CeffResult estimated = effective_capacitance(lumped(10e-15), {}, edge_of(straight), 0.01, kR);
-  CAPTURE(table_slew, result.slew, estimated.slew);
-  CHECK(std::fabs(estimated.slew - table_slew) > 0.05 * table_slew);
+  CAPTURE(table_slew, result.ramp_slew, estimated.ramp_slew);
+  CHECK(std::fabs(estimated.ramp_slew - table_slew) > 0.05 * table_slew);
 }
 
 TEST_CASE("ceff: a resistive line shields part of its capacitance", "[ceff]") {

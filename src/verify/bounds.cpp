@@ -1,0 +1,17 @@
+#include "verify/bounds.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace gipicap::verify {
+
+void judge(Worst& worst, double ours, double ngspice, const Bound& bound, const std::string& where) {
+  if (!std::isfinite(ours) || !std::isfinite(ngspice) || ngspice == 0)
+    throw std::invalid_argument(where + ": a figure is not finite, or ngspice's is zero");
+  double allowed = std::max(bound.fraction * std::fabs(ngspice), bound.absolute);
+  double ratio = std::fabs(ours - ngspice) / allowed;
+  if (ratio > worst.ratio) worst = {ratio, (ours - ngspice) / ngspice, where};
+}
+
+}  // namespace gipicap::verify

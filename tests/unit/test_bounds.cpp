@@ -1,0 +1,54 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <limits>
+
+#include "verify/bounds.h"
+
+using namespace gipicap::verify;
+
+TEST_CASE("bounds: delay just inside and just past 5 % and 2 ps", "[verify]") {
+  Worst inside, past;
+  // 100 ps: 5 % is 5 ps, above 2 ps
+  judge(inside, 104.999e-12, 100e-12, kDelayBound, "a");
+  judge(past, 105.001e-12, 100e-12, kDelayBound, "a");
+  CHECK(inside.passes());
+  CHECK_FALSE(past.passes());
+  // 20 ps: 5 % is 1 ps, so 2 ps applies
+  Worst small_inside, small_past;
+  judge(small_inside, 21.999e-12, 20e-12, kDelayBound, "b");
+  judge(small_past, 22.001e-12, 20e-12, kDelayBound, "b");
+  CHECK(small_inside.passes());
+  CHECK_FALSE(small_past.passes());
+}
+
+TEST_CASE("bounds: Ceff just inside and just past 5 % and 0.5 fF", "[verify]") {
+  Worst inside, past, small_inside, small_past;
+  judge(inside, 104.99e-15, 100e-15, kCeffBound, "c");
+  judge(past, 105.01e-15, 100e-15, kCeffBound, "c");
+  judge(small_inside, 3.499e-15, 3e-15, kCeffBound, "d");
+  judge(small_past, 3.501e-15, 3e-15, kCeffBound, "d");
+  CHECK(inside.passes());
+  CHECK_FALSE(past.passes());
+  CHECK(small_inside.passes());
+  CHECK_FALSE(small_past.passes());
+}
+
+TEST_CASE("bounds: the worst tree is kept over unequal errors in either order", "[verify]") {
+  Worst forward, backward;
+  judge(forward, 101e-12, 100e-12, kDelayBound, "small");
+  judge(forward, 97e-12, 100e-12, kDelayBound, "large");
+  judge(backward, 97e-12, 100e-12, kDelayBound, "large");
+  judge(backward, 101e-12, 100e-12, kDelayBound, "small");
+  CHECK(forward.where == "large");
+  CHECK(backward.where == "large");
+  CHECK(std::fabs(forward.error + 0.03) < 1e-12);
+  CHECK(std::fabs(forward.ratio - 0.6) < 1e-9);
+}
+
+TEST_CASE("bounds: nothing judged does not pass, and a garbled figure throws", "[verify]") {
+  Worst none;
+  CHECK_FALSE(none.passes());
+  CHECK_THROWS(judge(none, std::numeric_limits<double>::quiet_NaN(), 1e-12, kDelayBound, "e"));
+  CHECK_THROWS(judge(none, 1e-12, 0, kDelayBound, "e"));
+}
