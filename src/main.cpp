@@ -519,7 +519,15 @@ int verify_command(const Verify& args) {
             verify::judge(delay, ours.sink_delay.at(sink), direct.sinks.at(j).delay, verify::kDelayBound, where + " " + sink);
             verify::judge(slew, ours.sink_slew.at(sink), direct.sinks.at(j).slew, verify::kDelayBound, where + " " + sink);
           }
-          verify::judge(ceff, ours.ceff, lumped, verify::kCeffBound, where);
+          // a Ceff error read back as delay: the table at our Ceff less the table at the equal-delay load
+          double amounts = (interpolate(*edge_tables(tables, crossings, corner, edge).half, args.slew,
+                                        ours.ceff / corner.capacitance_unit_farads) -
+                            interpolate(*edge_tables(tables, crossings, corner, edge).half, args.slew,
+                                        lumped / corner.capacitance_unit_farads)) *
+                           crossings.time_unit_seconds;
+          char delay_text[64];
+          std::snprintf(delay_text, sizeof delay_text, ", %+.2f ps of table delay", amounts * 1e12);
+          verify::judge(ceff, ours.ceff, lumped, verify::kCeffBound, where + delay_text);
           std::printf("verify %s %s: delay %.2f ps (ngspice %.2f), slew %.2f ps (ngspice %.2f), Ceff %.3f fF (equal-delay %.3f, charge %.3f)\n",
                       rc.name.c_str(), edge, ours.delay * 1e12, direct.driver.delay * 1e12, ours.slew * 1e12,
                       direct.driver.slew * 1e12, ours.ceff * 1e15, lumped * 1e15, ours.charge_ceff * 1e15);
@@ -543,7 +551,8 @@ int verify_command(const Verify& args) {
            << "pin capacitance of the edge at the sinks, at an input slew of " << args.slew << " ns, and finds the lumped load "
            << "of equal driver-pin delay by a bracketed secant search. Gipicap's figures come from the Ceff stage on the "
            << "committed crossing tables and r_DS seeds. Each column gives the worst tree of the cell as ours less ngspice, "
-           << "with the share of its bound (delay and slew 5 % or 2 ps, Ceff 5 % or 0.5 fF, whichever is larger).\n\n";
+           << "with the share of its bound (delay and slew 5 % or 2 ps, Ceff 5 % or 0.5 fF, whichever is larger). Beside the "
+           << "worst Ceff stands the delay it amounts to, the table's delay at our Ceff less that at the equal-delay load.\n\n";
     report << "| Cell | Trees | Worst delay | Worst slew | Worst Ceff | Verdict |\n|---|---|---|---|---|---|\n" << table.str();
     write_file(args.report, report.str());
   }
