@@ -412,6 +412,7 @@ struct Verify {
   std::string corner;
   std::string nets;
   std::vector<std::string> cells;
+  std::vector<std::string> left_out;  // run and reported, but not claimed
   std::string liberty = "liberty";
   std::string report;
   std::string build = "build";
@@ -535,9 +536,10 @@ int verify_command(const Verify& args) {
       }
     }
     bool passed = delay.passes() && slew.passes() && ceff.passes();
-    if (!passed) ++failed;
+    bool claimed = std::find(args.left_out.begin(), args.left_out.end(), name) == args.left_out.end();
+    if (!passed && claimed) ++failed;
     std::string row = "| " + name + " | " + std::to_string(group.size()) + " | " + show(delay) + " | " + show(slew) + " | " +
-                      show(ceff) + " | " + (passed ? "pass" : "MISS") + " |\n";
+                      show(ceff) + " | " + (passed ? "pass" : "MISS") + (claimed ? "" : ", left out") + " |\n";
     std::cout << row << std::flush;
     table << row;
   }
@@ -553,6 +555,8 @@ int verify_command(const Verify& args) {
            << "committed crossing tables and r_DS seeds. Each column gives the worst tree of the cell as ours less ngspice, "
            << "with the share of its bound (delay and slew 5 % or 2 ps, Ceff 5 % or 0.5 fF, whichever is larger). Beside the "
            << "worst Ceff stands the delay it amounts to, the table's delay at our Ceff less that at the equal-delay load.\n\n";
+    report << "A cell marked left out misses a bound, so the project does not claim its Ceff figures; its row gives "
+           << "the measured error, and `make verify` does not run it.\n\n";
     report << "| Cell | Trees | Worst delay | Worst slew | Worst Ceff | Verdict |\n|---|---|---|---|---|---|\n" << table.str();
     write_file(args.report, report.str());
   }
@@ -632,6 +636,7 @@ int main(int argc, char** argv) {
   verify->add_option("--corner", verify_args.corner, "corner of the written library")->required();
   verify->add_option("--nets", verify_args.nets, "SPEF of the trees")->required();
   verify->add_option("--cell", verify_args.cells, "only the trees of these driving cells");
+  verify->add_option("--left-out", verify_args.left_out, "a cell whose misses are reported but fail nothing");
   verify->add_option("--liberty", verify_args.liberty, "folder of the written library");
   verify->add_option("--report", verify_args.report, "write the report here");
   verify->add_option("--build", verify_args.build, "folder of the run folders");

@@ -1,6 +1,6 @@
 # Design rules for the parts still to be built
 
-These rules bind the stages that stand on `signoff/pending` and are not built yet. They come from cases raised against the plan and from short runs that checked them, which are recorded in the cases of the second review. Each figure below names the committed study that makes it again, and each part keeps its rule when it is built, with its test.
+These rules came from cases raised against the plan and from short runs that checked them, which are recorded in the cases of the second review. Each figure below names the committed study that makes it again, and each part keeps its rule now that it is built, with its test. The sink waveforms, the receivers' pin capacitance and the driver-pin and sink slews are built to them; the constraints and the planted faults are not built yet and stand on `signoff/pending`.
 
 ## Constraints
 
@@ -22,7 +22,7 @@ A SPEF written by Gipicap holds wire capacitance only. The input pin capacitance
 
 The Thevenin driver is fitted at the table's own 20 % and 50 % crossings, which characterisation writes beside each Liberty file as crossing tables. A straight-line 20 % point half a slew before 50 % is never used, because real output edges are neither ramps nor exponentials. Into 65.9 fF at tt, the rising Q edge of dfrtp_1 spends 0.436 of its 20/80 span before its 50 % crossing and the falling edge 0.468, where a ramp spends 0.5 and an exponential 0.339 (`tests/cases/driver_slew/run`). The verify runs of the cell on the whole tree measure the slew at the driver pin and at every sink, and each is compared with Gipicap's figure within 5 % or 2 ps, whichever is larger, for every tree.
 
-Note that a ramp behind a fixed R_d, matched at the real 20 % and 50 % crossings, does not return the real 20/80 slew even on a purely capacitive net. For that rising edge the fitted response's slew is 15.8 % low to 9.0 % high as R_d C goes from 100 to 500 ps, and for the falling edge no ramp fits at all once R_d C exceeds about 284 ps, because its 20 % to 50 % time (133.6 ps) is shorter than any ramp behind that R_d C can give (0.470 R_d C). The same study gives these figures. The Ceff stage must therefore meet the slew bound by its own means (for example by reading the driver-pin slew of a capacitive net from the table at Ceff) and must report, not hide, an R_d for which no ramp fits. The case stands on the pending list as `spec:review:driver_slew_fit`.
+Note that a ramp behind a fixed R_d, matched at the real 20 % and 50 % crossings, does not return the real 20/80 slew even on a purely capacitive net. For that rising edge the fitted response's slew is 15.8 % low to 9.0 % high as R_d C goes from 100 to 500 ps, and for the falling edge no ramp fits at all once R_d C exceeds about 284 ps, because its 20 % to 50 % time (133.6 ps) is shorter than any ramp behind that R_d C can give (0.470 R_d C). The same study gives these figures. The Ceff stage therefore meets the slew bound by its own means, and reports, never hides, an R_d for which no ramp fits (the fit fails with the times it could not match). The driver-pin slew is the table's slew at the input slew and Ceff, scaled by the ratio of the fitted ramp's slew into the pi model to its slew into the lumped Ceff, so that a capacitive net gets the table's own slew and a resistive one the shape of its pi model. Each sink's slew is the driver-pin slew scaled by the ratio of the sink's slew to the driving point's in the whole tree's response. The worst slew errors of every written cell on its acceptance trees are in the verify report (`make verify-report`).
 
 ## Planted faults
 

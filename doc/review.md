@@ -8,18 +8,18 @@ Each finding of the design review of the first plan, and each repair that the fi
 |---|---|---|---|
 | R1 | Slew axis from the driver waveform | "corner: dfrtp_1 delay axes at tt are its own delay tables" and "corner: dfrtp_1 delay axes at ss differ from tt" (`unit/test_corner.cpp`); `gipicap characterise` takes every arc's axes from the cell's own delay tables | built, tested |
 | R2 | Parallel fingers summed into one device | `gipicap devices` simulates each output group as one finger at its drawn W and L with m equal to its finger count; "device: sdfxtp_4 Q is four pull-up and four pull-down fingers" and "device: dfxbp_2 Q and Q_N each have their own stage" (`unit/test_device_netlist.cpp`), "device fit: level-1 devices of known KP, VTO and LAMBDA come back through the decks" and the limits of the fit (`unit/test_device_fit.cpp`); the decks of the tables include the kit's netlist unchanged, so the four-finger stages of sdfxtp_4 and dlclkp_4 are characterised as drawn | built, tested |
-| R3 | D2M sink delay behind a slow ramp | `spec:timing:sink_response`, with the sink waveform rule of the design notes | pending |
+| R3 | D2M sink delay behind a slow ramp | Each sink's waveform comes from the whole tree's state equations by symmetric eigen-decomposition, behind R_d and the fitted ramp: "response: …" (`unit/test_response.cpp`), among them the middle-sink tree against ngspice and a fast and a slow ramp on a branching tree; verify bounds every sink's delay and slew | built, tested |
 | R4 | Cells mapped by abc on timed paths | `spec:design:paths` | pending |
 | R5 | Worst-corner hold took the smallest value | `spec:view:datasheet` | pending |
 | R6 | One failed point threw away its deck | "a point that fails once and passes alone at twice the stop time is kept", "a point that fails twice leaves its arc out and lists it by slew and load", "a failed point is never cached, while the good points of its deck are" (`unit/test_engine.cpp`), and the point rules of `unit/test_results.cpp` | built, tested |
-| R7 | Lumped-load search could not converge on light trees | `spec:verify:acceptance` | pending |
+| R7 | Lumped-load search could not converge on light trees | A bracketed, safeguarded secant search clamped at zero, at most 8 steps, to the larger of 0.1 % and 0.05 fF: "verify: the search …" cases (`unit/test_verify_direct.cpp`), with the count just past, both orders of a bracket and the clamp | built, tested |
 | R8 | Planted faults could end in an error or fail on Ceff only | `spec:fault:swapped_pi`, `spec:fault:far_end_ceff`, `spec:fault:lambda_sign`, and `spec:review:fault_control` | pending |
 | R9 | CI overran with one acceptance set per fault | "a copy of the project in another folder finds the cache" (`unit/test_engine.cpp`); decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only; CI timed under `taskset -c 0,1` in the performance report. The per-fault verify net is part of `spec:fault:*` | built in part |
 | R10 | A full library build took most of an issue | Table points run in decks of up to 48 with one model load each (performance report); the batched constraint searches stand with `spec:constraint:*` | built in part |
 | R11 | Interpolation alone could use the whole bound | The refinement tests of `unit/test_refine.cpp` and "refinement at its count leaves a curved arc out with its worst miss" (`unit/test_engine.cpp`); the refined grids of `liberty/`, and signoff's between-point items in `signoff run signoff/gipicap.toml` | built, tested |
 | R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of the six cells at both corners, each beside signoff's arcs verdict of the same run, with each cell's median and the histograms per arc class; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
 | R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners and cells that are not on the pending list as `gipicap:liberty:CORNER/present` or `gipicap:liberty:CELL/CORNER/present`, and `make left-out` writes the rest under `left-out/`; the later steps stand with their own rows | built in part |
-| R14 | Thevenin driver fitted to 20/80 missed on resistive nets | `spec:timing:ceff` | pending |
+| R14 | Thevenin driver fitted to 20/80 missed on resistive nets | The ramp is fitted at the table's 20 % and 50 % crossings and the delay read from the pi model's driving point: "ceff: …" (`unit/test_ceff.cpp`), with a second simulation of the fitted driver into the pi model; `make verify` on every written cell | built, tested |
 | R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set" (`unit/test_sets.cpp`); the verify runs stand as `spec:verify:acceptance` and `spec:verify:stress` | built in part |
 
 ## Repairs of the first review
@@ -43,17 +43,17 @@ Each finding of the design review of the first plan, and each repair that the fi
 | T1 | The Ceff stage's crossings and r_DS lived only in `build/` | Crossing tables and `.devices` files with each output's r_DS are written by `make library` (and `make left-out`) and committed beside each Liberty file; CI refits dfrtp_1 at tt and compares its `.devices` file byte for byte below the first comment (`make rebuilt`); "device_fit_report" (`scripts/test_device_fit_report.py`) | built, tested |
 | T2 | The five-cell build would run before the deck change that adds crossings | The crossings were added to the decks, and refinement repaired at its count, before any other cell was characterised; every cell's crossing tables are written beside its Liberty file | done |
 | T3 | The orders together brought CI near its budget | CI rebuilds one sample at two workers and compares it byte for byte with the committed files built at eight (repair 5); the CI time is in the performance report | built |
-| T4 | A delay error grows several times as a Ceff error | `spec:timing:ceff` | pending |
-| T5 | Step 2 of the Ceff iteration estimated the 20 % crossing from the slew | The crossing tables exist (repair 8); the test that a stored 20 % crossing drives the fit stands with `spec:timing:ceff` | pending |
+| T4 | A delay error grows several times as a Ceff error | The Ceff bound stays as specified, and the verify report names beside the worst Ceff error the table delay it amounts to; "bounds: Ceff just inside and just past 5 % and 0.5 fF" (`unit/test_bounds.cpp`) | built, tested |
+| T5 | Step 2 of the Ceff iteration estimated the 20 % crossing from the slew | "ceff: the stored first crossing drives the fit, not a straight line from the slew" (`unit/test_ceff.cpp`), where a fit from the straight-line estimate misses the slew by more than 5 % | built, tested |
 
 ## Cases of the second review
 
 | No. | Case | Covered by | State |
 |---|---|---|---|
 | S1 | Constraint searches accepted the first sight of capture | `tests/cases/constraint_pushout/run`; the constraint rule of the design notes; `spec:review:constraint_pushout` | rule written, pending |
-| S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; `spec:review:sink_eigen` | rule written, pending |
+| S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; the sinks come from the eigen-decomposition of the whole tree: "response: the middle-sink tree …" (`unit/test_response.cpp`) crosses 50 % at 55.6 ps after a step, within 0.5 ps of ngspice | built, tested |
 | S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; the verify run of the short net stands as `spec:review:receiver_pins` | built in part |
-| S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; `spec:review:net_slews` and `spec:review:driver_slew_fit` | rule written, pending |
+| S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; verify bounds the driver-pin and every sink slew at 5 % or 2 ps on every acceptance tree, with the slew rule of the design notes | built, tested |
 | S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
 
 ## The five other cells
@@ -88,3 +88,16 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Pi model per edge with the receivers' pins | "pi: …" (`unit/test_pi.cpp`): the 100-section line against C/6, 5C/6 and 12R/25, a two-branch tree worked out in the test, unequal receivers in both orders; OpenSTA's `report_dcalc` on the same SPEF | built, tested |
 | Pi model against the whole tree in ngspice | `make nets` writes the nets report; "pi: …" ngspice tests on the ladder, where a swapped C1 and C2 moves the delay by 33 % | built, tested |
 | OpenSTA reads every SPEF | `scripts/sta-nets`, run by `make check` | built |
+
+## Effective capacitance and verify
+
+| Part | Covered by | State |
+|---|---|---|
+| Thevenin driver at the table's 20 % and 50 % crossings, behind the r_DS seed | "ceff: the fit returns the ramp that made the crossings", with a step just too fast failing (`unit/test_ceff.cpp`) | built, tested |
+| Ceff iteration, damped, 0.1 %, at most 30 steps; the reported Ceff by inverting the table | "ceff: a purely capacitive net gives its load and the table's delay", "ceff: an iteration that cannot settle in its count fails with its last two values", "ceff: a net beyond the table's loads fails by name", "ceff: load of equal delay inverts the table's own interpolation" | built, tested |
+| Driver-pin delay by a second simulation | "ceff: the driver-pin delay against ngspice playing the fitted driver into the pi model" | built, tested |
+| Direct runs of the cell on whole trees and the lumped load of equal delay | "verify: …" (`unit/test_verify_direct.cpp`), with a real dfrtp_1 run on two acceptance trees | built, tested |
+| The bounds of the worst tree | "bounds: …" (`unit/test_bounds.cpp`) | built, tested |
+| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report` | built |
+| OpenSTA's own delay calculation beside ours | `spec:verify:opensta` | pending |
+| The short net with the receivers' own transistor netlists | `spec:review:receiver_pins` | pending |
