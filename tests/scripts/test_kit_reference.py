@@ -48,7 +48,7 @@ class HistogramTest(unittest.TestCase):
         self.assertAlmostEqual(classes[("clear", "cell_fall")][0], 50.0)
 
 
-    def test_cell_medians_by_hand(self):
+    def test_cell_medians_worked_out(self):
         # cellx: 10, 10.1, 50 and 50 % off, median 30.05; celly: 20 and 40 % off, median 30
         with Scratch() as folder:
             text = (CASES / "run" / "models" / "reference.tt_025C_1v80.csv").read_text()

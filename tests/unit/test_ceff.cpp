@@ -73,7 +73,7 @@ net::RcNet line(double ohms, double farads) {
 
 }  // namespace
 
-TEST_CASE("ceff: the ramp into RC by hand", "[ceff]") {
+TEST_CASE("ceff: the ramp into RC against its closed form worked out in the test", "[ceff]") {
   double tau = 100e-12;
   CHECK(std::fabs(rc_ramp_voltage(tau, 0, tau) - (1 - std::exp(-1.0))) < 1e-12);
   // inside the ramp: (t - tau (1 - e^-t/tau)) / dt at t = dt = 2 tau gives (2 - 1 + e^-2) / 2

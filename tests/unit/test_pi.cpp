@@ -82,7 +82,7 @@ fs::path fresh_folder(const std::string& name) {
 
 // MOMENTS AND REDUCTION
 
-TEST_CASE("pi: a two-branch tree gives the moments worked out by hand", "[net]") {
+TEST_CASE("pi: a two-branch tree gives the moments worked out in the test", "[net]") {
   // branch b behind R2: a1 = 3f, a2 = -200 (3f)^2 = -1.8e-27, a3 = 200^2 (3f)^3 = 1.08e-39
   // branch c behind R3: a1 = 4f, a2 = -300 (4f)^2 = -4.8e-27, a3 = 300^2 (4f)^3 = 5.76e-39
   // at a: y1 = 2f + 3f + 4f = 9f, y2 = -6.6e-27, y3 = 6.84e-39

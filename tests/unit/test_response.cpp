@@ -145,7 +145,7 @@ TEST_CASE("response: one node behind R_d is 1 - exp(-t/RC) after a step", "[net]
   CHECK(std::fabs(response.crossing("u0:Q", later, 0.5) - (30e-12 + rc * std::log(2.0))) < 1e-15);
 }
 
-TEST_CASE("response: one node behind R_d follows the ramp response worked out by hand", "[net]") {
+TEST_CASE("response: one node behind R_d follows the ramp response worked out in the test", "[net]") {
   // Over the ramp, v = (vdd/dt)(tau - RC(1 - exp(-tau/RC))) with tau = t - t0; after it,
   // v = vdd(1 - (RC/dt)(exp(-(tau - dt)/RC) - exp(-tau/RC))).
   const double rc = 20e-12, t0 = 5e-12, dt = 30e-12, vdd = 1.8;

@@ -92,7 +92,7 @@ TEST_CASE("sets: pin capacitance in farads from our Liberty", "[net]") {
   CHECK_THROWS(liberty_inputs(kLiberty / "sky130_fd_sc_hd__dfrtp_1.lib", "sky130_fd_sc_hd__nokit_1"));
 }
 
-TEST_CASE("sets: largest resistance to a sink, by hand", "[net]") {
+TEST_CASE("sets: largest resistance to a sink, worked out in the test", "[net]") {
   RcNet net;
   net.name = "n";
   net.driver = {"u0:Q", "u0", "cell", "Q"};

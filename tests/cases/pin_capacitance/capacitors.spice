@@ -1,5 +1,5 @@
 * pin capacitance stand-in cells
-* The inputs are plain capacitors, so their charge over swing is known by hand. The
+* The inputs are plain capacitors, so their charge over swing is known from their values. The
 * swapped cell lists its inputs in the other order and carries the larger capacitor on A.
 
 .subckt capacitors A B VGND VNB VPB VPWR Y

@@ -67,7 +67,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | `max_capacitance` from our own transition tables at `default_max_transition` | "max_capacitance: …" (`unit/test_max_capacitance.cpp`), with loads just past and just inside the limit and the smallest over rows and tables in both orders; "max_capacitance: the committed dfrtp_1 figure gives the transition limit in a run apart" (`unit/test_max_capacitance_simulated.cpp`) | built, tested |
 | Two runs sharing one run folder read each other's logs | Found while building this library: 279 ss points of the dfrtp_1 clear arc failed when a second run used the same `build/runs`, and no bad value was kept. The pool now holds a lock on its run folder, "pool: a second run in the same run folder stops before it starts" (`unit/test_pool.cpp`) | fixed, tested |
 | The CI sample grows by a clock-gate arc at ss | `make rebuilt` rebuilds dlclkp_4 at ss_100C_1v60 beside dfrtp_1 at tt and compares both with the committed files; the CI time is in the performance report | built |
-| Medians per corner and histograms per arc class over the whole library | `make kit-reference`, written to the kit reference report, with each cell's median worked out from signoff's CSV; `test_cell_medians_by_hand` (`scripts/test_kit_reference.py`) | built, tested |
+| Medians per corner and histograms per arc class over the whole library | `make kit-reference`, written to the kit reference report, with each cell's median worked out from signoff's CSV; `test_cell_medians_worked_out` (`scripts/test_kit_reference.py`) | built, tested |
 
 ## The device fit
 
@@ -98,6 +98,6 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin delay by a second simulation | "ceff: the driver-pin delay against ngspice playing the fitted driver into the pi model" | built, tested |
 | Direct runs of the cell on whole trees and the lumped load of equal delay | "verify: …" (`unit/test_verify_direct.cpp`), with a real dfrtp_1 run on two acceptance trees | built, tested |
 | The bounds of the worst tree | "bounds: …" (`unit/test_bounds.cpp`) | built, tested |
-| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report` | built |
+| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report`. sdfxtp_4 and dlclkp_4 miss the driver-pin slew of the falling edge (6.21 % and 6.51 % against 5 %), so they stand in `tests/cases/verify/left-out` with that error and `make verify` leaves them out | built, two cells left out |
 | OpenSTA's own delay calculation beside ours | `spec:verify:opensta` | pending |
 | The short net with the receivers' own transistor netlists | `spec:review:receiver_pins` | pending |
