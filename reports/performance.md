@@ -33,14 +33,21 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` on a clean clone of commit 879ade8 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 16 min 9 s (969 s) with `SIGNOFF OPEN` and exit status 0, while `make kit-reference` ran on the other six cores. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
+`.ci/run` on a clean clone of commit fa8b132 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 19 min 4 s (1144 s) with `SIGNOFF OPEN` and exit status 0, while `make verify-report` ran on the other six cores. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (179 tests) | about 3 min, of which ctest 72 s |
-| rebuilt sample, dfrtp_1 at tt afresh on two workers: 90 decks, 3999 points, 1247.8 s in ngspice | 638 s |
-| rebuilt sample, dlclkp_4 at ss afresh on two workers: 23 decks, 979 points, 265.8 s in ngspice | 147 s |
+| build and unit tests (314 tests) | ctest 143.5 s, with the build before it |
+| rebuilt sample, dlclkp_4 at ss afresh on two workers: 23 decks, 979 points, 302.1 s in ngspice | 172 s |
+| device refit of dfrtp_1 at tt, the nets grown afresh, OpenSTA on every SPEF | under a minute together |
+| `make verify`, dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 on their 40 acceptance trees | most of the remaining time |
 | `signoff run signoff/gipicap.toml` | under 40 s |
+
+Before verify joined CI, the rebuilt sample was dfrtp_1 at tt (`.ci/run` at commit 879ade8: 16 min 9 s, of which that sample took 638 s). Verify of the written cells is not cut for time, so the sample became the clock gate's one arc at ss.
+
+## Verify
+
+`make verify-report JOBS=6` at commit fa8b132, on six cores beside a CI run on the other two, ran the six cells on their 60 acceptance trees and wrote the verify report in 10 min 14 s. Each tree is run for both edges, and each equal-delay search step runs every open copy of a cell in one transient. The verify decks take steps of at most 10 ps.
 
 ## Netlists on the kit grid
 
