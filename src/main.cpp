@@ -453,6 +453,10 @@ int verify_command(const Verify& args) {
     trees[cell].push_back({rc, verify::receiver_pins(rc, liberty)});
   }
   if (trees.empty()) throw std::runtime_error("no net of " + args.nets + " is driven by a written cell");
+  for (const std::string& name : args.cells)
+    if (!trees.count(name)) throw std::runtime_error("no net of " + args.nets + " is driven by " + name);
+  for (const std::string& name : args.left_out)
+    if (!trees.count(name)) throw std::runtime_error(name + " is listed as left out but drives no net of " + args.nets);
 
   std::ostringstream table;
   int failed = 0;
@@ -538,6 +542,10 @@ int verify_command(const Verify& args) {
     bool passed = delay.passes() && slew.passes() && ceff.passes();
     bool claimed = std::find(args.left_out.begin(), args.left_out.end(), name) == args.left_out.end();
     if (!passed && claimed) ++failed;
+    if (passed && !claimed) {
+      std::cout << "error: " << name << " passes now, so it must leave the list of cells left out\n";
+      ++failed;
+    }
     std::string row = "| " + name + " | " + std::to_string(group.size()) + " | " + show(delay) + " | " + show(slew) + " | " +
                       show(ceff) + " | " + (passed ? "pass" : "MISS") + (claimed ? "" : ", left out") + " |\n";
     std::cout << row << std::flush;

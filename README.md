@@ -59,7 +59,7 @@ The same run measures the six cells on the kit's own 7 × 7 grid with three netl
 | Magic extraction, capacitance only | 4.8 % | 14.9 % | 10 % |
 | Magic extraction, resistance and capacitance | 13.5 % | 8.7 % | 10 % |
 
-On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 within its bounds against direct ngspice runs of their transistors on the whole trees: the worst driver-pin or sink delay is 0.5 % off, the worst slew 2.3 % and the worst Ceff 0.7 %. The two cells with four-finger output stages miss on the driver-pin slew of the falling edge, sdfxtp_4 by 6.21 % and dlclkp_4 by 6.51 % (bound 5 %), so their Ceff figures are not claimed. They stand in `tests/cases/verify/left-out`, which `make verify` reads to leave them out, and their delays and Ceff are within 1.9 % in the same run. The report is `reports/verify.md`.
+On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 within its bounds against direct ngspice runs of their transistors on the whole trees: the worst driver-pin or sink delay is 0.5 % off, the worst slew 2.3 % and the worst Ceff 0.7 %. The two cells with four-finger output stages miss on the driver-pin slew of the falling edge, sdfxtp_4 by 6.21 % and dlclkp_4 by 6.51 % (bound 5 %), so their Ceff figures are not claimed. They stand in `tests/cases/verify/left-out`, which `make verify` reads to leave them out (`make verify-report` fails when a listed cell passes, so that the list stays true), and their delays and Ceff are within 1.9 % in the same run. The report is `reports/verify.md`.
 
 All three netlists lean fast against the kit at ss. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The extracted variant is not built yet, so no extracted corner is written. The costs are in `reports/performance.md`.
 
