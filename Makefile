@@ -58,18 +58,20 @@ nets: build
 sta-nets:
 	scripts/sta-nets
 
-# Every written cell on the acceptance nets of each written corner, against direct ngspice runs.
-# A cell whose Ceff figures miss a bound is not claimed: verify-report still runs it and gives
-# its measured error, and verify, which CI runs, leaves it out.
+# Every written cell on the acceptance nets of each written corner, and the short net on its
+# receivers' own transistors, against direct ngspice runs. A cell whose Ceff figures miss a
+# bound is not claimed: verify-report still runs it and gives its measured error, and verify,
+# which CI runs, leaves it out.
 VERIFY_LEFT_OUT := $(shell sed -n 's/^\([A-Za-z0-9_]*\) .*/\1/p' tests/cases/verify/left-out)
 VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS)
+verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --transistor-nets tests/cases/nets/$(1)/short.spef
 verify: build
-	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) --nets tests/cases/nets/$(corner)/acceptance.spef \
+	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
 	  $(addprefix --cell ,$(filter-out $(VERIFY_LEFT_OUT),$(call written_cells,$(corner)))) \
 	  $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
 
 verify-report: build
-	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) --nets tests/cases/nets/$(corner)/acceptance.spef \
+	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
 	  $(addprefix --left-out ,$(VERIFY_LEFT_OUT)) $(VERIFY_ARGS) --report reports/verify.md &&) true
 
 # every output group of the committed .devices files

@@ -8,6 +8,8 @@
 #include <set>
 #include <sstream>
 
+#include <toml++/toml.hpp>
+
 #include "net/pi.h"
 #include "net/sets.h"
 #include "spice/deck.h"
@@ -108,6 +110,12 @@ void check_pins(const Tree& tree) {
   }
   for (const auto& [node, pin] : tree.pins)
     if (!sinks.count(node)) throw DirectError(where + ": pin capacitance on " + node + ", which is no sink");
+  if (!tree.receivers.empty() && tree.receivers.size() != tree.net.sinks.size())
+    throw DirectError(where + ": " + std::to_string(tree.receivers.size()) + " receivers for " +
+                      std::to_string(tree.net.sinks.size()) + " sinks");
+  for (std::size_t j = 0; j < tree.receivers.size(); ++j)
+    if (!tree.receivers[j].cell || tree.receivers[j].cell->name != tree.net.sinks[j].cell)
+      throw DirectError(where + ": the receiver at " + tree.net.sinks[j].node + " is not " + tree.net.sinks[j].cell);
 }
 
 double pin_of(const PinLoad& pin, Edge edge) { return edge == Edge::rise ? pin.rise : pin.fall; }
@@ -158,6 +166,47 @@ std::string tree_subcircuit(const Tree& tree, const std::string& name) {
   return out.str();
 }
 
+std::string supply_node(const CellSpec& cell, const std::set<std::string>& types) {
+  for (const PgPinSpec& pin : cell.pg_pins)
+    if (types.count(pin.pg_type)) return pin.node;
+  throw DirectError(cell.name + " has no " + *types.begin() + " pin");
+}
+
+// The receiver's input on the net at node, its other inputs tied to the rails and each output
+// on a node of its own, which the receiver's input stage alone loads.
+std::string receiver_instance(const Receiver& receiver, const std::string& pin_on_net, const std::string& node,
+                              const std::string& name, const std::string& netlist, const std::string& power,
+                              const std::string& ground) {
+  const CellSpec& cell = *receiver.cell;
+  std::ostringstream line;
+  line << "* receiver " << cell.name << " " << pin_on_net << "\n" << name;
+  for (const std::string& port : spice::subckt_ports(netlist, cell.name)) {
+    bool found = false;
+    for (const PgPinSpec& pg : cell.pg_pins)
+      if (pg.name == port) {
+        bool high = pg.pg_type == "primary_power" || pg.pg_type == "nwell";
+        line << " " << (high ? power : ground);
+        found = true;
+      }
+    for (const PinSpec& pin : cell.pins)
+      if (pin.name == port) {
+        if (pin.name == pin_on_net) {
+          line << " " << node;
+        } else if (pin.direction == "output") {
+          line << " " << name << "_" << pin.node;
+        } else {
+          auto level = receiver.levels.find(pin.name);
+          if (level == receiver.levels.end()) throw DirectError(name + ": no held level of " + cell.name + " " + pin.name);
+          line << " " << (level->second ? power : ground);
+        }
+        found = true;
+      }
+    if (!found) throw DirectError(cell.name + " has no pin for its port " + port);
+  }
+  line << " " << cell.name << "\n";
+  return line.str();
+}
+
 const std::string kDriver = "driver";
 
 std::string sink_name(std::size_t j) { return "sink" + std::to_string(j + 1); }
@@ -177,6 +226,59 @@ std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const fs::pa
     pins[sink.node] = {found->second.rise_capacitance, found->second.fall_capacitance};
   }
   return pins;
+}
+
+std::map<std::string, std::map<std::string, int>> read_receiver_levels(const fs::path& path) {
+  toml::table root;
+  try {
+    root = toml::parse_file(path.string());
+  } catch (const toml::parse_error& error) {
+    throw DirectError(path.string() + ": " + std::string(error.description()));
+  }
+  std::map<std::string, std::map<std::string, int>> levels;
+  for (auto&& [cell, node] : root) {
+    const toml::table* table = node.as_table();
+    if (!table) throw DirectError(path.string() + ": " + std::string(cell.str()) + " is not a table of levels");
+    auto& pins = levels[std::string(cell.str())];
+    for (auto&& [pin, value] : *table) {
+      auto level = value.value<int64_t>();
+      if (!value.is_integer() || !level || (*level != 0 && *level != 1))
+        throw DirectError(path.string() + ": the level of " + std::string(cell.str()) + " " + std::string(pin.str()) +
+                          " must be 0 or 1");
+      pins[std::string(pin.str())] = static_cast<int>(*level);
+    }
+  }
+  return levels;
+}
+
+std::vector<Receiver> net_receivers(const net::RcNet& net, const std::map<std::string, CellSpec>& cells,
+                                    const std::map<std::string, std::map<std::string, int>>& levels) {
+  std::vector<Receiver> receivers;
+  for (const net::Connection& sink : net.sinks) {
+    const std::string where = "net " + net.name + " sink " + sink.node;
+    auto cell = cells.find(sink.cell);
+    if (cell == cells.end()) throw DirectError(where + ": no description of " + sink.cell);
+    auto held = levels.find(sink.cell);
+    if (held == levels.end()) throw DirectError(where + ": no held levels of " + sink.cell);
+    Receiver receiver{&cell->second, {}};
+    bool on_net = false;
+    for (const PinSpec& pin : cell->second.pins) {
+      if (pin.direction != "input") continue;
+      if (pin.name == sink.pin) {
+        on_net = true;
+        continue;
+      }
+      auto level = held->second.find(pin.name);
+      if (level == held->second.end()) throw DirectError(where + ": no held level of " + sink.cell + " " + pin.name);
+      receiver.levels[pin.name] = level->second;
+    }
+    if (!on_net) throw DirectError(where + ": " + sink.cell + " has no input " + sink.pin);
+    for (const auto& [pin, level] : held->second)
+      if (pin != sink.pin && !receiver.levels.count(pin))
+        throw DirectError(where + ": " + sink.cell + " has no input " + pin + " to hold");
+    receivers.push_back(receiver);
+  }
+  return receivers;
 }
 
 double stimulus_window(const CellSpec& cell, const Corner& corner, double slew, const std::vector<Tree>& trees,
@@ -249,6 +351,8 @@ std::string copies_deck(const Stimulus& stimulus, const std::vector<Copy>& copie
   // copies and their loads
   std::vector<std::string> ports = spice::subckt_ports(stimulus.netlist, cell.name);
   std::string out_node = cell.node(arc.pin);
+  std::string power = supply_node(cell, {"primary_power"});
+  std::string ground = supply_node(cell, {"primary_ground"});
   std::map<const Tree*, std::string> subcircuits;
   std::ostringstream definitions, instances;
   std::vector<std::string> saved = {cell.node(arc.related_pin)};
@@ -287,9 +391,15 @@ std::string copies_deck(const Stimulus& stimulus, const std::vector<Copy>& copie
       instances << " " << entry->second << "\n";
       for (std::size_t j = 0; j < copy.tree->net.sinks.size(); ++j) {
         const net::Connection& sink = copy.tree->net.sinks[j];
-        instances << "cpin" << k << "_" << j + 1 << " " << prefix << "s" << j + 1 << " 0 "
-                  << spice::format_si(pin_of(copy.tree->pins.at(sink.node), copy.edge)) << "\n";
-        saved.push_back(prefix + "s" + std::to_string(j + 1));
+        const std::string node = prefix + "s" + std::to_string(j + 1);
+        if (copy.tree->receivers.empty()) {
+          instances << "cpin" << k << "_" << j + 1 << " " << node << " 0 "
+                    << spice::format_si(pin_of(copy.tree->pins.at(sink.node), copy.edge)) << "\n";
+        } else {
+          instances << receiver_instance(copy.tree->receivers[j], sink.pin, node,
+                                         "xr" + k + "_" + std::to_string(j + 1), stimulus.netlist, power, ground);
+        }
+        saved.push_back(node);
       }
     } else {
       instances << "cload" << k << " " << prefix << out_node << " 0 " << spice::format_si(copy.lumped) << "\n";

@@ -29,14 +29,32 @@ struct PinLoad {
   double rise = 0, fall = 0;
 };
 
-// one routed net with its receivers' pins, by sink node
+// a receiver's own transistors at a sink, with its other inputs held
+struct Receiver {
+  const CellSpec* cell = nullptr;
+  std::map<std::string, int> levels;  // every input but the one on the net, 0 or 1
+};
+
+// One routed net with its receivers' pins, by sink node. With receivers, one per sink in the
+// order of net.sinks, the direct runs load each sink with the receiver's transistors instead
+// of its pin capacitance; the pins still serve the Ceff stage and the window.
 struct Tree {
   net::RcNet net;
   std::map<std::string, PinLoad> pins;
+  std::vector<Receiver> receivers;
 };
 
 // rise and fall capacitance of every sink, from liberty_folder/<cell>.lib
 std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const std::filesystem::path& liberty_folder);
+
+// Held levels of each receiver cell, by cell and pin, from a TOML file of one table per cell.
+// Throws on a level that is not 0 or 1 and on a value that is not a table of levels.
+std::map<std::string, std::map<std::string, int>> read_receiver_levels(const std::filesystem::path& toml);
+
+// The receivers of a net's sinks, from their cells' descriptions and held levels; throws
+// naming the sink when a cell is missing or its levels do not cover exactly its other inputs.
+std::vector<Receiver> net_receivers(const net::RcNet& net, const std::map<std::string, CellSpec>& cells,
+                                    const std::map<std::string, std::map<std::string, int>>& levels);
 
 // One arc of the cell, driven as its characterisation deck drives it: the related pin ramps
 // over `slew`, the other pins move over `fast_slew` and the side pins hold their levels.

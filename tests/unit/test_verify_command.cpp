@@ -5,6 +5,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <string>
 
 #include "spice/digest.h"
@@ -40,4 +41,14 @@ TEST_CASE("verify command: a left-out cell that drives no net fails before any r
   auto [status, output] = verify("--left-out sky130_fd_sc_hd__nokit_1");
   CHECK(status == 2);
   CHECK(output.find("listed as left out but drives no net") != std::string::npos);
+}
+
+TEST_CASE("verify command: transistor receivers without held levels fail before any run", "[verify]") {
+  fs::path levels = fs::temp_directory_path() / ("gipicap-no-levels-" + std::to_string(getpid()) + ".toml");
+  std::ofstream(levels) << "[sky130_fd_sc_hd__dfxbp_2]\nCLK = 0\nD = 0\n";
+  auto [status, output] = verify("--transistor-nets tests/cases/nets/tt_025C_1v80/short.spef --receiver-levels '" +
+                                 levels.string() + "'");
+  fs::remove(levels);
+  CHECK(status == 2);
+  CHECK(output.find("no held levels of sky130_fd_sc_hd__dfrtp_1") != std::string::npos);
 }

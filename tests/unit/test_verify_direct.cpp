@@ -163,6 +163,76 @@ TEST_CASE("verify: two tree copies share one subcircuit and carry their own edge
   CHECK(has(deck, "tw=2e-09"));
 }
 
+TEST_CASE("verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "[verify]") {
+  Tree tree = two_branch();
+  std::map<std::string, CellSpec> cells = {{dfrtp().name, dfrtp()}};
+  std::map<std::string, std::map<std::string, int>> levels = {{dfrtp().name, {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}}};
+  tree.receivers = net_receivers(tree.net, cells, levels);
+  REQUIRE(tree.receivers.size() == 2);
+  CHECK(tree.receivers[0].levels == std::map<std::string, int>{{"CLK", 0}, {"RESET_B", 1}});
+  CHECK(tree.receivers[1].levels == std::map<std::string, int>{{"D", 0}, {"RESET_B", 1}});
+
+  std::string deck = copies_deck(clk_to_q(2e-9), two_tree_copies(tree));
+  CHECK(has(deck, "* receiver sky130_fd_sc_hd__dfrtp_1 D\nxr1_1 vgnd c1_s1 vpwr vgnd vgnd vpwr vpwr xr1_1_q sky130_fd_sc_hd__dfrtp_1\n"));
+  CHECK(has(deck, "xr1_2 c1_s2 vgnd vpwr vgnd vgnd vpwr vpwr xr1_2_q sky130_fd_sc_hd__dfrtp_1\n"));
+  CHECK(has(deck, "xr2_1 vgnd c2_s1 vpwr vgnd vgnd vpwr vpwr xr2_1_q sky130_fd_sc_hd__dfrtp_1\n"));
+  CHECK_FALSE(has(deck, "cpin"));
+  CHECK(has(deck, "save clk c1_q c1_s1 c1_s2 c2_q c2_s1 c2_s2\n"));
+}
+
+TEST_CASE("verify: receivers need their cell and exactly their other inputs held", "[verify]") {
+  Tree tree = two_branch();
+  std::map<std::string, CellSpec> cells = {{dfrtp().name, dfrtp()}};
+  std::map<std::string, int> all = {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}};
+
+  CHECK_THROWS_WITH(net_receivers(tree.net, {}, {{dfrtp().name, all}}), ContainsSubstring("no description of"));
+  CHECK_THROWS_WITH(net_receivers(tree.net, cells, {}), ContainsSubstring("no held levels of"));
+  CHECK_THROWS_WITH(net_receivers(tree.net, cells, {{dfrtp().name, {{"CLK", 0}, {"D", 0}}}}),
+                    ContainsSubstring("sink u1:D: no held level of sky130_fd_sc_hd__dfrtp_1 RESET_B"));
+  std::map<std::string, int> extra = all;
+  extra["SCE"] = 0;
+  CHECK_THROWS_WITH(net_receivers(tree.net, cells, {{dfrtp().name, extra}}), ContainsSubstring("has no input SCE to hold"));
+  tree.net.sinks[1].pin = "Q";
+  CHECK_THROWS_WITH(net_receivers(tree.net, cells, {{dfrtp().name, all}}), ContainsSubstring("has no input Q"));
+
+  // a receiver of another cell than the sink's, and one receiver short
+  Tree mixed = two_branch();
+  mixed.receivers = net_receivers(mixed.net, cells, {{dfrtp().name, all}});
+  CellSpec other = dfrtp();
+  other.name = "sky130_fd_sc_hd__dfrtp_2";
+  mixed.receivers[1].cell = &other;
+  CHECK_THROWS_WITH(copies_deck(clk_to_q(2e-9), two_tree_copies(mixed)), ContainsSubstring("the receiver at u2:CLK is not"));
+  mixed.receivers.pop_back();
+  CHECK_THROWS_WITH(copies_deck(clk_to_q(2e-9), two_tree_copies(mixed)), ContainsSubstring("1 receivers for 2 sinks"));
+}
+
+TEST_CASE("verify: held levels read from TOML, and a level other than 0 or 1 fails", "[verify]") {
+  fs::path folder = fs::temp_directory_path() / ("gipicap-levels-" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  auto levels_of = [&](const std::string& text) {
+    std::ofstream(folder / "levels.toml") << text;
+    return read_receiver_levels(folder / "levels.toml");
+  };
+  auto good = levels_of("[sky130_fd_sc_hd__dfrtp_1]\nCLK = 0\nRESET_B = 1\n");
+  CHECK(good.at("sky130_fd_sc_hd__dfrtp_1") == std::map<std::string, int>{{"CLK", 0}, {"RESET_B", 1}});
+  CHECK_THROWS_WITH(levels_of("[c]\nCLK = 2\n"), ContainsSubstring("the level of c CLK must be 0 or 1"));
+  CHECK_THROWS_WITH(levels_of("[c]\nCLK = \"low\"\n"), ContainsSubstring("must be 0 or 1"));
+  CHECK_THROWS_WITH(levels_of("[c]\nCLK = 1.0\n"), ContainsSubstring("must be 0 or 1"));
+  CHECK_THROWS_WITH(levels_of("c = 1\n"), ContainsSubstring("c is not a table of levels"));
+  CHECK_THROWS_WITH(levels_of("[c\n"), ContainsSubstring("levels.toml"));
+  CHECK_THROWS(read_receiver_levels(folder / "missing.toml"));
+  fs::remove_all(folder);
+
+  // the committed levels cover every input of the six cells but the one on the net
+  auto committed = read_receiver_levels(kSource / "tests/cases/verify/receivers.toml");
+  CHECK(committed.size() == 6);
+  for (const auto& entry : fs::directory_iterator(kSource / "cells")) {
+    CellSpec cell = read_cell(entry.path());
+    REQUIRE(committed.count(cell.name));
+    for (const PinSpec& pin : cell.pins) CHECK(committed.at(cell.name).count(pin.name) == (pin.direction == "input"));
+  }
+}
+
 TEST_CASE("verify: a lumped copy drives one capacitor and a deck of rising copies stops just short of the next window",
           "[verify]") {
   std::string deck = copies_deck(clk_to_q(2e-9), {{Edge::rise, nullptr, 4e-15}});
