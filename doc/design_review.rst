@@ -3,8 +3,9 @@ Cases from the second review of the plan
 
 The cases below were raised against the plan by reading it. Each was checked with the
 shortest run or calculation that shows it, at tt with the kit's plain netlists, and each
-figure names the committed study under ``tests/cases/`` that makes it again. None of the
-parts concerned is built yet, so each rule stands in the design notes and each case on
+figure names the committed study under ``tests/cases/`` that makes it again. Each rule stands
+in the design notes. The sink waveforms, the receivers' pin capacitance and the net slews are
+built to their rules; the constraints and the planted faults are not, and their cases stand on
 ``signoff/pending``.
 
 Only the cases that held for the plan are entered here.
@@ -37,7 +38,8 @@ from 0.193 to 1.0 times R_d. Study: ``tests/cases/sink_two_pole/run``.
 
 Rule: sink waveforms come from the state equations of the whole tree by eigen-decomposition.
 
-Pending row: ``spec:review:sink_eigen``.
+Built: the test "response: the middle-sink tree ..." in ``tests/unit/test_response.cpp``
+crosses 50 % at 55.6 ps after a step, within 0.5 ps of ngspice.
 
 3. No block owns the receivers' pin capacitance
 -----------------------------------------------
@@ -51,7 +53,12 @@ The plan had no step that adds pin capacitance before reduction, which was check
 Rule: SPEF holds wire capacitance only, and measured pin capacitance is added at each sink
 before reduction.
 
-Pending row: ``spec:review:receiver_pins``.
+Built: the pi model adds each receiver's rise or fall capacitance at its sink, and
+``gipicap verify`` runs the short net of the clock gate driving eight dfrtp_1 clock pins with
+the receivers' own transistor netlists (``make verify-report``). There the delays and slews
+stay within 1.9 %, but the Ceff is 18.1 % above the lumped load of equal delay, because part
+of each pin's charge flows after its 50 % crossing (``tests/cases/receiver_charge/run``). The
+clock gate is left out of what verify claims, with that error.
 
 4. Driver-pin and sink slews are never checked
 ----------------------------------------------
@@ -71,7 +78,9 @@ by itself: the rising edge's fitted slew is still 15.8 % low to 9.0 % high over 
 of R_d C, and the falling edge has no fit above about 284 ps. The design notes carry the
 consequence for the Ceff stage.
 
-Pending rows: ``spec:review:net_slews`` and ``spec:review:driver_slew_fit``.
+Built: the driver is fitted at the table's 20 % and 50 % crossings, and verify bounds the
+driver-pin and every sink slew on every acceptance tree. sdfxtp_4 and dlclkp_4 miss that bound
+on the falling driver-pin slew and are left out of what verify claims, with their errors.
 
 5. A planted fault can count as caught where the correct program also fails
 ---------------------------------------------------------------------------

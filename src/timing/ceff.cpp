@@ -29,6 +29,15 @@ double lookup(const EdgeTables& tables, const Table* table, double input_slew, d
   return interpolate(*table, input_slew, x2) * tables.time_unit;
 }
 
+// The load of one part of the edge may pass the grid's last load, because the far capacitor
+// catches up after the half crossing, so it is extended along the end interval as OpenSTA reads
+// a table.
+double segment_lookup(const EdgeTables& tables, const Table* table, double input_slew, double load) {
+  if (!std::isfinite(load) || load <= 0)
+    throw CeffError("a part of the edge takes a load of " + format(load * 1e15) + " fF, which is not positive");
+  return interpolate(*table, input_slew, load / tables.capacitance_unit) * tables.time_unit;
+}
+
 // the pi model as a two-node tree, C1 at the driving point
 net::RcNet pi_net(const net::PiModel& pi) {
   net::RcNet net;
@@ -174,14 +183,23 @@ CeffResult effective_capacitance(const net::RcNet& net, const std::map<std::stri
   result.charge_ceff = ceff;
   net::Ramp ramp{result.driver.t0, result.driver.dt, 1.0};
   result.delay = driving.crossing("pi:1", ramp, tables.half_fraction);
-  result.ramp_slew =
-      (driving.crossing("pi:1", ramp, tables.last_fraction) - driving.crossing("pi:1", ramp, tables.first_fraction)) /
-      tables.slew_derate;
-  double tau = r_driver * ceff;
-  double lumped_slew = (rc_ramp_crossing(tau, result.driver.dt, tables.last_fraction) -
-                        rc_ramp_crossing(tau, result.driver.dt, tables.first_fraction)) /
-                       tables.slew_derate;
-  result.slew = (lookup(tables, tables.last, input_slew, ceff) - t_first) / tables.slew_derate * result.ramp_slew / lumped_slew;
+  double at_first = driving.crossing("pi:1", ramp, tables.first_fraction);
+  double at_last = driving.crossing("pi:1", ramp, tables.last_fraction);
+  result.ramp_slew = (at_last - at_first) / tables.slew_derate;
+
+  // DRIVER-PIN SLEW, ONE PART OF THE EDGE AT A TIME
+  auto charge_at = [&](double t) {
+    double charge = 0;
+    for (const auto& [node, farads] : model.capacitance) charge += farads * driving.voltage(node, ramp, t);
+    return charge;
+  };
+  result.early_ceff = (charge_at(result.delay) - charge_at(at_first)) / (tables.half_fraction - tables.first_fraction);
+  result.late_ceff = (charge_at(at_last) - charge_at(result.delay)) / (tables.last_fraction - tables.half_fraction);
+  double early = segment_lookup(tables, tables.half, input_slew, result.early_ceff) -
+                 segment_lookup(tables, tables.first, input_slew, result.early_ceff);
+  double late = segment_lookup(tables, tables.last, input_slew, result.late_ceff) -
+                segment_lookup(tables, tables.half, input_slew, result.late_ceff);
+  result.slew = (early + late) / tables.slew_derate;
   result.ceff = load_of_delay(tables, input_slew, result.delay);
 
   // SINKS THROUGH THE WHOLE TREE

@@ -50,11 +50,13 @@ struct CeffResult {
   int iterations = 0;
   Thevenin driver;
   double delay = 0;           // seconds from the related pin's threshold to the driving point's half crossing
-  // Seconds over the derate. A ramp behind a fixed R_d does not keep the real edge's shape past
-  // its half crossing, so the driver-pin slew is the table's at the input slew and Ceff, scaled by
-  // the fitted ramp's slew into the pi model over its slew into the lumped Ceff, and each sink's
-  // slew is that scaled by the sink's to the driving point's slew in the tree's response.
+  // Seconds over the derate. A ramp behind a fixed R_d does not keep the real edge's shape, so
+  // the driver-pin slew is read from the tables one part at a time: first to half crossing at
+  // early_ceff and half to last crossing at late_ceff, each the charge that the pi model takes
+  // over that part under the fitted ramp, over the part's share of the swing. Each sink's slew is
+  // the driver-pin slew scaled by the sink's to the driving point's slew in the tree's response.
   double slew = 0;
+  double early_ceff = 0, late_ceff = 0;  // farads
   double ramp_slew = 0;       // the driving point's first to last crossing under the fitted ramp
   std::map<std::string, double> sink_delay, sink_slew;  // seconds, by sink node
 };

@@ -5,6 +5,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <vector>
 
 #include "net/rc_net.h"
 #include "timing/ceff.h"
@@ -26,11 +27,10 @@ struct Synthetic {
   EdgeTables edge;
 };
 
-Synthetic synthetic() {
-  Synthetic s{Table({0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}), Table({0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}),
-              Table({0.01, 0.1, 1.0}, {0.001, 0.01, 0.1}), {}};
+Synthetic synthetic(const std::vector<double>& loads = {0.001, 0.01, 0.1}) {
+  Synthetic s{Table({0.01, 0.1, 1.0}, loads), Table({0.01, 0.1, 1.0}, loads), Table({0.01, 0.1, 1.0}, loads), {}};
   for (std::size_t i = 0; i < 3; ++i)
-    for (std::size_t j = 0; j < 3; ++j) {
+    for (std::size_t j = 0; j < loads.size(); ++j) {
       double slew = s.first.index_1[i] * 1e-9, load = s.first.index_2[j] * 1e-12;
       double t0 = 0.1e-9 + slew / 2, dt = 2 * slew, tau = kR * load;
       s.first.at(i, j) = (t0 + rc_ramp_crossing(tau, dt, 0.2)) / 1e-9;
@@ -182,4 +182,45 @@ TEST_CASE("ceff: the driver-pin delay against ngspice playing the fitted driver 
   CAPTURE(result.delay, printed["half"]);
   CHECK(std::fabs(printed["half"] - result.delay) < 0.005 * result.delay);
   std::filesystem::remove_all(folder);
+}
+
+// Behind a resistive line the far capacitor catches up after the half crossing, so the late part
+// of the edge takes more charge than the early part and is read at the larger load.
+TEST_CASE("ceff: each part of the edge is read from the tables at the load that takes its charge", "[ceff]") {
+  Synthetic s = synthetic();
+  EdgeTables edge = edge_of(s);
+  CeffResult result = effective_capacitance(line(2000, 50e-15), {{"u1:D", 2e-15}}, edge, 0.1, kR);
+  CAPTURE(result.early_ceff, result.late_ceff, result.ceff);
+  CHECK(result.early_ceff < result.late_ceff);
+  CHECK(result.late_ceff < 52e-15 * 1.5);
+  CHECK(result.early_ceff > 50e-15 / 4);
+
+  // the slew worked out from the tables at the two loads, off the grid in both axes
+  auto at = [&](const Table& table, double load) { return interpolate(table, 0.1, load / 1e-12) * 1e-9; };
+  double early = at(s.half, result.early_ceff) - at(s.first, result.early_ceff);
+  double late = at(s.last, result.late_ceff) - at(s.half, result.late_ceff);
+  CHECK(std::fabs(result.slew - (early + late)) < 1e-6 * result.slew);
+}
+
+// A grid that ends at 44 fF holds the Ceff of a 40 fF line with a 2 fF pin but not the load of the
+// late part of its edge, which is read along the end interval. The slew is worked out here from
+// the table values at an input slew of 0.2 ns, off the grid's slews.
+TEST_CASE("ceff: a part of the edge past the grid's last load is read along the end interval", "[ceff]") {
+  Synthetic s = synthetic({0.001, 0.01, 0.044});
+  EdgeTables edge = edge_of(s);
+  CeffResult result = effective_capacitance(line(2000, 40e-15), {{"u1:D", 2e-15}}, edge, 0.05, kR);
+  CAPTURE(result.ceff, result.early_ceff, result.late_ceff);
+  REQUIRE(result.ceff < 44e-15);
+  REQUIRE(result.early_ceff > 10e-15);
+  REQUIRE(result.late_ceff > 44e-15);
+
+  // both loads lie past 10 fF, so both are read on the interval from 10 to 44 fF
+  auto read = [&](const Table& table, double load) {
+    double x = load / 1e-12;
+    auto along = [&](std::size_t i) { return table.at(i, 1) + (table.at(i, 2) - table.at(i, 1)) * (x - 0.01) / (0.044 - 0.01); };
+    return (along(0) + (along(1) - along(0)) * (0.05 - 0.01) / (0.1 - 0.01)) * 1e-9;
+  };
+  double early = read(s.half, result.early_ceff) - read(s.first, result.early_ceff);
+  double late = read(s.last, result.late_ceff) - read(s.half, result.late_ceff);
+  CHECK(std::fabs(result.slew - (early + late)) < 1e-6 * result.slew);
 }
