@@ -61,7 +61,7 @@ sta-nets:
 # Every written cell on the acceptance nets of each written corner, and the short net on its
 # receivers' own transistors, against direct ngspice runs. A cell whose Ceff figures miss a
 # bound is not claimed: verify-report still runs it and gives its measured error, and verify,
-# which CI runs, leaves it out.
+# which CI runs, leaves it out. verify-report also scores the stress set, which gates nothing.
 VERIFY_LEFT_OUT := $(shell sed -n 's/^\([A-Za-z0-9_]*\) .*/\1/p' tests/cases/verify/left-out)
 VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS)
 verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --transistor-nets tests/cases/nets/$(1)/short.spef
@@ -72,7 +72,8 @@ verify: build
 
 verify-report: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
-	  $(addprefix --left-out ,$(VERIFY_LEFT_OUT)) $(VERIFY_ARGS) --report reports/verify.md &&) true
+	  --score-nets tests/cases/nets/$(corner)/stress.spef $(addprefix --left-out ,$(VERIFY_LEFT_OUT)) $(VERIFY_ARGS) \
+	  --report reports/verify.md &&) true
 
 # every output group of the committed .devices files
 device-report:

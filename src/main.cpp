@@ -413,6 +413,7 @@ struct Verify {
   std::string corner;
   std::vector<std::string> nets;              // sinks loaded by the receivers' pin capacitance
   std::vector<std::string> transistor_nets;   // sinks loaded by the receivers' own transistors
+  std::vector<std::string> score_nets;        // pin capacitance at the sinks; a score that gates nothing
   std::string receiver_levels = "tests/cases/verify/receivers.toml";
   std::vector<std::string> cells;
   std::vector<std::string> left_out;  // run and reported, but not claimed
@@ -442,6 +443,7 @@ struct VerifyGroup {
   fs::path spef;
   std::string design;
   bool transistors = false;
+  bool score = false;
   std::string cell;
   std::vector<verify::Tree> trees;
 };
@@ -459,16 +461,21 @@ int verify_command(const Verify& args) {
   const std::string netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 
   // TREES BY SET AND DRIVING CELL
-  std::vector<std::pair<std::string, bool>> files;
-  for (const std::string& file : args.nets) files.push_back({file, false});
-  for (const std::string& file : args.transistor_nets) files.push_back({file, true});
+  struct SetFile {
+    std::string file;
+    bool transistors, score;
+  };
+  std::vector<SetFile> files;
+  for (const std::string& file : args.nets) files.push_back({file, false, false});
+  for (const std::string& file : args.transistor_nets) files.push_back({file, true, false});
+  for (const std::string& file : args.score_nets) files.push_back({file, false, true});
   if (files.empty()) throw std::runtime_error("verify needs at least one set of nets");
   std::map<std::string, std::map<std::string, int>> levels;
   if (!args.transistor_nets.empty()) levels = verify::read_receiver_levels(args.receiver_levels);
   std::map<std::string, CellSpec> receiver_cells;
   std::vector<VerifyGroup> groups;
   std::set<std::string> driving;
-  for (const auto& [file, transistors] : files) {
+  for (const auto& [file, transistors, score] : files) {
     std::string set = fs::path(file).stem().string();
     net::SpefFile spef = net::read_spef_file(file);
     std::map<std::string, std::size_t> index;
@@ -481,7 +488,7 @@ int verify_command(const Verify& args) {
       }
       if (!index.count(cell)) {
         index[cell] = groups.size();
-        groups.push_back({set, file, spef.design, transistors, cell, {}});
+        groups.push_back({set, file, spef.design, transistors, score, cell, {}});
       }
       verify::Tree tree{rc, verify::receiver_pins(rc, liberty), {}};
       if (transistors) {
@@ -491,7 +498,7 @@ int verify_command(const Verify& args) {
         tree.receivers = verify::net_receivers(rc, receiver_cells, levels);
       }
       groups[index[cell]].trees.push_back(tree);
-      driving.insert(cell);
+      if (!score) driving.insert(cell);
     }
     if (index.empty()) std::cout << "set " << set << ": no net is driven by a cell run here\n";
   }
@@ -506,8 +513,8 @@ int verify_command(const Verify& args) {
     if (entry.path().extension() == ".lib") libraries.push_back(entry.path());
   std::sort(libraries.begin(), libraries.end());
 
-  std::ostringstream summary, table, sta_table;
-  int failed = 0;
+  std::ostringstream summary, table, sta_table, score_misses;
+  std::map<std::string, std::vector<bool>> cell_passes;  // a set that gates each
   for (const VerifyGroup& group : groups) {
     const std::string& name = group.cell;
     CellSpec cell = read_cell(fs::path(args.cell_dir) / (name + ".toml"));
@@ -517,6 +524,7 @@ int verify_command(const Verify& args) {
 
     verify::Worst delay, slew, ceff;
     verify::Worst sta_delay, sta_slew, sta_ceff;  // OpenSTA's, compared and not judged
+    int trees_within = 0;
     for (const auto& [pin, members] : by_pin) {
       const ArcSpec* arc = nullptr;
       for (const ArcSpec& candidate : cell.arcs)
@@ -570,21 +578,36 @@ int verify_command(const Verify& args) {
       // OURS AGAINST THEM
       for (std::size_t k = 0; k < these.size(); ++k) {
         const net::RcNet& rc = these[k].net;
+        verify::Worst tree_worst;
+        std::string tree_failure;
+        auto check = [&](verify::Worst& worst, double ours, double ngspice, const verify::Bound& bound,
+                         const std::string& where) {
+          verify::judge(worst, ours, ngspice, bound, where);
+          verify::judge(tree_worst, ours, ngspice, bound, where);
+        };
         for (const char* edge : {"rise", "fall"}) {
           bool rising = std::string(edge) == "rise";
           std::map<std::string, double> pins;
           for (const auto& [node, load] : these[k].pins) pins[node] = rising ? load.rise : load.fall;
           double r_driver = device::read_seed_r_ds(liberty / (name + ".devices"), pin, edge);
-          CeffResult ours = effective_capacitance(rc, pins, edge_tables(tables, crossings, corner, edge), args.slew, r_driver);
+          CeffResult ours;
+          try {
+            ours = effective_capacitance(rc, pins, edge_tables(tables, crossings, corner, edge), args.slew, r_driver);
+          } catch (const CeffError& error) {
+            // a stress tree the Ceff stage cannot take is a miss of the score, listed with its reason
+            if (!group.score) throw;
+            tree_failure += std::string(tree_failure.empty() ? "" : "; ") + edge + ": " + error.what();
+            continue;
+          }
           const verify::CopyRun& direct = rising ? runs[k].rise : runs[k].fall;
           double lumped = rising ? equal[k].rise : equal[k].fall;
           std::string where = rc.name + " " + edge;
-          verify::judge(delay, ours.delay, direct.driver.delay, verify::kDelayBound, where + " driver pin");
-          verify::judge(slew, ours.slew, direct.driver.slew, verify::kDelayBound, where + " driver pin");
+          check(delay, ours.delay, direct.driver.delay, verify::kDelayBound, where + " driver pin");
+          check(slew, ours.slew, direct.driver.slew, verify::kDelayBound, where + " driver pin");
           for (std::size_t j = 0; j < rc.sinks.size(); ++j) {
             const std::string& sink = rc.sinks[j].node;
-            verify::judge(delay, ours.sink_delay.at(sink), direct.sinks.at(j).delay, verify::kDelayBound, where + " " + sink);
-            verify::judge(slew, ours.sink_slew.at(sink), direct.sinks.at(j).slew, verify::kDelayBound, where + " " + sink);
+            check(delay, ours.sink_delay.at(sink), direct.sinks.at(j).delay, verify::kDelayBound, where + " " + sink);
+            check(slew, ours.sink_slew.at(sink), direct.sinks.at(j).slew, verify::kDelayBound, where + " " + sink);
           }
           // a Ceff error read back as delay: the table at our Ceff less the table at the equal-delay load
           double amounts = (interpolate(*edge_tables(tables, crossings, corner, edge).half, args.slew,
@@ -594,7 +617,7 @@ int verify_command(const Verify& args) {
                            crossings.time_unit_seconds;
           char delay_text[64];
           std::snprintf(delay_text, sizeof delay_text, ", %+.2f ps of table delay", amounts * 1e12);
-          verify::judge(ceff, ours.ceff, lumped, verify::kCeffBound, where + delay_text);
+          check(ceff, ours.ceff, lumped, verify::kCeffBound, where + delay_text);
 
           const verify::StaEdge& theirs = rising ? sta[k].rise : sta[k].fall;
           verify::judge(sta_delay, theirs.driver.delay, direct.driver.delay, verify::kDelayBound, where + " driver pin");
@@ -611,17 +634,21 @@ int verify_command(const Verify& args) {
                       ours.slew * 1e12, direct.driver.slew * 1e12, theirs.driver.slew * 1e12, ours.ceff * 1e15,
                       lumped * 1e15, ours.charge_ceff * 1e15, theirs.ceff * 1e15);
         }
+        if (tree_failure.empty() && tree_worst.passes()) {
+          ++trees_within;
+        } else if (group.score) {
+          score_misses << "| " << group.set << " | " << name << " | " << rc.name << " | "
+                       << (tree_failure.empty() ? show(tree_worst) : "no Ceff: " + tree_failure) << " |\n";
+        }
       }
     }
     bool passed = delay.passes() && slew.passes() && ceff.passes();
     bool claimed = std::find(args.left_out.begin(), args.left_out.end(), name) == args.left_out.end();
-    if (!passed && claimed) ++failed;
-    if (passed && !claimed) {
-      std::cout << "error: " << name << " passes on " << group.set << " now, so it must leave the list of cells left out\n";
-      ++failed;
-    }
+    if (!group.score) cell_passes[name].push_back(passed);
     std::string sinks = group.transistors ? "transistors" : "pin capacitance";
-    std::string verdict = std::string(passed ? "pass" : "MISS") + (claimed ? "" : ", left out");
+    std::string verdict = group.score ? "score: " + std::to_string(trees_within) + " of " + std::to_string(group.trees.size()) +
+                                            " trees within every bound"
+                                      : std::string(passed ? "pass" : "MISS") + (claimed ? "" : ", left out");
     std::string row = "| " + group.set + " | " + sinks + " | " + name + " | " + std::to_string(group.trees.size()) + " | " +
                       show(delay) + " | " + show(slew) + " | " + show(ceff) + " | " + verdict + " |\n";
     std::cout << row << std::flush;
@@ -633,6 +660,10 @@ int verify_command(const Verify& args) {
             << show_short(sta_ceff) << " | " << verdict << " |\n";
   }
 
+  std::vector<std::string> failures = verify::claim_failures(cell_passes, args.left_out);
+  for (const std::string& failure : failures) std::cout << "error: " << failure << "\n";
+  int failed = static_cast<int>(failures.size());
+
   if (!args.report.empty()) {
     std::string command = "gipicap verify --corner " + args.corner;
     std::string sets;
@@ -642,6 +673,10 @@ int verify_command(const Verify& args) {
     }
     for (const std::string& file : args.transistor_nets) {
       command += " --transistor-nets " + file;
+      sets += std::string(sets.empty() ? "" : ", ") + "`" + file + "`";
+    }
+    for (const std::string& file : args.score_nets) {
+      command += " --score-nets " + file;
       sets += std::string(sets.empty() ? "" : ", ") + "`" + file + "`";
     }
     std::ostringstream report;
@@ -660,8 +695,9 @@ int verify_command(const Verify& args) {
     report << "OpenSTA's own delay calculation (`dmp_ceff_elmore`, read through `sta/dcalc.tcl` from `report_dcalc` and "
            << "the timing graph) runs on the same SPEF, netlist and written Liberty with the same input slew, and is set "
            << "against the same ngspice runs and equal-delay loads. Its figures are a comparison and gate nothing.\n\n";
-    report << "A cell marked left out misses a bound, so the project does not claim its Ceff figures; its row gives "
-           << "the measured error, and `make verify` does not run it.\n\n";
+    report << "A cell marked left out misses a bound on a set that gates, so the project does not claim its Ceff figures; "
+           << "its rows give the measured error, and `make verify` does not run it. A score set goes beyond real routing; "
+           << "its rows count the trees within every bound, its misses are listed below, and it gates nothing.\n\n";
     report << "## Worst errors, ours and OpenSTA's\n\n";
     report << "Each figure is ours or OpenSTA's less ngspice over ngspice, with its share of the bound in parentheses.\n\n";
     report << "| Set | Cell | Delay | OpenSTA delay | Slew | OpenSTA slew | Ceff | OpenSTA Ceff | Verdict |\n"
@@ -672,6 +708,16 @@ int verify_command(const Verify& args) {
     report << "\n## Where the worst errors lie, OpenSTA's\n\n";
     report << "| Set | Sinks | Cell | Trees | Worst delay | Worst slew | Worst Ceff |\n"
            << "|---|---|---|---|---|---|---|\n" << sta_table.str();
+    if (!args.score_nets.empty()) {
+      report << "\n## Misses of the score sets\n\n";
+      std::string misses = score_misses.str();
+      if (misses.empty()) {
+        report << "Every tree of the score sets is within every bound.\n";
+      } else {
+        report << "Each tree of a score set that misses a bound, with its worst figure. These trees gate nothing.\n\n"
+               << "| Set | Cell | Tree | Worst figure |\n|---|---|---|---|\n" << misses;
+      }
+    }
     write_file(args.report, report.str());
   }
   return failed ? 1 : 0;
@@ -751,6 +797,7 @@ int main(int argc, char** argv) {
   verify->add_option("--nets", verify_args.nets, "SPEF of trees whose sinks carry the receivers' pin capacitance");
   verify->add_option("--transistor-nets", verify_args.transistor_nets,
                      "SPEF of trees whose sinks carry the receivers' own transistor netlists");
+  verify->add_option("--score-nets", verify_args.score_nets, "SPEF of trees whose errors are a score and gate nothing");
   verify->add_option("--receiver-levels", verify_args.receiver_levels, "held input levels of each receiver cell");
   verify->add_option("--cell", verify_args.cells, "only the trees of these driving cells");
   verify->add_option("--left-out", verify_args.left_out, "a cell whose misses are reported but fail nothing");
