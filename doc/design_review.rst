@@ -78,9 +78,10 @@ by itself: the rising edge's fitted slew is still 15.8 % low to 9.0 % high over 
 of R_d C, and the falling edge has no fit above about 284 ps. The design notes carry the
 consequence for the Ceff stage.
 
-Built: the driver is fitted at the table's 20 % and 50 % crossings, and verify bounds the
-driver-pin and every sink slew on every acceptance tree. sdfxtp_4 and dlclkp_4 miss that bound
-on the falling driver-pin slew and are left out of what verify claims, with their errors.
+Built: the driver is fitted at the table's 20 % and 50 % crossings, verify bounds the
+driver-pin and every sink slew on every acceptance tree, and the driver-pin slew is read from
+the tables one part of the edge at a time. The worst slew of the six cells is 2.3 % off
+(``make verify-report``).
 
 5. A planted fault can count as caught where the correct program also fails
 ---------------------------------------------------------------------------

@@ -24,7 +24,9 @@ On that net the pin capacitance proves right for delay and wrong for Ceff. The d
 
 The Thevenin driver is fitted at the table's own 20 % and 50 % crossings, which characterisation writes beside each Liberty file as crossing tables. A straight-line 20 % point half a slew before 50 % is never used, because real output edges are neither ramps nor exponentials. Into 65.9 fF at tt, the rising Q edge of dfrtp_1 spends 0.436 of its 20/80 span before its 50 % crossing and the falling edge 0.468, where a ramp spends 0.5 and an exponential 0.339 (`tests/cases/driver_slew/run`). The verify runs of the cell on the whole tree measure the slew at the driver pin and at every sink, and each is compared with Gipicap's figure within 5 % or 2 ps, whichever is larger, for every tree.
 
-Note that a ramp behind a fixed R_d, matched at the real 20 % and 50 % crossings, does not return the real 20/80 slew even on a purely capacitive net. For that rising edge the fitted response's slew is 15.8 % low to 9.0 % high as R_d C goes from 100 to 500 ps, and for the falling edge no ramp fits at all once R_d C exceeds about 284 ps, because its 20 % to 50 % time (133.6 ps) is shorter than any ramp behind that R_d C can give (0.470 R_d C). The same study gives these figures. The Ceff stage therefore meets the slew bound by its own means, and reports, never hides, an R_d for which no ramp fits (the fit fails with the times it could not match). The driver-pin slew is the table's slew at the input slew and Ceff, scaled by the ratio of the fitted ramp's slew into the pi model to its slew into the lumped Ceff, so that a capacitive net gets the table's own slew and a resistive one the shape of its pi model. Each sink's slew is the driver-pin slew scaled by the ratio of the sink's slew to the driving point's in the whole tree's response. The worst slew errors of every written cell on its acceptance trees are in the verify report (`make verify-report`).
+Note that a ramp behind a fixed R_d, matched at the real 20 % and 50 % crossings, does not return the real 20/80 slew even on a purely capacitive net. For that rising edge the fitted response's slew is 15.8 % low to 9.0 % high as R_d C goes from 100 to 500 ps, and for the falling edge no ramp fits at all once R_d C exceeds about 284 ps, because its 20 % to 50 % time (133.6 ps) is shorter than any ramp behind that R_d C can give (0.470 R_d C). The same study gives these figures. The Ceff stage therefore meets the slew bound by its own means, and reports, never hides, an R_d for which no ramp fits (the fit fails with the times it could not match). The driver-pin slew is therefore read from the crossing tables, one part of the edge at a time. The fitted ramp drives the pi model, and the charge that the model takes between the driving point's 20 % and 50 % crossings, over that share of the swing, is the load at which the tables give the first part (50 % less 20 % crossing time). The charge between the 50 % and 80 % crossings gives the load of the second part. The far capacitor catches up after the 50 % crossing, so the second load is the larger and can pass the total capacitance, and a load past the grid's last one is read along its end interval. A capacitive net gets the table's own slew. Each sink's slew is the driver-pin slew scaled by the ratio of the sink's slew to the driving point's in the whole tree's response.
+
+The first build scaled the table's slew at Ceff by the ratio of the fitted ramp's slew into the pi model to its slew into the lumped Ceff. That ratio comes from the linear driver and not from the cell, and for the strong four-finger pull-downs it came out too large: the falling driver-pin slew of sdfxtp_4 and dlclkp_4 came out 6.21 % and 6.51 % above ngspice (`make verify-report` at commit fa8b132). Read one part at a time, the worst slew of every cell is within 2.3 % (the verify report). On a driver that is exactly a ramp behind a resistor the parts are not exact, because such a driver's current depends on its history as well as on the output voltage, so the tests check the reads against the tables rather than against that driver.
 
 ## Planted faults
 

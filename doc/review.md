@@ -20,7 +20,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of the six cells at both corners, each beside signoff's arcs verdict of the same run, with each cell's median and the histograms per arc class; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
 | R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners and cells that are not on the pending list as `gipicap:liberty:CORNER/present` or `gipicap:liberty:CELL/CORNER/present`, and `make left-out` writes the rest under `left-out/`; the later steps stand with their own rows | built in part |
 | R14 | Thevenin driver fitted to 20/80 missed on resistive nets | The ramp is fitted at the table's 20 % and 50 % crossings and the delay read from the pi model's driving point: "ceff: …" (`unit/test_ceff.cpp`), with a second simulation of the fitted driver into the pi model; `make verify` on every written cell | built, tested |
-| R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set" (`unit/test_sets.cpp`); the verify runs stand as `spec:verify:acceptance` and `spec:verify:stress` | built in part |
+| R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set" (`unit/test_sets.cpp`); `make verify` runs the acceptance and short sets and `make verify-report` scores the stress set as well | built, tested |
 
 ## Repairs of the first review
 
@@ -52,8 +52,8 @@ Each finding of the design review of the first plan, and each repair that the fi
 |---|---|---|---|
 | S1 | Constraint searches accepted the first sight of capture | `tests/cases/constraint_pushout/run`; the constraint rule of the design notes; `spec:review:constraint_pushout` | rule written, pending |
 | S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; the sinks come from the eigen-decomposition of the whole tree: "response: the middle-sink tree …" (`unit/test_response.cpp`) crosses 50 % at 55.6 ps after a step, within 0.5 ps of ngspice | built, tested |
-| S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; the verify run of the short net stands as `spec:review:receiver_pins` | built in part |
-| S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; verify bounds the driver-pin and every sink slew at 5 % or 2 ps on every acceptance tree, with the slew rule of the design notes | built, tested |
+| S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; `gipicap verify --transistor-nets` runs the short net of the clock gate driving eight dfrtp_1 clock pins with the receivers' own transistor netlists, "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails" (`unit/test_verify_direct.cpp`). There the Ceff misses by 18.1 %, because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`), so the clock gate is left out of what verify claims | built, tested; one cell left out |
+| S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; verify bounds the driver-pin and every sink slew at 5 % or 2 ps on every acceptance tree, with the slew rule of the design notes; the driver-pin slew is read from the tables one part of the edge at a time, "ceff: each part of the edge is read from the tables at the load that takes its charge" (`unit/test_ceff.cpp`) | built, tested |
 | S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
 
 ## The five other cells
@@ -98,6 +98,8 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin delay by a second simulation | "ceff: the driver-pin delay against ngspice playing the fitted driver into the pi model" | built, tested |
 | Direct runs of the cell on whole trees and the lumped load of equal delay | "verify: …" (`unit/test_verify_direct.cpp`), with a real dfrtp_1 run on two acceptance trees | built, tested |
 | The bounds of the worst tree | "bounds: …" (`unit/test_bounds.cpp`) | built, tested |
-| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report`. sdfxtp_4 and dlclkp_4 miss the driver-pin slew of the falling edge (6.21 % and 6.51 % against 5 %), so they stand in `tests/cases/verify/left-out` with that error and `make verify` leaves them out | built, two cells left out |
-| OpenSTA's own delay calculation beside ours | `spec:verify:opensta` | pending |
-| The short net with the receivers' own transistor netlists | `spec:review:receiver_pins` | pending |
+| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report`. All six cells pass on the acceptance trees. dlclkp_4 misses the Ceff bound on the short net (18.07 % against 5 %), so it stands in `tests/cases/verify/left-out` with that error and `make verify` leaves it out. Until the driver-pin slew was read one part of the edge at a time, sdfxtp_4 and dlclkp_4 missed the falling driver-pin slew (6.21 % and 6.51 %, `make verify-report` at commit fa8b132) | built, one cell left out |
+| Driver-pin slew one part of the edge at a time | The first-to-half and half-to-last parts are read from the crossing tables at the load that takes each part's charge in the pi model: "ceff: each part of the edge is read from the tables at the load that takes its charge" and "ceff: a part of the edge past the grid's last load is read along the end interval" (`unit/test_ceff.cpp`), worked out from the table values off the grid in both axes | built, tested |
+| OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
+| The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss keeps the clock gate out | built, tested; one cell left out |
+| The stress set as a score | `gipicap verify --score-nets` in `make verify-report`: each cell's count of trees within every bound, and each miss listed, gating nothing; "bounds: a claimed cell fails on any miss, a left-out cell once it passes on every set" (`unit/test_bounds.cpp`) | built, tested |

@@ -47,7 +47,7 @@ Before verify joined CI, the rebuilt sample was dfrtp_1 at tt (`.ci/run` at comm
 
 ## Verify
 
-`make verify-report JOBS=6` at commit fa8b132, on six cores beside a CI run on the other two, ran the six cells on their 60 acceptance trees and wrote the verify report in 10 min 14 s. Each tree is run for both edges, and each equal-delay search step runs every open copy of a cell in one transient. The verify decks take steps of at most 10 ps.
+`make verify-report JOBS=6` at commit b33e1b3, on six cores of a clean clone while other work used the remaining two, ran the six cells on their 60 acceptance trees, the short net on its receivers' own transistors and the six stress trees, with OpenSTA's delay calculation on each set, and wrote the verify report in 17 min 7 s (build included). The same target at commit fa8b132, with the acceptance trees alone, took 10 min 14 s. Each tree is run for both edges, and each equal-delay search step runs every open copy of a cell in one transient. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
 
 ## Netlists on the kit grid
 
