@@ -75,9 +75,11 @@ verify-report: build
 	  --score-nets tests/cases/nets/$(corner)/stress.spef $(addprefix --left-out ,$(VERIFY_LEFT_OUT)) $(VERIFY_ARGS) \
 	  --report reports/verify.md &&) true
 
-# every output group of the committed .devices files
-device-report:
-	python3 scripts/device_fit_report.py $(wildcard liberty/*/*.devices left-out/*/*.devices) --out reports/device-fit.md \
+# every output group of the committed .devices files, and the common-source stage of dfrtp_1 Q at tt
+device-report: build
+	$(GIPICAP) common-source --cell sky130_fd_sc_hd__dfrtp_1 --corner tt_025C_1v80 --pin Q --out liberty
+	python3 scripts/device_fit_report.py $(wildcard liberty/*/*.devices left-out/*/*.devices) \
+	  --common-source liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.common_source --out reports/device-fit.md \
 	  --command "make device-report at commit $$(git rev-parse --short HEAD)"
 
 unit: build

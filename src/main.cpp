@@ -11,6 +11,7 @@
 #include <thread>
 
 #include "cell/cell.h"
+#include "device/common_source.h"
 #include "device/seed.h"
 #include "net/pi.h"
 #include "net/pi_check.h"
@@ -328,6 +329,82 @@ std::string format_number(const char* format, double value) {
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, format, value);
   return buffer;
+}
+
+struct CommonSource {
+  std::string cell;
+  std::string corner;
+  std::string pin;
+  std::string liberty = "liberty";
+  std::string out = "liberty";
+  std::string build = "build";
+  std::string corner_dir = "corners";
+  std::string decks = "decks";
+  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+};
+
+int common_source_command(const CommonSource& args) {
+  auto start = std::chrono::steady_clock::now();
+  GitState git = git_state(fs::current_path(), {args.out, args.build});
+  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
+
+  // FITTED GROUP AND CORNER
+  CornerSpec corner = read_corner_spec(fs::path(args.corner_dir) / (args.corner + ".toml"));
+  fs::path devices = fs::path(args.liberty) / corner.name / (args.cell + ".devices");
+  device::FittedGroup fitted = device::read_fitted_group(devices, args.pin, "pull_down");
+  if (fitted.cell != args.cell || fitted.corner != corner.name || fitted.vdd != corner.vdd)
+    throw InputError(devices.string() + " holds " + fitted.cell + " at " + fitted.corner + " and vdd " +
+                     format_number("%g", fitted.vdd) + " V, not " + args.cell + " at " + corner.name + " and vdd " +
+                     format_number("%g", corner.vdd) + " V");
+
+  // PREDICTION AND RUN
+  device::CommonSourcePrediction prediction = device::predict_common_source(fitted.law, corner.vdd);
+  device::DeviceConditions conditions{args.models, corner.section, corner.vdd, corner.temperature, args.decks};
+  std::string spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
+  spice::PoolOptions pool;
+  pool.workers = 1;
+  pool.runs = fs::path(args.build) / "common-source-runs";
+  pool.project_root = fs::current_path();
+  pool.spiceinit = spiceinit;
+  device::CommonSourceRun run = device::run_common_source(fitted.device, conditions, prediction, pool);
+
+  std::printf("common-source %s %s %s pull_down %s: V_G %.4f V, R_D %.1f ohm, predicted r_o %.1f ohm\n",
+              args.cell.c_str(), corner.name.c_str(), args.pin.c_str(), device::device_name(fitted.device).c_str(),
+              prediction.v_g, prediction.r_d, prediction.r_o);
+  auto row = [](const char* figure, const char* unit, double predicted, double simulated) {
+    std::printf("  %-3s predicted %+.5e %s, simulated %+.5e %s, error %+.2f %%\n", figure, predicted, unit, simulated,
+                unit, (simulated / predicted - 1) * 100);
+  };
+  row("V_D", "V", prediction.v_d, run.v_d);
+  row("I_D", "A", prediction.i_d, run.i_d);
+  row("g_m", "S", prediction.g_m, run.g_m);
+  row("A_v", "V/V", prediction.a_v, run.a_v);
+  std::printf("  v(d) at %g Hz: %.4f V at %.2f degrees for 1 V at the gate\n", run.frequency, run.gain, run.phase);
+
+  // PROVENANCE AND FILE
+  fs::path deck = fs::path(args.decks) / "device_common_source.sp";
+  std::string models;
+  for (const spice::IncludedFile& file : spice::included_files(args.models, corner.section))
+    models += file.sha256 + " " + file.shown + "\n";
+  std::string version = spice::ngspice_version("ngspice");
+  std::vector<std::pair<std::string, std::string>> inputs = {
+      {devices.string(), spice::read_text(devices)},
+      {corner.source.string(), spice::read_text(corner.source)},
+      {(fs::path(args.decks) / "spiceinit").string(), spiceinit},
+      {deck.string(), spice::read_text(deck)},
+      {"model digests", models}};
+  std::ostringstream provenance;
+  provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap common-source --cell " << args.cell
+             << " --corner " << corner.name << " --pin " << args.pin << " at " << describe(git) << "; inputs sha256 "
+             << inputs_digest(inputs) << " (the .devices file, corner description, deck template, .spiceinit, model "
+             << "digests). Models " << args.models << " section " << corner.section << ", " << version << ".";
+  fs::path folder = fs::path(args.out) / corner.name;
+  fs::create_directories(folder);
+  write_file(folder / (args.cell + ".common_source"), device::write_common_source(fitted, prediction, run, provenance.str()));
+
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::printf("ngspice: 1 deck, %.1f s wall\n", wall);
+  return 0;
 }
 
 int nets_command(const Nets& args) {
@@ -779,6 +856,19 @@ int main(int argc, char** argv) {
   devices->add_option("--netlist", device_args.netlist, "netlist holding the cells, named with $PDK_ROOT or $GIPICAP_ROOT");
   devices->add_option("-j,--jobs", device_args.jobs, "ngspice runs at once")->check(CLI::PositiveNumber);
 
+  CommonSource stage_args;
+  CLI::App* common_source =
+      app.add_subcommand("common-source", "Bias one fitted pull-down group as a common-source stage at mid-supply");
+  common_source->add_option("--cell", stage_args.cell, "cell name of the written .devices file")->required();
+  common_source->add_option("--corner", stage_args.corner, "corner name, read from corners/NAME.toml")->required();
+  common_source->add_option("--pin", stage_args.pin, "output pin whose pull-down group is run")->required();
+  common_source->add_option("--liberty", stage_args.liberty, "folder of the .devices files, as LIBERTY/CORNER/CELL.devices");
+  common_source->add_option("--out", stage_args.out, "folder of the written file, as OUT/CORNER/CELL.common_source");
+  common_source->add_option("--build", stage_args.build, "folder of the run folder");
+  common_source->add_option("--corner-dir", stage_args.corner_dir, "folder of the corner descriptions");
+  common_source->add_option("--decks", stage_args.decks, "folder of the deck templates and the .spiceinit");
+  common_source->add_option("--models", stage_args.models, "device model library the deck loads, named with $PDK_ROOT");
+
   Nets net_args;
   CLI::App* nets = app.add_subcommand("nets", "Grow the RC nets from fixed seeds, write SPEF and check their pi models");
   nets->add_option("--corner", net_args.corner, "corner of the written library whose pins load the nets")->required();
@@ -816,6 +906,7 @@ int main(int argc, char** argv) {
     if (characterise->parsed()) return characterise_command(args);
     if (compare->parsed()) return compare_command(compared);
     if (devices->parsed()) return devices_command(device_args);
+    if (common_source->parsed()) return common_source_command(stage_args);
     if (nets->parsed()) return nets_command(net_args);
     if (verify->parsed()) return verify_command(verify_args);
   } catch (const std::exception& error) {

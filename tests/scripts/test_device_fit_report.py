@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 import tempfile
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import device_fit_report as report  # noqa: E402
 
 GOOD = ROOT / "tests" / "cases" / "device_fit_report" / "good.devices"
+STAGE = ROOT / "liberty" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfrtp_1.common_source"
 
 
 class Scratch:
@@ -66,6 +68,73 @@ class ReadTest(unittest.TestCase):
         with Scratch() as folder:
             with self.assertRaises(report.ReportError):
                 report.read_devices(variant(folder, "      rms_error : ", "      /* dropped */ rms_error_x : "))
+
+
+def stage_variant(folder, old, new):
+    text = STAGE.read_text()
+    if old not in text:
+        raise AssertionError(f"the committed stage has no '{old}'")
+    path = folder / "variant.common_source"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+class CommonSourceTest(unittest.TestCase):
+    def test_committed_file(self):
+        entry = report.read_common_source(STAGE)
+        self.assertEqual((entry["cell"], entry["corner"], entry["pin"]),
+                         ("sky130_fd_sc_hd__dfrtp_1", "tt_025C_1v80", "Q"))
+        self.assertTrue(entry["run"].startswith("gipicap common-source --cell sky130_fd_sc_hd__dfrtp_1"))
+        self.assertEqual(entry["stage"]["model"], "sky130_fd_pr__nfet_01v8")
+        self.assertLess(entry["stage"]["predicted_a_v"], 0)
+        self.assertEqual(entry["stage"]["frequency"], 10000)
+
+    def test_error_keeps_its_sign(self):
+        entry = report.read_common_source(STAGE)
+        stage = entry["stage"]
+        stage.update(predicted_v_d=0.9, simulated_v_d=0.945, predicted_a_v=-4.0, simulated_a_v=-5.0)
+        rendered = report.render([], "test", [entry])
+        self.assertIn("## Common-source stage", rendered)
+        self.assertIn("| V_D (V) | 0.9000 | 0.9450 | +5.0 % |", rendered)
+        self.assertIn("| A_v (V/V) | -4.0000 | -5.0000 | +25.0 % |", rendered)
+        stage["simulated_a_v"] = 4.0
+        self.assertIn("| A_v (V/V) | -4.0000 | 4.0000 | -200.0 % |", report.render([], "test", [entry]))
+        self.assertIn(entry["path"], rendered)
+
+    def test_no_stage_no_section(self):
+        self.assertNotIn("Common-source", report.render([report.read_devices(GOOD)], "test"))
+
+    def test_garbled_missing_or_doubled_input_fails(self):
+        with Scratch() as folder:
+            cases = [("      simulated_a_v : ", "      /* dropped */ simulated_ax : "),
+                     ("      simulated_g_m : ", "      simulated_g_m = "),
+                     ("      k : 2.574320e-04;", "      k : 2.57.4e-04;"),
+                     ("      r_o : ", "      r_d : 1; r_o : "),
+                     ('group ("pull_down")', 'group ("pull_up")'),
+                     ('  corner : ', '  place : '),
+                     ("Run: gipicap common-source", "Run: gipicap devices"),
+                     ("/* Written", "// Written")]
+            for old, new in cases:
+                with self.assertRaises(report.ReportError, msg=new):
+                    report.read_common_source(stage_variant(folder, old, new))
+            text = STAGE.read_text()
+            for value in ("nan", "inf", "1e999", "-"):
+                path = folder / "value.common_source"
+                path.write_text(re.sub(r"(\n      r_d : )[^;]*;", r"\g<1>" + value + ";", text, count=1))
+                with self.assertRaises(report.ReportError, msg=value):
+                    report.read_common_source(path)
+            path = folder / "zero.common_source"
+            path.write_text(re.sub(r"(\n      predicted_g_m : )[^;]*;", r"\g<1>0;", text, count=1))
+            with self.assertRaises(report.ReportError):
+                report.read_common_source(path)
+            line = "      simulated_a_v : "
+            at = text.index(line)
+            doubled = folder / "doubled.common_source"
+            doubled.write_text(text[:at] + text[at:text.index("\n", at) + 1] * 2 + text[text.index("\n", at) + 1:])
+            with self.assertRaises(report.ReportError):
+                report.read_common_source(doubled)
+            with self.assertRaises(OSError):
+                report.read_common_source(folder / "absent.common_source")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Lambda from two drain points, k and Vt from the diode sweep, r_DS | "device fit: …" (`unit/test_device_fit.cpp`): an exact square law, a level-1 n- and p-channel device of known KP, VTO and LAMBDA through the decks within 1 %, swapped drain voltages refused, a window one point short and one just long enough, a dropped or garbled line with no r_DS | built, tested |
 | Level-1 playback within 1 % | "device fit: playback within 1 % in both directions" and "device fit: sky130 output devices at tt play back within 1 %"; `gipicap devices` refuses a group whose card misses. The card is the fit's own law, so the playback proves the card and its units, not how well a square law fits the kit's device; the RMS error in the device fit report says that | built, tested |
 | Every output group of the six cells at both corners | `make library`, `make left-out` and `make device-report`, which writes the device fit report | built |
-| The common-source stage of one fitted nfet | `spec:device:common_source` | pending |
+| The common-source stage of one fitted nfet | `gipicap common-source` in `make device-report`, its figures in the device fit report: "common source: a level-1 card of known KP, VTO and LAMBDA matches the hand calculation" and the cases of `unit/test_common_source.cpp` for the bias, a gate at or below Vt, garbled ngspice output and a garbled `.devices` file; `CommonSourceTest` (`tests/scripts/test_device_fit_report.py`) | built, tested |
 
 ## Nets, SPEF and the pi model
 
