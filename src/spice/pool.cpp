@@ -39,18 +39,29 @@ RunOutput run_one(const fs::path& folder, const std::string& deck, const PoolOpt
   write_all(folder / "deck.sp", deck);
   fs::path log = folder / "deck.log";
 
-  std::vector<char*> env;
-  for (const std::string& entry : environment) env.push_back(const_cast<char*>(entry.c_str()));
-  env.push_back(nullptr);
-  std::string program = options.ngspice;
-  std::vector<std::string> args = {program, "-b", "deck.sp"};
-  std::vector<char*> argv;
-  for (std::string& arg : args) argv.push_back(arg.data());
+  auto start = std::chrono::steady_clock::now();
+  RunOutput result;
+  result.exit_status = run_program({options.ngspice, "-b", "deck.sp"}, environment, folder, log);
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  result.output = read_all(log);
+  if (result.exit_status == 127) result.output += "\nError: cannot start " + options.ngspice + "\n";
+  return result;
+}
+
+}  // namespace
+
+int run_program(const std::vector<std::string>& args, const std::vector<std::string>& environment,
+                const fs::path& folder, const fs::path& log) {
+  if (args.empty()) throw std::invalid_argument("run_program needs a program");
+  std::vector<std::string> arg_copy = args, env_copy = environment;
+  std::vector<char*> argv, env;
+  for (std::string& arg : arg_copy) argv.push_back(arg.data());
   argv.push_back(nullptr);
+  for (std::string& entry : env_copy) env.push_back(entry.data());
+  env.push_back(nullptr);
   std::string folder_text = folder.string();
   std::string log_text = log.string();
 
-  auto start = std::chrono::steady_clock::now();
   pid_t pid = fork();
   if (pid < 0) throw std::runtime_error("fork failed");
   if (pid == 0) {
@@ -68,15 +79,8 @@ RunOutput run_one(const fs::path& folder, const std::string& deck, const PoolOpt
   while (waitpid(pid, &status, 0) < 0) {
     if (errno != EINTR) throw std::runtime_error("waitpid failed");
   }
-  RunOutput result;
-  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  result.exit_status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
-  result.output = read_all(log);
-  if (result.exit_status == 127) result.output += "\nError: cannot start " + program + "\n";
-  return result;
+  return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
 }
-
-}  // namespace
 
 std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options) {
   std::vector<RunOutput> results(decks.size());

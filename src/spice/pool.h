@@ -20,6 +20,12 @@ struct RunOutput {
   double seconds = 0;  // wall time of the ngspice run
 };
 
+// Runs a program in folder with its stdout and stderr in log and stdin from /dev/null, and
+// returns its exit status (128 plus the signal when killed); 126 when it cannot enter the
+// folder or open the log, 127 when it cannot start.
+int run_program(const std::vector<std::string>& args, const std::vector<std::string>& environment,
+                const std::filesystem::path& folder, const std::filesystem::path& log);
+
 // Runs each deck once with `ngspice -b`, one single-threaded ngspice per worker,
 // and returns the outputs in the order of the decks.
 std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options);

@@ -1,7 +1,5 @@
 #include "verify/opensta.h"
 
-#include <fcntl.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <cerrno>
@@ -14,6 +12,7 @@
 #include <sstream>
 
 #include "spice/digest.h"
+#include "spice/pool.h"
 
 extern char** environ;
 
@@ -96,34 +95,17 @@ Output run_sta(const StaRun& run, const fs::path& request, const fs::path& log) 
     environment.push_back(text);
   }
   environment.push_back("GIPICAP_DCALC=" + fs::absolute(request).string());
-  std::vector<char*> env;
-  for (std::string& entry : environment) env.push_back(entry.data());
-  env.push_back(nullptr);
-
-  std::vector<std::string> args = {run.program, "-no_init", "-no_splash", "-exit", run.script.string()};
-  std::vector<char*> argv;
-  for (std::string& arg : args) argv.push_back(arg.data());
-  argv.push_back(nullptr);
+  int status = 0;
+  try {
+    status = spice::run_program({run.program, "-no_init", "-no_splash", "-exit", run.script.string()}, environment,
+                                fs::current_path(), log);
+  } catch (const std::runtime_error& error) {
+    throw OpenStaError("cannot run " + run.program + ": " + error.what());
+  }
   std::string log_text = log.string();
 
-  pid_t pid = fork();
-  if (pid < 0) throw OpenStaError("cannot start " + run.program + ": fork failed");
-  if (pid == 0) {
-    int fd = open(log_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (fd < 0) _exit(126);
-    dup2(fd, 1);
-    dup2(fd, 2);
-    int null = open("/dev/null", O_RDONLY);
-    if (null >= 0) dup2(null, 0);
-    execvpe(argv[0], argv.data(), env.data());
-    _exit(127);
-  }
-  int status = 0;
-  while (waitpid(pid, &status, 0) < 0)
-    if (errno != EINTR) throw OpenStaError("waitpid failed on " + run.program);
-
   Output output;
-  output.exit_status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+  output.exit_status = status;
   output.text = fs::exists(log) ? spice::read_text(log) : "";
   if (output.exit_status == 126) output.text += "\nError: cannot write " + log_text + "\n";
   if (output.exit_status == 127) output.text += "\nError: cannot start " + run.program + "\n";

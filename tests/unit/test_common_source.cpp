@@ -17,6 +17,8 @@
 #include "spice/digest.h"
 #include "spice/template.h"
 
+#include "canned.h"
+
 namespace fs = std::filesystem;
 using namespace gipicap;
 using namespace gipicap::device;
@@ -39,18 +41,8 @@ spice::PoolOptions pool_options(const std::string& name) {
   return pool;
 }
 
-spice::RunOutput run_text(const std::string& text, int status = 0) {
-  spice::RunOutput run;
-  run.exit_status = status;
-  run.output = text;
-  return run;
-}
-
-std::string replace(std::string text, const std::string& from, const std::string& to) {
-  std::size_t at = text.find(from);
-  REQUIRE(at != std::string::npos);
-  return text.replace(at, from.size(), to);
-}
+using canned::replace;
+using canned::run_text;
 
 SquareLaw law_of(double k, double vt, double lambda) {
   SquareLaw law;

@@ -16,6 +16,8 @@
 #include "liberty/corner.h"
 #include "spice/digest.h"
 
+#include "canned.h"
+
 namespace fs = std::filesystem;
 using namespace gipicap;
 using namespace gipicap::device;
@@ -74,18 +76,8 @@ DeviceConditions kit_conditions(const std::string& corner_file) {
   return conditions;
 }
 
-spice::RunOutput run_text(const std::string& text, int status = 0) {
-  spice::RunOutput run;
-  run.exit_status = status;
-  run.output = text;
-  return run;
-}
-
-std::string replace(std::string text, const std::string& from, const std::string& to) {
-  std::size_t at = text.find(from);
-  REQUIRE(at != std::string::npos);
-  return text.replace(at, from.size(), to);
-}
+using canned::replace;
+using canned::run_text;
 
 }  // namespace
 

@@ -26,7 +26,7 @@ using namespace gipicap::verify;
 namespace {
 
 const fs::path kSource = GIPICAP_SOURCE_DIR;
-const fs::path kCase = kSource / "tests/cases/opensta";
+const fs::path kCase = kSource / "tests/cases/spef";
 const fs::path kDfrtp = kSource / "liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib";
 
 std::vector<StaNet> two_nets() {
@@ -156,7 +156,7 @@ TEST_CASE("opensta: missing, doubled, unknown and garbled figures fail naming th
   fails(replaced(good_output(), "delay=0.565212", "delay 0.565212"), "net n1 edge rise sink1: line does not parse");
 
   // sta's own complaints
-  fails(good_output() + "Error: tests/cases/opensta/fanout.v line 3, syntax error\n", "sta reported: Error: tests/cases");
+  fails(good_output() + "Error: tests/cases/spef/fanout.v line 3, syntax error\n", "sta reported: Error: tests/cases");
   fails(good_output() + "Warning: fanout.spef line 20, pin u9/D not found.\n", "sta reported: Warning: fanout.spef");
   fails(good_output(), "sta stopped with status 1", 1);
   fails(replaced(good_output(), sink2, "Error: gipicap: net n1 edge fall sink2: slew '-1e+30' is negative\n"),
@@ -168,8 +168,8 @@ TEST_CASE("opensta: missing, doubled, unknown and garbled figures fail naming th
 TEST_CASE("opensta: the request braces every path and name for the script", "[verify][opensta]") {
   StaRun run;
   run.liberty = {"liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib", "/lib folder/other.lib"};
-  run.verilog = "tests/cases/opensta/fanout.v";
-  run.spef = "tests/cases/opensta/fanout.spef";
+  run.verilog = "tests/cases/spef/fanout.v";
+  run.spef = "tests/cases/spef/fanout.spef";
   run.design = "spef_fanout";
   run.slew_ns = 0.1;
   CHECK(dcalc_request(run, two_nets()) ==
@@ -178,9 +178,9 @@ TEST_CASE("opensta: the request braces every path and name for the script", "[ve
         "  {liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib}\n"
         "  {/lib folder/other.lib}\n"
         "}\n"
-        "set verilog_file {tests/cases/opensta/fanout.v}\n"
+        "set verilog_file {tests/cases/spef/fanout.v}\n"
         "set design {spef_fanout}\n"
-        "set spef_file {tests/cases/opensta/fanout.spef}\n"
+        "set spef_file {tests/cases/spef/fanout.spef}\n"
         "set input_slew 0.10000000000000001\n"
         "set nets {\n"
         "  {{n1} {n1_u0} {CLK} {Q} {{n1_u1/D} {n1_u2/CLK}}}\n"
