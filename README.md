@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, verify, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and the acceptance SPEF equals the committed one. It then verifies every written cell that verify claims on the acceptance nets and the short net against direct ngspice runs. The sample was dfrtp_1 at tt_025C_1v80 until verify took its place in CI's time. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and the acceptance SPEF equals the committed one. It then verifies every written cell that verify claims on the acceptance nets and the short net against direct ngspice runs. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 

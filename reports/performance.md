@@ -33,17 +33,17 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` on a clean clone of commit fa8b132 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 19 min 4 s (1144 s) with `SIGNOFF OPEN` and exit status 0, while `make verify-report` ran on the other six cores. signoff's lock item was not applicable there, because that clone has no `../shared` beside it; in the work tree `signoff lock` passes.
+`.ci/run` on a clean clone of commit aa945ec in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 18 min 48 s (1128 s) with `SIGNOFF OPEN` and exit status 0. Its sample was the clock gate alone, and its verify ran the five claimed cells on their 50 acceptance trees (the short net's driver, the clock gate, is left out of verify's claim). Nothing else ran on the machine for most of that time.
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (314 tests) | ctest 143.5 s, with the build before it |
-| rebuilt sample, dlclkp_4 at ss afresh on two workers: 23 decks, 979 points, 302.1 s in ngspice | 172 s |
+| build and unit tests (339 tests) | ctest 139.4 s, with the build before it |
+| rebuilt sample, dlclkp_4 at ss afresh on two workers | some 3 min |
 | device refit of dfrtp_1 at tt, the nets grown afresh, OpenSTA on every SPEF | under a minute together |
-| `make verify`, dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 on their 40 acceptance trees | most of the remaining time |
+| `make verify`, dfrtp_1, sdfxtp_4, edfxtp_1, dlxtn_2 and dfxbp_2 on their 50 acceptance trees, with OpenSTA's figures beside | most of the remaining time |
 | `signoff run signoff/gipicap.toml` | under 40 s |
 
-Before verify joined CI, the rebuilt sample was dfrtp_1 at tt (`.ci/run` at commit 879ade8: 16 min 9 s, of which that sample took 638 s). Verify of the written cells is not cut for time, so the sample became the clock gate's one arc at ss.
+dfrtp_1 at tt has since rejoined the sample. On its own it took 638 s of CI at commit 879ade8, so CI is expected near 30 min, inside the 50 minutes at which the sample would have to shrink. Its rebuild at six workers gave the committed Liberty and crossings files byte for byte below their first comment.
 
 ## Verify
 
