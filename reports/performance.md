@@ -33,17 +33,17 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` on a clean clone of commit aa945ec in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 18 min 48 s (1128 s) with `SIGNOFF OPEN` and exit status 0. Its sample was the clock gate alone, and its verify ran the five claimed cells on their 50 acceptance trees (the short net's driver, the clock gate, is left out of verify's claim). Nothing else ran on the machine for most of that time.
+`.ci/run` on a clean clone of commit 79bde22 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 31 min 21 s (1881 s) with `SIGNOFF OPEN` and exit status 0, with nothing else running on the machine. It rebuilt the sample of dfrtp_1 at tt and the clock gate at ss, and its verify ran the five claimed cells on their 50 acceptance trees (the short net's driver, the clock gate, is left out of verify's claim).
 
 | Step | Wall time |
 |---|---|
-| build and unit tests (339 tests) | ctest 139.4 s, with the build before it |
-| rebuilt sample, dlclkp_4 at ss afresh on two workers | some 3 min |
+| build and unit tests (339 tests) | ctest 133.33 s, with the build before it |
+| rebuilt sample, dfrtp_1 at tt and dlclkp_4 at ss afresh on two workers | some 14 min |
 | device refit of dfrtp_1 at tt, the nets grown afresh, OpenSTA on every SPEF | under a minute together |
-| `make verify`, dfrtp_1, sdfxtp_4, edfxtp_1, dlxtn_2 and dfxbp_2 on their 50 acceptance trees, with OpenSTA's figures beside | most of the remaining time |
+| `make verify`, dfrtp_1, sdfxtp_4, edfxtp_1, dlxtn_2 and dfxbp_2 on their 50 acceptance trees, with OpenSTA's figures beside | some 12 min |
 | `signoff run signoff/gipicap.toml` | under 40 s |
 
-dfrtp_1 at tt has since rejoined the sample. On its own it took 638 s of CI at commit 879ade8, so CI is expected near 30 min, inside the 50 minutes at which the sample would have to shrink. Its rebuild at six workers gave the committed Liberty and crossings files byte for byte below their first comment.
+The step times are read from the log's progress between polls some ten minutes apart, so they are rough; the total is the run's own. The same CI without dfrtp_1 in the sample (commit aa945ec) took 18 min 48 s. Both stay inside the 50 minutes at which the sample would have to shrink.
 
 ## Verify
 
