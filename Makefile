@@ -59,21 +59,19 @@ sta-nets:
 	scripts/sta-nets
 
 # Every written cell on the acceptance nets of each written corner, and the short net on its
-# receivers' own transistors, against direct ngspice runs. A cell whose Ceff figures miss a
-# bound is not claimed: verify-report still runs it and gives its measured error, and verify,
-# which CI runs, leaves it out. verify-report also scores the stress set, which gates nothing.
-VERIFY_LEFT_OUT := $(shell sed -n 's/^\([A-Za-z0-9_]*\) .*/\1/p' tests/cases/verify/left-out)
-VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS)
+# receivers' own transistors, against direct ngspice runs, over every written arc. A figure that
+# misses stands on the pending list as spec:verify:CELL/SET/FIGURE and is reported, not claimed.
+# Both targets run committed sets, so a listed figure must still miss; verify-report also scores
+# the stress set, which gates nothing but whose misses must be listed.
+VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS) --pending signoff/pending --check-listed
 verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --transistor-nets tests/cases/nets/$(1)/short.spef
 verify: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
-	  $(addprefix --cell ,$(filter-out $(VERIFY_LEFT_OUT),$(call written_cells,$(corner)))) \
-	  $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
+	  $(addprefix --cell ,$(call written_cells,$(corner))) $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
 
 verify-report: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
-	  --score-nets tests/cases/nets/$(corner)/stress.spef $(addprefix --left-out ,$(VERIFY_LEFT_OUT)) $(VERIFY_ARGS) \
-	  --report reports/verify.md &&) true
+	  --score-nets tests/cases/nets/$(corner)/stress.spef $(VERIFY_ARGS) --report reports/verify.md &&) true
 
 # every output group of the committed .devices files, and the common-source stage of dfrtp_1 Q at tt
 device-report: build

@@ -1,5 +1,4 @@
-# OpenSTA's dmp_ceff_elmore figures for each net of the request that GIPICAP_DCALC names.
-# A figure it cannot give becomes an Error line, and the run then exits with status 1.
+# A figure that cannot be given is an Error line, and the run then exits with status 1.
 
 set failed 0
 
@@ -67,7 +66,7 @@ foreach name {liberty_files verilog_file design spef_file input_slew nets} {
 if {$failed} { finish }
 if {[figure_fault $input_slew] ne "" || $input_slew == 0} { fail "input slew '$input_slew' is not a positive number" }
 foreach entry $nets {
-  if {[llength $entry] != 5} { fail "request entry '$entry' is not {net instance related_pin pin {sinks}}" }
+  if {[llength $entry] != 6} { fail "request entry '$entry' is not {net instance related_pin pin {sinks} {edges}}" }
 }
 if {$failed} { finish }
 
@@ -95,21 +94,29 @@ read_spef $spef_file
 # get_property times in ns
 set_cmd_units -time ns -capacitance pF
 set_delay_calculator dmp_ceff_elmore
+# OpenSTA leaves clear and preset arcs out of delay calculation unless asked.
+set sta_preset_clear_arcs_enabled 1
 
+# Every other arc of the instance to the pin is disabled, because the pin's slew is the
+# largest over the arcs that reach it.
 foreach entry $nets {
-  lassign $entry net instance related_pin pin sinks
+  lassign $entry net instance related_pin pin sinks edges
   set related [get_pins -quiet $instance/$related_pin]
   if {[llength $related] != 1} {
     fail "net $net: no pin $instance/$related_pin"
     continue
   }
   set_assigned_transition $input_slew $related
+  foreach arc [get_timing_edges -to $instance/$pin] {
+    set from [get_property [get_property $arc from_pin] lib_pin_name]
+    if {$from ne $related_pin} { set_disable_timing -from $from -to $pin [get_cells $instance] }
+  }
 }
 
 # FIGURES
 
 foreach entry $nets {
-  lassign $entry net instance related_pin pin sinks
+  lassign $entry net instance related_pin pin sinks edges
   set from $instance/$related_pin
   set to $instance/$pin
 
@@ -141,7 +148,7 @@ foreach entry $nets {
 
   # get_property gives a delay of 0 for an output edge that no arc reaches, so an edge
   # stands only with its own arc and pi model in report_dcalc
-  foreach edge {rise fall} {
+  foreach edge $edges {
     set where "net $net edge $edge"
     if {![dict exists $ceffs $edge]} {
       fail "$where driver: report_dcalc gives no Ceff"

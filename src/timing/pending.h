@@ -14,6 +14,7 @@ class PendingList {
  public:
   static PendingList read(const std::filesystem::path& path);
   bool has(const std::string& key) const { return keys_.count(key) != 0; }
+  const std::set<std::string>& keys() const { return keys_; }
 
  private:
   std::set<std::string> keys_;

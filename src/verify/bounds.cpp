@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace gipicap::verify {
@@ -14,16 +15,9 @@ void judge(Worst& worst, double ours, double ngspice, const Bound& bound, const 
   if (ratio > worst.ratio) worst = {ratio, (ours - ngspice) / ngspice, where};
 }
 
-std::vector<std::string> claim_failures(const std::map<std::string, std::vector<bool>>& passes,
-                                        const std::vector<std::string>& left_out) {
-  std::vector<std::string> failures;
-  for (const auto& [cell, sets] : passes) {
-    bool every = !sets.empty() && std::all_of(sets.begin(), sets.end(), [](bool pass) { return pass; });
-    bool claimed = std::find(left_out.begin(), left_out.end(), cell) == left_out.end();
-    if (claimed && !every) failures.push_back(cell + " misses a bound");
-    if (!claimed && every) failures.push_back(cell + " passes on every set now, so it must leave the list of cells left out");
-  }
-  return failures;
+void no_figure(Worst& worst, const std::string& where) {
+  if (std::isinf(worst.ratio)) return;
+  worst = {std::numeric_limits<double>::infinity(), std::numeric_limits<double>::quiet_NaN(), where};
 }
 
 }  // namespace gipicap::verify

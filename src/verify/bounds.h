@@ -27,10 +27,7 @@ struct Worst {
 // keeps the worse of worst and this figure; throws on a non-finite value or a zero reference
 void judge(Worst& worst, double ours, double ngspice, const Bound& bound, const std::string& where);
 
-// Passes of each cell over the sets that gate, one entry a set, against the cells left out. A
-// claimed cell fails on any miss, and a left-out cell fails when it passes on every set, so that
-// the list stays true. Returns one message per failure.
-std::vector<std::string> claim_failures(const std::map<std::string, std::vector<bool>>& passes,
-                                        const std::vector<std::string>& left_out);
+// a figure that could not be worked out at all, which misses and is kept as the worst
+void no_figure(Worst& worst, const std::string& where);
 
 }  // namespace gipicap::verify

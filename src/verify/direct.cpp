@@ -28,20 +28,19 @@ std::string format(double value) {
   return buffer;
 }
 
-std::string femtofarads(double farads) { return format(farads * 1e15) + " fF"; }
 
 bool finite_at_least_zero(double value) { return std::isfinite(value) && value >= 0; }
 
-// the window and the related pin's edge of each output edge, from the template's comment lines
+// the window and the related pin's edge of each output edge the template times
 struct DeckShape {
   int windows = 0;
-  int window[2] = {0, 0};  // rise, fall of a non-inverting output
+  bool timed[2] = {false, false};  // rise, fall of a non-inverting output
+  int window[2] = {0, 0};
   bool related_rise[2] = {true, true};
 };
 
 DeckShape deck_shape(const std::string& text, const std::string& name) {
   DeckShape shape;
-  bool seen[2] = {false, false};
   std::istringstream in(text);
   std::string line;
   while (std::getline(in, line)) {
@@ -56,16 +55,16 @@ DeckShape deck_shape(const std::string& text, const std::string& name) {
       throw DirectError("deck template " + name + ": '" + line + "' is not '* " + key +
                         " window N after related rise|fall'");
     int k = key == "rise" ? 0 : 1;
+    if (shape.timed[k]) throw DirectError("deck template " + name + " gives its " + key + " window twice");
     shape.window[k] = count;
     shape.related_rise[k] = edge == "rise";
-    seen[k] = true;
+    shape.timed[k] = true;
   }
   if (shape.windows <= 0) throw DirectError("deck template " + name + " has no '* windows N' line");
-  for (int k : {0, 1}) {
-    if (!seen[k]) throw DirectError("deck template " + name + " has no '* " + (k ? "fall" : "rise") + " window' line");
-    if (shape.window[k] < 1 || shape.window[k] >= shape.windows)
+  if (!shape.timed[0] && !shape.timed[1]) throw DirectError("deck template " + name + " has no '* rise window' or '* fall window' line");
+  for (int k : {0, 1})
+    if (shape.timed[k] && (shape.window[k] < 1 || shape.window[k] >= shape.windows))
       throw DirectError("deck template " + name + " times an output edge outside its windows");
-  }
   return shape;
 }
 
@@ -345,6 +344,9 @@ std::string copies_deck(const Stimulus& stimulus, const std::vector<Copy>& copie
 
   // output edges of this arc
   auto slot = [&](Edge edge) { return (edge == Edge::rise) != arc.inverting ? 0 : 1; };
+  for (const Copy& copy : copies)
+    if (!shape.timed[slot(copy.edge)])
+      throw DirectError(name + " times no " + edge_name(copy.edge) + " output of " + arc.label());
   auto window_of = [&](Edge edge) { return shape.window[slot(edge)]; };
   auto related_rises = [&](Edge edge) { return shape.related_rise[slot(edge)]; };
 
@@ -590,211 +592,70 @@ std::vector<CopyRun> run_copies(const Stimulus& stimulus, const std::vector<Copy
   return runs;
 }
 
-std::vector<TreeRun> run_trees(const Stimulus& stimulus, const std::vector<Tree>& trees,
+std::vector<TreeRun> run_trees(const Stimulus& stimulus, const std::vector<Tree>& trees, const std::vector<Edge>& edges,
                                const spice::PoolOptions& pool, int copies_per_deck, DirectStats* stats) {
+  if (edges.empty()) throw DirectError("the trees are run on no output edge");
+  for (std::size_t k = 0; k < edges.size(); ++k)
+    if (std::count(edges.begin(), edges.end(), edges[k]) > 1)
+      throw DirectError(std::string("the trees are run twice on the ") + edge_name(edges[k]) + " edge");
   std::vector<Copy> copies;
   for (const Tree& tree : trees)
-    for (Edge edge : {Edge::rise, Edge::fall}) copies.push_back({edge, &tree, 0});
+    for (Edge edge : edges) copies.push_back({edge, &tree, 0});
   std::vector<CopyRun> runs = run_copies(stimulus, copies, pool, copies_per_deck, stats);
   std::vector<TreeRun> out;
-  for (std::size_t i = 0; i < trees.size(); ++i) out.push_back({trees[i].net.name, runs[2 * i], runs[2 * i + 1]});
+  for (std::size_t i = 0; i < trees.size(); ++i) {
+    TreeRun run{trees[i].net.name, {}};
+    for (std::size_t k = 0; k < edges.size(); ++k) run.edges.emplace(edges[k], runs[i * edges.size() + k]);
+    out.push_back(run);
+  }
   return out;
 }
 
-std::vector<SearchResult> secant_search(const std::vector<SearchStart>& searches, LoadRange range,
-                                        const std::function<std::vector<double>(const std::vector<Probe>&)>& delays_of,
-                                        const SearchLimits& limits) {
-  if (limits.steps < 1 || !(limits.fraction > 0) || !(limits.absolute > 0))
-    throw std::invalid_argument("equal-delay search: the limits need a step and a positive tolerance");
-  if (!std::isfinite(range.lowest) || !std::isfinite(range.highest))
-    throw std::invalid_argument("equal-delay search: the load range is not finite");
-  const double lowest = std::max(range.lowest, 0.0);
-  const double highest = range.highest;
-  if (!(highest > lowest))
-    throw std::invalid_argument("equal-delay search: the load range " + femtofarads(lowest) + " to " +
-                                femtofarads(highest) + " is empty");
-  if (searches.empty()) return {};
-  auto tolerance = [&](double load) { return std::max(limits.fraction * std::fabs(load), limits.absolute); };
-  auto clamp = [&](double load) { return std::min(highest, std::max(lowest, load)); };
-
-  struct State {
-    double target = 0;
-    double a = 0, fa = 0, b = 0, fb = 0;  // the two latest loads, or the bracket once one is found
-    double weight_a = 1, weight_b = 1;     // Illinois halving of a kept end
-    int kept = 0;                          // end kept by the last step: 1 a, 2 b
-    bool bracketed = false, done = false;
-    SearchResult result;
-  };
-  std::vector<State> states(searches.size());
-  for (std::size_t i = 0; i < searches.size(); ++i) {
-    const SearchStart& s = searches[i];
-    if (!std::isfinite(s.target) || !std::isfinite(s.first) || !std::isfinite(s.second))
-      throw std::invalid_argument("equal-delay search " + std::to_string(i) + ": a target or start is not finite");
-    states[i].target = s.target;
-    states[i].a = clamp(s.first);
-    states[i].b = clamp(s.second);
-    if (states[i].a == states[i].b)
-      throw std::invalid_argument("equal-delay search " + std::to_string(i) + ": both starts clamp to " +
-                                  femtofarads(states[i].a));
+std::size_t slowest_state(const std::vector<const CopyRun*>& states) {
+  if (states.empty()) throw DirectError("no side state was run");
+  std::size_t slowest = 0;
+  for (std::size_t s = 0; s < states.size(); ++s) {
+    if (!states[s]) throw DirectError("side state " + std::to_string(s) + " has no run");
+    if (states[s]->driver.delay > states[slowest]->driver.delay) slowest = s;
   }
-  auto checked = [&](const std::vector<Probe>& probes) {
-    std::vector<double> delays = delays_of(probes);
-    if (delays.size() != probes.size())
-      throw std::runtime_error("equal-delay search: " + std::to_string(delays.size()) + " delays for " +
-                               std::to_string(probes.size()) + " loads");
-    for (std::size_t p = 0; p < delays.size(); ++p)
-      if (!std::isfinite(delays[p]))
-        throw std::runtime_error("equal-delay search " + std::to_string(probes[p].search) + ": the delay at " +
-                                 femtofarads(probes[p].load) + " is not finite");
-    return delays;
-  };
-
-  // Marks a search done once its bracket is narrow enough, with the load between the ends
-  // where the delays, unweighted, meet the target.
-  auto settle = [&](State& s, int step) {
-    if (s.done || !s.bracketed) return;
-    double load = s.fa == s.fb ? (s.a + s.b) / 2 : s.a - s.fa * (s.b - s.a) / (s.fb - s.fa);
-    if (s.fa == 0) load = s.a;
-    if (s.fb == 0) load = s.b;
-    if (std::fabs(s.b - s.a) <= tolerance(load) || s.fa == 0 || s.fb == 0) {
-      s.done = true;
-      s.result = {load, std::min(s.a, s.b), std::max(s.a, s.b), step};
-    }
-  };
-
-  // first step: both starts
-  std::vector<Probe> probes;
-  for (std::size_t i = 0; i < states.size(); ++i) {
-    probes.push_back({i, states[i].a});
-    probes.push_back({i, states[i].b});
-  }
-  std::vector<double> delays = checked(probes);
-  for (std::size_t i = 0; i < states.size(); ++i) {
-    State& s = states[i];
-    s.fa = delays[2 * i] - s.target;
-    s.fb = delays[2 * i + 1] - s.target;
-    s.bracketed = (s.fa <= 0) != (s.fb <= 0) || s.fa == 0 || s.fb == 0;
-    settle(s, 1);
-  }
-
-  for (int step = 2;; ++step) {
-    probes.clear();
-    for (std::size_t i = 0; i < states.size(); ++i) {
-      State& s = states[i];
-      if (s.done) continue;
-      if (step > limits.steps) {
-        double low = std::min(s.a, s.b), high = std::max(s.a, s.b);
-        throw SearchError("equal-delay search " + std::to_string(i) + " is still open after " +
-                              std::to_string(limits.steps) + " steps, " +
-                              (s.bracketed ? "bracketed by " : "without a bracket, last at ") + femtofarads(low) +
-                              " and " + femtofarads(high),
-                          low, high);
-      }
-      double load = 0;
-      if (s.bracketed) {
-        double wa = s.fa * s.weight_a, wb = s.fb * s.weight_b;
-        load = s.a - wa * (s.b - s.a) / (wb - wa);
-        double margin = tolerance(load) / 2;
-        load = std::min(std::max(load, std::min(s.a, s.b) + margin), std::max(s.a, s.b) - margin);
-      } else {
-        if (s.fa == s.fb) {
-          double low = std::min(s.a, s.b), high = std::max(s.a, s.b);
-          throw SearchError("equal-delay search " + std::to_string(i) + ": the delay is the same at " +
-                                femtofarads(low) + " and " + femtofarads(high),
-                            low, high);
-        }
-        // Overshoot the secant by a tenth so that the next step more likely brackets the load.
-        double secant = s.b - s.fb * (s.b - s.a) / (s.fb - s.fa);
-        load = clamp(s.b + 1.1 * (secant - s.b));
-        if (load == s.a || load == s.b) {
-          double low = std::min(s.a, s.b), high = std::max(s.a, s.b);
-          throw SearchError("equal-delay search " + std::to_string(i) + ": the load of equal delay lies outside " +
-                                femtofarads(lowest) + " to " + femtofarads(highest) + "; last at " +
-                                femtofarads(low) + " and " + femtofarads(high),
-                            low, high);
-        }
-      }
-      probes.push_back({i, load});
-    }
-    if (probes.empty()) break;
-
-    delays = checked(probes);
-    for (std::size_t p = 0; p < probes.size(); ++p) {
-      State& s = states[probes[p].search];
-      double x = probes[p].load, fx = delays[p] - s.target;
-      if (!s.bracketed) {
-        s.a = s.b;
-        s.fa = s.fb;
-        s.b = x;
-        s.fb = fx;
-        s.bracketed = (s.fa <= 0) != (s.fb <= 0) || s.fb == 0;
-      } else if ((fx <= 0) == (s.fa <= 0)) {
-        s.a = x;
-        s.fa = fx;
-        s.weight_a = 1;
-        if (s.kept == 2) s.weight_b /= 2;
-        s.kept = 2;
-      } else {
-        s.b = x;
-        s.fb = fx;
-        s.weight_b = 1;
-        if (s.kept == 1) s.weight_a /= 2;
-        s.kept = 1;
-      }
-      settle(s, step);
-    }
-  }
-
-  std::vector<SearchResult> results;
-  for (const State& s : states) results.push_back(s.result);
-  return results;
+  return slowest;
 }
 
-std::vector<EqualLoad> equal_delay_loads(const Stimulus& stimulus, const std::vector<Tree>& trees,
-                                         const std::vector<TreeRun>& runs, LoadRange range,
-                                         const spice::PoolOptions& pool, int copies_per_deck, DirectStats* stats,
-                                         const SearchLimits& limits) {
+std::vector<SearchResult> equal_delay_loads(const Stimulus& stimulus, const std::vector<EqualTarget>& targets,
+                                            LoadRange range, const spice::PoolOptions& pool, int copies_per_deck,
+                                            DirectStats* stats, const SearchLimits& limits) {
   check_stimulus(stimulus);
-  if (runs.size() != trees.size())
-    throw DirectError(std::to_string(runs.size()) + " tree runs for " + std::to_string(trees.size()) + " trees");
   // Loads beyond what the window carries would not settle before the next event.
   range.highest = std::min(range.highest, window_load(*stimulus.cell, *stimulus.corner, stimulus.slew, stimulus.window));
 
   std::vector<SearchStart> starts;
-  std::vector<Edge> edges;
-  for (std::size_t i = 0; i < trees.size(); ++i) {
-    if (runs[i].net != trees[i].net.name)
-      throw DirectError("tree run " + std::to_string(i) + " is of net " + runs[i].net + ", not " + trees[i].net.name);
-    check_pins(trees[i]);
-    for (Edge edge : {Edge::rise, Edge::fall}) {
-      net::PiModel pi;
-      try {
-        pi = net::pi_model(trees[i].net, edge_pins(trees[i], edge));
-      } catch (const std::invalid_argument& error) {
-        throw DirectError(error.what());
-      }
-      const CopyRun& run = edge == Edge::rise ? runs[i].rise : runs[i].fall;
-      double total = pi.c1 + pi.c2;
-      double spread = 4 * std::max(limits.fraction * total, limits.absolute);
-      starts.push_back({run.driver.delay, std::min(pi.c1, total - spread), total});
-      edges.push_back(edge);
+  for (std::size_t i = 0; i < targets.size(); ++i) {
+    const EqualTarget& target = targets[i];
+    if (!target.tree) throw DirectError("equal-delay target " + std::to_string(i) + " has no tree");
+    if (!std::isfinite(target.delay) || target.delay <= 0)
+      throw DirectError("equal-delay target " + std::to_string(i) + " on net " + target.tree->net.name +
+                        " has no positive delay");
+    check_pins(*target.tree);
+    net::PiModel pi;
+    try {
+      pi = net::pi_model(target.tree->net, edge_pins(*target.tree, target.edge));
+    } catch (const std::invalid_argument& error) {
+      throw DirectError(error.what());
     }
+    double total = pi.c1 + pi.c2;
+    double spread = 4 * std::max(limits.fraction * total, limits.absolute);
+    starts.push_back({target.delay, std::min(pi.c1, total - spread), total});
   }
 
   auto delays_of = [&](const std::vector<Probe>& probes) {
     std::vector<Copy> copies;
-    for (const Probe& probe : probes) copies.push_back({edges[probe.search], nullptr, probe.load});
+    for (const Probe& probe : probes) copies.push_back({targets[probe.search].edge, nullptr, probe.load});
     std::vector<CopyRun> lumped = run_copies(stimulus, copies, pool, copies_per_deck, stats);
     std::vector<double> delays;
     for (const CopyRun& run : lumped) delays.push_back(run.driver.delay);
     return delays;
   };
-  std::vector<SearchResult> found = secant_search(starts, range, delays_of, limits);
-
-  std::vector<EqualLoad> loads(trees.size());
-  for (std::size_t i = 0; i < trees.size(); ++i)
-    loads[i] = {found[2 * i].load, found[2 * i + 1].load, found[2 * i].steps, found[2 * i + 1].steps};
-  return loads;
+  return secant_search(starts, range, delays_of, limits);
 }
 
 }  // namespace gipicap::verify

@@ -12,6 +12,7 @@
 #include "liberty/corner.h"
 #include "net/rc_net.h"
 #include "spice/pool.h"
+#include "verify/search.h"
 
 namespace gipicap::verify {
 
@@ -121,72 +122,32 @@ struct DirectStats {
 std::vector<CopyRun> run_copies(const Stimulus& stimulus, const std::vector<Copy>& copies,
                                 const spice::PoolOptions& pool, int copies_per_deck = 8, DirectStats* stats = nullptr);
 
+// a tree's runs by output edge
 struct TreeRun {
   std::string net;
-  CopyRun rise, fall;
+  std::map<Edge, CopyRun> edges;
 };
 
-// each tree for both output edges, in the order of the trees
-std::vector<TreeRun> run_trees(const Stimulus& stimulus, const std::vector<Tree>& trees,
+// each tree on each of the edges, in the order of the trees
+std::vector<TreeRun> run_trees(const Stimulus& stimulus, const std::vector<Tree>& trees, const std::vector<Edge>& edges,
                                const spice::PoolOptions& pool, int copies_per_deck = 8, DirectStats* stats = nullptr);
 
-// EQUAL-DELAY SEARCH
+// The side state whose driver-pin delay is largest, the first on a tie, as a table keeps
+// the slowest state. One run per state of the arc, in the order of its side states.
+std::size_t slowest_state(const std::vector<const CopyRun*>& states);
 
-struct LoadRange {
-  double lowest = 0, highest = 0;  // farads
+// one tree and edge whose driver-pin delay a lumped load must meet
+struct EqualTarget {
+  const Tree* tree = nullptr;
+  Edge edge = Edge::rise;
+  double delay = 0;  // seconds
 };
 
-struct SearchLimits {
-  int steps = 8;
-  double fraction = 1e-3;      // of the load
-  double absolute = 0.05e-15;  // farads
-};
-
-struct SearchStart {
-  double target = 0;             // seconds
-  double first = 0, second = 0;  // farads, two distinct loads to begin from
-};
-
-struct SearchResult {
-  double load = 0;           // farads
-  double low = 0, high = 0;  // the last bracket
-  int steps = 0;
-};
-
-// a search that ends without its load: the last bracket, or the last two loads if none was found
-class SearchError : public std::runtime_error {
- public:
-  SearchError(const std::string& message, double low, double high)
-      : std::runtime_error(message), low(low), high(high) {}
-  double low, high;
-};
-
-struct Probe {
-  std::size_t search = 0;
-  double load = 0;
-};
-
-// The load whose delay meets each search's target. Each step is one call of delays_of with the
-// probes of every open search, the first with both starts, and it returns their delays in order.
-// Inside a bracket a probe keeps half the tolerance from either end, so that the last steps close
-// the bracket from both sides; an end kept twice has its weight halved (Illinois). Probes stay in
-// the range, whose lower end is clamped at zero. A search is done when its bracket is no wider
-// than the larger of fraction * load and absolute.
-std::vector<SearchResult> secant_search(const std::vector<SearchStart>& searches, LoadRange range,
-                                        const std::function<std::vector<double>(const std::vector<Probe>&)>& delays_of,
-                                        const SearchLimits& limits = {});
-
-struct EqualLoad {
-  double rise = 0, fall = 0;  // farads
-  int rise_steps = 0, fall_steps = 0;
-};
-
-// The lumped load of equal driver-pin delay for each tree and edge, against the trees' runs
-// with the same stimulus. The searches start from C1 of the tree's pi model and its total
-// capacitance; the range is the table's loads, cut to what the stimulus window carries.
-std::vector<EqualLoad> equal_delay_loads(const Stimulus& stimulus, const std::vector<Tree>& trees,
-                                         const std::vector<TreeRun>& runs, LoadRange range,
-                                         const spice::PoolOptions& pool, int copies_per_deck = 8,
-                                         DirectStats* stats = nullptr, const SearchLimits& limits = {});
+// The lumped load of equal driver-pin delay for each target, with the same stimulus. The
+// searches start from C1 of the tree's pi model and its total capacitance; the range is the
+// table's loads, cut to what the stimulus window carries.
+std::vector<SearchResult> equal_delay_loads(const Stimulus& stimulus, const std::vector<EqualTarget>& targets,
+                                            LoadRange range, const spice::PoolOptions& pool, int copies_per_deck = 8,
+                                            DirectStats* stats = nullptr, const SearchLimits& limits = {});
 
 }  // namespace gipicap::verify

@@ -2,6 +2,7 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -114,8 +115,8 @@ Output run_sta(const StaRun& run, const fs::path& request, const fs::path& log) 
 
 }  // namespace
 
-StaNet sta_net(const net::RcNet& net, const std::string& related_pin) {
-  StaNet out{net.name, net.driver.instance, related_pin, net.driver.pin, {}};
+StaNet sta_net(const net::RcNet& net, const std::string& related_pin, const std::vector<std::string>& edges) {
+  StaNet out{net.name, net.driver.instance, related_pin, net.driver.pin, {}, edges};
   for (const net::Connection& sink : net.sinks) out.sinks.push_back(sink.instance + "/" + sink.pin);
   return out;
 }
@@ -147,6 +148,14 @@ std::string dcalc_request(const StaRun& run, const std::vector<StaNet>& nets) {
     out << " " << name_field(net.pin, where + ": output pin") << " {";
     for (std::size_t k = 0; k < net.sinks.size(); ++k)
       out << (k ? " " : "") << name_field(net.sinks[k], where + ": sink " + std::to_string(k + 1));
+    out << "} {";
+    if (net.edges.empty()) throw OpenStaError(where + " asks for no output edge");
+    std::set<std::string> edges;
+    for (const std::string& edge : net.edges) {
+      if (edge != "rise" && edge != "fall") throw OpenStaError(where + ": no output edge " + edge);
+      if (!edges.insert(edge).second) throw OpenStaError(where + " asks for the " + edge + " edge twice");
+      out << (edges.size() > 1 ? " " : "") << edge;
+    }
     out << "}}\n";
   }
   out << "}\n";
@@ -155,8 +164,10 @@ std::string dcalc_request(const StaRun& run, const std::vector<StaNet>& nets) {
 
 std::vector<StaResult> parse_dcalc(const std::string& output, int exit_status, const std::vector<StaNet>& nets) {
   std::map<std::string, std::size_t> index;
-  for (std::size_t i = 0; i < nets.size(); ++i)
+  for (std::size_t i = 0; i < nets.size(); ++i) {
     if (!index.emplace(nets[i].net, i).second) throw OpenStaError("net " + nets[i].net + " is in the request twice");
+    if (nets[i].edges.empty()) throw OpenStaError("net " + nets[i].net + " asks for no output edge");
+  }
 
   // figures by net, edge, point and name
   std::vector<std::map<std::pair<int, std::size_t>, std::map<std::string, double>>> values(nets.size());
@@ -186,6 +197,8 @@ std::vector<StaResult> parse_dcalc(const std::string& output, int exit_status, c
     std::string where = "net " + net_text + " edge " + edge_text;
     if (edge_text != "rise" && edge_text != "fall") throw OpenStaError(where + ": no such edge: " + line);
     Point point{found->second, edge_text == "rise" ? 0 : 1, 0};
+    if (std::find(net.edges.begin(), net.edges.end(), edge_text) == net.edges.end())
+      throw OpenStaError(where + ": the request asks for no " + edge_text + " edge: " + line);
     where += " " + point_text;
     if (point_text != kDriver &&
         (point_text.compare(0, 4, "sink") != 0 || !parse_index(point_text.substr(4), point.sink) ||
@@ -221,9 +234,12 @@ std::vector<StaResult> parse_dcalc(const std::string& output, int exit_status, c
 
   std::string after = first_error.empty() ? "" : " (" + first_error + ")";
   if (exit_status != 0) throw OpenStaError("sta stopped with status " + std::to_string(exit_status) + after);
+  auto asked = [&](std::size_t i, int edge) {
+    return std::find(nets[i].edges.begin(), nets[i].edges.end(), kEdges[edge]) != nets[i].edges.end();
+  };
   for (std::size_t i = 0; i < nets.size(); ++i)
     for (int edge : {0, 1})
-      for (std::size_t sink = 0; sink <= nets[i].sinks.size(); ++sink)
+      for (std::size_t sink = 0; sink <= nets[i].sinks.size() && asked(i, edge); ++sink)
         if (!values[i].count({edge, sink}))
           throw OpenStaError("net " + nets[i].net + " edge " + kEdges[edge] + " " + point_name(sink) + ": not printed" +
                              after);
@@ -232,6 +248,7 @@ std::vector<StaResult> parse_dcalc(const std::string& output, int exit_status, c
   std::vector<StaResult> results(nets.size());
   for (std::size_t i = 0; i < nets.size(); ++i)
     for (int edge : {0, 1}) {
+      if (!asked(i, edge)) continue;
       StaEdge& out = edge == 0 ? results[i].rise : results[i].fall;
       const auto& driver = values[i].at({edge, 0});
       out.driver = {driver.at("delay") * 1e-9, driver.at("slew") * 1e-9};

@@ -15,14 +15,16 @@ class OpenStaError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// one net's driving arc and its receivers, as OpenSTA names them
+// One net's driving arc and its receivers, as OpenSTA names them. The script times this arc
+// alone, with the instance's other arcs to the pin disabled, so that the pin's slew is its own.
 struct StaNet {
   std::string net, instance, related_pin, pin;
   std::vector<std::string> sinks;  // instance/pin, in the net's order
+  std::vector<std::string> edges;  // output edges of the arc, rise and fall
 };
 
-// the net's driver timed from related_pin, its sinks in the net's order
-StaNet sta_net(const net::RcNet& net, const std::string& related_pin);
+// the net's driver timed from related_pin on the given output edges, its sinks in the net's order
+StaNet sta_net(const net::RcNet& net, const std::string& related_pin, const std::vector<std::string>& edges);
 
 struct StaTiming {
   double delay = 0;  // seconds from the related pin's input threshold
@@ -36,7 +38,7 @@ struct StaEdge {
 };
 
 struct StaResult {
-  StaEdge rise, fall;  // by output edge
+  StaEdge rise, fall;  // by output edge; an edge the arc lacks stays empty
 };
 
 struct StaRun {

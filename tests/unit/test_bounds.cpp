@@ -2,9 +2,7 @@
 
 #include <cmath>
 #include <limits>
-#include <map>
 #include <string>
-#include <vector>
 
 #include "verify/bounds.h"
 
@@ -54,16 +52,4 @@ TEST_CASE("bounds: nothing judged does not pass, and a garbled figure throws", "
   CHECK_FALSE(none.passes());
   CHECK_THROWS(judge(none, std::numeric_limits<double>::quiet_NaN(), 1e-12, kDelayBound, "e"));
   CHECK_THROWS(judge(none, 1e-12, 0, kDelayBound, "e"));
-}
-
-TEST_CASE("bounds: a claimed cell fails on any miss, a left-out cell once it passes on every set", "[verify]") {
-  std::map<std::string, std::vector<bool>> passes = {
-      {"claimed_pass", {true, true}}, {"claimed_miss", {true, false}}, {"out_pass", {true, true}},
-      {"out_miss_first", {false, true}}, {"out_miss_second", {true, false}}};
-  std::vector<std::string> failures =
-      claim_failures(passes, {"out_pass", "out_miss_first", "out_miss_second"});
-  REQUIRE(failures.size() == 2);
-  CHECK(failures[0] == "claimed_miss misses a bound");
-  CHECK(failures[1] == "out_pass passes on every set now, so it must leave the list of cells left out");
-  CHECK(claim_failures({{"no_sets", {}}}, {}).size() == 1);
 }

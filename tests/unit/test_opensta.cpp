@@ -30,7 +30,8 @@ const fs::path kCase = kSource / "tests/cases/spef";
 const fs::path kDfrtp = kSource / "liberty/tt_025C_1v80/sky130_fd_sc_hd__dfrtp_1.lib";
 
 std::vector<StaNet> two_nets() {
-  return {{"n1", "n1_u0", "CLK", "Q", {"n1_u1/D", "n1_u2/CLK"}}, {"n2", "n2_u0", "GATE_N", "Q", {}}};
+  return {{"n1", "n1_u0", "CLK", "Q", {"n1_u1/D", "n1_u2/CLK"}, {"rise", "fall"}},
+          {"n2", "n2_u0", "GATE_N", "Q", {}, {"rise", "fall"}}};
 }
 
 std::string good_output() {
@@ -116,6 +117,22 @@ TEST_CASE("opensta: good output gives each net's figures in seconds and farads, 
   CHECK(results[1].rise.sinks.empty());
 }
 
+TEST_CASE("opensta: a net asked for its falling edge alone gives that edge and refuses a rising one", "[verify][opensta]") {
+  std::vector<StaNet> nets = two_nets();
+  nets[1].edges = {"fall"};
+  const std::string rise = "  gipicap net=n2 edge=rise point=driver delay=0.297604 slew=0.026589 ceff=0.003224896\n";
+  std::vector<StaResult> results = parse_dcalc(replaced(good_output(), rise, ""), 0, nets);
+  REQUIRE(results.size() == 2);
+  CHECK(near(results[1].fall.driver.delay, 0.214474e-9));
+  CHECK(results[1].rise.driver.delay == 0);
+  CHECK(results[1].rise.ceff == 0);
+  CHECK_THROWS_MATCHES(parse_dcalc(good_output(), 0, nets), OpenStaError,
+                       MessageMatches(ContainsSubstring("net n2 edge rise: the request asks for no rise edge")));
+  nets[1].edges.clear();
+  CHECK_THROWS_MATCHES(parse_dcalc(good_output(), 0, nets), OpenStaError,
+                       MessageMatches(ContainsSubstring("net n2 asks for no output edge")));
+}
+
 TEST_CASE("opensta: missing, doubled, unknown and garbled figures fail naming the net, edge and point",
           "[verify][opensta]") {
   std::vector<StaNet> nets = two_nets();
@@ -183,8 +200,8 @@ TEST_CASE("opensta: the request braces every path and name for the script", "[ve
         "set spef_file {tests/cases/spef/fanout.spef}\n"
         "set input_slew 0.10000000000000001\n"
         "set nets {\n"
-        "  {{n1} {n1_u0} {CLK} {Q} {{n1_u1/D} {n1_u2/CLK}}}\n"
-        "  {{n2} {n2_u0} {GATE_N} {Q} {}}\n"
+        "  {{n1} {n1_u0} {CLK} {Q} {{n1_u1/D} {n1_u2/CLK}} {rise fall}}\n"
+        "  {{n2} {n2_u0} {GATE_N} {Q} {} {rise fall}}\n"
         "}\n");
 }
 
@@ -243,14 +260,22 @@ TEST_CASE("opensta: the request refuses newlines, braces and backslashes, blank 
   nets = two_nets();
   nets[1].net = "n1";
   fails(good, nets, "net 'n1' is in the request twice");
+  nets = two_nets();
+  nets[1].edges.clear();
+  fails(good, nets, "net 'n2' asks for no output edge");
+  nets[1].edges = {"fall", "fall"};
+  fails(good, nets, "net 'n2' asks for the fall edge twice");
+  nets[1].edges = {"falling"};
+  fails(good, nets, "net 'n2': no output edge falling");
   fails(good, {}, "names no net");
 }
 
 TEST_CASE("opensta: a net's OpenSTA names come from its SPEF connections", "[verify][opensta]") {
   net::SpefFile spef = net::read_spef_file(kCase / "fanout.spef");
   REQUIRE(spef.nets.size() == 1);
-  StaNet net = sta_net(spef.nets.at(0), "CLK");
+  StaNet net = sta_net(spef.nets.at(0), "CLK", {"fall"});
   CHECK(net.net == "fanout");
+  CHECK(net.edges == std::vector<std::string>{"fall"});
   CHECK(net.instance == "u1");
   CHECK(net.related_pin == "CLK");
   CHECK(net.pin == "Q");
@@ -265,7 +290,7 @@ TEST_CASE("opensta: dfrtp_1 on the fanout net gives the cell_rise and cell_fall 
           "[verify][opensta]") {
   StaRun run = fanout_run("fanout");
   net::SpefFile spef = net::read_spef_file(run.spef);
-  std::vector<StaNet> nets = {sta_net(spef.nets.at(0), "CLK")};
+  std::vector<StaNet> nets = {sta_net(spef.nets.at(0), "CLK", {"rise", "fall"})};
   std::vector<StaResult> results = opensta_dcalc(run, nets);
   REQUIRE(results.size() == 1);
   CHECK(fs::exists(run.folder / "dcalc.request.tcl"));
@@ -290,6 +315,35 @@ TEST_CASE("opensta: dfrtp_1 on the fanout net gives the cell_rise and cell_fall 
   fs::remove_all(run.folder);
 }
 
+// OpenSTA leaves clear arcs out unless asked, and a pin's slew is the largest over the arcs that
+// reach it, so the script enables the clear arc and disables CLK->Q while it is timed.
+TEST_CASE("opensta: the dfrtp_1 clear arc on the fanout net gives its own cell_fall table at 0.1 ns", "[verify][opensta]") {
+  StaRun run = fanout_run("clear");
+  net::SpefFile spef = net::read_spef_file(run.spef);
+  std::vector<StaResult> clear = opensta_dcalc(run, {sta_net(spef.nets.at(0), "RESET_B", {"fall"})});
+  fs::remove_all(run.folder);
+  std::vector<StaResult> clock = opensta_dcalc(run, {sta_net(spef.nets.at(0), "CLK", {"fall"})});
+  fs::remove_all(run.folder);
+  REQUIRE(clear.size() == 1);
+  REQUIRE(clock.size() == 1);
+
+  liberty::Group library = liberty::parse_file(kDfrtp);
+  const liberty::Group* q = library.child("cell", "sky130_fd_sc_hd__dfrtp_1")->child("pin", "Q");
+  const liberty::Group* arc = nullptr;
+  for (const liberty::Group* timing : q->children("timing"))
+    if (timing->find("timing_type")->values.at(0) == "clear") arc = timing;
+  REQUIRE(arc);
+  double table = interpolate(table_of(*arc->children("cell_fall").at(0)), 0.1, clear[0].fall.ceff / 1e-12) * 1e-9;
+  double transition = interpolate(table_of(*arc->children("fall_transition").at(0)), 0.1, clear[0].fall.ceff / 1e-12) * 1e-9;
+  CAPTURE(clear[0].fall.driver.delay, table, clear[0].fall.driver.slew, transition, clock[0].fall.driver.slew);
+  CHECK(std::fabs(clear[0].fall.driver.delay - table) <= 1.5e-15);
+  CHECK(clear[0].rise.ceff == 0);
+  REQUIRE(clear[0].fall.sinks.size() == 2);
+  // the pin's slew is the clear arc's own, not that of CLK->Q, which differs by more than 1 ps
+  CHECK(std::fabs(clear[0].fall.driver.slew - clock[0].fall.driver.slew) > 1e-12);
+  CHECK(std::fabs(clear[0].fall.driver.slew - transition) < 0.1 * transition);
+}
+
 TEST_CASE("opensta: a net without parasitics, a pin the design lacks, a missing script or a missing sta fails",
           "[verify][opensta]") {
   StaRun run = fanout_run("fails");
@@ -297,12 +351,15 @@ TEST_CASE("opensta: a net without parasitics, a pin the design lacks, a missing 
     CAPTURE(part);
     CHECK_THROWS_MATCHES(opensta_dcalc(with, nets), OpenStaError, MessageMatches(ContainsSubstring(part)));
   };
-  std::vector<StaNet> fanout = {{"fanout", "u1", "CLK", "Q", {"u2/D", "u3/D"}}};
+  const std::vector<std::string> both = {"rise", "fall"};
+  std::vector<StaNet> fanout = {{"fanout", "u1", "CLK", "Q", {"u2/D", "u3/D"}, both}};
 
-  fails(run, {{"q2", "u2", "CLK", "Q", {}}}, "net q2 edge rise driver: report_dcalc gives no Ceff");
-  fails(run, {{"fanout", "u1", "CLK", "Q", {"u2/D", "u9/D"}}}, "net fanout: no sink pin u9/D");
-  fails(run, {{"fanout", "u1", "CLK", "Q", {"u2/D", "u2/CLK"}}}, "sink u2/CLK is on net clk");
-  fails(run, {{"fanout", "u1", "D", "Q", {"u2/D"}}}, "net fanout: no timing edge u1/D -> u1/Q");
+  fails(run, {{"q2", "u2", "CLK", "Q", {}, both}}, "net q2 edge rise driver: report_dcalc gives no Ceff");
+  fails(run, {{"fanout", "u1", "CLK", "Q", {"u2/D", "u9/D"}, both}}, "net fanout: no sink pin u9/D");
+  fails(run, {{"fanout", "u1", "CLK", "Q", {"u2/D", "u2/CLK"}, both}}, "sink u2/CLK is on net clk");
+  fails(run, {{"fanout", "u1", "D", "Q", {"u2/D"}, both}}, "net fanout: no timing edge u1/D -> u1/Q");
+  // the clear arc has no rising output
+  fails(run, {{"fanout", "u1", "RESET_B", "Q", {"u2/D", "u3/D"}, both}}, "net fanout edge rise driver: report_dcalc gives no Ceff");
 
   StaRun other = run;
   other.script = kCase / "no_such_script.tcl";

@@ -37,10 +37,19 @@ TEST_CASE("verify command: a cell that drives no net fails before any run", "[ve
   CHECK(output.find("driven by") != std::string::npos);
 }
 
-TEST_CASE("verify command: a left-out cell that drives no net fails before any run", "[verify]") {
-  auto [status, output] = verify("--left-out sky130_fd_sc_hd__nokit_1");
+TEST_CASE("verify command: a set that gates but runs no tree fails before any run", "[verify]") {
+  auto [status, output] = verify("--transistor-nets tests/cases/nets/tt_025C_1v80/short.spef --cell sky130_fd_sc_hd__dfrtp_1");
   CHECK(status == 2);
-  CHECK(output.find("listed as left out but drives no net") != std::string::npos);
+  CHECK(output.find("set short gates, but no net of it is driven by a cell run here") != std::string::npos);
+}
+
+TEST_CASE("verify command: a garbled spec:verify row of the pending list fails before any run", "[verify]") {
+  fs::path pending = fs::temp_directory_path() / ("gipicap-pending-" + std::to_string(getpid()));
+  std::ofstream(pending) << "spec:verify:sky130_fd_sc_hd__dlclkp_4/short 18.07 % above\n";
+  auto [status, output] = verify("--pending '" + pending.string() + "'");
+  fs::remove(pending);
+  CHECK(status == 2);
+  CHECK(output.find("is not spec:verify:CELL/SET/FIGURE") != std::string::npos);
 }
 
 TEST_CASE("verify command: transistor receivers without held levels fail before any run", "[verify]") {

@@ -100,20 +100,6 @@ std::string replaced(std::string text, const std::string& from, const std::strin
   return text.replace(at, from.size(), to);
 }
 
-// concave, rising delay: 30 ps + 6 kOhm * C + 40 ps * (1 - exp(-C / 5 fF))
-double rising_delay(double load) { return 30e-12 + 6e3 * load + 40e-12 * (1 - std::exp(-load / 5e-15)); }
-
-std::vector<double> evaluate(const std::vector<Probe>& probes, double (*delay)(double), std::vector<double>* seen = nullptr) {
-  std::vector<double> delays;
-  for (const Probe& probe : probes) {
-    delays.push_back(delay(probe.load));
-    if (seen) seen->push_back(probe.load);
-  }
-  return delays;
-}
-
-double tolerance(double load) { return std::max(1e-3 * load, 0.05e-15); }
-
 const LoadRange kTable = {0.5e-15, 174.876e-15};
 
 }  // namespace
@@ -297,10 +283,42 @@ TEST_CASE("verify: a deck refuses missing pins, bad loads and an arc without a v
   no_window.window = 0;
   CHECK_THROWS_AS(copies_deck(no_window, {{Edge::rise, nullptr, 1e-15}}), DirectError);
 
-  Stimulus clear = stimulus;
+  ArcSpec no_deck = dfrtp().arcs.at(1);
+  no_deck.deck = "pin_capacitance";
+  Stimulus other = stimulus;
+  other.arc = &no_deck;
+  CHECK_THROWS_MATCHES(copies_deck(other, {{Edge::fall, nullptr, 1e-15}}), DirectError,
+                       MessageMatches(ContainsSubstring("verify_pin_capacitance.sp")));
+}
+
+TEST_CASE("verify: the clear deck times the falling output after RESET_B falls, in each side state", "[verify]") {
+  Stimulus clear = clk_to_q(2e-9);
   clear.arc = &dfrtp().arcs.at(1);
-  CHECK_THROWS_MATCHES(copies_deck(clear, {{Edge::fall, nullptr, 1e-15}}), DirectError,
-                       MessageMatches(ContainsSubstring("verify_flop_clear.sp")));
+  REQUIRE(clear.arc->timing_type == "clear");
+  REQUIRE(clear.arc->side_states.size() == 4);
+  clear.side_state = 2;
+  REQUIRE(clear.arc->side_states[2].label() == "CLK=1 D=0");
+  std::string deck = copies_deck(clear, {{Edge::fall, nullptr, 4e-15}});
+  // window 4 of 2 ns, and the deck stops just short of window 5
+  CHECK(has(deck, "meas tran c1_driver_delay trig v(rn) val=0.9 fall=1 td=8e-09 targ v(c1_q) val=0.9 fall=1 td=8e-09\n"));
+  CHECK(has(deck, ".param side_clk=1.8 side_d=0\n"));
+  CHECK(has(deck, "tran 10p 9.998e-09 0 10p\n"));
+  CHECK(has(deck, " clk d rn vgnd vgnd vpwr vpwr c1_q sky130_fd_sc_hd__dfrtp_1\n"));
+  CHECK_THROWS_MATCHES(copies_deck(clear, {{Edge::rise, nullptr, 4e-15}}), DirectError,
+                       MessageMatches(ContainsSubstring("verify_flop_clear times no rise output")));
+}
+
+TEST_CASE("verify: the latch's D->Q deck follows D with the gate held open", "[verify]") {
+  CellSpec latch = read_cell(kSource / "cells/sky130_fd_sc_hd__dlxtn_2.toml");
+  Stimulus stimulus = clk_to_q(2e-9);
+  stimulus.cell = &latch;
+  stimulus.arc = &latch.arcs.at(1);
+  REQUIRE(stimulus.arc->label() == "D->Q combinational");
+  std::string deck = copies_deck(stimulus, {{Edge::rise, nullptr, 4e-15}, {Edge::fall, nullptr, 4e-15}});
+  CHECK(has(deck, "trig v(d) val=0.9 rise=1 td=2e-09 targ v(c1_q) val=0.9 rise=1 td=2e-09"));
+  CHECK(has(deck, "trig v(d) val=0.9 fall=1 td=4e-09 targ v(c2_q) val=0.9 fall=1 td=4e-09"));
+  CHECK(has(deck, "vside_gate_n gate_n 0 0\n"));
+  CHECK(has(deck, "vinput d 0 pwl("));
 }
 
 // WINDOW
@@ -345,11 +363,20 @@ TEST_CASE("verify: a template whose output windows do not read fails", "[verify]
     CHECK_THROWS_MATCHES(copies_deck(stimulus, {{Edge::rise, nullptr, 1e-15}}), DirectError,
                          MessageMatches(ContainsSubstring(part)));
   };
-  fails(replaced(good, "* fall window 5 after related rise\n", ""), "no '* fall window' line");
+  fails(replaced(replaced(good, "* fall window 5 after related rise\n", ""), "* rise window 2 after related rise\n", ""),
+        "has no '* rise window' or '* fall window' line");
+  fails(replaced(good, "* fall window 5 after related rise\n", "* fall window 5 after related rise\n* fall window 4 after related rise\n"),
+        "gives its fall window twice");
   fails(replaced(good, "* windows 6\n", ""), "no '* windows N' line");
   fails(replaced(good, "* rise window 2 after related rise", "* rise window 2 after related edge"),
         "is not '* rise window N after related rise|fall'");
   fails(replaced(good, "* fall window 5", "* fall window 6"), "outside its windows");
+
+  // a template that times one edge renders copies of that edge only
+  std::ofstream(folder / "verify_flop_clk_to_q.sp") << replaced(good, "* fall window 5 after related rise\n", "");
+  CHECK_NOTHROW(copies_deck(stimulus, {{Edge::rise, nullptr, 1e-15}}));
+  CHECK_THROWS_MATCHES(copies_deck(stimulus, {{Edge::rise, nullptr, 1e-15}, {Edge::fall, nullptr, 1e-15}}), DirectError,
+                       MessageMatches(ContainsSubstring("verify_flop_clk_to_q times no fall output of CLK->Q rising_edge")));
   fs::remove_all(folder);
 }
 
@@ -396,155 +423,37 @@ TEST_CASE("verify: missing, extra and garbled output fails naming the copy and t
   fails("", "copy 1 driver_delay: not printed");
 }
 
-// SEARCH
-
-TEST_CASE("verify: the search meets a rising delay within the tolerance from either order of its starts",
-          "[verify]") {
-  for (double root : {12.345e-15, 98.7e-15}) {
-    for (auto [first, second] : {std::pair{3e-15, 150e-15}, std::pair{150e-15, 3e-15}}) {
-      CAPTURE(root, first, second);
-      int calls = 0;
-      auto delays_of = [&](const std::vector<Probe>& probes) {
-        ++calls;
-        return evaluate(probes, rising_delay);
-      };
-      SearchResult found = secant_search({{rising_delay(root), first, second}}, kTable, delays_of).at(0);
-      CHECK(std::fabs(found.load - root) <= tolerance(root));
-      CHECK(found.low <= root);
-      CHECK(found.high >= root);
-      CHECK(found.high - found.low <= tolerance(found.load));
-      CHECK(found.steps <= 8);
-      CHECK(calls == found.steps);
-    }
-  }
-}
-
-TEST_CASE("verify: the search meets a falling delay from both sides of its bracket", "[verify]") {
-  auto falling = [](double load) { return 1e-9 - rising_delay(load); };
-  double root = 40e-15;
-  for (auto [first, second] : {std::pair{10e-15, 60e-15}, std::pair{60e-15, 10e-15}}) {
-    auto delays_of = [&](const std::vector<Probe>& probes) {
-      std::vector<double> delays;
-      for (const Probe& probe : probes) delays.push_back(falling(probe.load));
-      return delays;
-    };
-    SearchResult found = secant_search({{falling(root), first, second}}, kTable, delays_of).at(0);
-    CHECK(std::fabs(found.load - root) <= tolerance(root));
-    CHECK(found.low <= root);
-    CHECK(found.high >= root);
-  }
-}
-
-TEST_CASE("verify: a search one step short of its count throws with its bracket", "[verify]") {
-  double root = 12.345e-15;
-  auto delays_of = [](const std::vector<Probe>& probes) { return evaluate(probes, rising_delay); };
-  SearchLimits roomy;
-  roomy.steps = 20;
-  int needed = secant_search({{rising_delay(root), 3e-15, 150e-15}}, kTable, delays_of, roomy).at(0).steps;
-  REQUIRE(needed >= 3);
-
-  SearchLimits exact;
-  exact.steps = needed;
-  CHECK(std::fabs(secant_search({{rising_delay(root), 3e-15, 150e-15}}, kTable, delays_of, exact).at(0).load - root) <=
-        tolerance(root));
-
-  SearchLimits short_by_one;
-  short_by_one.steps = needed - 1;
-  try {
-    secant_search({{rising_delay(root), 3e-15, 150e-15}}, kTable, delays_of, short_by_one);
-    FAIL("the search did not throw");
-  } catch (const SearchError& error) {
-    CHECK(error.low <= root);
-    CHECK(error.high >= root);
-    CHECK(error.high - error.low > tolerance(root));
-    CHECK_THAT(std::string(error.what()), ContainsSubstring("bracketed by"));
-  }
-}
-
-TEST_CASE("verify: the search stops at a bracket as wide as the tolerance and steps on past it", "[verify]") {
-  // linear, 8 kOhm, equal to the target halfway between the starts
-  auto linear = [](double load) { return 50e-12 + 8e3 * load; };
-  auto delays_of = [&](const std::vector<Probe>& probes) {
-    std::vector<double> delays;
-    for (const Probe& probe : probes) delays.push_back(linear(probe.load));
-    return delays;
-  };
-  LoadRange range = {0, 200e-15};
-
-  // 0.05 fF below 50 fF, 0.1 % above
-  CHECK(secant_search({{linear(0.025e-15), 0, 0.05e-15}}, range, delays_of).at(0).steps == 1);
-  CHECK(secant_search({{linear(0.02505e-15), 0, 0.0501e-15}}, range, delays_of).at(0).steps == 2);
-  CHECK(secant_search({{linear(100.05e-15), 100e-15, 100.1e-15}}, range, delays_of).at(0).steps == 1);
-  CHECK(secant_search({{linear(100.055e-15), 100e-15, 100.11e-15}}, range, delays_of).at(0).steps == 2);
-}
-
-TEST_CASE("verify: a secant step below zero is clamped at zero", "[verify]") {
-  auto linear = [](double load) { return 50e-12 + 8e3 * load; };
-  double root = 0.2e-15;
-  std::vector<double> seen;
-  auto delays_of = [&](const std::vector<Probe>& probes) {
-    std::vector<double> delays;
-    for (const Probe& probe : probes) {
-      seen.push_back(probe.load);
-      delays.push_back(linear(probe.load));
-    }
-    return delays;
-  };
-  SearchResult found = secant_search({{linear(root), 20e-15, 10e-15}}, {-5e-15, 200e-15}, delays_of).at(0);
-  CHECK(std::fabs(found.load - root) <= tolerance(root));
-  CHECK(*std::min_element(seen.begin(), seen.end()) == 0);
-
-  // a target below the delay at zero load has no load
-  CHECK_THROWS_MATCHES(secant_search({{linear(-1e-15), 20e-15, 10e-15}}, {-5e-15, 200e-15}, delays_of), SearchError,
-                       MessageMatches(ContainsSubstring("lies outside 0 fF to 200 fF")));
-}
-
-TEST_CASE("verify: every step runs the open searches together", "[verify]") {
-  std::vector<std::size_t> per_call;
-  auto delays_of = [&](const std::vector<Probe>& probes) {
-    per_call.push_back(probes.size());
-    return evaluate(probes, rising_delay);
-  };
-  std::vector<SearchResult> found = secant_search(
-      {{rising_delay(5e-15), 3e-15, 20e-15}, {rising_delay(80e-15), 3e-15, 150e-15}, {rising_delay(0.5e-15), 0.5e-15, 2e-15}},
-      kTable, delays_of);
-  REQUIRE(found.size() == 3);
-  CHECK(found[2].steps == 1);
-  CHECK(per_call.at(0) == 6);
-  for (std::size_t k = 1; k < per_call.size(); ++k) CHECK(per_call[k] <= 2);
-  CHECK(per_call.size() == static_cast<std::size_t>(std::max(found[0].steps, found[1].steps)));
-}
-
-TEST_CASE("verify: the search refuses garbled starts, ranges and delays", "[verify]") {
-  auto delays_of = [](const std::vector<Probe>& probes) { return evaluate(probes, rising_delay); };
-  double nan = std::numeric_limits<double>::quiet_NaN();
-  CHECK_THROWS_AS(secant_search({{nan, 3e-15, 20e-15}}, kTable, delays_of), std::invalid_argument);
-  CHECK_THROWS_AS(secant_search({{50e-12, nan, 20e-15}}, kTable, delays_of), std::invalid_argument);
-  CHECK_THROWS_AS(secant_search({{50e-12, 300e-15, 400e-15}}, kTable, delays_of), std::invalid_argument);
-  CHECK_THROWS_AS(secant_search({{50e-12, 3e-15, 20e-15}}, {20e-15, 10e-15}, delays_of), std::invalid_argument);
-  CHECK_THROWS_AS(secant_search({{50e-12, 3e-15, 20e-15}}, {0, nan}, delays_of), std::invalid_argument);
-
-  auto not_finite = [&](const std::vector<Probe>& probes) { return std::vector<double>(probes.size(), nan); };
-  CHECK_THROWS_AS(secant_search({{50e-12, 3e-15, 20e-15}}, kTable, not_finite), std::runtime_error);
-  auto one_short = [](const std::vector<Probe>& probes) { return std::vector<double>(probes.size() - 1, 50e-12); };
-  CHECK_THROWS_AS(secant_search({{50e-12, 3e-15, 20e-15}}, kTable, one_short), std::runtime_error);
-  auto flat = [](const std::vector<Probe>& probes) { return std::vector<double>(probes.size(), 50e-12); };
-  CHECK_THROWS_MATCHES(secant_search({{60e-12, 3e-15, 20e-15}}, kTable, flat), SearchError,
-                       MessageMatches(ContainsSubstring("the delay is the same")));
-}
-
-TEST_CASE("verify: runs refuse mismatched tree runs and empty decks before ngspice", "[verify]") {
+TEST_CASE("verify: runs refuse targets without a tree or delay, no edges and empty decks before ngspice", "[verify]") {
   std::vector<Tree> trees = {two_branch()};
   spice::PoolOptions pool;
   pool.runs = fs::temp_directory_path() / ("gipicap-verify-unused-" + std::to_string(getpid()));
   Stimulus stimulus = clk_to_q(2e-9);
-  CHECK_THROWS_AS(equal_delay_loads(stimulus, trees, {}, kTable, pool), DirectError);
-  TreeRun other;
-  other.net = "other";
-  CHECK_THROWS_MATCHES(equal_delay_loads(stimulus, trees, {other}, kTable, pool), DirectError,
-                       MessageMatches(ContainsSubstring("is of net other, not w")));
+  CHECK_THROWS_MATCHES(equal_delay_loads(stimulus, {{nullptr, Edge::rise, 100e-12}}, kTable, pool), DirectError,
+                       MessageMatches(ContainsSubstring("target 0 has no tree")));
+  CHECK_THROWS_MATCHES(equal_delay_loads(stimulus, {{&trees[0], Edge::rise, 0}}, kTable, pool), DirectError,
+                       MessageMatches(ContainsSubstring("on net w has no positive delay")));
+  CHECK_THROWS_AS(equal_delay_loads(stimulus, {{&trees[0], Edge::rise, std::nan("")}}, kTable, pool), DirectError);
+  CHECK_THROWS_MATCHES(run_trees(stimulus, trees, {}, pool), DirectError, MessageMatches(ContainsSubstring("no output edge")));
+  CHECK_THROWS_AS(run_trees(stimulus, trees, {Edge::fall, Edge::fall}, pool, 8), DirectError);
   CHECK_THROWS_AS(run_copies(stimulus, {{Edge::rise, nullptr, 1e-15}}, pool, 0), DirectError);
   CHECK_FALSE(fs::exists(pool.runs));
+}
+
+// SIDE STATES
+
+TEST_CASE("verify: the slowest side state is the one of largest driver-pin delay, in either order", "[verify]") {
+  CopyRun fast, slow, same;
+  fast.driver.delay = 200e-12;
+  slow.driver.delay = 200.5e-12;
+  same.driver.delay = 200.5e-12;
+  CHECK(slowest_state({&fast, &slow}) == 1);
+  CHECK(slowest_state({&slow, &fast}) == 0);
+  CHECK(slowest_state({&fast, &slow, &fast, &fast}) == 1);
+  // a tie keeps the first
+  CHECK(slowest_state({&fast, &slow, &same}) == 1);
+  CHECK(slowest_state({&same}) == 0);
+  CHECK_THROWS_AS(slowest_state({}), DirectError);
+  CHECK_THROWS_AS(slowest_state({&fast, nullptr}), DirectError);
 }
 
 // TRANSISTOR-LEVEL RUN
@@ -573,7 +482,7 @@ TEST_CASE("verify: dfrtp_1 CLK->Q on two acceptance trees, their total as a lump
   fs::remove_all(pool.runs);
 
   DirectStats tree_stats, lumped_stats, search_stats;
-  std::vector<TreeRun> runs = run_trees(stimulus, trees, pool, 2, &tree_stats);
+  std::vector<TreeRun> runs = run_trees(stimulus, trees, {Edge::rise, Edge::fall}, pool, 2, &tree_stats);
   REQUIRE(runs.size() == 2);
 
   // totals and pi models per edge
@@ -587,18 +496,21 @@ TEST_CASE("verify: dfrtp_1 CLK->Q on two acceptance trees, their total as a lump
       totals.push_back({edge, nullptr, pis.back().c1 + pis.back().c2});
     }
   std::vector<CopyRun> lumped = run_copies(stimulus, totals, pool, 2, &lumped_stats);
-  std::vector<EqualLoad> equal = equal_delay_loads(stimulus, trees, runs, range, pool, 2, &search_stats);
+  std::vector<EqualTarget> targets;
+  for (std::size_t i = 0; i < trees.size(); ++i)
+    for (Edge edge : {Edge::rise, Edge::fall}) targets.push_back({&trees[i], edge, runs[i].edges.at(edge).driver.delay});
+  std::vector<SearchResult> equal = equal_delay_loads(stimulus, targets, range, pool, 2, &search_stats);
   fs::remove_all(pool.runs);
 
   for (std::size_t i = 0; i < trees.size(); ++i) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
       std::size_t k = 2 * i + (edge == Edge::fall);
-      const CopyRun& tree = edge == Edge::rise ? runs[i].rise : runs[i].fall;
-      double load = edge == Edge::rise ? equal[i].rise : equal[i].fall;
+      const CopyRun& tree = runs[i].edges.at(edge);
+      double load = equal[k].load;
       INFO(trees[i].net.name << " " << edge_name(edge) << ": tree delay " << tree.driver.delay * 1e12 << " ps, slew "
                              << tree.driver.slew * 1e12 << " ps; total " << totals[k].lumped * 1e15 << " fF delay "
                              << lumped[k].driver.delay * 1e12 << " ps; C1 " << pis[k].c1 * 1e15 << " fF; equal-delay "
-                             << load * 1e15 << " fF in " << (edge == Edge::rise ? equal[i].rise_steps : equal[i].fall_steps)
+                             << load * 1e15 << " fF in " << equal[k].steps
                              << " steps");
       REQUIRE(tree.sinks.size() == trees[i].net.sinks.size());
       for (const Timing& sink : tree.sinks) {

@@ -1,0 +1,28 @@
+gipicap verify {{cell}} {{arc}} {{corner}} side state {{state}}
+* windows 3
+* rise window 1 after related rise
+* fall window 2 after related fall
+* The stimulus is that of combinational. The related pin rises in window 1 and falls in
+* window 2 while the side pins hold their levels, so a positive-unate output follows it.
+* Every copy of the cell hangs on the same sources and drives its own load.
+.lib {{models}} {{section}}
+.include {{netlist}}
+.temp {{temperature}}
+.option trtol=1 reltol=1e-5
+.param vdd={{vdd}} {{params}}
+
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+vinput {{related}} 0 pwl(0 0 {tw} 0 {tw+ramp_rise} {vdd} {2*tw} {vdd} {2*tw+ramp_fall} 0)
+{{sources}}
+
+{{copies}}
+.control
+set noaskquit
+save {{saved}}
+* Steps of at most 10 ps keep each copy's delay within some 10 fs of what it is beside other
+* copies, well inside the tolerance of the equal-delay search.
+tran 10p {{stop}} 0 10p
+{{measures}}
+.endc
+.end

@@ -1,0 +1,30 @@
+gipicap verify {{cell}} {{arc}} {{corner}} side state {{state}}
+* windows 5
+* fall window 4 after related fall
+* The stimulus is that of flop_clear. The active-low clear is held from the start and
+* released in window 1. CLK rises in window 2 and captures D high, so the output is high.
+* In window 3 CLK and D move to the side state, and in window 4 the clear falls (the
+* output falls). Every copy of the cell hangs on the same sources and drives its own load.
+.lib {{models}} {{section}}
+.include {{netlist}}
+.temp {{temperature}}
+.option trtol=1 reltol=1e-5
+.param vdd={{vdd}} {{params}}
+.param side_clk={{side_CLK}} side_d={{side_D}}
+
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+vclk clk 0 pwl(0 0 {2*tw} 0 {2*tw+ramp_fast} {vdd} {3*tw} {vdd} {3*tw+ramp_fast} {side_clk})
+vd d 0 pwl(0 {vdd} {3*tw} {vdd} {3*tw+ramp_fast} {side_d})
+vrn {{related}} 0 pwl(0 0 {tw} 0 {tw+ramp_fast} {vdd} {4*tw} {vdd} {4*tw+ramp_fall} 0)
+
+{{copies}}
+.control
+set noaskquit
+save {{saved}}
+* Steps of at most 10 ps keep each copy's delay within some 10 fs of what it is beside other
+* copies, well inside the tolerance of the equal-delay search.
+tran 10p {{stop}} 0 10p
+{{measures}}
+.endc
+.end

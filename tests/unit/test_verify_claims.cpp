@@ -1,0 +1,112 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_exception.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <limits>
+#include <string>
+#include <vector>
+
+#include "liberty/corner.h"
+#include "verify/claims.h"
+
+using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::MessageMatches;
+using namespace gipicap;
+using namespace gipicap::verify;
+
+namespace {
+
+// a figure at the given share of its bound
+Worst at(double ratio) { return {ratio, 0.05 * ratio, "t0 driver pin"}; }
+
+Judged figure(const std::string& cell, const std::string& set, const std::string& name, double ratio,
+              bool score = false) {
+  return {cell, set, name, score, at(ratio)};
+}
+
+const Scope kScope = {{"acceptance", "short", "stress"}, {"a", "b"}};
+
+}  // namespace
+
+TEST_CASE("claims: spec:verify rows give cell, set and figure, and a garbled row fails", "[verify]") {
+  std::vector<Listed> rows = listed_figures({"gipicap:liberty:ss_100C_1v60/present", "spec:verify:a/short/ceff",
+                                             "spec:view:sdf", "spec:verify:b/stress/slew"});
+  REQUIRE(rows.size() == 2);
+  CHECK(rows[0].cell == "a");
+  CHECK(rows[0].set == "short");
+  CHECK(rows[0].figure == "ceff");
+  CHECK(rows[0].key() == "spec:verify:a/short/ceff");
+  CHECK(rows[1].key() == "spec:verify:b/stress/slew");
+  CHECK(is_listed(rows, "a", "short", "ceff"));
+  CHECK_FALSE(is_listed(rows, "a", "short", "delay"));
+  CHECK_FALSE(is_listed(rows, "a", "acceptance", "ceff"));
+
+  for (const char* garbled : {"spec:verify:a/short", "spec:verify:a/short/ceff/rise", "spec:verify:/short/ceff",
+                              "spec:verify:a//ceff", "spec:verify:a/short/", "spec:verify:a"})
+    CHECK_THROWS_MATCHES(listed_figures({garbled}), InputError,
+                         MessageMatches(ContainsSubstring("is not spec:verify:CELL/SET/FIGURE")));
+  CHECK_THROWS_MATCHES(listed_figures({"spec:verify:a/short/charge"}), InputError,
+                       MessageMatches(ContainsSubstring("names the figure charge")));
+}
+
+TEST_CASE("claims: an unlisted figure of a set that gates fails just past its bound", "[verify]") {
+  CHECK(claim_failures({figure("a", "acceptance", "delay", 1.0)}, {}, kScope, false).empty());
+  std::vector<std::string> failures = claim_failures({figure("a", "acceptance", "delay", 1.001)}, {}, kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("a on acceptance: delay misses its bound"));
+  failures = claim_failures({figure("a", "acceptance", "delay", 1.01)}, {}, kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK(failures[0] == "a on acceptance: delay misses its bound, +5.05 % (1.01 of its bound) t0 driver pin");
+
+  Judged never{"a", "acceptance", "slew", false, {}};
+  failures = claim_failures({never}, {}, kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK(failures[0] == "a on acceptance: slew was never judged");
+
+  Judged none{"a", "acceptance", "ceff", false, {}};
+  no_figure(none.worst, "t3 rise: no Ceff");
+  failures = claim_failures({none}, {}, kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("misses its bound, no figure: t3 rise: no Ceff"));
+}
+
+TEST_CASE("claims: a listed figure is not claimed, and with the committed sets it must still miss", "[verify]") {
+  std::vector<Listed> listed = listed_figures({"spec:verify:a/short/ceff"});
+  std::vector<Judged> missing = {figure("a", "short", "delay", 0.4), figure("a", "short", "ceff", 3.6)};
+  CHECK(claim_failures(missing, listed, kScope, false).empty());
+  CHECK(claim_failures(missing, listed, kScope, true).empty());
+
+  // the same row with the figure just inside its bound
+  std::vector<Judged> passing = {figure("a", "short", "delay", 0.4), figure("a", "short", "ceff", 1.0)};
+  CHECK(claim_failures(passing, listed, kScope, false).empty());
+  std::vector<std::string> failures = claim_failures(passing, listed, kScope, true);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("spec:verify:a/short/ceff passes now"));
+  CHECK_THAT(failures[0], ContainsSubstring("so its row must leave the pending list"));
+
+  // a row on another set leaves this set's figure claimed
+  failures = claim_failures({figure("a", "acceptance", "ceff", 3.6)}, listed, kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("a on acceptance: ceff misses its bound"));
+}
+
+TEST_CASE("claims: a score set fails nothing, and with the committed sets its misses must be listed", "[verify]") {
+  std::vector<Judged> score = {figure("b", "stress", "slew", 5.75, true), figure("b", "stress", "delay", 0.8, true)};
+  CHECK(claim_failures(score, {}, kScope, false).empty());
+  std::vector<std::string> failures = claim_failures(score, {}, kScope, true);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("b on stress: slew misses on a score set"));
+  CHECK_THAT(failures[0], ContainsSubstring("has no row spec:verify:b/stress/slew"));
+  CHECK(claim_failures(score, listed_figures({"spec:verify:b/stress/slew"}), kScope, true).empty());
+}
+
+TEST_CASE("claims: with the committed sets, a row whose set and cell ran but was never judged fails", "[verify]") {
+  std::vector<Listed> listed = listed_figures({"spec:verify:b/short/ceff", "spec:verify:c/short/ceff",
+                                               "spec:verify:a/long/ceff"});
+  std::vector<Judged> judged = {figure("a", "short", "ceff", 0.3)};
+  CHECK(claim_failures(judged, listed, kScope, false).empty());
+  std::vector<std::string> failures = claim_failures(judged, listed, kScope, true);
+  // c was not run and the set long was not read, so only b's row is judged missing
+  REQUIRE(failures.size() == 1);
+  CHECK(failures[0] == "spec:verify:b/short/ceff names a cell that drives no net of the set short");
+}
