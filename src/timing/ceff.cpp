@@ -57,6 +57,7 @@ net::RcNet pi_net(const net::PiModel& pi) {
 }  // namespace
 
 EdgeTables edge_tables(const CrossingArc& arc, const Crossings& file, const Corner& corner, const std::string& edge) {
+  check_corner(file, corner);
   const Thresholds& t = corner.thresholds;
   auto table = [&](const std::string& name) {
     auto found = arc.tables.find(name);

@@ -1,7 +1,12 @@
 #include "timing/crossings.h"
 
+#include <cctype>
+#include <cstdio>
+#include <cstdlib>
+
 #include "liberty/corner.h"
 #include "liberty/liberty_parser.h"
+#include "views/liberty_writer.h"
 
 namespace gipicap {
 
@@ -17,6 +22,31 @@ std::string text(const liberty::Group& group, const std::string& name, const std
   if (!attribute || attribute->values.size() != 1 || attribute->values.front().empty())
     throw InputError(where + ":" + std::to_string(group.line) + ": no " + name);
   return attribute->values.front();
+}
+
+double one_number(const liberty::Attribute& attribute, const std::string& text, const std::string& where) {
+  std::string at = where + ":" + std::to_string(attribute.line) + ": " + attribute.name;
+  std::vector<double> values;
+  try {
+    values = liberty::parse_numbers(text);
+  } catch (const liberty::ParseError& error) {
+    throw InputError(at + ": " + error.what());
+  }
+  if (values.size() != 1) throw InputError(at + " must hold one number, not '" + text + "'");
+  return values.front();
+}
+
+double threshold(const liberty::Group& group, const std::string& name, const std::string& where) {
+  std::string value = text(group, name, where);
+  return one_number(*group.find(name), value, where);
+}
+
+// the file's own number in full when ten digits would hide how it differs
+std::string shown(double value) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  if (std::strtod(buffer, nullptr) != value) std::snprintf(buffer, sizeof buffer, "%.17g", value);
+  return buffer;
 }
 
 std::vector<double> numbers(const liberty::Attribute& attribute, const std::string& where) {
@@ -71,12 +101,38 @@ Crossings read_crossings(const std::filesystem::path& path) {
   if (top.type != "crossings" || top.names.size() != 1) throw InputError(where + ": not a crossings file");
 
   Crossings out;
+  out.source = path;
   out.cell = top.name();
   out.library = text(top, "library", where);
-  std::string unit = text(top, "time_unit", where);
-  if (unit == "1ns") out.time_unit_seconds = 1e-9;
-  else if (unit == "1ps") out.time_unit_seconds = 1e-12;
-  else throw InputError(where + ": time_unit " + unit + " is not 1ns or 1ps");
+  out.time_unit = text(top, "time_unit", where);
+  if (out.time_unit == "1ns") out.time_unit_seconds = 1e-9;
+  else if (out.time_unit == "1ps") out.time_unit_seconds = 1e-12;
+  else throw InputError(where + ": time_unit " + out.time_unit + " is not 1ns or 1ps");
+
+  // LOAD UNIT
+  const liberty::Attribute* load = top.find("capacitive_load_unit");
+  if (!load) throw InputError(where + ":" + std::to_string(top.line) + ": no capacitive_load_unit");
+  std::string at = where + ":" + std::to_string(load->line) + ": capacitive_load_unit";
+  if (load->values.size() != 2) throw InputError(at + " needs a value and a unit");
+  out.capacitive_load_value = one_number(*load, load->values[0], where);
+  if (!(out.capacitive_load_value > 0)) throw InputError(at + " value " + load->values[0] + " is not positive");
+  out.capacitive_load_unit = load->values[1];
+  std::string lower = out.capacitive_load_unit;
+  for (char& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  double farads = lower == "pf" ? 1e-12 : lower == "ff" ? 1e-15 : 0;
+  if (farads == 0) throw InputError(at + " is neither pf nor ff: " + out.capacitive_load_unit);
+  out.capacitance_unit_farads = out.capacitive_load_value * farads;
+
+  // THRESHOLDS
+  Thresholds& t = out.thresholds;
+  t.input_rise = threshold(top, "input_threshold_pct_rise", where);
+  t.input_fall = threshold(top, "input_threshold_pct_fall", where);
+  t.output_rise = threshold(top, "output_threshold_pct_rise", where);
+  t.output_fall = threshold(top, "output_threshold_pct_fall", where);
+  t.slew_lower_rise = threshold(top, "slew_lower_threshold_pct_rise", where);
+  t.slew_upper_rise = threshold(top, "slew_upper_threshold_pct_rise", where);
+  t.slew_lower_fall = threshold(top, "slew_lower_threshold_pct_fall", where);
+  t.slew_upper_fall = threshold(top, "slew_upper_threshold_pct_fall", where);
 
   for (const liberty::Group* timing : top.children("timing")) {
     CrossingArc arc;
@@ -119,6 +175,41 @@ Crossings read_crossings(const std::filesystem::path& path) {
   }
   if (out.arcs.empty()) throw InputError(where + ": no timing group");
   return out;
+}
+
+void check_corner(const Crossings& file, const Corner& corner) {
+  std::string where = file.source.string() + ": ";
+  std::string against = " against corner " + corner.spec.name + "'s ";
+
+  // UNITS
+  if (file.time_unit != corner.time_unit)
+    throw InputError(where + "time_unit " + file.time_unit + against + corner.time_unit);
+  // Numbers are compared with the corner's as the writer prints them, to ten digits, so that a
+  // file written at this corner always matches it.
+  double load_value = std::strtod(header_number(corner.capacitive_load_value).c_str(), nullptr);
+  if (file.capacitive_load_value != load_value || file.capacitive_load_unit != corner.capacitive_load_unit)
+    throw InputError(where + "capacitive_load_unit (" + shown(file.capacitive_load_value) + ", \"" +
+                     file.capacitive_load_unit + "\")" + against + "(" + header_number(corner.capacitive_load_value) +
+                     ", \"" + corner.capacitive_load_unit + "\")");
+
+  // THRESHOLDS
+  const Thresholds& ours = file.thresholds;
+  const Thresholds& theirs = corner.thresholds;
+  const std::vector<std::pair<const char*, std::pair<double, double>>> pairs = {
+      {"input_threshold_pct_rise", {ours.input_rise, theirs.input_rise}},
+      {"input_threshold_pct_fall", {ours.input_fall, theirs.input_fall}},
+      {"output_threshold_pct_rise", {ours.output_rise, theirs.output_rise}},
+      {"output_threshold_pct_fall", {ours.output_fall, theirs.output_fall}},
+      {"slew_lower_threshold_pct_rise", {ours.slew_lower_rise, theirs.slew_lower_rise}},
+      {"slew_upper_threshold_pct_rise", {ours.slew_upper_rise, theirs.slew_upper_rise}},
+      {"slew_lower_threshold_pct_fall", {ours.slew_lower_fall, theirs.slew_lower_fall}},
+      {"slew_upper_threshold_pct_fall", {ours.slew_upper_fall, theirs.slew_upper_fall}},
+  };
+  for (const auto& [name, values] : pairs) {
+    std::string written = header_number(values.second);
+    if (values.first != std::strtod(written.c_str(), nullptr))
+      throw InputError(where + name + " " + shown(values.first) + against + written);
+  }
 }
 
 }  // namespace gipicap

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/corner.h"
 #include "timing/table.h"
 
 namespace gipicap {
@@ -17,9 +18,15 @@ struct CrossingArc {
 };
 
 struct Crossings {
+  std::filesystem::path source;
   std::string cell;
   std::string library;
+  std::string time_unit;
   double time_unit_seconds = 0;
+  double capacitive_load_value = 0;
+  std::string capacitive_load_unit;  // "pf" or "ff", as the file spells it
+  double capacitance_unit_farads = 0;
+  Thresholds thresholds;  // the file carries no slew derate, so slew_derate stays 1
   std::vector<CrossingArc> arcs;
 
   const CrossingArc& arc(const std::string& related_pin, const std::string& pin, const std::string& timing_type) const;
@@ -28,5 +35,9 @@ struct Crossings {
 // the file that `gipicap characterise` writes beside CELL.lib; throws InputError with the
 // file and line on anything garbled
 Crossings read_crossings(const std::filesystem::path& path);
+
+// throws InputError with the file, the field and both values when the time unit, the load unit
+// or a threshold is not what the writer would write for this corner
+void check_corner(const Crossings& file, const Corner& corner);
 
 }  // namespace gipicap

@@ -42,6 +42,10 @@ void write_thresholds(std::ostringstream& out, const Thresholds& t) {
 
 }  // namespace
 
+std::string header_number(double value) {
+  return plain(value);
+}
+
 std::string template_name(const ArcSpec& arc) {
   return "delay_" + arc.related_pin + "_" + arc.pin + "_" + arc.timing_type;
 }

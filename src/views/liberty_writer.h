@@ -26,6 +26,9 @@ struct LibertyCell {
 };
 
 std::string library_name(const CellSpec& cell, const Corner& corner);
+
+// a header number (load unit value, threshold) as both written files carry it: ten significant digits
+std::string header_number(double value);
 std::string template_name(const ArcSpec& arc);  // one lu_table_template per arc
 
 // NAME ("TEMPLATE") { index_1 index_2 values } with ten decimals

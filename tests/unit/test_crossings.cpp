@@ -4,6 +4,7 @@
 #include <catch2/matchers/catch_matchers_exception.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -15,6 +16,7 @@
 #include "liberty/corner.h"
 #include "spice/digest.h"
 #include "spice/template.h"
+#include "timing/ceff.h"
 #include "timing/crossings.h"
 #include "views/liberty_writer.h"
 
@@ -52,6 +54,34 @@ void fails_with(const fs::path& path, const std::string& words) {
   CHECK_THROWS_MATCHES(read_crossings(path), InputError, Catch::Matchers::MessageMatches(ContainsSubstring(words)));
 }
 
+void mismatches(const fs::path& path, const Corner& corner, const std::string& words) {
+  CAPTURE(path.string());
+  Crossings file = read_crossings(path);
+  CHECK_THROWS_MATCHES(check_corner(file, corner), InputError,
+                       Catch::Matchers::MessageMatches(ContainsSubstring(path.string() + ": " + words)));
+}
+
+// the line of the good file that holds text, counted from 1
+int line_of(const std::string& text) {
+  std::string good = read_text(kGood);
+  std::size_t at = good.find(text);
+  if (at == std::string::npos) throw std::logic_error("the good file has no '" + text + "'");
+  return 1 + static_cast<int>(std::count(good.begin(), good.begin() + static_cast<std::ptrdiff_t>(at), '\n'));
+}
+
+const std::vector<std::string> kThresholds = {
+    "input_threshold_pct_rise",      "input_threshold_pct_fall",      "output_threshold_pct_rise",
+    "output_threshold_pct_fall",     "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall"};
+
+// the threshold's line in the good file, whole with its value
+std::string threshold_line(const std::string& name) {
+  std::string good = read_text(kGood);
+  std::size_t at = good.find("  " + name + " : ");
+  if (at == std::string::npos) throw std::logic_error("the good file has no " + name);
+  return good.substr(at, good.find('\n', at) + 1 - at);
+}
+
 }  // namespace
 
 TEST_CASE("crossings: the good file reads whole", "[crossings]") {
@@ -69,6 +99,124 @@ TEST_CASE("crossings: the good file reads whole", "[crossings]") {
   CHECK(lower.at(1, 1) == 0.45);
   CHECK(arc.tables.at("fall_slew_lower").at(1, 1) == 0.75);
   CHECK_THROWS_AS(file.arc("RESET_B", "Q", "clear"), InputError);
+}
+
+TEST_CASE("crossings: the good file carries its load unit and thresholds", "[crossings]") {
+  Crossings file = read_crossings(kGood);
+  CHECK(file.source == kGood);
+  CHECK(file.time_unit == "1ns");
+  CHECK(file.capacitive_load_value == 1);
+  CHECK(file.capacitive_load_unit == "pf");
+  CHECK(file.capacitance_unit_farads == 1e-12);
+  const Thresholds& t = file.thresholds;
+  CHECK(t.input_rise == 50);
+  CHECK(t.input_fall == 50);
+  CHECK(t.output_rise == 50);
+  CHECK(t.output_fall == 50);
+  CHECK(t.slew_lower_rise == 20);
+  CHECK(t.slew_upper_rise == 80);
+  CHECK(t.slew_lower_fall == 20);
+  CHECK(t.slew_upper_fall == 80);
+  CHECK(read_crossings(variant("femto", "(1, \"pf\")", "(1, \"ff\")")).capacitance_unit_farads == 1e-15);
+}
+
+TEST_CASE("crossings: a missing or garbled load unit or threshold fails at read with its place", "[crossings]") {
+  std::string load = "  capacitive_load_unit (1, \"pf\");\n";
+  fails_with(variant("no_load", load, ""), ":2: no capacitive_load_unit");
+  std::string at = ":" + std::to_string(line_of(load)) + ": capacitive_load_unit";
+  fails_with(variant("load_unit", "(1, \"pf\")", "(1, \"nf\")"), at + " is neither pf nor ff: nf");
+  fails_with(variant("load_value", "(1, \"pf\")", "(l, \"pf\")"), at + ": not a number: 'l'");
+  fails_with(variant("load_zero", "(1, \"pf\")", "(0, \"pf\")"), at + " value 0 is not positive");
+  fails_with(variant("load_alone", "(1, \"pf\")", "(\"pf\")"), at + " needs a value and a unit");
+
+  for (const std::string& name : kThresholds) {
+    CAPTURE(name);
+    fails_with(variant("no_" + name, threshold_line(name), ""), ":2: no " + name);
+  }
+  std::string lower = "slew_lower_threshold_pct_rise : 20;";
+  std::string place = ":" + std::to_string(line_of(lower)) + ": slew_lower_threshold_pct_rise";
+  fails_with(variant("garbled", lower, "slew_lower_threshold_pct_rise : 2O;"), place + ": not a number: '2O'");
+  fails_with(variant("two", lower, "slew_lower_threshold_pct_rise : \"20 30\";"),
+             place + " must hold one number, not '20 30'");
+}
+
+TEST_CASE("crossings: the good file passes the tt corner and each edited field fails it", "[crossings][kit]") {
+  Corner tt = read_corner(read_corner_spec(kSource / "corners/tt_025C_1v80.toml"));
+  CHECK_NOTHROW(check_corner(read_crossings(kGood), tt));
+  // the same number spelt otherwise
+  CHECK_NOTHROW(check_corner(read_crossings(variant("spelt", "_rise : 20;", "_rise : 20.000;")), tt));
+
+  mismatches(variant("ff", "(1, \"pf\")", "(1, \"ff\")"), tt,
+             "capacitive_load_unit (1, \"ff\") against corner tt_025C_1v80's (1, \"pf\")");
+  // the same farads spelt another way is still not what the writer puts down at tt
+  mismatches(variant("thousand", "(1, \"pf\")", "(1000, \"ff\")"), tt,
+             "capacitive_load_unit (1000, \"ff\") against corner tt_025C_1v80's (1, \"pf\")");
+  mismatches(variant("ps", "\"1ns\"", "\"1ps\""), tt, "time_unit 1ps against corner tt_025C_1v80's 1ns");
+  mismatches(variant("ten", "_rise : 20;", "_rise : 10;"), tt,
+             "slew_lower_threshold_pct_rise 10 against corner tt_025C_1v80's 20");
+  // the next number above 20 that a double holds, shown in full
+  mismatches(variant("just_above", "_rise : 20;", "_rise : 20.000000000000004;"), tt,
+             "slew_lower_threshold_pct_rise 20.000000000000004 against corner tt_025C_1v80's 20");
+  for (const std::string& name : kThresholds) {
+    CAPTURE(name);
+    std::string line = threshold_line(name);
+    mismatches(variant("edited_" + name, line, "  " + name + " : 30;\n"), tt,
+               name + " 30 against corner tt_025C_1v80's ");
+  }
+}
+
+TEST_CASE("crossings: a file written at a corner passes its check where ten digits round the corner's numbers",
+          "[crossings][kit]") {
+  CellSpec cell = read_cell(kSource / "cells/sky130_fd_sc_hd__dfrtp_1.toml");
+  Corner corner = read_corner(read_corner_spec(kSource / "corners/tt_025C_1v80.toml"));
+  corner.thresholds.input_rise = 100.0 / 3;
+  corner.capacitive_load_value = 1.0 / 3;
+  ArcResult arc;
+  arc.arc = cell.arcs.at(1);  // RESET_B->Q clear, falling only
+  Crossings good = read_crossings(kGood);
+  for (const char* name : {"fall_slew_upper", "fall_output", "fall_slew_lower"})
+    arc.crossings[name] = good.arc("CLK", "Q", "rising_edge").tables.at(name);
+  LibertyCell input{&cell, &corner, 25.0, {&arc}, "crossings test"};
+  fs::path path = fs::temp_directory_path() / ("gipicap-thirds-" + std::to_string(getpid()) + ".crossings");
+  std::ofstream(path) << write_crossings(input);
+
+  Crossings back = read_crossings(path);
+  CHECK(back.thresholds.input_rise == 33.33333333);
+  CHECK(back.capacitive_load_value == 0.3333333333);
+  CHECK_NOTHROW(check_corner(back, corner));
+  corner.thresholds.input_rise = 33.3333334;
+  mismatches(path, corner, "input_threshold_pct_rise 33.33333333 against corner tt_025C_1v80's 33.3333334");
+}
+
+TEST_CASE("crossings: the committed files pass the check against their own corners", "[crossings][kit]") {
+  const std::vector<std::pair<fs::path, fs::path>> sets = {
+      {"liberty/tt_025C_1v80", "corners/tt_025C_1v80.toml"},
+      {"left-out/ss_100C_1v60", "corners/ss_100C_1v60.toml"}};
+  for (const auto& [folder, spec] : sets) {
+    Corner corner = read_corner(read_corner_spec(kSource / spec));
+    int files = 0;
+    for (const fs::directory_entry& entry : fs::directory_iterator(kSource / folder)) {
+      if (entry.path().extension() != ".crossings") continue;
+      CAPTURE(entry.path().string());
+      Crossings file = read_crossings(entry.path());
+      CHECK_NOTHROW(check_corner(file, corner));
+      ++files;
+    }
+    CAPTURE(folder.string());
+    CHECK(files > 0);
+  }
+}
+
+TEST_CASE("crossings: the Ceff stage takes a file only at its corner", "[crossings][ceff][kit]") {
+  Corner tt = read_corner(read_corner_spec(kSource / "corners/tt_025C_1v80.toml"));
+  Crossings good = read_crossings(kGood);
+  CHECK(edge_tables(good.arc("CLK", "Q", "rising_edge"), good, tt, "rise").half ==
+        &good.arc("CLK", "Q", "rising_edge").tables.at("rise_output"));
+
+  fs::path path = variant("ceff_ff", "(1, \"pf\")", "(1, \"ff\")");
+  Crossings femto = read_crossings(path);
+  CHECK_THROWS_MATCHES(edge_tables(femto.arc("CLK", "Q", "rising_edge"), femto, tt, "fall"), InputError,
+                       Catch::Matchers::MessageMatches(ContainsSubstring(path.string() + ": capacitive_load_unit")));
 }
 
 TEST_CASE("crossings: written tables read back in Liberty's time unit", "[crossings][kit]") {
