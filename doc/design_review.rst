@@ -93,3 +93,91 @@ Rule: a fault is caught only where the unpatched program passes the same verify 
 net and corner. signoff's faults check runs each fault's command on a clean copy as well.
 
 Pending row: ``spec:review:fault_control``.
+
+Cases from the review of the third turn's work orders
+======================================================
+
+These cases come from the "Review of the third turn's work orders" in "Design review of the
+first plan", which ran the shortest case for each with Yosys, OpenSTA, Icarus or ngspice. They
+were not run again here, and no committed study makes their figures, so they are given below
+without figures. None of their parts is built yet, so each names the test or run that will
+cover it and the pending row that stands for it until then.
+
+U1. No fault command could both pass on a clean copy and see the patch
+-----------------------------------------------------------------------
+
+signoff runs the clean copy's command without its ``build`` step, so a binary under
+``build/fault/`` is missing there, the copy's ``build/cmake/gipicap`` is the unpatched binary,
+and ``make`` refuses the copied CMake cache.
+
+Rule: each fault's ``build`` compiles the copy's sources in a fresh folder and copies
+``gipicap`` over the copy's ``build/cmake/gipicap``, and the command calls that binary directly.
+
+Will be covered by: signoff's faults check on each ``[[fault]]`` of ``signoff/gipicap.toml``,
+which runs the command on a clean copy and on the patched one.
+
+Not built. Pending rows: ``spec:fault:swapped_pi``, ``spec:fault:far_end_ceff``,
+``spec:fault:lambda_sign`` and ``spec:review:fault_control``.
+
+U2. The lambda-sign fault was never exercised, and a refit with it fails on every pull-up
+------------------------------------------------------------------------------------------
+
+Verify reads r_DS from the committed ``.devices`` file, so a patched fit alone changes nothing
+that verify sees. With lambda flipped, 1 - lambda v goes negative inside the fit window of
+every ``pfet_01v8_hvt``, whose lambda is large, while the dfrtp_1 pull-down refits to a much
+lower r_DS.
+
+Rule: the fault's command refits its cell's pull-down group into the copy's library before
+verify, on a net timed on its falling edge, and the refusal on the pull-ups is written down.
+
+Will be covered by: the ``[[fault]]`` entry of ``tests/faults/lambda_sign.patch`` in signoff's
+faults check, on its own net.
+
+Not built. Pending row: ``spec:fault:lambda_sign``.
+
+U3. OpenSTA reports no path to a flop's D pin
+---------------------------------------------
+
+The written library has no setup or hold, so ``report_checks -to`` a flop's D pin finds no
+path and the whole-path comparison has no figure.
+
+Rule: constraints are built before whole paths, arrivals are read per endpoint and edge, the
+latch path is launched through GATE_N->Q on the falling clock, and the latch's D->Q arc is
+named as not covered by whole paths.
+
+Will be covered by: the constraint arcs in the written library, checked by signoff, and the
+paths report of ``gipicap paths`` with ``report_checks -rise_to`` and ``-fall_to`` per
+endpoint.
+
+Not built. Pending rows: the ``spec:constraint:`` rows and ``spec:design:paths``.
+
+U4. The Icarus check failed three ways
+--------------------------------------
+
+Only dfrtp_1 has a clear, so a ring released before the first GCLK edge keeps X for ever;
+without ``-ginterconnect`` Icarus 13 drops every INTERCONNECT; and a 1 ps time precision
+rounds each annotated delay of a path.
+
+Rule: the reset is held through three GCLK edges with the enable high, Icarus runs with
+``-gspecify -ginterconnect``, and the models use a 1 fs precision.
+
+Will be covered by: the Icarus bench of the small design with our Verilog models and SDF,
+whose endpoint change must equal the SDF sum of its path within 1 ps.
+
+Not built. Pending rows: ``spec:view:verilog_specify``, ``spec:view:sdf`` and
+``spec:design:paths``.
+
+U5. The datasheet's Ceff plot set unlike loads on one axis
+----------------------------------------------------------
+
+The acceptance trees of one cell span a wide range of total capacitance, so beside a curve of
+Ceff against line resistance at one total capacitance their points sit far above and below
+it, though verify puts each within its bound.
+
+Rule: the curve on uniform lines of one total capacitance stands alone, and a second plot sets
+our Ceff on each acceptance tree against the equal-delay load that verify measured, with the
+line of equality and its 5 % band.
+
+Will be covered by: the two plots of each datasheet written by ``gipicap datasheet``.
+
+Not built. Pending row: ``spec:view:datasheet``.

@@ -81,7 +81,7 @@ The grid of each arc starts as the kit's own delay axes. The middle of every int
 
 Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept.
 
-The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated. `gipicap common-source` biases the fitted pull-down of dfrtp_1 Q at tt as the common-source stage of steps C7 and C10, with the gate and the drain at VDD/2, and sets its predicted operating point and gain against ngspice's `.op` and `.ac` on the kit device. The fit predicts a gain of −4.02 where ngspice gives −4.94, because its g_m is 41 % below the device's own at that bias (`make device-report`, which writes the figures beside the fit and gates nothing).
+The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated. `gipicap common-source` biases the fitted pull-down of dfrtp_1 Q at tt as the common-source stage of steps C7 and C10, with the gate and the drain at VDD/2, and sets its predicted operating point and gain against ngspice's `.op` and `.ac` on the kit device. The fit predicts a gain of −4.02 where ngspice gives −4.94, because the fit's g_m at that bias, 124.17 µS, is 29.0 % below the kit device's own 174.84 µS (`make device-report`, which writes the figures beside the fit and gates nothing).
 
 The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`make nets`) from the seeds in `tests/cases/nets/seeds.toml`: ten acceptance trees for each cell at each written corner, with one to six sinks and loads spread from just above the pins to the driver's `max_capacitance`, the clock gate driving eight flop clock pins over 4 fF of wire, and a stress set of long li1 runs and far loads, which gates nothing. Each tree is routed in li1 and met1 to met4, with the per-micron resistance and capacitance and the via resistances of `$FLOW_HOME/platforms/sky130hd/setRC.tcl`, in sections of at most 10 µm. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes the worst difference of the driving-point delays to `reports/nets.md`.
 
