@@ -11,30 +11,51 @@
 using namespace gipicap::verify;
 
 TEST_CASE("bounds: delay just inside and just past 5 % and 2 ps", "[verify]") {
-  Worst inside, past;
   // 100 ps: 5 % is 5 ps, above 2 ps
-  judge(inside, 104.999e-12, 100e-12, kDelayBound, "a");
-  judge(past, 105.001e-12, 100e-12, kDelayBound, "a");
-  CHECK(inside.passes());
-  CHECK_FALSE(past.passes());
+  Worst above_inside, above_past, below_inside, below_past;
+  judge(above_inside, 104.999e-12, 100e-12, kDelayBound, "a");
+  judge(above_past, 105.001e-12, 100e-12, kDelayBound, "a");
+  judge(below_inside, 95.001e-12, 100e-12, kDelayBound, "a");
+  judge(below_past, 94.999e-12, 100e-12, kDelayBound, "a");
+  CHECK(above_inside.passes());
+  CHECK_FALSE(above_past.passes());
+  CHECK(below_inside.passes());
+  CHECK_FALSE(below_past.passes());
+
   // 20 ps: 5 % is 1 ps, so 2 ps applies
-  Worst small_inside, small_past;
-  judge(small_inside, 21.999e-12, 20e-12, kDelayBound, "b");
-  judge(small_past, 22.001e-12, 20e-12, kDelayBound, "b");
-  CHECK(small_inside.passes());
-  CHECK_FALSE(small_past.passes());
+  Worst small_above_inside, small_above_past, small_below_inside, small_below_past;
+  judge(small_above_inside, 21.999e-12, 20e-12, kDelayBound, "b");
+  judge(small_above_past, 22.001e-12, 20e-12, kDelayBound, "b");
+  judge(small_below_inside, 18.001e-12, 20e-12, kDelayBound, "b");
+  judge(small_below_past, 17.999e-12, 20e-12, kDelayBound, "b");
+  CHECK(small_above_inside.passes());
+  CHECK_FALSE(small_above_past.passes());
+  CHECK(small_below_inside.passes());
+  CHECK_FALSE(small_below_past.passes());
 }
 
 TEST_CASE("bounds: Ceff just inside and just past 5 % and 0.5 fF", "[verify]") {
-  Worst inside, past, small_inside, small_past;
-  judge(inside, 104.99e-15, 100e-15, kCeffBound, "c");
-  judge(past, 105.01e-15, 100e-15, kCeffBound, "c");
-  judge(small_inside, 3.499e-15, 3e-15, kCeffBound, "d");
-  judge(small_past, 3.501e-15, 3e-15, kCeffBound, "d");
-  CHECK(inside.passes());
-  CHECK_FALSE(past.passes());
-  CHECK(small_inside.passes());
-  CHECK_FALSE(small_past.passes());
+  // 100 fF: 5 % is 5 fF, above 0.5 fF
+  Worst above_inside, above_past, below_inside, below_past;
+  judge(above_inside, 104.99e-15, 100e-15, kCeffBound, "c");
+  judge(above_past, 105.01e-15, 100e-15, kCeffBound, "c");
+  judge(below_inside, 95.01e-15, 100e-15, kCeffBound, "c");
+  judge(below_past, 94.99e-15, 100e-15, kCeffBound, "c");
+  CHECK(above_inside.passes());
+  CHECK_FALSE(above_past.passes());
+  CHECK(below_inside.passes());
+  CHECK_FALSE(below_past.passes());
+
+  // 3 fF: 5 % is 0.15 fF, so 0.5 fF applies
+  Worst small_above_inside, small_above_past, small_below_inside, small_below_past;
+  judge(small_above_inside, 3.499e-15, 3e-15, kCeffBound, "d");
+  judge(small_above_past, 3.501e-15, 3e-15, kCeffBound, "d");
+  judge(small_below_inside, 2.501e-15, 3e-15, kCeffBound, "d");
+  judge(small_below_past, 2.499e-15, 3e-15, kCeffBound, "d");
+  CHECK(small_above_inside.passes());
+  CHECK_FALSE(small_above_past.passes());
+  CHECK(small_below_inside.passes());
+  CHECK_FALSE(small_below_past.passes());
 }
 
 TEST_CASE("bounds: the worst tree is kept over unequal errors in either order", "[verify]") {
