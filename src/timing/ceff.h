@@ -16,21 +16,20 @@ class CeffError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// A saturated ramp from t0 over dt behind r, in seconds and ohms, normalised to a swing of 1.
+// saturated ramp behind r; seconds and ohms, swing of 1
 struct Thevenin {
   double r = 0, t0 = 0, dt = 0;
 };
 
-// A ramp from 0 over dt into r c, normalised: the voltage at t, and the first time it reaches fraction.
+// unit ramp from 0 over dt into time constant tau
 double rc_ramp_voltage(double tau, double dt, double t);
 double rc_ramp_crossing(double tau, double dt, double fraction);
 
-// The ramp behind r that, into the lumped load c, crosses first at t_first and then at t_half
-// (fractions of the swing). Throws CeffError when no ramp fits: a ramp behind r c never gets from
-// first to half faster than a step does.
+// Ramp behind r that into c crosses the fractions first and half at t_first and t_half. Throws
+// CeffError when the two crossings are closer than a step behind r c puts them.
 Thevenin fit_thevenin(double r, double c, double first, double t_first, double half, double t_half);
 
-// The edge of one arc as the crossing tables describe it, in seconds and farads.
+// crossing tables of one edge
 struct EdgeTables {
   const Table* first = nullptr;  // rise_slew_lower or fall_slew_upper
   const Table* half = nullptr;   // rise_output or fall_output (the delay)
@@ -41,7 +40,7 @@ struct EdgeTables {
   double slew_derate = 1;
 };
 
-// the tables of one edge ("rise" or "fall") of a written crossings arc, with the corner's thresholds
+// edge is "rise" or "fall"
 EdgeTables edge_tables(const CrossingArc& arc, const Crossings& file, const Corner& corner, const std::string& edge);
 
 struct CeffResult {
@@ -50,15 +49,16 @@ struct CeffResult {
   int iterations = 0;
   Thevenin driver;
   double delay = 0;           // seconds from the related pin's threshold to the driving point's half crossing
-  // Seconds over the derate. A ramp behind a fixed R_d does not keep the real edge's shape, so
-  // the driver-pin slew is read from the tables one part at a time: first to half crossing at
-  // early_ceff and half to last crossing at late_ceff, each the charge that the pi model takes
-  // over that part under the fitted ramp, over the part's share of the swing. Each sink's slew is
-  // the driver-pin slew scaled by the sink's to the driving point's slew in the tree's response.
+
+  // Seconds over the derate, from the tables: first to half crossing at early_ceff, half to last
+  // at late_ceff, because a ramp behind a fixed R_d does not keep the real edge's shape.
   double slew = 0;
-  double early_ceff = 0, late_ceff = 0;  // farads
+  // farads: the charge the pi model takes over each part, over the part's share of the swing
+  double early_ceff = 0, late_ceff = 0;
   double ramp_slew = 0;       // the driving point's first to last crossing under the fitted ramp
-  std::map<std::string, double> sink_delay, sink_slew;  // seconds, by sink node
+
+  // seconds, by sink node; a sink's slew is the driver-pin slew scaled as in the tree's response
+  std::map<std::string, double> sink_delay, sink_slew;
 };
 
 struct CeffOptions {
@@ -67,15 +67,12 @@ struct CeffOptions {
   double damping = 0.5;     // share of the step taken
 };
 
-// The Ceff iteration on one edge: start at C1 + C2, fit the ramp to the tables at the input
-// slew and Ceff, drive the pi model, and take the charge delivered up to the driving point's
-// half crossing as the next Ceff. The sinks are then driven through the whole tree.
+// input_slew in the tables' time unit, r_driver in ohms
 CeffResult effective_capacitance(const net::RcNet& net, const std::map<std::string, double>& pin_capacitance,
                                  const EdgeTables& tables, double input_slew, double r_driver,
                                  const CeffOptions& options = {});
 
-// the load at which the half table gives delay at the input slew, by inverting its own
-// interpolation along the load axis; throws CeffError outside the grid
+// load of equal table delay, by inverting the half table's own interpolation; throws CeffError off the grid
 double load_of_delay(const EdgeTables& tables, double input_slew, double delay);
 
 }  // namespace gipicap
