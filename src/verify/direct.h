@@ -36,9 +36,8 @@ struct Receiver {
   std::map<std::string, int> levels;  // every input but the one on the net, 0 or 1
 };
 
-// One routed net with its receivers' pins, by sink node. With receivers, one per sink in the
-// order of net.sinks, the direct runs load each sink with the receiver's transistors instead
-// of its pin capacitance; the pins still serve the Ceff stage and the window.
+// A routed net with its receivers' pins by sink node. Receivers, one per sink, replace the pin
+// capacitors in the direct runs only.
 struct Tree {
   net::RcNet net;
   std::map<std::string, PinLoad> pins;
@@ -48,24 +47,21 @@ struct Tree {
 // rise and fall capacitance of every sink, from liberty_folder/<cell>.lib
 std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const std::filesystem::path& liberty_folder);
 
-// Held levels of each receiver cell, by cell and pin, from a TOML file of one table per cell.
-// Throws on a level that is not 0 or 1 and on a value that is not a table of levels.
+// held levels by cell and pin, one TOML table a cell, each level 0 or 1
 std::map<std::string, std::map<std::string, int>> read_receiver_levels(const std::filesystem::path& toml);
 
-// The receivers of a net's sinks, from their cells' descriptions and held levels; throws
-// naming the sink when a cell is missing or its levels do not cover exactly its other inputs.
+// receivers of the net's sinks; each must hold exactly its other inputs
 std::vector<Receiver> net_receivers(const net::RcNet& net, const std::map<std::string, CellSpec>& cells,
                                     const std::map<std::string, std::map<std::string, int>>& levels);
 
-// One arc of the cell, driven as its characterisation deck drives it: the related pin ramps
-// over `slew`, the other pins move over `fast_slew` and the side pins hold their levels.
+// one arc as its characterisation deck drives it
 struct Stimulus {
   const CellSpec* cell = nullptr;
   const ArcSpec* arc = nullptr;
   std::size_t side_state = 0;  // into arc->side_states
   const Corner* corner = nullptr;
-  double slew = 0;       // library time unit
-  double fast_slew = 0;  // library time unit
+  double slew = 0;       // related pin, library time unit
+  double fast_slew = 0;  // other moving pins, library time unit
   // Seconds per stimulus window. The delay moves by some 20 fs per nanosecond of window, so
   // decks whose delays are compared must share it.
   double window = 0;
@@ -74,16 +70,14 @@ struct Stimulus {
   std::filesystem::path decks = "decks";
 };
 
-// The cell's window (base + per_pf * load + twice the slower ramp) for the largest load among
-// the trees, wire and pins, and `largest_lumped`, plus five times the slowest sink's Elmore delay.
+// the cell's window at the largest load, plus five times the slowest sink's Elmore delay
 double stimulus_window(const CellSpec& cell, const Corner& corner, double slew, const std::vector<Tree>& trees,
                        double largest_lumped);
 
 // the largest lumped load, farads, that a window carries by the cell's rule
 double window_load(const CellSpec& cell, const Corner& corner, double slew, double window);
 
-// One copy of the cell in a deck. It drives a whole tree with the receivers' pins of its edge,
-// or, with no tree, a lumped capacitor; it is timed on its one output edge.
+// one copy of the cell on a tree, or with no tree on a lumped capacitor
 struct Copy {
   Edge edge = Edge::rise;
   const Tree* tree = nullptr;
@@ -106,9 +100,7 @@ std::vector<std::string> copy_measures(const Copy& copy);
 // one transient of all the copies, numbered from 1
 std::string copies_deck(const Stimulus& stimulus, const std::vector<Copy>& copies);
 
-// Reads "gipicap copy=N name=value". Throws DirectError, naming the copy and the name, on a
-// value that is missing, printed twice, unknown, empty, garbled or not finite, on a copy that
-// is not in the deck, on a line that does not parse, on an error line or a non-zero exit status.
+// "gipicap copy=N name=value"; anything missing, doubled, garbled or an error line throws
 std::vector<CopyRun> parse_copies(const std::string& output, int exit_status, const std::vector<Copy>& copies,
                                   double slew_derate);
 
@@ -118,7 +110,7 @@ struct DirectStats {
   double seconds = 0;  // ngspice wall time, summed over the decks
 };
 
-// Runs the copies in decks of at most copies_per_deck, in parallel over the pool's workers.
+// decks of at most copies_per_deck, in parallel over the pool's workers
 std::vector<CopyRun> run_copies(const Stimulus& stimulus, const std::vector<Copy>& copies,
                                 const spice::PoolOptions& pool, int copies_per_deck = 8, DirectStats* stats = nullptr);
 
@@ -132,8 +124,7 @@ struct TreeRun {
 std::vector<TreeRun> run_trees(const Stimulus& stimulus, const std::vector<Tree>& trees, const std::vector<Edge>& edges,
                                const spice::PoolOptions& pool, int copies_per_deck = 8, DirectStats* stats = nullptr);
 
-// The side state whose driver-pin delay is largest, the first on a tie, as a table keeps
-// the slowest state. One run per state of the arc, in the order of its side states.
+// index of the state of largest driver-pin delay, the first on a tie, as a table keeps the slowest
 std::size_t slowest_state(const std::vector<const CopyRun*>& states);
 
 // one tree and edge whose driver-pin delay a lumped load must meet
@@ -143,9 +134,8 @@ struct EqualTarget {
   double delay = 0;  // seconds
 };
 
-// The lumped load of equal driver-pin delay for each target, with the same stimulus. The
-// searches start from C1 of the tree's pi model and its total capacitance; the range is the
-// table's loads, cut to what the stimulus window carries.
+// Lumped load of equal driver-pin delay for each target, searched from C1 of the tree's pi
+// model and its total capacitance, within what the stimulus window carries.
 std::vector<SearchResult> equal_delay_loads(const Stimulus& stimulus, const std::vector<EqualTarget>& targets,
                                             LoadRange range, const spice::PoolOptions& pool, int copies_per_deck = 8,
                                             DirectStats* stats = nullptr, const SearchLimits& limits = {});

@@ -358,6 +358,9 @@ TEST_CASE("ceff: the charge at the driving point's half crossing, in closed form
 // 20 % at 0.8. The rise thresholds differ, so that a mix-up of the edges shows.
 TEST_CASE("ceff: a falling edge with unequal thresholds takes its fractions from the fall thresholds", "[ceff]") {
   Corner corner;
+  corner.time_unit = "1ns";
+  corner.capacitive_load_value = 1;
+  corner.capacitive_load_unit = "pf";
   corner.capacitance_unit_farads = 1e-12;
   corner.thresholds.input_rise = corner.thresholds.input_fall = 50;
   corner.thresholds.output_rise = 50;
@@ -372,7 +375,12 @@ TEST_CASE("ceff: a falling edge with unequal thresholds takes its fractions from
                   {{"fall_slew_upper", s.first}, {"fall_output", s.half}, {"fall_slew_lower", s.last}}};
   Crossings file;
   file.cell = "cell";
+  file.time_unit = "1ns";
   file.time_unit_seconds = 1e-9;
+  file.capacitive_load_value = 1;
+  file.capacitive_load_unit = "pf";
+  file.capacitance_unit_farads = 1e-12;
+  file.thresholds = corner.thresholds;
 
   EdgeTables edge = edge_tables(arc, file, corner, "fall");
   CHECK(edge.first == &arc.tables.at("fall_slew_upper"));
