@@ -1,6 +1,7 @@
 #include "verify/run.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -116,6 +117,7 @@ bool opensta_times(const CellSpec& cell, const ArcSpec& arc) {
 }
 
 int run_verify(const VerifyOptions& args) {
+  auto start = std::chrono::steady_clock::now();
   setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
   Corner corner = read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml")));
   fs::path liberty = fs::path(args.liberty) / args.corner;
@@ -183,6 +185,7 @@ int run_verify(const VerifyOptions& args) {
 
   std::ostringstream summary, table, sta_table, arcs_table, score_misses;
   std::vector<Judged> judged;
+  DirectStats tree_stats, search_stats;
   for (const Group& group : groups) {
     const std::string& name = group.cell;
     CellSpec cell = read_cell(fs::path(args.cell_dir) / (name + ".toml"));
@@ -226,7 +229,7 @@ int run_verify(const VerifyOptions& args) {
         for (std::size_t s = 0; s < arc.side_states.size(); ++s) {
           Stimulus state = stimulus;
           state.side_state = s;
-          state_runs.push_back(run_trees(state, these, written.edges, pool));
+          state_runs.push_back(run_trees(state, these, written.edges, pool, 8, &tree_stats));
         }
 
         // The table keeps the slowest state, so each tree and edge is judged in the state whose
@@ -250,7 +253,7 @@ int run_verify(const VerifyOptions& args) {
           std::vector<EqualTarget> targets;
           for (const auto& [k, edge] : members_of_state)
             targets.push_back({&these[k], edge, state_runs[state][k].edges.at(edge).driver.delay});
-          std::vector<SearchResult> found = equal_delay_loads(search, targets, range, pool);
+          std::vector<SearchResult> found = equal_delay_loads(search, targets, range, pool, 8, &search_stats);
           for (std::size_t t = 0; t < targets.size(); ++t) lumped[members_of_state[t]] = found[t].load;
         }
 
@@ -403,6 +406,12 @@ int run_verify(const VerifyOptions& args) {
             << show_short(figures.sta_slew) << " | " << show_short(figures.ceff) << " | "
             << show_short(figures.sta_ceff) << " | " << verdict << " |\n";
   }
+
+  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  std::printf("ngspice: trees %d decks of %d copies, %.1f s; equal-delay searches %d decks of %d copies, %.1f s; "
+              "%.1f s wall on %d workers\n",
+              tree_stats.decks, tree_stats.copies, tree_stats.seconds, search_stats.decks, search_stats.copies,
+              search_stats.seconds, wall, args.jobs);
 
   std::vector<std::string> failures = claim_failures(judged, listed, scope, args.check_listed);
   for (const std::string& failure : failures) std::cout << "error: " << failure << "\n";
