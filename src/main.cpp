@@ -116,6 +116,12 @@ int characterise_command(const Characterise& args) {
   fs::path cache = args.cache.empty() ? fs::path(args.build) / "cache" : fs::path(args.cache);
   spice::Engine engine(pool, spice::Cache(cache, !args.no_cache));
 
+  // progress on standard error, so that standard output stays the same for any worker count
+  engine.set_progress([start](const spice::DeckProgress& progress) {
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::cerr << spice::progress_line("characterise", progress, seconds) + "\n";
+  });
+
   std::vector<CellCornerResult> results = characterise(cells, corners, options, engine);
 
   // INPUT PIN CAPACITANCE, ONE DECK PER CELL AND CORNER
@@ -141,7 +147,7 @@ int characterise_command(const Characterise& args) {
     deck.settle = cell.window.base_ns * 1e-9;
     pin_decks.push_back(deck);
   }
-  std::vector<std::map<int, spice::PointResult>> pin_points = engine.run(pin_capacitance_requests(pin_decks));
+  std::vector<std::map<int, spice::PointResult>> pin_points = engine.run(pin_capacitance_requests(pin_decks), "pin capacitance");
 
   std::vector<std::string> problems;
   if (!args.pending.empty()) problems = pending_problems(results, pending);

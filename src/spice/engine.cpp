@@ -1,6 +1,8 @@
 #include "spice/engine.h"
 
 #include <fstream>
+#include <iomanip>
+#include <sstream>
 
 #include "spice/digest.h"
 
@@ -21,12 +23,36 @@ void keep_failed(const std::filesystem::path& runs, const std::string& key, cons
 
 }  // namespace
 
-void Engine::execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests,
+std::string progress_line(const std::string& command, const DeckProgress& progress, double seconds) {
+  std::ostringstream line;
+  line << command << ": deck " << progress.done << " of " << progress.total;
+  if (!progress.batch.empty()) line << " (" << progress.batch << ")";
+  line << ", " << progress.label << ", " << std::fixed << std::setprecision(1) << seconds << " s";
+  return line.str();
+}
+
+void Engine::execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests, const std::string& batch,
                      std::vector<std::map<int, PointResult>>& results,
                      std::vector<std::pair<std::size_t, int>>* failed) {
   std::vector<std::string> texts;
   for (const Job& job : jobs) texts.push_back(job.text);
-  std::vector<RunOutput> outputs = run_decks(texts, pool_);
+
+  // progress, counted in the order the runs end; the second try runs each point alone
+  bool alone = failed == nullptr;
+  DeckFinished finished;
+  std::size_t done = 0;
+  if (progress_)
+    finished = [&](std::size_t index) {
+      const Job& job = jobs[index];
+      DeckProgress progress;
+      progress.batch = batch;
+      progress.done = ++done;
+      progress.total = jobs.size();
+      progress.label = requests[job.request].label;
+      if (alone) progress.label += " point " + std::to_string(job.points.front());
+      progress_(progress);
+    };
+  std::vector<RunOutput> outputs = run_decks(texts, pool_, finished);
   for (std::size_t i = 0; i < jobs.size(); ++i) {
     const Job& job = jobs[i];
     const DeckRequest& request = requests[job.request];
@@ -68,7 +94,7 @@ void Engine::execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& req
   }
 }
 
-std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckRequest>& requests) {
+std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckRequest>& requests, const std::string& batch) {
   std::vector<std::map<int, PointResult>> results(requests.size());
   std::vector<Job> first;
 
@@ -103,7 +129,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
 
   // FIRST RUN
   std::vector<std::pair<std::size_t, int>> failed;
-  execute(first, requests, results, &failed);
+  execute(first, requests, batch, results, &failed);
 
   // ALONE, TWICE THE STOP TIME
   std::vector<Job> again;
@@ -112,7 +138,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
     again.push_back({r, {point}, text, sha256_hex(text)});
     ++stats_.reruns;
   }
-  execute(again, requests, results, nullptr);
+  execute(again, requests, batch.empty() ? "points alone" : batch + ", points alone", results, nullptr);
   return results;
 }
 

@@ -20,6 +20,17 @@ struct DeckRequest {
   std::function<std::string(const std::vector<int>&, double)> render;
 };
 
+// a deck of one batch whose run has ended
+struct DeckProgress {
+  std::string batch;     // "round 2", "pin capacitance"; a batch's points run again alone add ", points alone"
+  std::size_t done = 0;  // decks of the batch ended so far, this one counted
+  std::size_t total = 0;
+  std::string label;     // the request's label, with " point N" when the point runs alone
+};
+
+// "characterise: deck 12 of 40 (round 2), LABEL, 83.2 s"
+std::string progress_line(const std::string& command, const DeckProgress& progress, double seconds);
+
 struct EngineStats {
   long decks_run = 0;
   long points_run = 0;     // points in the decks that ran
@@ -33,9 +44,12 @@ class Engine {
  public:
   Engine(PoolOptions pool, Cache cache);
 
-  // results for each request and point, in request order
-  std::vector<std::map<int, PointResult>> run(const std::vector<DeckRequest>& requests);
+  // results for each request and point, in request order; batch names the requests in progress reports
+  std::vector<std::map<int, PointResult>> run(const std::vector<DeckRequest>& requests, const std::string& batch = "");
   const EngineStats& stats() const { return stats_; }
+
+  // called once for each deck that ngspice runs, one call at a time, from the pool's threads
+  void set_progress(std::function<void(const DeckProgress&)> report) { progress_ = std::move(report); }
 
  private:
   struct Job {
@@ -44,12 +58,13 @@ class Engine {
     std::string text;
     std::string key;
   };
-  void execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests,
+  void execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests, const std::string& batch,
                std::vector<std::map<int, PointResult>>& results, std::vector<std::pair<std::size_t, int>>* failed);
 
   PoolOptions pool_;
   Cache cache_;
   EngineStats stats_;
+  std::function<void(const DeckProgress&)> progress_;
 };
 
 }  // namespace gipicap::spice

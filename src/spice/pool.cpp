@@ -9,6 +9,7 @@
 #include <chrono>
 #include <cstring>
 #include <fstream>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
@@ -82,7 +83,8 @@ int run_program(const std::vector<std::string>& args, const std::vector<std::str
   return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
 }
 
-std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options) {
+std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options,
+                                 const DeckFinished& finished) {
   std::vector<RunOutput> results(decks.size());
   if (decks.empty()) return results;
   int workers = std::max(1, std::min<int>(options.workers, static_cast<int>(decks.size())));
@@ -111,6 +113,7 @@ std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const Po
   environment.push_back("GIPICAP_ROOT=" + fs::absolute(options.project_root).lexically_normal().string());
 
   std::atomic<std::size_t> next{0};
+  std::mutex report;
   std::vector<std::string> errors(workers);
   std::vector<std::thread> threads;
   for (int k = 0; k < workers; ++k) {
@@ -123,6 +126,10 @@ std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const Po
           std::size_t index = next++;
           if (index >= decks.size()) break;
           results[index] = run_one(folder, decks[index], options, environment);
+          if (finished) {
+            std::lock_guard<std::mutex> hold(report);
+            finished(index);
+          }
         }
       } catch (const std::exception& error) {
         errors[k] = error.what();

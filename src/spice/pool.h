@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -26,8 +27,12 @@ struct RunOutput {
 int run_program(const std::vector<std::string>& args, const std::vector<std::string>& environment,
                 const std::filesystem::path& folder, const std::filesystem::path& log);
 
+// called with a deck's index as its run ends, one call at a time, in the order the runs end
+using DeckFinished = std::function<void(std::size_t deck)>;
+
 // Runs each deck once with `ngspice -b`, one single-threaded ngspice per worker,
 // and returns the outputs in the order of the decks.
-std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options);
+std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options,
+                                 const DeckFinished& finished = {});
 
 }  // namespace gipicap::spice

@@ -125,6 +125,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     }
   }
 
+  int round = 0;
   while (true) {
     // REQUESTS FOR THIS ROUND
     std::vector<spice::DeckRequest> requests;
@@ -166,6 +167,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
           spice::DeckRequest request;
           request.label = work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name + " [" +
                           context.state->label() + "]";
+          if (decks > 1) request.label += " block " + std::to_string(d + 1) + " of " + std::to_string(decks);
           for (std::size_t k = 0; k < chunk.size(); ++k) request.points.push_back(static_cast<int>(k + 1));
           request.names = work.arc->measures();
           request.render = [context, chunk](const std::vector<int>& ids, double scale) {
@@ -181,7 +183,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     if (requests.empty()) break;
 
     // SIMULATE
-    std::vector<std::map<int, spice::PointResult>> results = engine.run(requests);
+    ++round;
+    std::vector<std::map<int, spice::PointResult>> results = engine.run(requests, "round " + std::to_string(round));
 
     // EVERY SIDE STATE OF EACH POINT, IN STATE ORDER
     std::map<std::size_t, std::map<refine::Point, std::vector<std::map<std::string, double>>>> gathered;

@@ -6,6 +6,8 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <set>
 #include <sstream>
 
 #include "cell/cell.h"
@@ -61,6 +63,7 @@ struct Setup {
   bool refine = false;
   int max_rounds = 4;
   std::size_t max_axis_points = 25;
+  std::vector<spice::DeckProgress>* progress = nullptr;  // every report, in order, when set
 };
 
 // one characterisation on a small grid; the results point into cells
@@ -85,6 +88,8 @@ Run characterise_small(const std::vector<CellSpec>& cells, const fs::path& work,
   pool.spiceinit = options.spiceinit;
   pool.ngspice = setup.ngspice;
   spice::Engine engine(pool, spice::Cache(work / "cache", setup.cache));
+  if (setup.progress)
+    engine.set_progress([&setup](const spice::DeckProgress& progress) { setup.progress->push_back(progress); });
   Run run;
   static const std::vector<Corner> corners = {tt()};
   run.results = characterise(cells, corners, options, engine);
@@ -338,6 +343,95 @@ TEST_CASE("refinement at its count leaves a curved arc out with its worst miss",
     setup.max_axis_points = widest - 1;
     CHECK_FALSE(characterise_small(cell, work, kSource, setup).results.at(0).arcs.at(0).ok);
   }
+}
+
+// PROGRESS
+
+TEST_CASE("progress: one report for each deck run, counted within its batch", "[engine][progress]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  fs::path work = fresh_folder("progress");
+  std::vector<spice::DeckProgress> reports;
+  Setup setup;
+  setup.slews = {0.01, 0.1};
+  setup.loads = {0.0005, 0.1};
+  setup.points_per_deck = 2;
+  setup.jobs = 2;
+  setup.ngspice = kFake.string();
+  setup.version = "fake";
+  setup.refine = true;
+  setup.progress = &reports;
+  Run run = characterise_small(cell, work, kSource, setup);
+  REQUIRE(run.results.at(0).arcs.at(0).ok);
+  REQUIRE(run.results.at(0).arcs.at(0).rounds >= 1);
+  CHECK(static_cast<long>(reports.size()) == run.stats.decks_run);
+
+  // the grid and its middles, 9 points in 5 blocks of at most 2, then each later round
+  REQUIRE(reports.size() > 5);
+  std::map<std::string, std::vector<std::size_t>> done;
+  std::vector<std::string> order;
+  for (const spice::DeckProgress& report : reports) {
+    if (order.empty() || order.back() != report.batch) order.push_back(report.batch);
+    done[report.batch].push_back(report.done);
+    CHECK(report.label.rfind("sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-]", 0) == 0);
+  }
+  REQUIRE(order.size() == done.size());
+  for (std::size_t k = 0; k < order.size(); ++k) {
+    CHECK(order[k] == "round " + std::to_string(k + 1));
+    const std::vector<std::size_t>& counts = done[order[k]];
+    for (std::size_t n = 0; n < counts.size(); ++n) CHECK(counts[n] == n + 1);
+  }
+  for (const spice::DeckProgress& report : reports) CHECK(report.total == done[report.batch].size());
+  CHECK(done["round 1"].size() == 5);
+  std::set<std::string> first;
+  for (const spice::DeckProgress& report : reports)
+    if (report.batch == "round 1") first.insert(report.label);
+  CHECK(first.count("sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-] block 1 of 5") == 1);
+  CHECK(first.count("sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-] block 5 of 5") == 1);
+  CHECK(first.size() == 5);
+
+  // a run wholly from the cache runs no deck and reports none
+  reports.clear();
+  Run cached = characterise_small(cell, work, kSource, setup);
+  CHECK(cached.stats.decks_run == 0);
+  CHECK(reports.empty());
+}
+
+TEST_CASE("progress: a point run again alone is its own batch and names the point", "[engine][progress]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  std::vector<spice::DeckProgress> reports;
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005, 0.00132718};
+  setup.points_per_deck = 2;
+  setup.ngspice = kFake.string();
+  setup.version = "fake";
+  setup.progress = &reports;
+  setenv("FAKE_NGSPICE_FAIL", "2", 1);
+  Run run = characterise_small(cell, fresh_folder("progress_alone"), kSource, setup);
+  unsetenv("FAKE_NGSPICE_FAIL");
+  REQUIRE(reports.size() == 2);
+  CHECK(reports[0].batch == "round 1");
+  CHECK(reports[0].done == 1);
+  CHECK(reports[0].total == 1);
+  CHECK(reports[0].label == "sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-]");
+  CHECK(reports[1].batch == "round 1, points alone");
+  CHECK(reports[1].done == 1);
+  CHECK(reports[1].total == 1);
+  CHECK(reports[1].label == "sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-] point 2");
+}
+
+TEST_CASE("progress: the printed line", "[engine][progress]") {
+  spice::DeckProgress progress;
+  progress.batch = "round 2";
+  progress.done = 12;
+  progress.total = 40;
+  progress.label = "sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-]";
+  CHECK(spice::progress_line("characterise", progress, 83.24) ==
+        "characterise: deck 12 of 40 (round 2), sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-], 83.2 s");
+  CHECK(spice::progress_line("characterise", progress, 7.96).find(", 8.0 s") != std::string::npos);
+  progress.batch.clear();
+  CHECK(spice::progress_line("characterise", progress, 0) ==
+        "characterise: deck 12 of 40, sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge tt_025C_1v80 [-], 0.0 s");
 }
 
 // COMMAND LINE

@@ -6,7 +6,10 @@
 #include <sys/file.h>
 #include <unistd.h>
 
+#include <algorithm>
+#include <atomic>
 #include <filesystem>
+#include <vector>
 
 #include "spice/pool.h"
 
@@ -43,5 +46,26 @@ TEST_CASE("pool: a second run in the same run folder stops before it starts", "[
   close(held);
   std::vector<gipicap::spice::RunOutput> outputs = gipicap::spice::run_decks({"* deck\n"}, options(runs));
   CHECK(outputs.size() == 1);
+  fs::remove_all(runs);
+}
+
+TEST_CASE("pool: each deck reports its end once, one report at a time", "[pool]") {
+  fs::path runs = fs::temp_directory_path() / ("gipicap_test_pool_finished_" + std::to_string(getpid()));
+  fs::remove_all(runs);
+  gipicap::spice::PoolOptions pool = options(runs);
+  pool.workers = 3;
+  std::vector<int> reported(7, 0);
+  std::atomic<int> inside{0};
+  int most_inside = 0;
+  std::vector<std::string> decks(reported.size(), "* deck\n");
+  std::vector<gipicap::spice::RunOutput> outputs = gipicap::spice::run_decks(decks, pool, [&](std::size_t deck) {
+    most_inside = std::max(most_inside, ++inside);
+    ++reported.at(deck);
+    usleep(20000);
+    --inside;
+  });
+  CHECK(outputs.size() == decks.size());
+  CHECK(most_inside == 1);
+  for (int count : reported) CHECK(count == 1);
   fs::remove_all(runs);
 }

@@ -2,7 +2,7 @@
 
 Gipicap characterises sky130_fd_sc_hd sequential cells with ngspice and writes the standard timing views. Every number in a written table comes from the project's own ngspice runs of the kit's transistor netlists, with the kit's device models. The kit's Liberty files are read only for their header (units, thresholds, voltage, temperature), for each cell's index grid, and by `signoff` as the reference that our tables are compared with.
 
-Gipicap is one C++17 program with subcommands. `gipicap characterise` renders SPICE decks from the templates in `decks/`, runs them through a job pool with a cache, refines each table's grid until linear interpolation holds, and writes one Liberty library per cell and corner under `liberty/CORNER/CELL.lib`, with the output's threshold crossings for the Ceff stage beside it in `liberty/CORNER/CELL.crossings`. `gipicap compare` tells whether two such files agree byte for byte below their first comment.
+Gipicap is one C++17 program with subcommands. `gipicap characterise` renders SPICE decks from the templates in `decks/`, runs them through a job pool with a cache, refines each table's grid until linear interpolation holds, and writes one Liberty library per cell and corner under `liberty/CORNER/CELL.lib`, with the output's threshold crossings for the Ceff stage beside it in `liberty/CORNER/CELL.crossings`. While it runs, it prints one line on standard error for each deck that ngspice finishes, with the count within the current round, the deck's cell, arc, corner, side state and point block, and the wall time since the start. `gipicap compare` tells whether two such files agree byte for byte below their first comment.
 
 ## Set-up
 
