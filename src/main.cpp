@@ -1,496 +1,37 @@
 #include <CLI/CLI.hpp>
-#include <toml++/toml.hpp>
 
-#include <chrono>
+#include <algorithm>
 #include <cstdio>
-#include <fstream>
 #include <iostream>
+#include <map>
 #include <optional>
 #include <set>
 #include <sstream>
 #include <thread>
 
 #include "cell/cell.h"
-#include "device/common_source.h"
+#include "device/common_source_command.h"
+#include "device/devices_command.h"
 #include "device/seed.h"
-#include "net/pi.h"
-#include "net/pi_check.h"
-#include "net/sets.h"
+#include "net/nets_command.h"
 #include "net/spef.h"
-#include "net/tree.h"
 #include "timing/ceff.h"
 #include "verify/bounds.h"
 #include "verify/direct.h"
 #include "verify/opensta.h"
 #include "liberty/corner.h"
-#include "spice/deck.h"
 #include "spice/digest.h"
-#include "spice/engine.h"
-#include "timing/characterise.h"
-#include "timing/max_capacitance.h"
-#include "timing/pin_capacitance.h"
-#include "timing/pending.h"
-#include "views/lef.h"
-#include "views/liberty_writer.h"
+#include "spice/pool.h"
+#include "timing/characterise_command.h"
+#include "timing/crossings.h"
+#include "timing/table.h"
+#include "util/text.h"
 #include "views/provenance.h"
 
 namespace fs = std::filesystem;
 using namespace gipicap;
 
 namespace {
-
-// arc_error_pct and arc_error_ps of the specification's limits file
-std::pair<double, double> arc_bound(const fs::path& limits) {
-  toml::table table;
-  try {
-    table = toml::parse_file(limits.string());
-  } catch (const toml::parse_error& error) {
-    throw InputError(limits.string() + ": " + std::string(error.description()));
-  }
-  auto pct = table["limits"]["arc_error_pct"].value<double>();
-  auto ps = table["limits"]["arc_error_ps"].value<double>();
-  if (!pct || !ps) throw InputError(limits.string() + " has no [limits] arc_error_pct and arc_error_ps");
-  return {*pct, *ps};
-}
-
-struct Characterise {
-  std::vector<std::string> cells;
-  std::vector<std::string> corners;
-  std::string out = "liberty";
-  std::string build = "build";
-  std::string netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-  std::string netlist_label = "the kit's plain SPICE netlist";
-  std::string limits = "signoff/gipicap.limits.toml";
-  std::string pending;
-  std::string cache;
-  std::string cell_dir = "cells";
-  std::string corner_dir = "corners";
-  std::string decks = "decks";
-  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-  int points_per_deck = 48;
-  bool kit_grid = false;
-  bool no_cache = false;
-};
-
-void write_file(const fs::path& file, const std::string& text) {
-  std::ofstream out(file, std::ios::binary | std::ios::trunc);
-  out << text;
-  if (!out) throw std::runtime_error("cannot write " + file.string());
-  std::cout << "wrote " << file.string() << "\n";
-}
-
-int characterise_command(const Characterise& args) {
-  auto start = std::chrono::steady_clock::now();
-
-  // before the run, so that its own outputs do not count as changes
-  GitState git = git_state(fs::current_path(), {args.out, args.build});
-  auto [pct, ps] = arc_bound(args.limits);
-  PendingList pending;
-  if (!args.pending.empty()) pending = PendingList::read(args.pending);
-
-  // decks name project files through $GIPICAP_ROOT, which the digests expand here too
-  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
-
-  std::vector<CellSpec> cells;
-  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path(args.cell_dir) / (name + ".toml")));
-  std::vector<Corner> corners;
-  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path(args.corner_dir) / (name + ".toml"))));
-
-  CharacteriseOptions options;
-  options.decks = args.decks;
-  options.models = args.models;
-  options.netlist = args.netlist;
-  options.ngspice_version = spice::ngspice_version("ngspice");
-  options.spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
-  options.refine = !args.kit_grid;
-  options.bound_fraction = pct / 100.0 / 4.0;
-  options.bound_seconds = ps * 1e-12 / 4.0;
-  options.points_per_deck = args.points_per_deck;
-
-  spice::PoolOptions pool;
-  pool.workers = args.jobs;
-  pool.runs = fs::path(args.build) / "runs";
-  pool.project_root = fs::current_path();
-  pool.spiceinit = options.spiceinit;
-  fs::path cache = args.cache.empty() ? fs::path(args.build) / "cache" : fs::path(args.cache);
-  spice::Engine engine(pool, spice::Cache(cache, !args.no_cache));
-
-  // progress on standard error, so that standard output stays the same for any worker count
-  engine.set_progress([start](const spice::DeckProgress& progress) {
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::cerr << spice::progress_line("characterise", progress, seconds) + "\n";
-  });
-
-  std::vector<CellCornerResult> results = characterise(cells, corners, options, engine);
-
-  // INPUT PIN CAPACITANCE, ONE DECK PER CELL AND CORNER
-  // The input edge is the fastest slew of the cell's first arc, and the charge is taken over
-  // the ramp and the cell's base window, so that internal nodes have settled.
-  spice::DeckTemplates pin_templates = spice::load_deck_templates(args.decks, "pin_capacitance");
-  std::vector<spice::DeckSources> pin_sources;
-  pin_sources.reserve(results.size());
-  std::vector<PinCapacitanceDeck> pin_decks;
-  for (const CellCornerResult& result : results) {
-    const CellSpec& cell = *result.cell;
-    const Corner& corner = *result.corner;
-    pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options, cell),
-                                              options.ngspice_version, options.spiceinit));
-    const ArcSpec& first = cell.arcs.front();
-    PinCapacitanceDeck deck;
-    deck.cell = &cell;
-    deck.corner = &corner;
-    deck.templates = &pin_templates;
-    deck.sources = &pin_sources.back();
-    deck.ports = spice::subckt_ports(netlist_of(options, cell), cell.name);
-    deck.slew = delay_axes(corner, cell.name, first.pin, first.related_pin, first.timing_type).index_1.front();
-    deck.settle = cell.window.base_ns * 1e-9;
-    pin_decks.push_back(deck);
-  }
-  std::vector<std::map<int, spice::PointResult>> pin_points = engine.run(pin_capacitance_requests(pin_decks), "pin capacitance");
-
-  std::vector<std::string> problems;
-  if (!args.pending.empty()) problems = pending_problems(results, pending);
-  for (const CellCornerResult& result : results) {
-    const Corner& corner = *result.corner;
-    fs::path lef = fs::path(std::getenv("PDK_ROOT")) / corner.spec.pdk / "libs.ref" / corner.spec.kit / "lef" /
-                   (corner.spec.kit + ".lef");
-    LibertyCell input;
-    input.cell = result.cell;
-    input.corner = result.corner;
-    input.area = lef_area(lef, result.cell->name);
-    std::size_t index = &result - results.data();
-    for (const auto& [pin, figure] : pin_capacitance_results(pin_decks[index], pin_points[index])) {
-      input.capacitance[pin] = {figure.rise, figure.fall, figure.capacitance};
-      std::cout << "capacitance " << result.cell->name << " " << pin << " " << corner.spec.name << ": rise " << figure.rise
-                << " [" << figure.rise_state << "], fall " << figure.fall << " [" << figure.fall_state << "]\n";
-    }
-
-    // INPUTS OF THE RUN
-    std::vector<std::pair<std::string, std::string>> inputs = {
-        {result.cell->source.string(), spice::read_text(result.cell->source)},
-        {corner.spec.source.string(), spice::read_text(corner.spec.source)},
-        {(fs::path(args.decks) / "spiceinit").string(), options.spiceinit},
-        {args.limits, spice::read_text(args.limits)},
-        {corner.spec.liberty, spice::read_text(corner.kit_path)},
-        {lef.filename().string(), spice::read_text(lef)},
-        {"deck sources", result.sources}};
-    std::set<std::string> decks = {"pin_capacitance"};
-    for (const ArcSpec& arc : result.cell->arcs) decks.insert(arc.deck);
-    for (const std::string& deck : decks)
-      for (const char* suffix : {".sp", ".point"}) {
-        fs::path path = fs::path(args.decks) / (deck + suffix);
-        inputs.emplace_back(path.string(), spice::read_text(path));
-      }
-
-    std::ostringstream provenance;
-    provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap characterise --cell "
-               << result.cell->name << " --corner " << corner.spec.name << (args.kit_grid ? " --kit-grid" : "")
-               << " on " << args.jobs << " workers at " << describe(git) << "; inputs sha256 " << inputs_digest(inputs)
-               << " (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and"
-               << " netlist digests). Netlist " << netlist_of(options, *result.cell) << " (" << args.netlist_label
-               << "), models " << options.models << " section " << corner.spec.section << ", "
-               << options.ngspice_version << ". Header values from the kit's " << corner.spec.liberty
-               << ", area from the kit's LEF.";
-    input.provenance = provenance.str();
-
-    for (const ArcResult& arc : result.arcs) {
-      if (arc.ok) {
-        input.arcs.push_back(&arc);
-        std::cout << "arc " << result.cell->name << " " << arc.arc.label() << " " << corner.spec.name << ": "
-                  << arc.index_1.size() << " x " << arc.index_2.size() << " after " << arc.rounds << " splits\n";
-        continue;
-      }
-      std::cout << "LEFT OUT " << arc_key(*result.cell, corner, arc.arc) << "\n";
-      for (const std::string& failure : arc.failures) std::cout << "  " << failure << "\n";
-    }
-
-    // MAX_CAPACITANCE OF EACH OUTPUT, FROM OUR OWN TRANSITION TABLES
-    for (const PinSpec& pin : result.cell->pins) {
-      if (pin.direction != "output") continue;
-      std::vector<std::pair<std::string, const Table*>> transitions;
-      for (const ArcResult* arc : input.arcs) {
-        if (arc->arc.pin != pin.name) continue;
-        for (const auto& [name, table] : arc->tables)
-          if (name.find("transition") != std::string::npos) transitions.emplace_back(arc->arc.label() + " " + name, &table);
-      }
-      if (transitions.empty()) {
-        std::cout << "max_capacitance " << result.cell->name << " " << pin.name << " " << corner.spec.name
-                  << ": not written, no arc to the pin is written\n";
-        continue;
-      }
-      MaxCapacitance max = max_capacitance(transitions, corner.default_max_transition);
-      input.max_capacitance[pin.name] = max.load;
-      std::cout << "max_capacitance " << result.cell->name << " " << pin.name << " " << corner.spec.name << ": " << max.load
-                << " (" << (max.reached ? "where " + max.table + " at slew " + std::to_string(max.slew) + " reaches "
-                                        : "the largest load of " + max.table + ", where no transition reaches ")
-                << corner.default_max_transition << ")\n";
-    }
-
-    fs::path folder = fs::path(args.out) / corner.spec.name;
-    fs::create_directories(folder);
-    write_file(folder / (result.cell->name + ".lib"), write_liberty(input));
-    write_file(folder / (result.cell->name + ".crossings"), write_crossings(input));
-  }
-
-  const spice::EngineStats& stats = engine.stats();
-  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  std::printf("ngspice: %ld decks, %ld points run, %ld from cache, %ld run again alone, %ld failed, %.1f s in ngspice, %.1f s wall on %d workers\n",
-              stats.decks_run, stats.points_run, stats.points_cached, stats.reruns, stats.failed, stats.ngspice_seconds,
-              wall, args.jobs);
-  for (const std::string& problem : problems) std::cout << "error: " << problem << " (" << args.pending << ")\n";
-  return problems.empty() ? 0 : 1;
-}
-
-struct Devices {
-  std::vector<std::string> cells;
-  std::vector<std::string> corners;
-  std::string out = "liberty";
-  std::string build = "build";
-  std::string netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
-  std::string cell_dir = "cells";
-  std::string corner_dir = "corners";
-  std::string decks = "decks";
-  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
-};
-
-int devices_command(const Devices& args) {
-  GitState git = git_state(fs::current_path(), {args.out, args.build});
-  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
-
-  std::vector<CellSpec> cells;
-  for (const std::string& name : args.cells) cells.push_back(read_cell(fs::path(args.cell_dir) / (name + ".toml")));
-  std::vector<Corner> corners;
-  for (const std::string& name : args.corners) corners.push_back(read_corner(read_corner_spec(fs::path(args.corner_dir) / (name + ".toml"))));
-
-  device::SeedOptions options;
-  options.models = args.models;
-  options.netlist = args.netlist;
-  options.decks = args.decks;
-  std::string spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
-  spice::PoolOptions pool;
-  pool.workers = args.jobs;
-  pool.runs = fs::path(args.build) / "device-runs";
-  pool.project_root = fs::current_path();
-  pool.spiceinit = spiceinit;
-  std::vector<device::CellSeed> seeds = device::fit_seeds(cells, corners, options, pool);
-
-  std::string version = spice::ngspice_version("ngspice");
-  int failed = 0;
-  for (const device::CellSeed& seed : seeds) {
-    const CellSpec& cell = *seed.cell;
-    const Corner& corner = *seed.corner;
-    std::string netlist = args.netlist;
-    std::size_t at = netlist.find("{cell}");
-    if (at != std::string::npos) netlist.replace(at, 6, cell.name);
-    spice::DeckSources sources = spice::deck_sources(args.models, corner.spec.section, netlist, version, spiceinit);
-    std::vector<std::pair<std::string, std::string>> inputs = {
-        {cell.source.string(), spice::read_text(cell.source)},
-        {corner.spec.source.string(), spice::read_text(corner.spec.source)},
-        {(fs::path(args.decks) / "spiceinit").string(), spiceinit},
-        {"deck sources", sources.provenance}};
-    for (const char* deck : {"device_lambda.sp", "device_diode.sp", "device_playback.sp"})
-      inputs.emplace_back((fs::path(args.decks) / deck).string(), spice::read_text(fs::path(args.decks) / deck));
-    std::ostringstream provenance;
-    provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap devices --cell " << cell.name
-               << " --corner " << corner.spec.name << " on " << args.jobs << " workers at " << describe(git)
-               << "; inputs sha256 " << inputs_digest(inputs)
-               << " (cell and corner descriptions, device deck templates, .spiceinit, model and netlist digests). Netlist "
-               << netlist << ", models " << args.models << " section " << corner.spec.section << ", " << version << ".";
-
-    for (const device::GroupFit& fit : seed.groups) {
-      std::printf("device %s %s %s %s %s w=%g l=%g m=%d: ", cell.name.c_str(), corner.spec.name.c_str(),
-                  fit.group.pin.c_str(), fit.group.side.c_str(), fit.group.model.c_str(), fit.group.w * 1e6,
-                  fit.group.l * 1e6, fit.group.fingers);
-      if (fit.ok) {
-        std::printf("k %.4e A/V^2, Vt %.4f V, lambda %.4f 1/V, r_DS %.1f ohm, RMS error %.3f, playback %+.2e\n", fit.law.k,
-                    fit.law.vt, fit.law.lambda, fit.r_ds, fit.law.rms_error,
-                    fit.playback.simulated / fit.playback.predicted - 1);
-      } else {
-        std::printf("FAILED, no r_DS: %s\n", fit.failure.c_str());
-        ++failed;
-      }
-    }
-    fs::path folder = fs::path(args.out) / corner.spec.name;
-    fs::create_directories(folder);
-    write_file(folder / (cell.name + ".devices"), device::write_devices(seed, provenance.str()));
-  }
-  return failed ? 1 : 0;
-}
-
-struct Nets {
-  std::string corner;
-  std::vector<std::string> cells;
-  std::string liberty = "liberty";
-  std::string seeds = "tests/cases/nets/seeds.toml";
-  std::string set_rc = "$FLOW_HOME/platforms/sky130hd/setRC.tcl";
-  std::string out = "tests/cases/nets";
-  std::string report;
-  std::string build = "build";
-  std::string cell_dir = "cells";
-};
-
-std::string format_number(const char* format, double value) {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, format, value);
-  return buffer;
-}
-
-struct CommonSource {
-  std::string cell;
-  std::string corner;
-  std::string pin;
-  std::string liberty = "liberty";
-  std::string out = "liberty";
-  std::string build = "build";
-  std::string corner_dir = "corners";
-  std::string decks = "decks";
-  std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
-};
-
-int common_source_command(const CommonSource& args) {
-  auto start = std::chrono::steady_clock::now();
-  GitState git = git_state(fs::current_path(), {args.out, args.build});
-  setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
-
-  // FITTED GROUP AND CORNER
-  CornerSpec corner = read_corner_spec(fs::path(args.corner_dir) / (args.corner + ".toml"));
-  fs::path devices = fs::path(args.liberty) / corner.name / (args.cell + ".devices");
-  device::FittedGroup fitted = device::read_fitted_group(devices, args.pin, "pull_down");
-  if (fitted.cell != args.cell || fitted.corner != corner.name || fitted.vdd != corner.vdd)
-    throw InputError(devices.string() + " holds " + fitted.cell + " at " + fitted.corner + " and vdd " +
-                     format_number("%g", fitted.vdd) + " V, not " + args.cell + " at " + corner.name + " and vdd " +
-                     format_number("%g", corner.vdd) + " V");
-
-  // PREDICTION AND RUN
-  device::CommonSourcePrediction prediction = device::predict_common_source(fitted.law, corner.vdd);
-  device::DeviceConditions conditions{args.models, corner.section, corner.vdd, corner.temperature, args.decks};
-  std::string spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
-  spice::PoolOptions pool;
-  pool.workers = 1;
-  pool.runs = fs::path(args.build) / "common-source-runs";
-  pool.project_root = fs::current_path();
-  pool.spiceinit = spiceinit;
-  device::CommonSourceRun run = device::run_common_source(fitted.device, conditions, prediction, pool);
-
-  std::printf("common-source %s %s %s pull_down %s: V_G %.4f V, R_D %.1f ohm, predicted r_o %.1f ohm\n",
-              args.cell.c_str(), corner.name.c_str(), args.pin.c_str(), device::device_name(fitted.device).c_str(),
-              prediction.v_g, prediction.r_d, prediction.r_o);
-  auto row = [](const char* figure, const char* unit, double predicted, double simulated) {
-    std::printf("  %-3s predicted %+.5e %s, simulated %+.5e %s, error %+.2f %%\n", figure, predicted, unit, simulated,
-                unit, (simulated / predicted - 1) * 100);
-  };
-  row("V_D", "V", prediction.v_d, run.v_d);
-  row("I_D", "A", prediction.i_d, run.i_d);
-  row("g_m", "S", prediction.g_m, run.g_m);
-  row("A_v", "V/V", prediction.a_v, run.a_v);
-  std::printf("  v(d) at %g Hz: %.4f V at %.2f degrees for 1 V at the gate\n", run.frequency, run.gain, run.phase);
-
-  // PROVENANCE AND FILE
-  fs::path deck = fs::path(args.decks) / "device_common_source.sp";
-  std::string models;
-  for (const spice::IncludedFile& file : spice::included_files(args.models, corner.section))
-    models += file.sha256 + " " + file.shown + "\n";
-  std::string version = spice::ngspice_version("ngspice");
-  std::vector<std::pair<std::string, std::string>> inputs = {
-      {devices.string(), spice::read_text(devices)},
-      {corner.source.string(), spice::read_text(corner.source)},
-      {(fs::path(args.decks) / "spiceinit").string(), spiceinit},
-      {deck.string(), spice::read_text(deck)},
-      {"model digests", models}};
-  std::ostringstream provenance;
-  provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap common-source --cell " << args.cell
-             << " --corner " << corner.name << " --pin " << args.pin << " at " << describe(git) << "; inputs sha256 "
-             << inputs_digest(inputs) << " (the .devices file, corner description, deck template, .spiceinit, model "
-             << "digests). Models " << args.models << " section " << corner.section << ", " << version << ".";
-  fs::path folder = fs::path(args.out) / corner.name;
-  fs::create_directories(folder);
-  write_file(folder / (args.cell + ".common_source"), device::write_common_source(fitted, prediction, run, provenance.str()));
-
-  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  std::printf("ngspice: 1 deck, %.1f s wall\n", wall);
-  return 0;
-}
-
-int nets_command(const Nets& args) {
-  std::vector<net::DriverCell> drivers;
-  for (const std::string& name : args.cells) {
-    CellSpec cell = read_cell(fs::path(args.cell_dir) / (name + ".toml"));
-    net::DriverCell driver{cell.name, {}};
-    for (const PinSpec& pin : cell.pins)
-      if (pin.direction == "output") driver.outputs.push_back(pin.name);
-    drivers.push_back(driver);
-  }
-  net::Seeds seeds = net::read_seeds(args.seeds);
-  net::Technology technology = net::read_set_rc(spice::expand_environment(args.set_rc));
-  fs::path liberty = fs::path(args.liberty) / args.corner;
-  std::vector<net::NetSet> sets = net::grow_sets(technology, seeds, drivers, liberty);
-
-  // SPEF AND NETLIST OF EACH SET
-  fs::path folder = fs::path(args.out) / args.corner;
-  fs::create_directories(folder);
-  for (const net::NetSet& set : sets) {
-    for (const net::RcNet& rc : set.nets) net::check_tree(rc);
-    std::string comment = "Written by Gipicap; do not edit. Run: gipicap nets --corner " + args.corner + ", seeds " +
-                          args.seeds + ", wire RC " + args.set_rc + ", pin capacitance from " + liberty.string() +
-                          ". Wire capacitance only; the receivers' pins are in their Liberty.";
-    write_file(folder / (set.name + ".spef"), net::write_spef({"nets_" + set.name, set.nets}, comment));
-    write_file(folder / (set.name + ".v"), net::write_set_verilog(set, "nets_" + set.name));
-  }
-  if (args.report.empty()) return 0;
-
-  // PI MODEL AGAINST THE WHOLE TREE, PER EDGE
-  // Each net is driven by its cell's r_DS seed for the edge and a 100 ps ramp, the scale of the cell's own edges.
-  std::ostringstream report;
-  report << "<!-- Generated by gipicap nets --report (gipicap nets --corner " << args.corner
-         << " --report " << args.report << " at " << describe(git_state(fs::current_path(), {args.out, args.build}))
-         << "); do not edit. -->\n\n# Nets and their pi models\n\n";
-  report << "The nets are grown by `gipicap nets` from the seeds in `" << args.seeds << "`, routed in li1 and met1 to met4 "
-         << "with the per-micron resistance and capacitance and the via resistances of `" << args.set_rc << "`, and "
-         << "written as SPEF with their Verilog netlists under `" << folder.string() << "`. Each net is reduced to a pi "
-         << "model per edge, with the receivers' rise or fall capacitance from our Liberty added at their sinks, and "
-         << "ngspice drives the whole tree and the pi model apart from the same source (the driving cell's r_DS "
-         << "seed for that edge behind a 100 ps ramp). The difference is that of the 50 % crossings at the driving "
-         << "point, pi less tree, over the tree's.\n\n";
-  report << "| Set | Nets | Total C, wire and pins (fF) | Largest resistance to a sink (ohm) | Worst rising | Worst falling |\n";
-  report << "|---|---|---|---|---|---|\n";
-  double vdd = read_corner_spec(fs::path("corners") / (args.corner + ".toml")).vdd;
-  fs::path runs = fs::path(args.build) / "pi-check";
-  fs::create_directories(runs);
-  int index = 0;
-  for (const net::NetSet& set : sets) {
-    double c_low = 1e9, c_high = 0, r_high = 0;
-    std::map<std::string, std::pair<double, std::string>> worst = {{"rise", {0, ""}}, {"fall", {0, ""}}};
-    for (const net::RcNet& rc : set.nets) {
-      std::map<std::string, net::Receiver> pins;
-      for (const net::Connection& sink : rc.sinks)
-        pins[sink.node] = net::liberty_inputs(liberty / (sink.cell + ".lib"), sink.cell).at(sink.pin);
-      double wire = 0;
-      for (const auto& [node, farads] : rc.capacitance) wire += farads;
-      r_high = std::max(r_high, net::largest_resistance_to_sink(rc));
-      for (const char* edge : {"rise", "fall"}) {
-        std::map<std::string, double> added;
-        for (const auto& [node, receiver] : pins)
-          added[node] = std::string(edge) == "rise" ? receiver.rise_capacitance : receiver.fall_capacitance;
-        double total = wire;
-        for (const auto& [node, farads] : added) total += farads;
-        c_low = std::min(c_low, total);
-        c_high = std::max(c_high, total);
-        double r_driver = device::read_seed_r_ds(liberty / (rc.driver.cell + ".devices"), rc.driver.pin, edge);
-        net::PiCheck check = net::check_pi(rc, added, r_driver, 100e-12, vdd, runs / std::to_string(index++));
-        double difference = (check.pi_delay - check.tree_delay) / check.tree_delay;
-        if (std::fabs(difference) >= std::fabs(worst[edge].first)) worst[edge] = {difference, rc.name};
-      }
-    }
-    report << "| " << set.name << " | " << set.nets.size() << " | " << format_number("%.1f", c_low * 1e15) << " to "
-           << format_number("%.1f", c_high * 1e15) << " | " << format_number("%.0f", r_high) << " | "
-           << format_number("%+.3f %%", 100 * worst["rise"].first) << " (" << worst["rise"].second << ") | "
-           << format_number("%+.3f %%", 100 * worst["fall"].first) << " (" << worst["fall"].second << ") |\n";
-  }
-  write_file(args.report, report.str());
-  return 0;
-}
 
 struct Verify {
   std::string corner;
@@ -829,7 +370,7 @@ int main(int argc, char** argv) {
   CLI::App app{"Gipicap: sequential cell characterisation with ngspice"};
   app.require_subcommand(1);
 
-  Characterise args;
+  CharacteriseArguments args;
   CLI::App* characterise = app.add_subcommand("characterise", "Characterise cells at corners and write Liberty");
   characterise->add_option("--cell", args.cells, "cell name, read from cells/NAME.toml")->required();
   characterise->add_option("--corner", args.corners, "corner name, read from corners/NAME.toml")->required();
@@ -849,7 +390,7 @@ int main(int argc, char** argv) {
   characterise->add_flag("--kit-grid", args.kit_grid, "the kit's own grid, without refinement");
   characterise->add_flag("--no-cache", args.no_cache, "neither read nor write the cache");
 
-  Devices device_args;
+  device::DevicesArguments device_args;
   CLI::App* devices = app.add_subcommand("devices", "Fit the output devices of cells and write their r_DS seeds");
   devices->add_option("--cell", device_args.cells, "cell name, read from cells/NAME.toml")->required();
   devices->add_option("--corner", device_args.corners, "corner name, read from corners/NAME.toml")->required();
@@ -862,7 +403,7 @@ int main(int argc, char** argv) {
   devices->add_option("--netlist", device_args.netlist, "netlist holding the cells, named with $PDK_ROOT or $GIPICAP_ROOT");
   devices->add_option("-j,--jobs", device_args.jobs, "ngspice runs at once")->check(CLI::PositiveNumber);
 
-  CommonSource stage_args;
+  device::CommonSourceArguments stage_args;
   CLI::App* common_source =
       app.add_subcommand("common-source", "Bias one fitted pull-down group as a common-source stage at mid-supply");
   common_source->add_option("--cell", stage_args.cell, "cell name of the written .devices file")->required();
@@ -875,7 +416,7 @@ int main(int argc, char** argv) {
   common_source->add_option("--decks", stage_args.decks, "folder of the deck templates and the .spiceinit");
   common_source->add_option("--models", stage_args.models, "device model library the deck loads, named with $PDK_ROOT");
 
-  Nets net_args;
+  net::NetsArguments net_args;
   CLI::App* nets = app.add_subcommand("nets", "Grow the RC nets from fixed seeds, write SPEF and check their pi models");
   nets->add_option("--corner", net_args.corner, "corner of the written library whose pins load the nets")->required();
   nets->add_option("--cell", net_args.cells, "driving cells, each with its trees")->required();
@@ -911,9 +452,9 @@ int main(int argc, char** argv) {
   try {
     if (characterise->parsed()) return characterise_command(args);
     if (compare->parsed()) return compare_command(compared);
-    if (devices->parsed()) return devices_command(device_args);
-    if (common_source->parsed()) return common_source_command(stage_args);
-    if (nets->parsed()) return nets_command(net_args);
+    if (devices->parsed()) return device::devices_command(device_args);
+    if (common_source->parsed()) return device::common_source_command(stage_args);
+    if (nets->parsed()) return net::nets_command(net_args);
     if (verify->parsed()) return verify_command(verify_args);
   } catch (const std::exception& error) {
     std::cerr << "gipicap: " << error.what() << "\n";

@@ -1,0 +1,24 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace gipicap::net {
+
+struct NetsArguments {
+  std::string corner;
+  std::vector<std::string> cells;
+  std::string liberty = "liberty";
+  std::string seeds = "tests/cases/nets/seeds.toml";
+  std::string set_rc = "$FLOW_HOME/platforms/sky130hd/setRC.tcl";
+  std::string out = "tests/cases/nets";
+  std::string report;
+  std::string build = "build";
+  std::string cell_dir = "cells";
+};
+
+// Grows the net sets from the seeds and writes their SPEF and Verilog under OUT/CORNER, and
+// with a report, checks each net's pi models against the whole tree in ngspice and writes it.
+int nets_command(const NetsArguments& args);
+
+}  // namespace gipicap::net

@@ -1,0 +1,14 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+namespace gipicap {
+
+// one number in a printf format that takes one double, such as "%.6g" or "%+.3f %%"
+std::string format_number(const char* format, double value);
+
+// writes the whole file and names it on standard output
+void write_file(const std::filesystem::path& file, const std::string& text);
+
+}  // namespace gipicap
