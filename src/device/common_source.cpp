@@ -3,7 +3,6 @@
 #include <cctype>
 #include <cerrno>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <sstream>
@@ -13,6 +12,7 @@
 #include "liberty/liberty_parser.h"
 #include "spice/digest.h"
 #include "spice/template.h"
+#include "util/text.h"
 
 namespace gipicap::device {
 
@@ -26,24 +26,6 @@ constexpr double kBiasMatch = 1e-5;       // V
 constexpr double kFrequencyMatch = 1e-5;  // of the frequency set
 constexpr double kPhaseMatch = 1e-3;      // degrees
 constexpr double kPi = 3.14159265358979323846;
-
-std::string number(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
-
-std::string scientific(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.6e", value);
-  return buffer;
-}
-
-std::string plain(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  return buffer;
-}
 
 // the whole text as one number
 bool read_number(const std::string& text, double& value) {
@@ -169,7 +151,8 @@ FittedGroup read_fitted_group(const std::filesystem::path& devices, const std::s
   device.w = number_of(group, "w", where);
   device.l = number_of(group, "l", where);
   double m = number_of(group, "m", where);
-  if (!(m >= 1 && m <= 1e6) || m != std::floor(m)) throw FitError(where + ": m " + number(m) + " is not a whole count");
+  if (!(m >= 1 && m <= 1e6) || m != std::floor(m))
+    throw FitError(where + ": m " + format_number("%.6g", m) + " is not a whole count");
   device.m = static_cast<int>(m);
   if (!(device.w > 0) || !(device.l > 0)) throw FitError(where + ": w and l must be positive");
 
@@ -183,9 +166,10 @@ FittedGroup read_fitted_group(const std::filesystem::path& devices, const std::s
 CommonSourcePrediction predict_common_source(const SquareLaw& law, double vdd) {
   for (double value : {law.k, law.vt, law.lambda, vdd})
     if (!std::isfinite(value)) throw FitError("common-source stage: a parameter is not finite");
-  if (!(law.k > 0)) throw FitError("common-source stage: k " + number(law.k) + " A/V^2 is not positive");
-  if (!(law.lambda > 0)) throw FitError("common-source stage: lambda " + number(law.lambda) + " 1/V is not positive");
-  if (!(vdd > 0)) throw FitError("common-source stage: vdd " + number(vdd) + " V is not positive");
+  if (!(law.k > 0)) throw FitError("common-source stage: k " + format_number("%.6g", law.k) + " A/V^2 is not positive");
+  if (!(law.lambda > 0))
+    throw FitError("common-source stage: lambda " + format_number("%.6g", law.lambda) + " 1/V is not positive");
+  if (!(vdd > 0)) throw FitError("common-source stage: vdd " + format_number("%.6g", vdd) + " V is not positive");
 
   CommonSourcePrediction stage;
   stage.vdd = vdd;
@@ -193,8 +177,9 @@ CommonSourcePrediction predict_common_source(const SquareLaw& law, double vdd) {
   stage.v_d = vdd / 2;
   double overdrive = stage.v_g - law.vt;
   if (!(overdrive > 0))
-    throw FitError("common-source stage: V_G " + number(stage.v_g) + " V is not above Vt " + number(law.vt) +
-                   " V, an overdrive of " + number(overdrive) + " V, so the stage cannot be biased");
+    throw FitError("common-source stage: V_G " + format_number("%.6g", stage.v_g) + " V is not above Vt " +
+                   format_number("%.6g", law.vt) + " V, an overdrive of " + format_number("%.6g", overdrive) +
+                   " V, so the stage cannot be biased");
 
   double v_ds = stage.v_d;
   try {
@@ -222,10 +207,12 @@ std::string render_common_source_deck(const DeviceUnderTest& device, const Devic
   if (device.p_channel)
     throw FitError("device " + device_name(device) + ": the common-source deck takes an n-channel device");
   if (!(conditions.vdd > 0) || conditions.vdd != prediction.vdd)
-    throw FitError("device " + device_name(device) + ": the stage was predicted at " + number(prediction.vdd) +
-                   " V, the deck runs at " + number(conditions.vdd) + " V");
+    throw FitError("device " + device_name(device) + ": the stage was predicted at " +
+                   format_number("%.6g", prediction.vdd) + " V, the deck runs at " +
+                   format_number("%.6g", conditions.vdd) + " V");
   if (!(prediction.r_d > 0) || !std::isfinite(prediction.r_d))
-    throw FitError("device " + device_name(device) + ": R_D " + number(prediction.r_d) + " ohm is not usable");
+    throw FitError("device " + device_name(device) + ": R_D " + format_number("%.6g", prediction.r_d) +
+                   " ohm is not usable");
 
   spice::Values values;
   values.text("device", device_name(device));
@@ -280,13 +267,15 @@ CommonSourceRun parse_common_source_output(const spice::RunOutput& run, const st
   std::map<std::string, double>& op = read["op"];
   std::map<std::string, double>& ac = read["ac"];
   if (std::fabs(op["v_g"] - v_g) > kBiasMatch)
-    throw FitError(where + ": v_g=" + number(op["v_g"]) + " where " + number(v_g) + " V was set");
+    throw FitError(where + ": v_g=" + format_number("%.6g", op["v_g"]) + " where " + format_number("%.6g", v_g) +
+                   " V was set");
   if (std::fabs(ac["frequency"] - kCommonSourceFrequency) > kFrequencyMatch * kCommonSourceFrequency)
-    throw FitError(where + ": frequency=" + number(ac["frequency"]) + " where " + number(kCommonSourceFrequency) +
-                   " Hz was set");
-  if (ac["gain"] < 0) throw FitError(where + ": gain=" + number(ac["gain"]) + " is a negative magnitude");
+    throw FitError(where + ": frequency=" + format_number("%.6g", ac["frequency"]) + " where " +
+                   format_number("%.6g", kCommonSourceFrequency) + " Hz was set");
+  if (ac["gain"] < 0)
+    throw FitError(where + ": gain=" + format_number("%.6g", ac["gain"]) + " is a negative magnitude");
   if (std::fabs(ac["phase"]) > 180 + kPhaseMatch)
-    throw FitError(where + ": phase=" + number(ac["phase"]) + " is outside +-180 degrees");
+    throw FitError(where + ": phase=" + format_number("%.6g", ac["phase"]) + " is outside +-180 degrees");
 
   CommonSourceRun result;
   result.v_g = op["v_g"];
@@ -318,29 +307,29 @@ std::string write_common_source(const FittedGroup& fitted, const CommonSourcePre
          "gate. */\n";
   out << "common_source (\"" << fitted.cell << "\") {\n";
   out << "  corner : \"" << fitted.corner << "\";\n";
-  out << "  vdd : " << plain(prediction.vdd) << ";\n";
+  out << "  vdd : " << format_number("%.10g", prediction.vdd) << ";\n";
   out << "  pin (\"" << fitted.pin << "\") {\n";
   out << "    group (\"" << fitted.side << "\") {\n";
   out << "      model : \"" << fitted.device.line_model << "\";\n";
-  out << "      w : " << plain(fitted.device.w) << ";\n";
-  out << "      l : " << plain(fitted.device.l) << ";\n";
+  out << "      w : " << format_number("%.10g", fitted.device.w) << ";\n";
+  out << "      l : " << format_number("%.10g", fitted.device.l) << ";\n";
   out << "      m : " << fitted.device.m << ";\n";
-  out << "      k : " << scientific(fitted.law.k) << ";\n";
-  out << "      vt : " << scientific(fitted.law.vt) << ";\n";
-  out << "      lambda : " << scientific(fitted.law.lambda) << ";\n";
-  out << "      v_g : " << plain(prediction.v_g) << ";\n";
-  out << "      r_d : " << scientific(prediction.r_d) << ";\n";
-  out << "      r_o : " << scientific(prediction.r_o) << ";\n";
-  out << "      frequency : " << plain(run.frequency) << ";\n";
-  out << "      predicted_v_d : " << scientific(prediction.v_d) << ";\n";
-  out << "      simulated_v_d : " << scientific(run.v_d) << ";\n";
-  out << "      predicted_i_d : " << scientific(prediction.i_d) << ";\n";
-  out << "      simulated_i_d : " << scientific(run.i_d) << ";\n";
-  out << "      predicted_g_m : " << scientific(prediction.g_m) << ";\n";
-  out << "      simulated_g_m : " << scientific(run.g_m) << ";\n";
-  out << "      predicted_a_v : " << scientific(prediction.a_v) << ";\n";
-  out << "      simulated_a_v : " << scientific(run.a_v) << ";\n";
-  out << "      simulated_phase : " << scientific(run.phase) << ";\n";
+  out << "      k : " << format_number("%.6e", fitted.law.k) << ";\n";
+  out << "      vt : " << format_number("%.6e", fitted.law.vt) << ";\n";
+  out << "      lambda : " << format_number("%.6e", fitted.law.lambda) << ";\n";
+  out << "      v_g : " << format_number("%.10g", prediction.v_g) << ";\n";
+  out << "      r_d : " << format_number("%.6e", prediction.r_d) << ";\n";
+  out << "      r_o : " << format_number("%.6e", prediction.r_o) << ";\n";
+  out << "      frequency : " << format_number("%.10g", run.frequency) << ";\n";
+  out << "      predicted_v_d : " << format_number("%.6e", prediction.v_d) << ";\n";
+  out << "      simulated_v_d : " << format_number("%.6e", run.v_d) << ";\n";
+  out << "      predicted_i_d : " << format_number("%.6e", prediction.i_d) << ";\n";
+  out << "      simulated_i_d : " << format_number("%.6e", run.i_d) << ";\n";
+  out << "      predicted_g_m : " << format_number("%.6e", prediction.g_m) << ";\n";
+  out << "      simulated_g_m : " << format_number("%.6e", run.g_m) << ";\n";
+  out << "      predicted_a_v : " << format_number("%.6e", prediction.a_v) << ";\n";
+  out << "      simulated_a_v : " << format_number("%.6e", run.a_v) << ";\n";
+  out << "      simulated_phase : " << format_number("%.6e", run.phase) << ";\n";
   out << "    }\n";
   out << "  }\n";
   out << "}\n";

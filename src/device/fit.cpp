@@ -1,20 +1,15 @@
 #include "device/fit.h"
 
 #include <cmath>
-#include <cstdio>
 #include <string>
+
+#include "util/text.h"
 
 namespace gipicap::device {
 
 namespace {
 
 constexpr double kWindowOffset = 0.2;  // V above the first-pass intercept
-
-std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 struct Line {
   double slope = 0;
@@ -29,14 +24,14 @@ Line fit_line(const std::vector<double>& v, const std::vector<double>& i, double
   for (std::size_t n = 0; n < v.size(); ++n) {
     if (v[n] < low || v[n] > high) continue;
     if (!(i[n] > 0))
-      throw FitError(std::string(pass) + ": the current at " + number(v[n]) + " V is " + number(i[n]) +
-                     " A, not positive");
+      throw FitError(std::string(pass) + ": the current at " + format_number("%.6g", v[n]) + " V is " +
+                     format_number("%.6g", i[n]) + " A, not positive");
     xs.push_back(v[n]);
     ys.push_back(std::sqrt(i[n] / (1 + lambda * v[n])));
   }
   if (xs.size() < 2)
-    throw FitError(std::string(pass) + ": " + std::to_string(xs.size()) + " point(s) between " + number(low) +
-                   " V and " + number(high) + " V, two are needed");
+    throw FitError(std::string(pass) + ": " + std::to_string(xs.size()) + " point(s) between " +
+                   format_number("%.6g", low) + " V and " + format_number("%.6g", high) + " V, two are needed");
 
   double mean_x = 0, mean_y = 0;
   for (std::size_t n = 0; n < xs.size(); ++n) {
@@ -53,7 +48,7 @@ Line fit_line(const std::vector<double>& v, const std::vector<double>& i, double
   Line line;
   line.slope = sxy / sxx;
   if (!(line.slope > 0) || !std::isfinite(line.slope))
-    throw FitError(std::string(pass) + ": the slope of sqrt(i) against v is " + number(line.slope) +
+    throw FitError(std::string(pass) + ": the slope of sqrt(i) against v is " + format_number("%.6g", line.slope) +
                    ", not positive");
   line.intercept = mean_x - mean_y / line.slope;
   line.points = static_cast<int>(xs.size());
@@ -68,8 +63,9 @@ double lambda_from_points(double v_ds, double i_d, double v_ds2, double i_d2) {
   double r_o = (v_ds2 - v_ds) / (i_d2 - i_d);
   double lambda = 1 / (r_o * i_d - v_ds);
   if (!(lambda > 0) || !std::isfinite(lambda))
-    throw FitError("lambda from the drain points (" + number(v_ds) + " V, " + number(i_d) + " A) and (" +
-                   number(v_ds2) + " V, " + number(i_d2) + " A) is " + number(lambda) +
+    throw FitError("lambda from the drain points (" + format_number("%.6g", v_ds) + " V, " +
+                   format_number("%.6g", i_d) + " A) and (" + format_number("%.6g", v_ds2) + " V, " +
+                   format_number("%.6g", i_d2) + " A) is " + format_number("%.6g", lambda) +
                    ", not finite and positive: the current must rise with the drain voltage");
   return lambda;
 }
@@ -81,8 +77,10 @@ SquareLaw fit_square_law(const std::vector<double>& v, const std::vector<double>
   for (std::size_t n = 0; n < v.size(); ++n)
     if (!std::isfinite(v[n]) || !std::isfinite(i[n]))
       throw FitError("square law: point " + std::to_string(n + 1) + " is not finite");
-  if (!std::isfinite(lambda) || lambda < 0) throw FitError("square law: lambda " + number(lambda) + " is not usable");
-  if (!std::isfinite(vdd) || vdd <= 0) throw FitError("square law: vdd " + number(vdd) + " is not usable");
+  if (!std::isfinite(lambda) || lambda < 0)
+    throw FitError("square law: lambda " + format_number("%.6g", lambda) + " is not usable");
+  if (!std::isfinite(vdd) || vdd <= 0)
+    throw FitError("square law: vdd " + format_number("%.6g", vdd) + " is not usable");
 
   // first pass, then the strong-inversion window
   Line first = fit_line(v, i, lambda, vdd / 2, vdd, "square law first pass");
@@ -111,22 +109,24 @@ double square_law_current(const SquareLaw& fit, double v_gs, double v_ds) {
   if (v_gs <= fit.vt) return 0;
   double overdrive = v_gs - fit.vt;
   if (v_ds < overdrive)
-    throw FitError("square law current: V_DS " + number(v_ds) + " V is below the overdrive " + number(overdrive) +
-                   " V, in the triode region");
+    throw FitError("square law current: V_DS " + format_number("%.6g", v_ds) + " V is below the overdrive " +
+                   format_number("%.6g", overdrive) + " V, in the triode region");
   return fit.k / 2 * overdrive * overdrive * (1 + fit.lambda * v_ds);
 }
 
 double r_ds(const SquareLaw& fit, double vdd) {
-  if (!(fit.k > 0) || !std::isfinite(fit.k)) throw FitError("r_DS: k " + number(fit.k) + " is not positive");
+  if (!(fit.k > 0) || !std::isfinite(fit.k))
+    throw FitError("r_DS: k " + format_number("%.6g", fit.k) + " is not positive");
   if (!(vdd > fit.vt) || !std::isfinite(vdd))
-    throw FitError("r_DS: vdd " + number(vdd) + " V is not above Vt " + number(fit.vt) + " V");
+    throw FitError("r_DS: vdd " + format_number("%.6g", vdd) + " V is not above Vt " + format_number("%.6g", fit.vt) +
+                   " V");
   return 1 / (fit.k * (vdd - fit.vt));
 }
 
 bool playback_within(double simulated, double predicted, double fraction) {
   if (!std::isfinite(simulated) || !std::isfinite(predicted) || !std::isfinite(fraction))
     throw FitError("playback: a current or the fraction is not finite");
-  if (fraction < 0) throw FitError("playback: the fraction " + number(fraction) + " is negative");
+  if (fraction < 0) throw FitError("playback: the fraction " + format_number("%.6g", fraction) + " is negative");
   return std::fabs(simulated - predicted) <= fraction * std::fabs(predicted);
 }
 

@@ -8,6 +8,7 @@
 
 #include "spice/digest.h"
 #include "spice/template.h"
+#include "util/text.h"
 
 namespace gipicap::device {
 
@@ -21,12 +22,6 @@ constexpr double kDrainFraction = 0.75;  // V_DS of Q, of VDD
 constexpr double kDiodeStep = 0.01;     // V
 // ngspice prints six significant digits, so a printed bias of up to 2 V may be off by 5 uV
 constexpr double kBiasMatch = 1e-5;    // V
-
-std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 // the lines "gipicap KIND name=value ..." of one run, each with the names in order
 std::vector<std::vector<double>> read_lines(const spice::RunOutput& run, const std::string& device,
@@ -78,7 +73,8 @@ void check_bias(double printed, double wanted, const std::string& device, const 
                 const std::string& name, std::size_t line) {
   if (std::fabs(printed - wanted) > kBiasMatch)
     throw FitError("device " + device + ", " + kind + " deck: " + kind + " line " + std::to_string(line) + " has " +
-                   name + "=" + number(printed) + " where " + number(wanted) + " V was set");
+                   name + "=" + format_number("%.6g", printed) + " where " + format_number("%.6g", wanted) +
+                   " V was set");
 }
 
 // source rail and the sign of gate and drain voltages taken from the source
@@ -87,7 +83,8 @@ double sign(const DeviceUnderTest& device) { return device.p_channel ? -1.0 : 1.
 
 spice::Values common_values(const DeviceUnderTest& device, const DeviceConditions& conditions) {
   if (!std::isfinite(conditions.vdd) || conditions.vdd <= 0)
-    throw FitError("device " + device_name(device) + ": vdd " + number(conditions.vdd) + " is not usable");
+    throw FitError("device " + device_name(device) + ": vdd " + format_number("%.6g", conditions.vdd) +
+                   " is not usable");
   spice::Values values;
   values.text("device", device_name(device));
   values.text("models", "\"" + conditions.models + "\"");
@@ -115,7 +112,8 @@ std::string device_line(const DeviceUnderTest& device) {
 }
 
 int diode_steps(double vdd) {
-  if (!std::isfinite(vdd) || vdd <= 0) throw FitError("diode sweep: vdd " + number(vdd) + " is not usable");
+  if (!std::isfinite(vdd) || vdd <= 0)
+    throw FitError("diode sweep: vdd " + format_number("%.6g", vdd) + " is not usable");
   return static_cast<int>(std::ceil(vdd / kDiodeStep - 1e-6));
 }
 
@@ -148,7 +146,8 @@ std::string level1_card(const SquareLaw& law, bool p_channel, double temperature
 std::string render_playback_deck(const SquareLaw& law, const DeviceUnderTest& device,
                                  const DeviceConditions& conditions) {
   if (!std::isfinite(conditions.vdd) || conditions.vdd <= 0)
-    throw FitError("device " + device_name(device) + ": vdd " + number(conditions.vdd) + " is not usable");
+    throw FitError("device " + device_name(device) + ": vdd " + format_number("%.6g", conditions.vdd) +
+                   " is not usable");
   spice::Values values;
   values.text("device", device_name(device));
   values.celsius("temperature", conditions.temperature);

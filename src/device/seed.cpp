@@ -1,28 +1,16 @@
 #include "device/seed.h"
 
 #include <cmath>
-#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
 #include "liberty/liberty_parser.h"
 #include "spice/digest.h"
+#include "util/text.h"
 
 namespace gipicap::device {
 
 namespace {
-
-std::string number(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.6e", value);
-  return buffer;
-}
-
-std::string plain(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  return buffer;
-}
 
 std::string netlist_of(const SeedOptions& options, const CellSpec& cell) {
   std::string netlist = options.netlist;
@@ -137,8 +125,8 @@ std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::v
         fit.playback.simulated = parse_playback_output(played.at(next++), device_name(device), vdd);
         fit.playback.predicted = square_law_current(fit.law, vdd, vdd);
         if (!playback_within(fit.playback.simulated, fit.playback.predicted, options.playback_fraction))
-          throw FitError("the level-1 card gives " + number(fit.playback.simulated) + " A where the fit gives " +
-                         number(fit.playback.predicted) + " A");
+          throw FitError("the level-1 card gives " + format_number("%.6e", fit.playback.simulated) +
+                         " A where the fit gives " + format_number("%.6e", fit.playback.predicted) + " A");
       } catch (const FitError& error) {
         fit.ok = false;
         fit.failure = std::string("playback: ") + error.what();
@@ -167,13 +155,13 @@ std::string write_devices(const CellSeed& seed, const std::string& provenance) {
          "pull-down ones. */\n";
   out << "devices (\"" << cell.name << "\") {\n";
   out << "  corner : \"" << seed.corner->spec.name << "\";\n";
-  out << "  vdd : " << plain(seed.corner->spec.vdd) << ";\n";
+  out << "  vdd : " << format_number("%.10g", seed.corner->spec.vdd) << ";\n";
   for (const PinSpec& pin : cell.pins) {
     if (pin.direction != "output") continue;
     out << "  pin (\"" << pin.name << "\") {\n";
     for (const char* edge : {"rise", "fall"}) {
       try {
-        out << "    " << edge << "_r_ds : " << number(seed.r_ds(pin.name, edge)) << ";\n";
+        out << "    " << edge << "_r_ds : " << format_number("%.6e", seed.r_ds(pin.name, edge)) << ";\n";
       } catch (const std::runtime_error&) {
         // no seed for a side with a failed group; the group below says why
       }
@@ -185,8 +173,8 @@ std::string write_devices(const CellSeed& seed, const std::string& provenance) {
       out << "    group (\"" << fit.group.side << "\") {\n";
       out << "      model : \"" << fit.group.model << "\";\n";
       out << "      devices : \"" << names << "\";\n";
-      out << "      w : " << plain(fit.group.w * 1e6) << ";\n";
-      out << "      l : " << plain(fit.group.l * 1e6) << ";\n";
+      out << "      w : " << format_number("%.10g", fit.group.w * 1e6) << ";\n";
+      out << "      l : " << format_number("%.10g", fit.group.l * 1e6) << ";\n";
       out << "      m : " << fit.group.fingers << ";\n";
       if (!fit.ok) {
         std::string failure = fit.failure;
@@ -194,14 +182,15 @@ std::string write_devices(const CellSeed& seed, const std::string& provenance) {
           if (c == '"' || c == '\n') c = '\'';
         out << "      failed : \"" << failure << "\";\n";
       } else {
-        out << "      k : " << number(fit.law.k) << ";\n";
-        out << "      vt : " << number(fit.law.vt) << ";\n";
-        out << "      lambda : " << number(fit.law.lambda) << ";\n";
-        out << "      r_ds : " << number(fit.r_ds) << ";\n";
-        out << "      rms_error : " << number(fit.law.rms_error) << ";\n";
-        out << "      window : \"" << plain(fit.law.window_low) << " " << plain(fit.law.window_high) << " "
-            << fit.law.points << "\";\n";
-        out << "      playback : \"" << number(fit.playback.simulated) << " " << number(fit.playback.predicted) << "\";\n";
+        out << "      k : " << format_number("%.6e", fit.law.k) << ";\n";
+        out << "      vt : " << format_number("%.6e", fit.law.vt) << ";\n";
+        out << "      lambda : " << format_number("%.6e", fit.law.lambda) << ";\n";
+        out << "      r_ds : " << format_number("%.6e", fit.r_ds) << ";\n";
+        out << "      rms_error : " << format_number("%.6e", fit.law.rms_error) << ";\n";
+        out << "      window : \"" << format_number("%.10g", fit.law.window_low) << " "
+            << format_number("%.10g", fit.law.window_high) << " " << fit.law.points << "\";\n";
+        out << "      playback : \"" << format_number("%.6e", fit.playback.simulated) << " "
+            << format_number("%.6e", fit.playback.predicted) << "\";\n";
       }
       out << "    }\n";
     }

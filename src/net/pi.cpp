@@ -3,23 +3,18 @@
 #include "net/pi.h"
 
 #include <cmath>
-#include <cstdio>
 #include <set>
 #include <stdexcept>
+
+#include "util/text.h"
 
 namespace gipicap::net {
 
 namespace {
 
-std::string format(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
-
 void check_value(const std::string& where, double value) {
   if (!std::isfinite(value) || value < 0)
-    throw std::invalid_argument(where + " is " + format(value) + ", not a finite value of 0 or more");
+    throw std::invalid_argument(where + " is " + format_number("%.6g", value) + ", not a finite value of 0 or more");
 }
 
 }  // namespace
@@ -139,7 +134,8 @@ Moments driving_point_moments(const RcNet& net, const std::map<std::string, doub
 
 PiModel reduce(const Moments& moments) {
   const auto& [y1, y2, y3] = moments;
-  std::string shown = "moments " + format(y1) + " " + format(y2) + " " + format(y3);
+  std::string shown =
+      "moments " + format_number("%.6g", y1) + " " + format_number("%.6g", y2) + " " + format_number("%.6g", y3);
   if (!std::isfinite(y1) || !std::isfinite(y2) || !std::isfinite(y3))
     throw std::invalid_argument(shown + " are not finite");
   if (y1 < 0 || y2 > 0 || y3 < 0) throw std::invalid_argument(shown + " have a sign no RC tree gives");

@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cerrno>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <set>
 #include <sstream>
@@ -12,6 +11,7 @@
 #include "spice/digest.h"
 #include "spice/pool.h"
 #include "spice/template.h"
+#include "util/text.h"
 
 namespace gipicap::net {
 
@@ -21,9 +21,7 @@ namespace {
 
 void check_positive(const std::string& what, double value) {
   if (std::isfinite(value) && value > 0) return;
-  char shown[40];
-  std::snprintf(shown, sizeof shown, "%g", value);
-  throw std::invalid_argument("pi check: " + what + " " + shown + " is not positive");
+  throw std::invalid_argument("pi check: " + what + " " + format_number("%g", value) + " is not positive");
 }
 
 void check_pi_values(const PiModel& pi) {

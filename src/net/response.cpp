@@ -1,12 +1,11 @@
 #include "net/response.h"
 
 #include <Eigen/Dense>
-
 #include <cmath>
-#include <cstdio>
 #include <stdexcept>
 
 #include "net/pi.h"
+#include "util/text.h"
 
 namespace gipicap::net {
 
@@ -18,18 +17,13 @@ constexpr double kSettleTolerance = 1e-6;
 
 constexpr double kResolution = 1e-15;
 
-std::string format(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
-
 void check_ramp(const Ramp& ramp) {
-  if (!std::isfinite(ramp.t0)) throw std::invalid_argument("ramp start " + format(ramp.t0) + " is not finite");
+  if (!std::isfinite(ramp.t0))
+    throw std::invalid_argument("ramp start " + format_number("%.6g", ramp.t0) + " is not finite");
   if (!std::isfinite(ramp.dt) || ramp.dt < 0)
-    throw std::invalid_argument("ramp time " + format(ramp.dt) + " is not a finite value of 0 or more");
+    throw std::invalid_argument("ramp time " + format_number("%.6g", ramp.dt) + " is not a finite value of 0 or more");
   if (!std::isfinite(ramp.vdd) || ramp.vdd <= 0)
-    throw std::invalid_argument("ramp supply " + format(ramp.vdd) + " V is not positive");
+    throw std::invalid_argument("ramp supply " + format_number("%.6g", ramp.vdd) + " V is not positive");
 }
 
 // one mode of unit weight and the given rate, tau seconds after the ramp starts
@@ -46,7 +40,7 @@ TreeResponse::TreeResponse(const RcNet& net, const std::map<std::string, double>
                            double r_driver) {
   const std::string name = "net " + net.name;
   if (!std::isfinite(r_driver) || r_driver <= 0)
-    throw std::invalid_argument(name + ": driver resistance " + format(r_driver) + " is not positive");
+    throw std::invalid_argument(name + ": driver resistance " + format_number("%.6g", r_driver) + " is not positive");
   RootedTree tree = rooted_tree(net, pin_capacitance);
   const int size = static_cast<int>(tree.node.size());
 
@@ -85,7 +79,8 @@ TreeResponse::TreeResponse(const RcNet& net, const std::map<std::string, double>
   rates_.assign(rates.data(), rates.data() + size);
   weights_.assign(static_cast<std::size_t>(size) * size, 0);
   if (rates(0) <= 0)
-    throw std::runtime_error(name + ": a mode of rate " + format(rates(0)) + "/s; the tree is too stiff to solve");
+    throw std::runtime_error(name + ": a mode of rate " + format_number("%.6g", rates(0)) +
+                             "/s; the tree is too stiff to solve");
   for (int i = 0; i < size; ++i) {
     double sum = 0;
     for (int j = 0; j < size; ++j) {
@@ -94,7 +89,7 @@ TreeResponse::TreeResponse(const RcNet& net, const std::map<std::string, double>
       sum += weight;
     }
     if (!(std::fabs(sum - 1) <= kSettleTolerance))
-      throw std::runtime_error(name + ": node " + tree.node[i] + " settles at " + format(sum) +
+      throw std::runtime_error(name + ": node " + tree.node[i] + " settles at " + format_number("%.6g", sum) +
                                " of vdd; the tree is too stiff to solve");
   }
 }
@@ -116,14 +111,14 @@ double TreeResponse::evaluate(int node, const Ramp& ramp, double t) const {
 
 double TreeResponse::voltage(const std::string& node, const Ramp& ramp, double t) const {
   check_ramp(ramp);
-  if (!std::isfinite(t)) throw std::invalid_argument("time " + format(t) + " is not finite");
+  if (!std::isfinite(t)) throw std::invalid_argument("time " + format_number("%.6g", t) + " is not finite");
   return evaluate(index(node), ramp, t);
 }
 
 double TreeResponse::crossing(const std::string& node, const Ramp& ramp, double fraction) const {
   check_ramp(ramp);
   if (!(fraction > 0 && fraction < 1))
-    throw std::invalid_argument("fraction " + format(fraction) + " of vdd is not between 0 and 1");
+    throw std::invalid_argument("fraction " + format_number("%.6g", fraction) + " of vdd is not between 0 and 1");
   const int at = index(node);
   const double target = fraction * ramp.vdd;
 
@@ -137,8 +132,8 @@ double TreeResponse::crossing(const std::string& node, const Ramp& ramp, double 
   double hi = ramp.t0 + width;
   while (evaluate(at, ramp, hi) < target) {
     if (width > last)
-      throw std::runtime_error("node " + node + " never reaches " + format(fraction) + " of vdd; it settles at " +
-                               format(evaluate(at, ramp, hi) / ramp.vdd));
+      throw std::runtime_error("node " + node + " never reaches " + format_number("%.6g", fraction) +
+                               " of vdd; it settles at " + format_number("%.6g", evaluate(at, ramp, hi) / ramp.vdd));
     lo = hi;
     width *= 2;
     hi = ramp.t0 + width;

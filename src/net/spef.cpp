@@ -4,11 +4,12 @@
 #include <cctype>
 #include <charconv>
 #include <cmath>
-#include <cstdio>
 #include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
+
+#include "util/text.h"
 
 namespace gipicap::net {
 
@@ -41,12 +42,6 @@ bool internal_node(const std::string& node, const std::string& net) {
 }
 
 // Writing
-
-std::string format(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.10g", value);
-  return text;
-}
 
 bool writable_name(const std::string& name, bool hierarchical) {
   if (name.empty()) return false;
@@ -370,7 +365,8 @@ class Reader {
     if (!has_driver) fail(opening.number, "*CONN", "net " + net.name + " has no driver (direction O)");
     if (std::abs(total - summed) > 1e-3 * std::abs(summed))
       fail(opening.number, "*D_NET total capacitance",
-           format(total) + " differs from the sum of its *CAP, " + format(summed) + ", by more than 0.1 %");
+           format_number("%.10g", total) + " differs from the sum of its *CAP, " + format_number("%.10g", summed) +
+               ", by more than 0.1 %");
     return net;
   }
 
@@ -425,7 +421,7 @@ std::string write_spef(const SpefFile& file, const std::string& comment) {
     double total = 0;
     for (const std::string& node : order) total += net.capacitance.at(node) / kFemtofarad;
 
-    out << "\n*D_NET " << net.name << " " << format(total) << "\n";
+    out << "\n*D_NET " << net.name << " " << format_number("%.10g", total) << "\n";
 
     out << "\n*CONN\n";
     out << "*I " << net.driver.node << " O *D " << net.driver.cell << "\n";
@@ -434,12 +430,12 @@ std::string write_spef(const SpefFile& file, const std::string& comment) {
     out << "\n*CAP\n";
     int index = 0;
     for (const std::string& node : order)
-      out << ++index << " " << node << " " << format(net.capacitance.at(node) / kFemtofarad) << "\n";
+      out << ++index << " " << node << " " << format_number("%.10g", net.capacitance.at(node) / kFemtofarad) << "\n";
 
     out << "\n*RES\n";
     index = 0;
     for (const Resistor& resistor : net.resistors)
-      out << ++index << " " << resistor.a << " " << resistor.b << " " << format(resistor.ohms) << "\n";
+      out << ++index << " " << resistor.a << " " << resistor.b << " " << format_number("%.10g", resistor.ohms) << "\n";
     out << "*END\n";
   }
   return out.str();

@@ -2,10 +2,11 @@
 
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <set>
 #include <string>
+
+#include "util/text.h"
 
 namespace gipicap::net {
 
@@ -15,12 +16,6 @@ bool ground(const std::string& node) {
   std::string lower;
   for (char c : node) lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return lower == "0" || lower == "gnd";
-}
-
-std::string figure(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
 }
 
 class Components {
@@ -65,14 +60,16 @@ void check_tree(const RcNet& net) {
   // Elements
   for (const auto& [node, farads] : net.capacitance) {
     if (ground(node)) fail(node, "capacitor on the ground node");
-    if (!std::isfinite(farads) || farads < 0) fail(node, "capacitance " + figure(farads) + " F is negative or not finite");
+    if (!std::isfinite(farads) || farads < 0)
+      fail(node, "capacitance " + format_number("%.6g", farads) + " F is negative or not finite");
   }
   for (const Resistor& resistor : net.resistors) {
     std::string ends = resistor.a + " - " + resistor.b;
     if (ground(resistor.a)) fail(resistor.a, "resistor to ground from " + resistor.b);
     if (ground(resistor.b)) fail(resistor.b, "resistor to ground from " + resistor.a);
     if (!std::isfinite(resistor.ohms) || resistor.ohms <= 0)
-      fail(resistor.a, "resistor " + ends + " of " + figure(resistor.ohms) + " ohm is not positive and finite");
+      fail(resistor.a,
+           "resistor " + ends + " of " + format_number("%.6g", resistor.ohms) + " ohm is not positive and finite");
   }
 
   // Loops

@@ -3,14 +3,14 @@
 #include <unistd.h>
 
 #include <atomic>
-
 #include <cerrno>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+
+#include "util/text.h"
 
 namespace gipicap::spice {
 
@@ -51,11 +51,7 @@ void Cache::store(const std::string& key, int point, const std::map<std::string,
   temporary += ".tmp" + std::to_string(getpid()) + "." + std::to_string(serial++);
   {
     std::ofstream out(temporary, std::ios::trunc);
-    char buffer[64];
-    for (const auto& [name, value] : values) {
-      std::snprintf(buffer, sizeof buffer, "%.17g", value);
-      out << name << ' ' << buffer << '\n';
-    }
+    for (const auto& [name, value] : values) out << name << ' ' << format_number("%.17g", value) << '\n';
     if (!out) throw std::runtime_error("cannot write cache entry " + temporary.string());
   }
   fs::rename(temporary, path);

@@ -1,10 +1,9 @@
 #include "spice/engine.h"
 
 #include <fstream>
-#include <iomanip>
-#include <sstream>
 
 #include "spice/digest.h"
+#include "util/text.h"
 
 namespace gipicap::spice {
 
@@ -24,11 +23,9 @@ void keep_failed(const std::filesystem::path& runs, const std::string& key, cons
 }  // namespace
 
 std::string progress_line(const std::string& command, const DeckProgress& progress, double seconds) {
-  std::ostringstream line;
-  line << command << ": deck " << progress.done << " of " << progress.total;
-  if (!progress.batch.empty()) line << " (" << progress.batch << ")";
-  line << ", " << progress.label << ", " << std::fixed << std::setprecision(1) << seconds << " s";
-  return line.str();
+  std::string line = command + ": deck " + std::to_string(progress.done) + " of " + std::to_string(progress.total);
+  if (!progress.batch.empty()) line += " (" + progress.batch + ")";
+  return line + ", " + progress.label + ", " + format_number("%.1f", seconds) + " s";
 }
 
 void Engine::execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& requests, const std::string& batch,

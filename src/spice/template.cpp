@@ -1,10 +1,11 @@
 #include "spice/template.h"
 
 #include <cmath>
-#include <cstdio>
 #include <fstream>
 #include <set>
 #include <sstream>
+
+#include "util/text.h"
 
 namespace gipicap::spice {
 
@@ -21,9 +22,7 @@ bool valid_name(const std::string& name) {
 
 std::string format_si(double value) {
   if (!std::isfinite(value)) throw TemplateError("a deck value is not finite");
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.12g", value);
-  return buffer;
+  return format_number("%.12g", value);
 }
 
 void Values::text(const std::string& name, const std::string& value) {

@@ -2,19 +2,13 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 
 #include "net/response.h"
+#include "util/text.h"
 
 namespace gipicap {
 
 namespace {
-
-std::string format(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 // time from the start of the ramp to the half crossing, less that to the first one
 double gap(double tau, double dt, double first, double half) {
@@ -24,8 +18,8 @@ double gap(double tau, double dt, double first, double half) {
 double lookup(const EdgeTables& tables, const Table* table, double input_slew, double load) {
   double x2 = load / tables.capacitance_unit;
   if (x2 < table->index_2.front() || x2 > table->index_2.back())
-    throw CeffError("load " + format(load * 1e15) + " fF leaves the table's grid (" + format(table->index_2.front()) +
-                    " to " + format(table->index_2.back()) + ")");
+    throw CeffError("load " + format_number("%.6g", load * 1e15) + " fF leaves the table's grid (" + format_number("%.6g", table->index_2.front()) +
+                    " to " + format_number("%.6g", table->index_2.back()) + ")");
   return interpolate(*table, input_slew, x2) * tables.time_unit;
 }
 
@@ -34,7 +28,7 @@ double lookup(const EdgeTables& tables, const Table* table, double input_slew, d
 // a table.
 double segment_lookup(const EdgeTables& tables, const Table* table, double input_slew, double load) {
   if (!std::isfinite(load) || load <= 0)
-    throw CeffError("a part of the edge takes a load of " + format(load * 1e15) + " fF, which is not positive");
+    throw CeffError("a part of the edge takes a load of " + format_number("%.6g", load * 1e15) + " fF, which is not positive");
   return interpolate(*table, input_slew, load / tables.capacitance_unit) * tables.time_unit;
 }
 
@@ -115,9 +109,9 @@ Thevenin fit_thevenin(double r, double c, double first, double t_first, double h
   double wanted = t_half - t_first;
   double step = gap(tau, 0, first, half);
   if (!(wanted >= step))
-    throw CeffError("no ramp fits: the table goes from " + format(first) + " to " + format(half) + " of the swing in " +
-                    format(wanted * 1e12) + " ps, while a step behind " + format(r) + " ohm into " + format(c * 1e15) +
-                    " fF takes " + format(step * 1e12) + " ps");
+    throw CeffError("no ramp fits: the table goes from " + format_number("%.6g", first) + " to " + format_number("%.6g", half) + " of the swing in " +
+                    format_number("%.6g", wanted * 1e12) + " ps, while a step behind " + format_number("%.6g", r) + " ohm into " + format_number("%.6g", c * 1e15) +
+                    " fF takes " + format_number("%.6g", step * 1e12) + " ps");
 
   double low = 0, high = tau;
   while (gap(tau, high, first, half) < wanted) high *= 2;
@@ -142,8 +136,8 @@ double load_of_delay(const EdgeTables& tables, double input_slew, double delay) 
       return load * tables.capacitance_unit;
     }
   }
-  throw CeffError("delay " + format(delay * 1e12) + " ps lies outside the table at slew " + format(input_slew) + " (" +
-                  format(delays.front() * 1e12) + " to " + format(delays.back() * 1e12) + " ps)");
+  throw CeffError("delay " + format_number("%.6g", delay * 1e12) + " ps lies outside the table at slew " + format_number("%.6g", input_slew) + " (" +
+                  format_number("%.6g", delays.front() * 1e12) + " to " + format_number("%.6g", delays.back() * 1e12) + " ps)");
 }
 
 CeffResult effective_capacitance(const net::RcNet& net, const std::map<std::string, double>& pin_capacitance,
@@ -160,7 +154,7 @@ CeffResult effective_capacitance(const net::RcNet& net, const std::map<std::stri
   for (int k = 0;; ++k) {
     if (k == options.max_iterations)
       throw CeffError("net " + net.name + ": Ceff did not settle in " + std::to_string(options.max_iterations) +
-                      " steps; the last two were " + format(previous * 1e15) + " and " + format(ceff * 1e15) + " fF");
+                      " steps; the last two were " + format_number("%.6g", previous * 1e15) + " and " + format_number("%.6g", ceff * 1e15) + " fF");
     double t_first = lookup(tables, tables.first, input_slew, ceff);
     double t_half = lookup(tables, tables.half, input_slew, ceff);
     Thevenin driver = fit_thevenin(r_driver, ceff, tables.first_fraction, t_first, tables.half_fraction, t_half);

@@ -2,22 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <memory>
 #include <set>
 #include <stdexcept>
 
 #include "spice/deck.h"
+#include "util/text.h"
 
 namespace gipicap {
 
 namespace {
-
-std::string format(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 struct Work {
   const CellSpec* cell;
@@ -79,11 +73,13 @@ std::string describe_worst_miss(const refine::Step& step, const ArcSpec& arc, co
     }
   }
   double allowed = std::max(bound.fraction * std::fabs(worst->simulated), bound.absolute);
-  return std::to_string(step.misses.size()) + " middles still miss; worst " + arc.tables.at(worst->table) + " at slew " +
-         format(worst->at.first) + " load " + format(worst->at.second) + ": interpolated " + format(worst->interpolated) +
-         ", simulated " + format(worst->simulated) + ", off by " + format(std::fabs(worst->interpolated - worst->simulated)) +
-         " against " + format(allowed) + " allowed (" + format(100.0 * (worst->interpolated - worst->simulated) / worst->simulated) +
-         " %)";
+  return std::to_string(step.misses.size()) + " middles still miss; worst " + arc.tables.at(worst->table) +
+         " at slew " + format_number("%.6g", worst->at.first) + " load " + format_number("%.6g", worst->at.second) +
+         ": interpolated " + format_number("%.6g", worst->interpolated) + ", simulated " +
+         format_number("%.6g", worst->simulated) + ", off by " +
+         format_number("%.6g", std::fabs(worst->interpolated - worst->simulated)) + " against " +
+         format_number("%.6g", allowed) + " allowed (" +
+         format_number("%.6g", 100.0 * (worst->interpolated - worst->simulated) / worst->simulated) + " %)";
 }
 
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
@@ -197,7 +193,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
         if (!point.ok) {
           work.result.ok = false;
           work.result.failures.push_back(work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name +
-                                         " slew " + format(p.first) + " load " + format(p.second) + " [" +
+                                         " slew " + format_number("%.6g", p.first) + " load " +
+                                         format_number("%.6g", p.second) + " [" +
                                          work.arc->side_states[owner.state].label() + "]: " + point.reason);
           continue;
         }

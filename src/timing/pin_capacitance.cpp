@@ -3,9 +3,10 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <set>
 #include <stdexcept>
+
+#include "util/text.h"
 
 namespace gipicap {
 
@@ -20,12 +21,6 @@ constexpr int kMeasuredFall = 4;
 
 // six inputs give 32 side states a pin, 192 points in one deck
 constexpr std::size_t kMostInputs = 6;
-
-std::string format(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 bool plain_node(const std::string& node) {
   if (node.empty() || node == "charge") return false;
@@ -50,9 +45,9 @@ void check_deck(const PinCapacitanceDeck& deck) {
     throw std::runtime_error(where + ": the deck template has " + std::to_string(deck.templates->windows) +
                              " windows, not " + std::to_string(kWindows));
   if (!std::isfinite(deck.slew) || deck.slew <= 0)
-    throw std::invalid_argument(where + ": slew " + format(deck.slew) + " is not positive");
+    throw std::invalid_argument(where + ": slew " + format_number("%.6g", deck.slew) + " is not positive");
   if (!std::isfinite(deck.settle) || deck.settle <= 0)
-    throw std::invalid_argument(where + ": settle time " + format(deck.settle) + " s is not positive");
+    throw std::invalid_argument(where + ": settle time " + format_number("%.6g", deck.settle) + " s is not positive");
   const Thresholds& t = deck.corner->thresholds;
   if (t.slew_upper_rise <= t.slew_lower_rise || t.slew_upper_fall <= t.slew_lower_fall)
     throw std::invalid_argument(where + ": the slew thresholds span nothing");
@@ -170,7 +165,7 @@ std::string render_pin_capacitance(const PinCapacitanceDeck& deck, const std::ve
   check_deck(deck);
   if (ids.empty()) throw std::invalid_argument("a deck needs at least one point");
   if (!std::isfinite(stop_scale) || stop_scale <= 0)
-    throw std::invalid_argument("stop scale " + format(stop_scale) + " is not positive");
+    throw std::invalid_argument("stop scale " + format_number("%.6g", stop_scale) + " is not positive");
   const CellSpec& cell = *deck.cell;
   const Corner& corner = *deck.corner;
   const Thresholds& t = corner.thresholds;
@@ -282,7 +277,7 @@ std::map<std::string, PinCapacitance> pin_capacitance_results(const PinCapacitan
       auto value = result.values.find(kMeasures[m]);
       if (value == result.values.end()) throw std::runtime_error(where + ": no " + kMeasures[m]);
       if (!std::isfinite(value->second) || value->second <= 0)
-        throw std::runtime_error(where + ": " + kMeasures[m] + " is " + format(value->second) +
+        throw std::runtime_error(where + ": " + kMeasures[m] + " is " + format_number("%.6g", value->second) +
                                  " F, not a positive capacitance");
       edges[m] = value->second / deck.corner->capacitance_unit_farads;
     }
@@ -302,7 +297,8 @@ PinCapacitance largest_over_states(const std::vector<std::pair<std::string, std:
   for (const auto& [label, edges] : states) {
     for (double value : {edges.first, edges.second})
       if (!std::isfinite(value) || value <= 0)
-        throw std::invalid_argument("side state " + label + ": capacitance " + format(value) + " is not positive");
+        throw std::invalid_argument("side state " + label + ": capacitance " + format_number("%.6g", value) +
+                                    " is not positive");
     if (first || edges.first > out.rise) {
       out.rise = edges.first;
       out.rise_state = label;

@@ -1,43 +1,32 @@
 #include "views/liberty_writer.h"
 
-#include <cstdio>
 #include <sstream>
 #include <stdexcept>
+
+#include "util/text.h"
 
 namespace gipicap {
 
 namespace {
 
-std::string number(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.10f", value);
-  return buffer;
-}
-
-std::string plain(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  return buffer;
-}
-
 std::string list(const std::vector<double>& values) {
   std::string out;
   for (double value : values) {
     if (!out.empty()) out += ", ";
-    out += number(value);
+    out += format_number("%.10f", value);
   }
   return out;
 }
 
 void write_thresholds(std::ostringstream& out, const Thresholds& t) {
-  out << "  input_threshold_pct_rise : " << plain(t.input_rise) << ";\n";
-  out << "  input_threshold_pct_fall : " << plain(t.input_fall) << ";\n";
-  out << "  output_threshold_pct_rise : " << plain(t.output_rise) << ";\n";
-  out << "  output_threshold_pct_fall : " << plain(t.output_fall) << ";\n";
-  out << "  slew_lower_threshold_pct_rise : " << plain(t.slew_lower_rise) << ";\n";
-  out << "  slew_upper_threshold_pct_rise : " << plain(t.slew_upper_rise) << ";\n";
-  out << "  slew_lower_threshold_pct_fall : " << plain(t.slew_lower_fall) << ";\n";
-  out << "  slew_upper_threshold_pct_fall : " << plain(t.slew_upper_fall) << ";\n";
+  out << "  input_threshold_pct_rise : " << format_number("%.10g", t.input_rise) << ";\n";
+  out << "  input_threshold_pct_fall : " << format_number("%.10g", t.input_fall) << ";\n";
+  out << "  output_threshold_pct_rise : " << format_number("%.10g", t.output_rise) << ";\n";
+  out << "  output_threshold_pct_fall : " << format_number("%.10g", t.output_fall) << ";\n";
+  out << "  slew_lower_threshold_pct_rise : " << format_number("%.10g", t.slew_lower_rise) << ";\n";
+  out << "  slew_upper_threshold_pct_rise : " << format_number("%.10g", t.slew_upper_rise) << ";\n";
+  out << "  slew_lower_threshold_pct_fall : " << format_number("%.10g", t.slew_lower_fall) << ";\n";
+  out << "  slew_upper_threshold_pct_fall : " << format_number("%.10g", t.slew_upper_fall) << ";\n";
 }
 
 }  // namespace
@@ -84,26 +73,26 @@ std::string write_liberty(const LibertyCell& input) {
   out << "  current_unit : \"" << corner.current_unit << "\";\n";
   out << "  pulling_resistance_unit : \"" << corner.pulling_resistance_unit << "\";\n";
   out << "  leakage_power_unit : \"" << corner.leakage_power_unit << "\";\n";
-  out << "  capacitive_load_unit (" << plain(corner.capacitive_load_value) << ", \"" << corner.capacitive_load_unit
-      << "\");\n";
-  out << "  nom_process : " << plain(corner.nom_process) << ";\n";
-  out << "  nom_temperature : " << plain(corner.nom_temperature) << ";\n";
-  out << "  nom_voltage : " << plain(corner.nom_voltage) << ";\n";
+  out << "  capacitive_load_unit (" << format_number("%.10g", corner.capacitive_load_value) << ", \""
+      << corner.capacitive_load_unit << "\");\n";
+  out << "  nom_process : " << format_number("%.10g", corner.nom_process) << ";\n";
+  out << "  nom_temperature : " << format_number("%.10g", corner.nom_temperature) << ";\n";
+  out << "  nom_voltage : " << format_number("%.10g", corner.nom_voltage) << ";\n";
   out << "  operating_conditions (\"" << corner.operating_conditions << "\") {\n";
-  out << "    process : " << plain(corner.process) << ";\n";
-  out << "    temperature : " << plain(corner.temperature) << ";\n";
-  out << "    voltage : " << plain(corner.voltage) << ";\n";
+  out << "    process : " << format_number("%.10g", corner.process) << ";\n";
+  out << "    temperature : " << format_number("%.10g", corner.temperature) << ";\n";
+  out << "    voltage : " << format_number("%.10g", corner.voltage) << ";\n";
   out << "    tree_type : \"" << corner.tree_type << "\";\n";
   out << "  }\n";
   out << "  default_operating_conditions : \"" << corner.operating_conditions << "\";\n";
   write_thresholds(out, t);
-  out << "  slew_derate_from_library : " << plain(t.slew_derate) << ";\n";
-  out << "  default_max_transition : " << plain(corner.default_max_transition) << ";\n";
+  out << "  slew_derate_from_library : " << format_number("%.10g", t.slew_derate) << ";\n";
+  out << "  default_max_transition : " << format_number("%.10g", corner.default_max_transition) << ";\n";
   for (const PgPinSpec& pg : cell.pg_pins) {
     bool found = false;
     for (const auto& [name, volts] : corner.voltage_map)
       if (name == pg.name) {
-        out << "  voltage_map (\"" << name << "\", " << plain(volts) << ");\n";
+        out << "  voltage_map (\"" << name << "\", " << format_number("%.10g", volts) << ");\n";
         found = true;
       }
     if (!found) throw std::runtime_error(corner.kit_path.filename().string() + " has no voltage_map for " + pg.name);
@@ -128,7 +117,7 @@ std::string write_liberty(const LibertyCell& input) {
   if (power.empty() || ground.empty()) throw std::runtime_error(cell.name + " needs a primary_power and a primary_ground pg_pin");
 
   out << "  cell (\"" << cell.name << "\") {\n";
-  out << "    area : " << number(input.area) << ";\n";
+  out << "    area : " << format_number("%.10f", input.area) << ";\n";
   if (!cell.clock_gating.empty()) out << "    clock_gating_integrated_cell : \"" << cell.clock_gating << "\";\n";
   if (cell.ff) {
     const FfSpec& ff = *cell.ff;
@@ -160,15 +149,16 @@ std::string write_liberty(const LibertyCell& input) {
     if (pin.direction == "input") {
       auto found = input.capacitance.find(pin.name);
       if (found == input.capacitance.end()) throw std::runtime_error(cell.name + " pin " + pin.name + " has no measured capacitance");
-      out << "      capacitance : " << number(found->second.capacitance) << ";\n";
-      out << "      rise_capacitance : " << number(found->second.rise) << ";\n";
-      out << "      fall_capacitance : " << number(found->second.fall) << ";\n";
+      out << "      capacitance : " << format_number("%.10f", found->second.capacitance) << ";\n";
+      out << "      rise_capacitance : " << format_number("%.10f", found->second.rise) << ";\n";
+      out << "      fall_capacitance : " << format_number("%.10f", found->second.fall) << ";\n";
     }
     if (!pin.function.empty()) out << "      function : \"" << pin.function << "\";\n";
     if (!pin.state_function.empty()) out << "      state_function : \"" << pin.state_function << "\";\n";
     if (pin.direction == "output") {
       auto found = input.max_capacitance.find(pin.name);
-      if (found != input.max_capacitance.end()) out << "      max_capacitance : " << number(found->second) << ";\n";
+      if (found != input.max_capacitance.end())
+        out << "      max_capacitance : " << format_number("%.10f", found->second) << ";\n";
     }
     out << "      related_power_pin : \"" << power << "\";\n";
     out << "      related_ground_pin : \"" << ground << "\";\n";
@@ -211,8 +201,8 @@ std::string write_crossings(const LibertyCell& input) {
   out << "crossings (\"" << cell.name << "\") {\n";
   out << "  library : \"" << library_name(cell, corner) << "\";\n";
   out << "  time_unit : \"" << corner.time_unit << "\";\n";
-  out << "  capacitive_load_unit (" << plain(corner.capacitive_load_value) << ", \"" << corner.capacitive_load_unit
-      << "\");\n";
+  out << "  capacitive_load_unit (" << format_number("%.10g", corner.capacitive_load_value) << ", \""
+      << corner.capacitive_load_unit << "\");\n";
   write_thresholds(out, t);
   for (const ArcResult* arc : input.arcs) {
     out << "  timing () {\n";
