@@ -258,4 +258,11 @@ CellSpec read_cell(const std::filesystem::path& path) {
   return cell;
 }
 
+std::string netlist_of(const std::string& netlist, const CellSpec& cell) {
+  std::string named = netlist;
+  std::size_t at = named.find("{cell}");
+  if (at != std::string::npos) named.replace(at, 6, cell.name);
+  return named;
+}
+
 }  // namespace gipicap

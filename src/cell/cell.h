@@ -94,4 +94,7 @@ struct CellSpec {
 
 CellSpec read_cell(const std::filesystem::path& toml);
 
+// the netlist as decks name it, with {cell} replaced by the cell's name
+std::string netlist_of(const std::string& netlist, const CellSpec& cell);
+
 }  // namespace gipicap

@@ -44,9 +44,7 @@ int devices_command(const DevicesArguments& args) {
   for (const CellSeed& seed : seeds) {
     const CellSpec& cell = *seed.cell;
     const Corner& corner = *seed.corner;
-    std::string netlist = args.netlist;
-    std::size_t at = netlist.find("{cell}");
-    if (at != std::string::npos) netlist.replace(at, 6, cell.name);
+    std::string netlist = netlist_of(args.netlist, cell);
     spice::DeckSources sources = spice::deck_sources(args.models, corner.spec.section, netlist, version, spiceinit);
     std::vector<std::pair<std::string, std::string>> inputs = {
         {cell.source.string(), spice::read_text(cell.source)},

@@ -12,13 +12,6 @@ namespace gipicap::device {
 
 namespace {
 
-std::string netlist_of(const SeedOptions& options, const CellSpec& cell) {
-  std::string netlist = options.netlist;
-  std::size_t at = netlist.find("{cell}");
-  if (at != std::string::npos) netlist.replace(at, 6, cell.name);
-  return netlist;
-}
-
 // the numbers the device line carries under the combined library's scale of 1 um
 DeviceUnderTest device_of(const Group& group) {
   DeviceUnderTest device;
@@ -61,7 +54,7 @@ std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::v
   // GROUPS OF EVERY CELL AND CORNER
   std::vector<CellSeed> seeds;
   for (const CellSpec& cell : cells) {
-    std::string text = spice::read_text(spice::expand_environment(netlist_of(options, cell)));
+    std::string text = spice::read_text(spice::expand_environment(netlist_of(options.netlist, cell)));
     std::vector<Transistor> transistors = read_transistors(text, cell.name);
     std::vector<std::string> outputs;
     for (const PinSpec& pin : cell.pins)

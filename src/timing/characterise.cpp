@@ -30,13 +30,6 @@ struct Work {
 
 }  // namespace
 
-std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell) {
-  std::string netlist = options.netlist;
-  std::size_t at = netlist.find("{cell}");
-  if (at != std::string::npos) netlist.replace(at, 6, cell.name);
-  return netlist;
-}
-
 std::map<std::string, double> slowest_state(const std::vector<std::map<std::string, double>>& states,
                                             const ArcSpec& arc) {
   if (states.empty()) throw std::logic_error("a point has no side state");
@@ -91,14 +84,14 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
   for (const CellSpec& cell : cells)
     for (const Corner& corner : corners)
       sources.emplace(cell.name + " " + corner.spec.name,
-                      spice::deck_sources(options.models, corner.spec.section, netlist_of(options, cell),
+                      spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
                                           options.ngspice_version, options.spiceinit));
 
   // WORK, BY CELL, ARC AND CORNER
   std::map<std::string, std::shared_ptr<spice::DeckTemplates>> templates;
   std::vector<Work> works;
   for (const CellSpec& cell : cells) {
-    std::vector<std::string> ports = spice::subckt_ports(netlist_of(options, cell), cell.name);
+    std::vector<std::string> ports = spice::subckt_ports(netlist_of(options.netlist, cell), cell.name);
     for (const ArcSpec& arc : cell.arcs) {
       if (!templates.count(arc.deck))
         templates[arc.deck] = std::make_shared<spice::DeckTemplates>(spice::load_deck_templates(options.decks, arc.deck));

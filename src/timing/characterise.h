@@ -47,9 +47,6 @@ struct CellCornerResult {
   std::string sources;  // the decks' provenance block: simulator and digests of models and netlist
 };
 
-// the netlist of one cell, with {cell} replaced
-std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell);
-
 // One point over its side states, in library units. Each table keeps its largest value,
 // and the crossings of an edge come from the state whose delay of that edge is largest
 // (the first such state on a tie), so that they describe one real waveform.

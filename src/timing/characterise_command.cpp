@@ -100,7 +100,7 @@ int characterise_command(const CharacteriseArguments& args) {
   for (const CellCornerResult& result : results) {
     const CellSpec& cell = *result.cell;
     const Corner& corner = *result.corner;
-    pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options, cell),
+    pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
                                               options.ngspice_version, options.spiceinit));
     const ArcSpec& first = cell.arcs.front();
     PinCapacitanceDeck deck;
@@ -108,7 +108,7 @@ int characterise_command(const CharacteriseArguments& args) {
     deck.corner = &corner;
     deck.templates = &pin_templates;
     deck.sources = &pin_sources.back();
-    deck.ports = spice::subckt_ports(netlist_of(options, cell), cell.name);
+    deck.ports = spice::subckt_ports(netlist_of(options.netlist, cell), cell.name);
     deck.slew = delay_axes(corner, cell.name, first.pin, first.related_pin, first.timing_type).index_1.front();
     deck.settle = cell.window.base_ns * 1e-9;
     pin_decks.push_back(deck);
@@ -154,7 +154,7 @@ int characterise_command(const CharacteriseArguments& args) {
                << result.cell->name << " --corner " << corner.spec.name << (args.kit_grid ? " --kit-grid" : "")
                << " on " << args.jobs << " workers at " << describe(git) << "; inputs sha256 " << inputs_digest(inputs)
                << " (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and"
-               << " netlist digests). Netlist " << netlist_of(options, *result.cell) << " (" << args.netlist_label
+               << " netlist digests). Netlist " << netlist_of(options.netlist, *result.cell) << " (" << args.netlist_label
                << "), models " << options.models << " section " << corner.spec.section << ", "
                << options.ngspice_version << ". Header values from the kit's " << corner.spec.liberty
                << ", area from the kit's LEF.";

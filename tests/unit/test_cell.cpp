@@ -9,6 +9,7 @@ using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
 using gipicap::CellSpec;
 using gipicap::InputError;
+using gipicap::netlist_of;
 using gipicap::read_cell;
 
 namespace {
@@ -208,4 +209,14 @@ TEST_CASE("cell: side states that are not an array fail", "[cell]") {
 
 TEST_CASE("cell: missing cell file fails", "[cell]") {
   CHECK_THROWS_AS(read_cell(cell_case("absent")), InputError);
+}
+
+TEST_CASE("cell: the netlist of a cell names it where the pattern says {cell}", "[cell]") {
+  CellSpec cell;
+  cell.name = "sky130_fd_sc_hd__dfrtp_1";
+  CHECK(netlist_of("$GIPICAP_ROOT/build/extracted/{cell}.spice", cell) ==
+        "$GIPICAP_ROOT/build/extracted/sky130_fd_sc_hd__dfrtp_1.spice");
+  CHECK(netlist_of("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell) ==
+        "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+  CHECK(netlist_of("{cell}", cell) == "sky130_fd_sc_hd__dfrtp_1");
 }
