@@ -2,22 +2,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <memory>
 #include <set>
 #include <stdexcept>
 
 #include "spice/deck.h"
+#include "util/text.h"
 
 namespace gipicap {
 
 namespace {
-
-std::string format(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 struct Work {
   const CellSpec* cell;
@@ -35,13 +29,6 @@ struct Work {
 };
 
 }  // namespace
-
-std::string netlist_of(const CharacteriseOptions& options, const CellSpec& cell) {
-  std::string netlist = options.netlist;
-  std::size_t at = netlist.find("{cell}");
-  if (at != std::string::npos) netlist.replace(at, 6, cell.name);
-  return netlist;
-}
 
 std::map<std::string, double> slowest_state(const std::vector<std::map<std::string, double>>& states,
                                             const ArcSpec& arc) {
@@ -79,11 +66,13 @@ std::string describe_worst_miss(const refine::Step& step, const ArcSpec& arc, co
     }
   }
   double allowed = std::max(bound.fraction * std::fabs(worst->simulated), bound.absolute);
-  return std::to_string(step.misses.size()) + " middles still miss; worst " + arc.tables.at(worst->table) + " at slew " +
-         format(worst->at.first) + " load " + format(worst->at.second) + ": interpolated " + format(worst->interpolated) +
-         ", simulated " + format(worst->simulated) + ", off by " + format(std::fabs(worst->interpolated - worst->simulated)) +
-         " against " + format(allowed) + " allowed (" + format(100.0 * (worst->interpolated - worst->simulated) / worst->simulated) +
-         " %)";
+  return std::to_string(step.misses.size()) + " middles still miss; worst " + arc.tables.at(worst->table) +
+         " at slew " + format_number("%.6g", worst->at.first) + " load " + format_number("%.6g", worst->at.second) +
+         ": interpolated " + format_number("%.6g", worst->interpolated) + ", simulated " +
+         format_number("%.6g", worst->simulated) + ", off by " +
+         format_number("%.6g", std::fabs(worst->interpolated - worst->simulated)) + " against " +
+         format_number("%.6g", allowed) + " allowed (" +
+         format_number("%.6g", 100.0 * (worst->interpolated - worst->simulated) / worst->simulated) + " %)";
 }
 
 std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
@@ -95,14 +84,14 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
   for (const CellSpec& cell : cells)
     for (const Corner& corner : corners)
       sources.emplace(cell.name + " " + corner.spec.name,
-                      spice::deck_sources(options.models, corner.spec.section, netlist_of(options, cell),
+                      spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
                                           options.ngspice_version, options.spiceinit));
 
   // WORK, BY CELL, ARC AND CORNER
   std::map<std::string, std::shared_ptr<spice::DeckTemplates>> templates;
   std::vector<Work> works;
   for (const CellSpec& cell : cells) {
-    std::vector<std::string> ports = spice::subckt_ports(netlist_of(options, cell), cell.name);
+    std::vector<std::string> ports = spice::subckt_ports(netlist_of(options.netlist, cell), cell.name);
     for (const ArcSpec& arc : cell.arcs) {
       if (!templates.count(arc.deck))
         templates[arc.deck] = std::make_shared<spice::DeckTemplates>(spice::load_deck_templates(options.decks, arc.deck));
@@ -125,6 +114,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     }
   }
 
+  int round = 0;
   while (true) {
     // REQUESTS FOR THIS ROUND
     std::vector<spice::DeckRequest> requests;
@@ -166,6 +156,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
           spice::DeckRequest request;
           request.label = work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name + " [" +
                           context.state->label() + "]";
+          if (decks > 1) request.label += " block " + std::to_string(d + 1) + " of " + std::to_string(decks);
           for (std::size_t k = 0; k < chunk.size(); ++k) request.points.push_back(static_cast<int>(k + 1));
           request.names = work.arc->measures();
           request.render = [context, chunk](const std::vector<int>& ids, double scale) {
@@ -181,7 +172,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     if (requests.empty()) break;
 
     // SIMULATE
-    std::vector<std::map<int, spice::PointResult>> results = engine.run(requests);
+    ++round;
+    std::vector<std::map<int, spice::PointResult>> results = engine.run(requests, "round " + std::to_string(round));
 
     // EVERY SIDE STATE OF EACH POINT, IN STATE ORDER
     std::map<std::size_t, std::map<refine::Point, std::vector<std::map<std::string, double>>>> gathered;
@@ -194,7 +186,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
         if (!point.ok) {
           work.result.ok = false;
           work.result.failures.push_back(work.cell->name + " " + work.arc->label() + " " + work.corner->spec.name +
-                                         " slew " + format(p.first) + " load " + format(p.second) + " [" +
+                                         " slew " + format_number("%.6g", p.first) + " load " +
+                                         format_number("%.6g", p.second) + " [" +
                                          work.arc->side_states[owner.state].label() + "]: " + point.reason);
           continue;
         }

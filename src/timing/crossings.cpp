@@ -7,6 +7,7 @@
 #include "liberty/corner.h"
 #include "liberty/liberty_parser.h"
 #include "views/liberty_writer.h"
+#include "util/text.h"
 
 namespace gipicap {
 
@@ -43,10 +44,8 @@ double threshold(const liberty::Group& group, const std::string& name, const std
 
 // the file's own number in full when ten digits would hide how it differs
 std::string shown(double value) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.10g", value);
-  if (std::strtod(buffer, nullptr) != value) std::snprintf(buffer, sizeof buffer, "%.17g", value);
-  return buffer;
+  std::string text = format_number("%.10g", value);
+  return std::strtod(text.c_str(), nullptr) == value ? text : format_number("%.17g", value);
 }
 
 std::vector<double> numbers(const liberty::Attribute& attribute, const std::string& where) {

@@ -5,6 +5,7 @@
 #include <cstdio>
 
 #include "liberty/corner.h"
+#include "util/text.h"
 
 namespace gipicap::verify {
 
@@ -44,9 +45,8 @@ bool is_listed(const std::vector<Listed>& listed, const std::string& cell, const
 std::string describe(const Worst& worst) {
   if (!worst.judged()) return "not judged";
   if (!std::isfinite(worst.error)) return "no figure: " + worst.where;
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%+.2f %% (%.2f of its bound) ", 100 * worst.error, worst.ratio);
-  return buffer + worst.where;
+  return format_number("%+.2f", 100 * worst.error) + " % (" + format_number("%.2f", worst.ratio) + " of its bound) " +
+         worst.where;
 }
 
 std::vector<std::string> claim_failures(const std::vector<Judged>& judged, const std::vector<Listed>& listed,

@@ -15,18 +15,13 @@
 #include "spice/deck.h"
 #include "spice/digest.h"
 #include "spice/template.h"
+#include "util/text.h"
 
 namespace gipicap::verify {
 
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string format(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
 
 
 bool finite_at_least_zero(double value) { return std::isfinite(value) && value >= 0; }
@@ -74,8 +69,8 @@ void check_stimulus(const Stimulus& s) {
     throw DirectError("arc " + s.arc->label() + " has no side state " + std::to_string(s.side_state));
   for (double value : {s.slew, s.fast_slew, s.window})
     if (!std::isfinite(value) || value <= 0)
-      throw DirectError("the stimulus needs a positive slew, fast slew and window, got " + format(s.slew) + ", " +
-                        format(s.fast_slew) + ", " + format(s.window));
+      throw DirectError("the stimulus needs a positive slew, fast slew and window, got " + format_number("%.6g", s.slew) + ", " +
+                        format_number("%.6g", s.fast_slew) + ", " + format_number("%.6g", s.window));
   if (s.models.empty() || s.netlist.empty()) throw DirectError("the stimulus names no models or netlist");
 }
 
@@ -371,7 +366,7 @@ std::string copies_deck(const Stimulus& stimulus, const std::vector<Copy>& copie
       instances << copy.tree->net.name << "\n";
     } else {
       if (!finite_at_least_zero(copy.lumped))
-        throw DirectError("copy " + k + ": the lumped load " + format(copy.lumped) + " is negative or not finite");
+        throw DirectError("copy " + k + ": the lumped load " + format_number("%.6g", copy.lumped) + " is negative or not finite");
       instances << "lumped\n";
     }
     instances << "x" << k;

@@ -14,6 +14,7 @@
 
 #include "spice/digest.h"
 #include "spice/pool.h"
+#include "util/text.h"
 
 extern char** environ;
 
@@ -25,12 +26,6 @@ namespace {
 
 const char* const kEdges[] = {"rise", "fall"};
 const std::string kDriver = "driver";
-
-std::string format(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.17g", value);
-  return buffer;
-}
 
 // REQUEST
 
@@ -124,7 +119,7 @@ StaNet sta_net(const net::RcNet& net, const std::string& related_pin, const std:
 std::string dcalc_request(const StaRun& run, const std::vector<StaNet>& nets) {
   if (run.liberty.empty()) throw OpenStaError("the request names no Liberty file");
   if (!std::isfinite(run.slew_ns) || run.slew_ns <= 0)
-    throw OpenStaError("the input slew " + format(run.slew_ns) + " ns is not positive");
+    throw OpenStaError("the input slew " + format_number("%.17g", run.slew_ns) + " ns is not positive");
   if (nets.empty()) throw OpenStaError("the request names no net");
 
   std::ostringstream out;
@@ -135,7 +130,7 @@ std::string dcalc_request(const StaRun& run, const std::vector<StaNet>& nets) {
   out << "set verilog_file " << braced(run.verilog.string(), "Verilog path") << "\n";
   out << "set design " << name_field(run.design, "design name") << "\n";
   out << "set spef_file " << braced(run.spef.string(), "SPEF path") << "\n";
-  out << "set input_slew " << format(run.slew_ns) << "\n";
+  out << "set input_slew " << format_number("%.17g", run.slew_ns) << "\n";
 
   std::set<std::string> seen;
   out << "set nets {\n";

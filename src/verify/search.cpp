@@ -1,4 +1,5 @@
 #include "verify/search.h"
+#include "util/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -8,11 +9,7 @@ namespace gipicap::verify {
 
 namespace {
 
-std::string femtofarads(double farads) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.6g fF", farads * 1e15);
-  return buffer;
-}
+std::string femtofarads(double farads) { return format_number("%.6g", farads * 1e15) + " fF"; }
 
 }  // namespace
 
