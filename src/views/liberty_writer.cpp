@@ -7,7 +7,7 @@
 
 namespace gipicap {
 
-std::string header_number(double value) { return header_number(value); }
+std::string header_number(double value) { return format_number("%.10g", value); }
 
 namespace {
 
