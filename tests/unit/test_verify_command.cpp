@@ -8,6 +8,8 @@
 #include <fstream>
 #include <string>
 
+#include "net/sets.h"
+#include "net/spef.h"
 #include "spice/digest.h"
 
 namespace fs = std::filesystem;
@@ -60,4 +62,39 @@ TEST_CASE("verify command: transistor receivers without held levels fail before 
   fs::remove(levels);
   CHECK(status == 2);
   CHECK(output.find("no held levels of sky130_fd_sc_hd__dfrtp_1") != std::string::npos);
+}
+
+// One dlxtn_2 tree of the acceptance set, written apart, through the whole command: both arcs to
+// Q, each on both output edges, are run, judged and named in the report.
+TEST_CASE("verify command: both written arcs of the latch's output are verified on a tree", "[verify][ngspice]") {
+  fs::path folder = fs::temp_directory_path() / ("gipicap-two-arcs-" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  gipicap::net::SpefFile acceptance =
+      gipicap::net::read_spef_file(kSource / "tests/cases/nets/tt_025C_1v80/acceptance.spef");
+  gipicap::net::NetSet set{"two_arcs", {}};
+  for (const gipicap::net::RcNet& rc : acceptance.nets)
+    if (rc.name == "a_dlxtn_2_0") set.nets.push_back(rc);
+  REQUIRE(set.nets.size() == 1);
+  std::ofstream(folder / "two_arcs.spef") << gipicap::net::write_spef({"nets_two_arcs", set.nets}, "one acceptance tree");
+  std::ofstream(folder / "two_arcs.v") << gipicap::net::write_set_verilog(set, "nets_two_arcs");
+
+  fs::path log = folder / "verify.log";
+  std::string command = "cd '" + kSource.string() + "' && '" + std::string(GIPICAP_BINARY) +
+                        "' verify --corner tt_025C_1v80 --nets '" + (folder / "two_arcs.spef").string() +
+                        "' --build '" + (folder / "build").string() + "' -j 2 --report '" +
+                        (folder / "report.md").string() + "' > '" + log.string() + "' 2>&1";
+  int status = std::system(command.c_str());
+  std::string output = gipicap::spice::read_text(log);
+  std::string report = fs::exists(folder / "report.md") ? gipicap::spice::read_text(folder / "report.md") : "";
+  fs::remove_all(folder);
+  INFO(output);
+  CHECK(WIFEXITED(status));
+  CHECK(WEXITSTATUS(status) == 0);
+  for (const char* line : {"verify a_dlxtn_2_0 GATE_N->Q falling_edge rise:", "verify a_dlxtn_2_0 GATE_N->Q falling_edge fall:",
+                           "verify a_dlxtn_2_0 D->Q combinational rise:", "verify a_dlxtn_2_0 D->Q combinational fall:"})
+    CHECK(output.find(line) != std::string::npos);
+  CHECK(report.find("| two_arcs | sky130_fd_sc_hd__dlxtn_2 | GATE_N->Q falling_edge | rise and fall | 1 |") !=
+        std::string::npos);
+  CHECK(report.find("| two_arcs | sky130_fd_sc_hd__dlxtn_2 | D->Q combinational | rise and fall | 1 |") !=
+        std::string::npos);
 }
