@@ -58,7 +58,8 @@ Built: the pi model adds each receiver's rise or fall capacitance at its sink, a
 the receivers' own transistor netlists (``make verify-report``). There the delays and slews
 stay within 1.9 %, but the Ceff is 18.1 % above the lumped load of equal delay, because part
 of each pin's charge flows after its 50 % crossing (``tests/cases/receiver_charge/run``). The
-clock gate is left out of what verify claims, with that error.
+clock gate's Ceff on the short net is left out of what verify claims and stands on the pending
+list with that error, while its delays and slews there are claimed.
 
 4. Driver-pin and sink slews are never checked
 ----------------------------------------------

@@ -253,7 +253,8 @@ int run_verify(const VerifyOptions& args) {
         for (Edge edge : written.edges) {
           states_text += std::string(states_text.empty() ? "" : "; ") + edge_name(edge) + ":";
           for (const auto& [state, count] : kept_count[edge])
-            states_text += " " + arc.side_states[state].label() + " on " + std::to_string(count);
+            states_text += std::string(states_text.back() == ':' ? " " : ", ") + arc.side_states[state].label() +
+                           " on " + std::to_string(count);
         }
         arcs_table << "| " << group.set << " | " << name << " | " << arc.label() << " | " << edge_list(written.edges)
                    << " | " << arc.side_states.size() << " | " << states_text << " |\n";

@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, verify, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and the acceptance SPEF equals the committed one. It then verifies every written cell that verify claims on the acceptance nets and the short net against direct ngspice runs. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, dfrtp_1 at tt_025C_1v80 and the clock gate dlclkp_4 at the left-out ss_100C_1v60, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and the acceptance SPEF equals the committed one. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees of each cell and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today that is the clock gate's Ceff on the short net alone, so the clock gate's delays and slews on the short net and all its figures on the acceptance trees are claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -59,7 +59,7 @@ The same run measures the six cells on the kit's own 7 × 7 grid with three netl
 | Magic extraction, capacitance only | 4.8 % | 14.9 % | 10 % |
 | Magic extraction, resistance and capacitance | 13.5 % | 8.7 % | 10 % |
 
-On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of all six cells within its bounds against direct ngspice runs of their transistors on the whole trees: the worst driver-pin or sink delay is 1.8 % off, the worst slew 2.3 % and the worst Ceff 1.7 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 1.8 % on delay, 4.7 % on slew and 1.2 % on Ceff. On the short net, where the clock gate dlclkp_4 drives eight dfrtp_1 clock pins and ngspice runs the receivers' own transistors, the delays and slews stay within 1.9 %, but our Ceff is 18.1 % above the lumped load of equal delay (OpenSTA's 17.5 %), because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`). The clock gate is therefore left out of what verify claims. It stands in `tests/cases/verify/left-out`, which `make verify` reads to leave it out (`make verify-report` fails when a listed cell passes on every set, so that the list stays true). On the stress set, which gates nothing, two of the six trees are within every bound. The report is `reports/verify.md`.
+On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of all six cells within its bounds against direct ngspice runs of their transistors on the whole trees, on every written arc (the dfrtp_1 clear arc and the latch's D→Q among them) and in the side state that each table keeps: the worst driver-pin or sink delay is 1.8 % off, the worst slew 2.3 % and the worst Ceff 1.7 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 1.8 % on delay, 4.9 % on slew and 1.2 % on Ceff. On the short net, where the clock gate dlclkp_4 drives eight dfrtp_1 clock pins and ngspice runs the receivers' own transistors, the delays and slews stay within 1.9 %, but our Ceff is 18.1 % above the lumped load of equal delay (OpenSTA's 17.5 %), because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`). That figure stands on `signoff/pending` as `spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff` and is not claimed, while the clock gate's other figures are. On the stress set, which gates nothing, two of the six trees are within every bound, and each figure that misses there stands on the pending list with its error. The report is `reports/verify.md`.
 
 All three netlists lean fast against the kit at ss. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The extracted variant is not built yet, so no extracted corner is written. The costs are in `reports/performance.md`.
 
@@ -85,7 +85,7 @@ The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the t
 
 The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`make nets`) from the seeds in `tests/cases/nets/seeds.toml`: ten acceptance trees for each cell at each written corner, with one to six sinks and loads spread from just above the pins to the driver's `max_capacitance`, the clock gate driving eight flop clock pins over 4 fF of wire, and a stress set of long li1 runs and far loads, which gates nothing. Each tree is routed in li1 and met1 to met4, with the per-micron resistance and capacitance and the via resistances of `$FLOW_HOME/platforms/sky130hd/setRC.tcl`, in sections of at most 10 µm. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes the worst difference of the driving-point delays to `reports/nets.md`.
 
-The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, and finds the lumped load of equal driver-pin delay by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`) are set against the same ngspice runs as a comparison. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, with the stress set's score, to `reports/verify.md`.
+The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. A figure that misses stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error; `gipicap verify --pending` reads those rows and leaves each listed figure out of what it claims for that cell and set, while the cell's Liberty stays written and its other figures are claimed. A set that gates but drives no tree of a cell run fails. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, a listed figure that passes fails the run, and so does a miss of the stress set without its row. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the side states kept on each arc, and the stress set's score to `reports/verify.md`.
 
 The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the models and the netlist.
 

@@ -98,8 +98,21 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin delay by a second simulation | "ceff: the driver-pin delay against ngspice playing the fitted driver into the pi model" | built, tested |
 | Direct runs of the cell on whole trees and the lumped load of equal delay | "verify: …" (`unit/test_verify_direct.cpp`), with a real dfrtp_1 run on two acceptance trees | built, tested |
 | The bounds of the worst tree | "bounds: …" (`unit/test_bounds.cpp`) | built, tested |
-| Every written cell at every written corner, gating CI | `make verify` in `make check`; the verify report from `make verify-report`. All six cells pass on the acceptance trees. dlclkp_4 misses the Ceff bound on the short net (18.07 % against 5 %), so it stands in `tests/cases/verify/left-out` with that error and `make verify` leaves it out. Until the driver-pin slew was read one part of the edge at a time, sdfxtp_4 and dlclkp_4 missed the falling driver-pin slew (6.21 % and 6.51 %, `make verify-report` at commit fa8b132) | built, one cell left out |
+| Every written cell at every written corner, gating CI | `make verify` in `make check` runs every written cell on the acceptance trees and the clock gate on the short net, on every written arc and edge; the verify report from `make verify-report`. All six cells pass on the acceptance trees on every arc. The clock gate's Ceff on the short net misses (18.07 % against 5 %) and stands on `signoff/pending` as `spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff`; its delays and slews there are claimed. Until the driver-pin slew was read one part of the edge at a time, sdfxtp_4 and dlclkp_4 missed the falling driver-pin slew (6.21 % and 6.51 %, `make verify-report` at commit fa8b132) | built; one figure listed |
 | Driver-pin slew one part of the edge at a time | The first-to-half and half-to-last parts are read from the crossing tables at the load that takes each part's charge in the pi model: "ceff: each part of the edge is read from the tables at the load that takes its charge" and "ceff: a part of the edge past the grid's last load is read along the end interval" (`unit/test_ceff.cpp`), worked out from the table values off the grid in both axes | built, tested |
 | OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
-| The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss keeps the clock gate out | built, tested; one cell left out |
-| The stress set as a score | `gipicap verify --score-nets` in `make verify-report`: each cell's count of trees within every bound, and each miss listed, gating nothing; "bounds: a claimed cell fails on any miss, a left-out cell once it passes on every set" (`unit/test_bounds.cpp`) | built, tested |
+| The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss stands on the pending list | built, tested; one figure listed |
+| The stress set as a score | `gipicap verify --score-nets` in `make verify-report`: each cell's count of trees within every bound, and each miss listed in the report and on `signoff/pending`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" (`unit/test_verify_claims.cpp`) | built, tested |
+
+## Repairs of the third review
+
+| No. | Repair | Covered by | State |
+|---|---|---|---|
+| 1 | One list of misses | `tests/cases/verify/left-out` is gone. Every verify miss stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error, and `gipicap verify --pending` leaves each listed figure out of what it claims for that cell and set; a gating set that runs no tree fails; with `--check-listed` (the committed sets) a listed figure that passes, a stress miss without its row and a row never judged fail: "claims: …" (`unit/test_verify_claims.cpp`), "verify command: a set that gates but runs no tree fails before any run" and "verify command: a garbled spec:verify row of the pending list fails before any run" (`unit/test_verify_command.cpp`); CI runs the clock gate on the acceptance trees and on the short net | built, tested |
+| 2 | Every arc and the kept side state | Verify runs every written arc to the driving pin (the dfrtp_1 clear arc, the latch's D→Q beside GATE_N→Q) on each of its output edges, every side state of the arc, and judges each tree and edge in the state of largest driver-pin delay: "verify run: an output with two written arcs gets both, each with its own edges", "verify run: an arc left out of the written library is not run, and a garbled pairing fails" (`unit/test_verify_run.cpp`), "verify: the slowest side state is the one of largest driver-pin delay, in either order", "verify: the clear deck times the falling output after RESET_B falls, in each side state", "verify: the latch's D->Q deck follows D with the gate held open" (`unit/test_verify_direct.cpp`) and "verify command: both written arcs of the latch's output are verified on a tree" (`unit/test_verify_command.cpp`), which runs ngspice; the side states kept on each arc are in the verify report | built, tested |
+| 3 | Crossings files checked | The reader takes the load unit and every threshold, and the Ceff stage fails on a file whose units or thresholds are not its corner's: "crossings: …" (`unit/test_crossings.cpp`), among them a file edited to `capacitive_load_unit (1, "ff")` and one edited to `slew_lower_threshold_pct_rise : 10` | built, tested |
+| 4 | Ceff tests as wide as their names | "ceff: …" (`unit/test_ceff.cpp`): the charge-matched, early and late Ceff of a two-node line worked out in closed form in the test, a falling edge with 20/70 slew and 40 % output thresholds that expects its fractions, and the bounds just inside and just past with ours above and below ngspice (`unit/test_bounds.cpp`) | tested |
+| 5 | The g_m figure of the README | The fit's g_m at the common-source bias, 124.17 µS, is 29.0 % below the device's 174.84 µS, from the device fit report | done |
+| 6 | Progress of a long run | `gipicap characterise` prints one line a finished deck to standard error, with the count of its batch, the cell, arc, corner and elapsed time: "progress: …" (`unit/test_engine.cpp`) | built, tested |
+| 7 | Layout | `src/main.cpp` parses options and calls the stage of each command (`src/timing/characterise_command.cpp`, `src/device/devices_command.cpp`, `src/device/common_source_command.cpp`, `src/net/nets_command.cpp`, `src/verify/run.cpp`); the secant search stands in `src/verify/search.cpp`; one number formatter (`src/util/text.cpp`) and one `netlist_of` (`src/cell/cell.cpp`) | done |
+| 8 | The third review's cases | U1 to U5 in the cases of the reviews (`doc/design_review.rst`), each with the test or run that will cover it and its pending row; none is built yet | written, pending |
