@@ -66,7 +66,7 @@ TEST_CASE("verify command: transistor receivers without held levels fail before 
 
 // One dlxtn_2 tree of the acceptance set, written apart, through the whole command: both arcs to
 // Q, each on both output edges, are run, judged and named in the report.
-TEST_CASE("verify command: both written arcs of the latch's output are verified on a tree", "[verify][ngspice]") {
+TEST_CASE("verify command: both written arcs of the latch's output run through verify on a tree", "[verify][ngspice]") {
   fs::path folder = fs::temp_directory_path() / ("gipicap-two-arcs-" + std::to_string(getpid()));
   fs::create_directories(folder);
   gipicap::net::SpefFile acceptance =

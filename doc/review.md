@@ -109,7 +109,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | No. | Repair | Covered by | State |
 |---|---|---|---|
 | 1 | One list of misses | `tests/cases/verify/left-out` is gone. Every verify miss stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error, and `gipicap verify --pending` leaves each listed figure out of what it claims for that cell and set; a gating set that runs no tree fails; with `--check-listed` (the committed sets) a listed figure that passes, a stress miss without its row and a row never judged fail: "claims: …" (`unit/test_verify_claims.cpp`), "verify command: a set that gates but runs no tree fails before any run" and "verify command: a garbled spec:verify row of the pending list fails before any run" (`unit/test_verify_command.cpp`); CI runs the clock gate on the acceptance trees and on the short net | built, tested |
-| 2 | Every arc and the kept side state | Verify runs every written arc to the driving pin (the dfrtp_1 clear arc, the latch's D→Q beside GATE_N→Q) on each of its output edges, every side state of the arc, and judges each tree and edge in the state of largest driver-pin delay: "verify run: an output with two written arcs gets both, each with its own edges", "verify run: an arc left out of the written library is not run, and a garbled pairing fails" (`unit/test_verify_run.cpp`), "verify: the slowest side state is the one of largest driver-pin delay, in either order", "verify: the clear deck times the falling output after RESET_B falls, in each side state", "verify: the latch's D->Q deck follows D with the gate held open" (`unit/test_verify_direct.cpp`) and "verify command: both written arcs of the latch's output are verified on a tree" (`unit/test_verify_command.cpp`), which runs ngspice; the side states kept on each arc are in the verify report | built, tested |
+| 2 | Every arc and the kept side state | Verify runs every written arc to the driving pin (the dfrtp_1 clear arc, the latch's D→Q beside GATE_N→Q) on each of its output edges, every side state of the arc, and judges each tree and edge in the state of largest driver-pin delay: "verify run: an output with two written arcs gets both, each with its own edges", "verify run: an arc left out of the written library is not run, and a garbled pairing fails" (`unit/test_verify_run.cpp`), "verify: the slowest side state is the one of largest driver-pin delay, in either order", "verify: the clear deck times the falling output after RESET_B falls, in each side state", "verify: the latch's D->Q deck follows D with the gate held open" (`unit/test_verify_direct.cpp`) and "verify command: both written arcs of the latch's output run through verify on a tree" (`unit/test_verify_command.cpp`), which runs ngspice; the side states kept on each arc are in the verify report | built, tested |
 | 3 | Crossings files checked | The reader takes the load unit and every threshold, and the Ceff stage fails on a file whose units or thresholds are not its corner's: "crossings: …" (`unit/test_crossings.cpp`), among them a file edited to `capacitive_load_unit (1, "ff")` and one edited to `slew_lower_threshold_pct_rise : 10` | built, tested |
 | 4 | Ceff tests as wide as their names | "ceff: …" (`unit/test_ceff.cpp`): the charge-matched, early and late Ceff of a two-node line worked out in closed form in the test, a falling edge with 20/70 slew and 40 % output thresholds that expects its fractions, and the bounds just inside and just past with ours above and below ngspice (`unit/test_bounds.cpp`) | tested |
 | 5 | The g_m figure of the README | The fit's g_m at the common-source bias, 124.17 µS, is 29.0 % below the device's 174.84 µS, from the device fit report | done |
