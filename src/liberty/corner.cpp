@@ -61,6 +61,12 @@ double unit_scale(const std::string& where, const std::string& name, const std::
 
 }  // namespace
 
+double load_unit_farads(double value, const std::string& unit) {
+  std::string lower = unit;
+  for (char& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return value * (lower == "pf" ? 1e-12 : lower == "ff" ? 1e-15 : 0);
+}
+
 CornerSpec read_corner_spec(const fs::path& path) {
   toml::table table;
   try {
@@ -139,11 +145,9 @@ Corner read_corner(const CornerSpec& spec, const fs::path& liberty_file) {
   if (!load || load->values.size() != 2) throw InputError(where + ": the header has no capacitive_load_unit");
   corner.capacitive_load_value = number(where, "capacitive_load_unit", load->values[0]);
   corner.capacitive_load_unit = load->values[1];
-  std::string unit = corner.capacitive_load_unit;
-  for (char& c : unit) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  double farads = unit == "pf" ? 1e-12 : unit == "ff" ? 1e-15 : 0;
-  if (farads == 0) throw InputError(where + ": capacitive_load_unit is neither pf nor ff: " + corner.capacitive_load_unit);
-  corner.capacitance_unit_farads = corner.capacitive_load_value * farads;
+  corner.capacitance_unit_farads = load_unit_farads(corner.capacitive_load_value, corner.capacitive_load_unit);
+  if (corner.capacitance_unit_farads == 0)
+    throw InputError(where + ": capacitive_load_unit is neither pf nor ff: " + corner.capacitive_load_unit);
 
   // THRESHOLDS
   Thresholds& t = corner.thresholds;

@@ -32,6 +32,9 @@ CornerSpec read_corner_spec(const std::filesystem::path& toml);
 // $PDK_ROOT/<pdk>/libs.ref/<kit>/lib/<liberty>; throws if PDK_ROOT or the kit is missing
 std::filesystem::path kit_liberty_path(const CornerSpec& spec);
 
+// farads of one load unit, as capacitive_load_unit (value, "pf" or "ff") in either case; 0 for another unit
+double load_unit_farads(double value, const std::string& unit);
+
 struct Thresholds {
   double input_rise = 0, input_fall = 0;    // percent of VDD
   double output_rise = 0, output_fall = 0;

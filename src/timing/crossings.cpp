@@ -1,6 +1,5 @@
 #include "timing/crossings.h"
 
-#include <cctype>
 #include <cstdio>
 #include <cstdlib>
 
@@ -116,11 +115,8 @@ Crossings read_crossings(const std::filesystem::path& path) {
   out.capacitive_load_value = one_number(*load, load->values[0], where);
   if (!(out.capacitive_load_value > 0)) throw InputError(at + " value " + load->values[0] + " is not positive");
   out.capacitive_load_unit = load->values[1];
-  std::string lower = out.capacitive_load_unit;
-  for (char& c : lower) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  double farads = lower == "pf" ? 1e-12 : lower == "ff" ? 1e-15 : 0;
-  if (farads == 0) throw InputError(at + " is neither pf nor ff: " + out.capacitive_load_unit);
-  out.capacitance_unit_farads = out.capacitive_load_value * farads;
+  out.capacitance_unit_farads = load_unit_farads(out.capacitive_load_value, out.capacitive_load_unit);
+  if (out.capacitance_unit_farads == 0) throw InputError(at + " is neither pf nor ff: " + out.capacitive_load_unit);
 
   // THRESHOLDS
   Thresholds& t = out.thresholds;
