@@ -66,7 +66,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Input pin capacitance, charge over swing, rise and fall, every input of every cell | "pin capacitance: …" (`unit/test_pin_capacitance.cpp`), with a stand-in of known capacitors through the same deck and engine; "pin capacitance: the committed dfrtp_1 RESET_B figure agrees with a run apart" (`unit/test_pin_capacitance_simulated.cpp`); signoff's arcs check compares each figure within a factor of 1.35 | built, tested; one listed miss, `spec:pin:capacitance_history` |
 | `max_capacitance` from our own transition tables at `default_max_transition` | "max_capacitance: …" (`unit/test_max_capacitance.cpp`), with loads just past and just inside the limit and the smallest over rows and tables in both orders; "max_capacitance: the committed dfrtp_1 figure gives the transition limit in a run apart" (`unit/test_max_capacitance_simulated.cpp`) | built, tested |
 | Two runs sharing one run folder read each other's logs | Found while building this library: 279 ss points of the dfrtp_1 clear arc failed when a second run used the same `build/runs`, and no bad value was kept. The pool now holds a lock on its run folder, "pool: a second run in the same run folder stops before it starts" (`unit/test_pool.cpp`) | fixed, tested |
-| The CI sample grows by a clock-gate arc at ss | `make rebuilt` rebuilds dfrtp_1 at tt_025C_1v80 and dlclkp_4 at ss_100C_1v60 and compares them with the committed files. dfrtp_1 left the sample for a while when verify joined CI and is back, as CI stays well inside its budget; the CI times are in the performance report | built |
+| The CI sample grows by a clock-gate arc at ss | `make rebuilt` rebuilds dlclkp_4 at tt_025C_1v80 and at ss_100C_1v60 and compares them with the committed files, and signoff's rebuilt check compares both Liberty files. dfrtp_1 at tt_025C_1v80 was in the sample until verify came to run every arc and side state; with it CI ran past its 60 minutes on two cores, so the sample shrank, as the budget rule says, and the CI times are in the performance report | built |
 | Medians per corner and histograms per arc class over the whole library | `make kit-reference`, written to the kit reference report, with each cell's median worked out from signoff's CSV; `test_cell_medians_worked_out` (`scripts/test_kit_reference.py`) | built, tested |
 
 ## The device fit
