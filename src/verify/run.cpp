@@ -88,7 +88,8 @@ std::string edge_list(const std::vector<Edge>& edges) {
   return text;
 }
 
-Sets read_sets(const VerifyOptions& args, const fs::path& liberty) {
+// The trees' receivers point into receiver_cells, which must outlive them.
+Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std::string, CellSpec>& receiver_cells) {
   std::vector<SetFile> files;
   for (const std::string& file : args.nets) files.push_back({file, false, false});
   for (const std::string& file : args.transistor_nets) files.push_back({file, true, false});
@@ -98,7 +99,6 @@ Sets read_sets(const VerifyOptions& args, const fs::path& liberty) {
   if (!args.transistor_nets.empty()) levels = read_receiver_levels(args.receiver_levels);
 
   Sets sets;
-  std::map<std::string, CellSpec> receiver_cells;
   std::set<std::string> driving;
   for (const auto& [file, transistors, score] : files) {
     std::string set = fs::path(file).stem().string();
@@ -487,7 +487,8 @@ int run_verify(const VerifyOptions& args) {
     PendingList pending = PendingList::read(args.pending);
     listed = listed_figures({pending.keys().begin(), pending.keys().end()});
   }
-  Sets sets = read_sets(args, run.liberty);
+  std::map<std::string, CellSpec> receiver_cells;
+  Sets sets = read_sets(args, run.liberty, receiver_cells);
   for (const auto& entry : fs::directory_iterator(run.liberty))
     if (entry.path().extension() == ".lib") run.libraries.push_back(entry.path());
   std::sort(run.libraries.begin(), run.libraries.end());
