@@ -33,21 +33,21 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` on a clean clone of commit 79bde22 in a temporary folder, under `taskset -c 0,1` with an empty HOME, ended in 31 min 21 s (1881 s) with `SIGNOFF OPEN` and exit status 0, with nothing else running on the machine. It rebuilt the sample of dfrtp_1 at tt and the clock gate at ss, and its verify ran the five claimed cells on their 50 acceptance trees (the short net's driver, the clock gate, is left out of verify's claim).
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commit 79bde22 nothing else ran.
 
-| Step | Wall time |
-|---|---|
-| build and unit tests (339 tests) | ctest 133.33 s, with the build before it |
-| rebuilt sample, dfrtp_1 at tt and dlclkp_4 at ss afresh on two workers | some 14 min |
-| device refit of dfrtp_1 at tt, the nets grown afresh, OpenSTA on every SPEF | under a minute together |
-| `make verify`, dfrtp_1, sdfxtp_4, edfxtp_1, dlxtn_2 and dfxbp_2 on their 50 acceptance trees, with OpenSTA's figures beside | some 12 min |
-| `signoff run signoff/gipicap.toml` | under 40 s |
+| Commit | CI sample | `make verify` | Total |
+|---|---|---|---|
+| 79bde22 | dfrtp_1 at tt, dlclkp_4 at ss | five cells, CLK->Q only, some 12 min | 31 min 21 s |
+| 730ea31 | dfrtp_1 at tt (784.2 s wall), dlclkp_4 at ss (200.9 s) | six cells on every written arc and side state, 2104.0 s wall | 62 min 33 s |
+| 5338413 | dlclkp_4 at tt (139.5 s wall), dlclkp_4 at ss (209.4 s) | the same, 2114.3 s wall | 51 min 59.7 s |
 
-The step times are read from the log's progress between polls some ten minutes apart, so they are rough; the total is the run's own. The same CI without dfrtp_1 in the sample (commit aa945ec) took 18 min 48 s. Both stay inside the 50 minutes at which the sample would have to shrink.
+Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time for the total). The unit tests took 277.5 s of ctest at commit 730ea31 and 308.7 s at commit 5338413 (369 tests, among them one ngspice run of the latch's two arcs through the verify command). Both runs ended with `SIGNOFF OPEN` and exit status 0.
+
+When verify came to run every written arc in every side state, with the clock gate on the acceptance trees and the short net, CI passed its 60 minutes. The rebuilt sample shrank, as the budget rule says, and verify did not: dfrtp_1 at tt left the sample and the clock gate at tt took its place. At commit 730ea31 `make verify` ran 40 decks of 242 tree copies (1004.9 s of ngspice) and 134 decks of 763 equal-delay copies (2119.2 s). Every deck loads the whole tt model section, some 10 s (the deck cost study above), so model loading took some 1740 s of those 3124 s.
 
 ## Verify
 
-`make verify-report JOBS=6` at commit b33e1b3, on six cores of a clean clone while other work used the remaining two, ran the six cells on their 60 acceptance trees, the short net on its receivers' own transistors and the six stress trees, with OpenSTA's delay calculation on each set, and wrote the verify report in 17 min 7 s (build included). The same target at commit fa8b132, with the acceptance trees alone, took 10 min 14 s. Each tree is run for both edges, and each equal-delay search step runs every open copy of a cell in one transient. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
+`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees on every written arc and side state, the short net on its receivers' own transistors and the six stress trees, with OpenSTA's delay calculation on each arc. At commit 5338413, which wrote the verify report, it took 40 min 52 s (build included), with 54 decks of 266 tree copies (1263.9 s of ngspice) and 189 decks of 859 equal-delay copies (3043.3 s). At commit b33e1b3, when verify ran one arc a cell in one side state, the same target took 17 min 7 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most eight copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
 
 ## Netlists on the kit grid
 
