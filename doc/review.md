@@ -112,7 +112,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | 2 | Every arc and the kept side state | Verify runs every written arc to the driving pin (the dfrtp_1 clear arc, the latch's D→Q beside GATE_N→Q) on each of its output edges, every side state of the arc, and judges each tree and edge in the state of largest driver-pin delay: "verify run: an output with two written arcs gets both, each with its own edges", "verify run: an arc left out of the written library is not run, and a garbled pairing fails" (`unit/test_verify_run.cpp`), "verify: the slowest side state is the one of largest driver-pin delay, in either order", "verify: the clear deck times the falling output after RESET_B falls, in each side state", "verify: the latch's D->Q deck follows D with the gate held open" (`unit/test_verify_direct.cpp`) and "verify command: both written arcs of the latch's output run through verify on a tree" (`unit/test_verify_command.cpp`), which runs ngspice; the side states kept on each arc are in the verify report | built, tested |
 | 3 | Crossings files checked | The reader takes the load unit and every threshold, and the Ceff stage fails on a file whose units or thresholds are not its corner's: "crossings: …" (`unit/test_crossings.cpp`), among them a file edited to `capacitive_load_unit (1, "ff")` and one edited to `slew_lower_threshold_pct_rise : 10` | built, tested |
 | 4 | Ceff tests as wide as their names | "ceff: …" (`unit/test_ceff.cpp`): the charge-matched, early and late Ceff of a two-node line worked out in closed form in the test, a falling edge with 20/70 slew and 40 % output thresholds that expects its fractions, and the bounds just inside and just past with ours above and below ngspice (`unit/test_bounds.cpp`) | tested |
-| 5 | The g_m figure of the README | The fit's g_m at the common-source bias, 124.17 µS, is 29.0 % below the device's 174.84 µS, from the device fit report | done |
+| 5 | The g_m figure of the README | The fit's g_m at the common-source bias, 124.17 µS, is 29.0 % below the device's 174.84 µS, from the device fit report that `make device-report` writes | done |
 | 6 | Progress of a long run | `gipicap characterise` prints one line a finished deck to standard error, with the count of its batch, the cell, arc, corner and elapsed time: "progress: …" (`unit/test_engine.cpp`) | built, tested |
 | 7 | Layout | `src/main.cpp` parses options and calls the stage of each command (`src/timing/characterise_command.cpp`, `src/device/devices_command.cpp`, `src/device/common_source_command.cpp`, `src/net/nets_command.cpp`, `src/verify/run.cpp`); the secant search stands in `src/verify/search.cpp`; one number formatter (`src/util/text.cpp`) and one `netlist_of` (`src/cell/cell.cpp`) | done |
 | 8 | The third review's cases | U1 to U5 in the cases of the reviews (`doc/design_review.rst`), each with the test or run that will cover it and its pending row; none is built yet | written, pending |
