@@ -59,8 +59,9 @@ int common_source_command(const CommonSourceArguments& args) {
   // PROVENANCE AND FILE
   fs::path deck = fs::path(args.decks) / "device_common_source.sp";
   std::string models;
-  for (const spice::IncludedFile& file : spice::included_files(args.models, corner.section))
-    models += file.sha256 + " " + file.shown + "\n";
+  spice::ModelInclude include = spice::model_include(args.models, corner.section,
+                                                     {spice::lower_case(fitted.device.line_model)}, spice::ModelLoading::trimmed);
+  for (const spice::IncludedFile& file : include.files) models += file.sha256 + " " + file.shown + "\n";
   std::string version = spice::ngspice_version("ngspice");
   std::vector<std::pair<std::string, std::string>> inputs = {
       {devices.string(), spice::read_text(devices)},
@@ -72,7 +73,8 @@ int common_source_command(const CommonSourceArguments& args) {
   provenance << "Written by Gipicap from its own ngspice runs; do not edit. Run: gipicap common-source --cell " << args.cell
              << " --corner " << corner.name << " --pin " << args.pin << " at " << describe(git) << "; inputs sha256 "
              << inputs_digest(inputs) << " (the .devices file, corner description, deck template, .spiceinit, model "
-             << "digests). Models " << args.models << " section " << corner.section << ", " << version << ".";
+             << "digests). Models " << args.models << " section " << corner.section << ", the files that define "
+             << include.devices.front() << ", " << version << ".";
   fs::path folder = fs::path(args.out) / corner.name;
   fs::create_directories(folder);
   write_file(folder / (args.cell + ".common_source"), write_common_source(fitted, prediction, run, provenance.str()));

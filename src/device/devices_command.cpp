@@ -45,12 +45,12 @@ int devices_command(const DevicesArguments& args) {
     const CellSpec& cell = *seed.cell;
     const Corner& corner = *seed.corner;
     std::string netlist = netlist_of(args.netlist, cell);
-    spice::DeckSources sources = spice::deck_sources(args.models, corner.spec.section, netlist, version, spiceinit);
+    spice::DeckSources sources = spice::deck_sources(args.models, corner.spec.section, netlist, cell.name, version, spiceinit);
     std::vector<std::pair<std::string, std::string>> inputs = {
         {cell.source.string(), spice::read_text(cell.source)},
         {corner.spec.source.string(), spice::read_text(corner.spec.source)},
         {(fs::path(args.decks) / "spiceinit").string(), spiceinit},
-        {"deck sources", sources.provenance}};
+        {"deck sources", sources.provenance + "\n" + sources.model_digests}};
     for (const char* deck : {"device_lambda.sp", "device_diode.sp", "device_playback.sp"})
       inputs.emplace_back((fs::path(args.decks) / deck).string(), spice::read_text(fs::path(args.decks) / deck));
     std::ostringstream provenance;
@@ -58,7 +58,8 @@ int devices_command(const DevicesArguments& args) {
                << " --corner " << corner.spec.name << " on " << args.jobs << " workers at " << describe(git)
                << "; inputs sha256 " << inputs_digest(inputs)
                << " (cell and corner descriptions, device deck templates, .spiceinit, model and netlist digests). Netlist "
-               << netlist << ", models " << args.models << " section " << corner.spec.section << ", " << version << ".";
+               << netlist << ", models " << args.models << " section " << corner.spec.section << " (the files that define "
+               << join_words(sources.devices) << "), " << version << ".";
 
     for (const GroupFit& fit : seed.groups) {
       std::printf("device %s %s %s %s %s w=%g l=%g m=%d: ", cell.name.c_str(), corner.spec.name.c_str(),

@@ -2,21 +2,15 @@
 
 #include <algorithm>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
+
+#include "spice/models.h"
 
 namespace gipicap::spice {
 
 namespace fs = std::filesystem;
-
-namespace {
-
-std::string lower(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-}  // namespace
 
 DeckTemplates load_deck_templates(const fs::path& folder, const std::string& name) {
   DeckTemplates templates;
@@ -46,15 +40,19 @@ DeckTemplates load_deck_templates(const fs::path& folder, const std::string& nam
 }
 
 DeckSources deck_sources(const std::string& models, const std::string& section, const std::string& netlist,
-                         const std::string& ngspice_version, const std::string& spiceinit) {
-  DeckSources sources{models, section, netlist, ""};
+                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit) {
+  DeckSources sources{models, section, netlist, "", {}, ""};
   std::ostringstream out;
   out << "* simulator " << ngspice_version << "\n";
   out << "* sha256 " << sha256_hex(spiceinit) << " .spiceinit\n";
-  for (const IncludedFile& file : included_files(models, section)) out << "* sha256 " << file.sha256 << " " << file.shown << "\n";
   for (const IncludedFile& file : included_files(netlist, "")) out << "* sha256 " << file.sha256 << " " << file.shown << "\n";
   sources.provenance = out.str();
   if (!sources.provenance.empty() && sources.provenance.back() == '\n') sources.provenance.pop_back();
+
+  std::set<std::string> devices = netlist_devices(netlist, {cell});
+  sources.devices.assign(devices.begin(), devices.end());
+  for (const IncludedFile& file : model_include(models, section, devices, ModelLoading::trimmed).files)
+    sources.model_digests += "* sha256 " + file.sha256 + " " + file.shown + "\n";
   return sources;
 }
 
@@ -74,7 +72,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
     std::istringstream words(line);
     std::string head, name;
     words >> head >> name;
-    if (lower(head) == ".subckt" && name == cell) {
+    if (lower_case(head) == ".subckt" && name == cell) {
       inside = true;
       joined = line;
     }

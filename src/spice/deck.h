@@ -25,16 +25,20 @@ struct DeckTemplates {
 
 DeckTemplates load_deck_templates(const std::filesystem::path& folder, const std::string& name);
 
-// the netlist and models a deck includes, with the provenance comment block
+// The netlist and models a deck includes, with the provenance comment block. The block names
+// the simulator, .spiceinit and netlist; the model digests are written where the deck's section
+// is replaced by its include, and model_digests gives those of the cell's own devices.
 struct DeckSources {
   std::string models;   // as the deck names it, $PDK_ROOT/...
   std::string section;  // tt, ss
   std::string netlist;  // $PDK_ROOT/... or $GIPICAP_ROOT/...
   std::string provenance;
+  std::vector<std::string> devices;  // what the cell instantiates from the models
+  std::string model_digests;
 };
 
 DeckSources deck_sources(const std::string& models, const std::string& section, const std::string& netlist,
-                         const std::string& ngspice_version, const std::string& spiceinit);
+                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit);
 
 // ports of .subckt CELL in the netlist, in order
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell);

@@ -28,12 +28,14 @@ std::string hex(const unsigned char* data, unsigned size) {
   return out;
 }
 
-std::string lower(std::string text) {
+}  // namespace
+
+std::string lower_case(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
 }
 
-std::vector<std::string> words(const std::string& line) {
+std::vector<std::string> deck_words(const std::string& line) {
   std::vector<std::string> out;
   std::size_t pos = 0;
   while (pos < line.size()) {
@@ -52,6 +54,8 @@ std::vector<std::string> words(const std::string& line) {
   return out;
 }
 
+namespace {
+
 void walk(const std::string& shown, const fs::path& path, const std::string& section, std::vector<IncludedFile>& out,
           std::set<std::string>& seen) {
   std::string key = fs::weakly_canonical(path).string() + "#" + section;
@@ -64,13 +68,13 @@ void walk(const std::string& shown, const fs::path& path, const std::string& sec
   std::istringstream in(read_text(path));
   std::string line;
   bool inside = section.empty();
-  std::string wanted = lower(section);
+  std::string wanted = lower_case(section);
   while (std::getline(in, line)) {
-    std::vector<std::string> parts = words(line);
+    std::vector<std::string> parts = deck_words(line);
     if (parts.empty()) continue;
-    std::string head = lower(parts[0]);
+    std::string head = lower_case(parts[0]);
     if (head == ".lib" && parts.size() == 2) {
-      if (!section.empty()) inside = lower(parts[1]) == wanted;
+      if (!section.empty()) inside = lower_case(parts[1]) == wanted;
       continue;
     }
     if (head == ".endl") {

@@ -12,6 +12,10 @@ std::string read_text(const std::filesystem::path& path);
 // a line of simulator output without its surrounding blanks
 std::string trim(const std::string& text);
 bool starts_with(const std::string& text, const std::string& prefix);
+std::string lower_case(std::string text);
+
+// the blank-separated words of a deck line, a quoted word as one without its quotes
+std::vector<std::string> deck_words(const std::string& line);
 
 std::string sha256_hex(const std::string& data);
 std::string sha256_file(const std::filesystem::path& path);

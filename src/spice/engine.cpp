@@ -98,7 +98,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
   // CACHE
   for (std::size_t r = 0; r < requests.size(); ++r) {
     const DeckRequest& request = requests[r];
-    std::string text = request.render(request.points, 1.0);
+    std::string text = ready_deck(request.render(request.points, 1.0), pool_);
     std::string key = sha256_hex(text);
     std::vector<int> missing;
     for (int point : request.points) {
@@ -107,7 +107,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
         ++stats_.points_cached;
         continue;
       }
-      std::string alone = request.render({point}, 2.0);
+      std::string alone = ready_deck(request.render({point}, 2.0), pool_);
       if (auto values = cache_.load(sha256_hex(alone), point)) {
         results[r][point] = PointResult{true, *values, ""};
         ++stats_.points_cached;
@@ -119,7 +119,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
     if (missing.size() == request.points.size()) {
       first.push_back({r, missing, text, key});
     } else {
-      std::string subset = request.render(missing, 1.0);
+      std::string subset = ready_deck(request.render(missing, 1.0), pool_);
       first.push_back({r, missing, subset, sha256_hex(subset)});
     }
   }
@@ -131,7 +131,7 @@ std::vector<std::map<int, PointResult>> Engine::run(const std::vector<DeckReques
   // ALONE, TWICE THE STOP TIME
   std::vector<Job> again;
   for (const auto& [r, point] : failed) {
-    std::string text = requests[r].render({point}, 2.0);
+    std::string text = ready_deck(requests[r].render({point}, 2.0), pool_);
     again.push_back({r, {point}, text, sha256_hex(text)});
     ++stats_.reruns;
   }

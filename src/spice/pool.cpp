@@ -83,10 +83,18 @@ int run_program(const std::vector<std::string>& args, const std::vector<std::str
   return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
 }
 
-std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options,
+fs::path models_folder(const PoolOptions& options) { return fs::absolute(options.runs / "models").lexically_normal(); }
+
+std::string ready_deck(const std::string& deck, const PoolOptions& options) {
+  return load_models(deck, models_folder(options), options.models);
+}
+
+std::vector<RunOutput> run_decks(const std::vector<std::string>& written, const PoolOptions& options,
                                  const DeckFinished& finished) {
-  std::vector<RunOutput> results(decks.size());
-  if (decks.empty()) return results;
+  std::vector<RunOutput> results(written.size());
+  if (written.empty()) return results;
+  std::vector<std::string> decks;
+  for (const std::string& deck : written) decks.push_back(ready_deck(deck, options));
   int workers = std::max(1, std::min<int>(options.workers, static_cast<int>(decks.size())));
 
   // Two runs in one folder would read each other's logs, so the second one stops here.
@@ -106,9 +114,12 @@ std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const Po
   std::vector<std::string> environment;
   for (char** entry = environ; *entry; ++entry) {
     std::string text = *entry;
-    if (text.rfind("OMP_NUM_THREADS=", 0) == 0 || text.rfind("GIPICAP_ROOT=", 0) == 0) continue;
+    if (text.rfind("OMP_NUM_THREADS=", 0) == 0 || text.rfind("GIPICAP_ROOT=", 0) == 0 ||
+        text.rfind("GIPICAP_MODELS=", 0) == 0)
+      continue;
     environment.push_back(text);
   }
+  environment.push_back("GIPICAP_MODELS=" + models_folder(options).string());
   environment.push_back("OMP_NUM_THREADS=1");
   environment.push_back("GIPICAP_ROOT=" + fs::absolute(options.project_root).lexically_normal().string());
 

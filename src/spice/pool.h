@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "spice/models.h"
+
 namespace gipicap::spice {
 
 struct PoolOptions {
@@ -13,7 +15,14 @@ struct PoolOptions {
   std::filesystem::path project_root;  // given to decks as $GIPICAP_ROOT
   std::string ngspice = "ngspice";
   std::string spiceinit;               // written as .spiceinit in each run folder
+  ModelLoading models = ModelLoading::trimmed;
 };
+
+// where the decks' model includes are written, given to decks as $GIPICAP_MODELS
+std::filesystem::path models_folder(const PoolOptions& options);
+
+// the deck as it runs, with its .lib section replaced by the model include
+std::string ready_deck(const std::string& deck, const PoolOptions& options);
 
 struct RunOutput {
   int exit_status = -1;
@@ -30,8 +39,8 @@ int run_program(const std::vector<std::string>& args, const std::vector<std::str
 // called with a deck's index as its run ends, one call at a time, in the order the runs end
 using DeckFinished = std::function<void(std::size_t deck)>;
 
-// Runs each deck once with `ngspice -b`, one single-threaded ngspice per worker,
-// and returns the outputs in the order of the decks.
+// Runs each deck once with `ngspice -b`, one single-threaded ngspice per worker, after
+// ready_deck, and returns the outputs in the order of the decks.
 std::vector<RunOutput> run_decks(const std::vector<std::string>& decks, const PoolOptions& options,
                                  const DeckFinished& finished = {});
 

@@ -85,7 +85,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     for (const Corner& corner : corners)
       sources.emplace(cell.name + " " + corner.spec.name,
                       spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
-                                          options.ngspice_version, options.spiceinit));
+                                          cell.name, options.ngspice_version, options.spiceinit));
 
   // WORK, BY CELL, ARC AND CORNER
   std::map<std::string, std::shared_ptr<spice::DeckTemplates>> templates;
@@ -282,7 +282,7 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     for (CellCornerResult& entry : out)
       if (entry.cell == work.cell && entry.corner == work.corner) slot = &entry;
     if (!slot) {
-      out.push_back({work.cell, work.corner, {}, work.sources->provenance});
+      out.push_back({work.cell, work.corner, {}, work.sources->provenance + "\n" + work.sources->model_digests});
       slot = &out.back();
     }
     slot->arcs.push_back(std::move(work.result));

@@ -101,7 +101,7 @@ int characterise_command(const CharacteriseArguments& args) {
     const CellSpec& cell = *result.cell;
     const Corner& corner = *result.corner;
     pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
-                                              options.ngspice_version, options.spiceinit));
+                                              cell.name, options.ngspice_version, options.spiceinit));
     const ArcSpec& first = cell.arcs.front();
     PinCapacitanceDeck deck;
     deck.cell = &cell;
@@ -155,7 +155,8 @@ int characterise_command(const CharacteriseArguments& args) {
                << " on " << args.jobs << " workers at " << describe(git) << "; inputs sha256 " << inputs_digest(inputs)
                << " (cell and corner descriptions, deck templates, .spiceinit, limits, kit Liberty and LEF, model and"
                << " netlist digests). Netlist " << netlist_of(options.netlist, *result.cell) << " (" << args.netlist_label
-               << "), models " << options.models << " section " << corner.spec.section << ", "
+               << "), models " << options.models << " section " << corner.spec.section << " (the files that define "
+               << join_words(pin_sources[index].devices) << "), "
                << options.ngspice_version << ". Header values from the kit's " << corner.spec.liberty
                << ", area from the kit's LEF.";
     input.provenance = provenance.str();

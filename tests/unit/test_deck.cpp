@@ -27,7 +27,8 @@ const Corner& tt() {
 std::string render(const CellSpec& cell, std::size_t arc, std::size_t state, const fs::path& decks = kSource / "decks") {
   const ArcSpec& spec = cell.arcs.at(arc);
   static spice::DeckSources sources =
-      spice::deck_sources("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "tt", kKitNetlist, "ngspice-45", "");
+      spice::deck_sources("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "tt", kKitNetlist, cell.name,
+                          "ngspice-45", "");
   spice::DeckTemplates templates = spice::load_deck_templates(decks, spec.deck);
   spice::DeckContext context;
   context.cell = &cell;

@@ -227,10 +227,11 @@ TEST_CASE("a changed included file or ngspice version gives another key and a ca
   spice::DeckTemplates templates = spice::load_deck_templates(kSource / "decks", "flop_clk_to_q");
   auto key = [&](const std::string& version, const std::string& section = "tt", const std::string& spiceinit = "") {
     spice::DeckSources sources =
-        spice::deck_sources(models, section, setup.netlist, version, spiceinit.empty() ? init : spiceinit);
+        spice::deck_sources(models, section, setup.netlist, cell[0].name, version, spiceinit.empty() ? init : spiceinit);
     spice::DeckContext context{&cell[0], &cell[0].arcs[0], &cell[0].arcs[0].side_states[0], &tt(), &templates, &sources,
                                spice::subckt_ports(setup.netlist, cell[0].name), 0.01};
-    return spice::sha256_hex(spice::render_deck(context, {{1, 0.01, 0.0005}}, 1.0));
+    std::string deck = spice::render_deck(context, {{1, 0.01, 0.0005}}, 1.0);
+    return spice::sha256_hex(spice::load_models(deck, work / "models", spice::ModelLoading::trimmed));
   };
   std::string before = key("ngspice-45");
   CHECK(key("ngspice-45") == before);

@@ -95,7 +95,7 @@ TEST_CASE("charge over swing gives back the capacitors of the stand-in cells", "
   CellSpec plain = capacitor_cell("capacitors");
   CellSpec swapped = capacitor_cell("capacitors_swapped");
   std::string spiceinit = spice::read_text(kSource / "decks/spiceinit");
-  spice::DeckSources sources = spice::deck_sources(kModels, "tt", kNetlist, spice::ngspice_version("ngspice"), spiceinit);
+  spice::DeckSources sources = spice::deck_sources(kModels, "tt", kNetlist, plain.name, spice::ngspice_version("ngspice"), spiceinit);
 
   std::vector<PinCapacitanceDeck> decks;
   for (const CellSpec* cell : {&plain, &swapped}) {
