@@ -110,7 +110,17 @@ struct Step {
   std::string section;
 };
 
+// size and modification time, so that a file changed while the process runs is read again
+struct Stamp {
+  std::uintmax_t size = 0;
+  fs::file_time_type time;
+  bool operator==(const Stamp& other) const { return size == other.size && time == other.time; }
+};
+
+Stamp stamp_of(const fs::path& path) { return {fs::file_size(path), fs::last_write_time(path)}; }
+
 struct KitFile {
+  Stamp stamp;
   std::string shown;
   fs::path path;
   std::string section;
@@ -128,6 +138,7 @@ std::shared_ptr<const KitFile> parse_kit_file(const std::string& shown, const fs
   file->path = path;
   file->section = section;
   if (!fs::is_regular_file(path)) throw std::runtime_error("model file " + shown + " does not exist");
+  file->stamp = stamp_of(path);
   std::string text = read_text(path);
   file->sha256 = sha256_hex(text);
 
@@ -199,7 +210,9 @@ std::shared_ptr<const KitFile> kit_file(const std::string& shown, const fs::path
   {
     std::lock_guard<std::mutex> hold(memo_mutex);
     auto found = files.find(key);
-    if (found != files.end() && found->second->shown == shown) return found->second;
+    if (found != files.end() && found->second->shown == shown && fs::is_regular_file(path) &&
+        found->second->stamp == stamp_of(path))
+      return found->second;
   }
   std::shared_ptr<const KitFile> file = parse_kit_file(shown, path, section);
   std::lock_guard<std::mutex> hold(memo_mutex);
@@ -252,18 +265,21 @@ void emit(Trim& trim, const KitFile& file) {
   }
 }
 
-ModelInclude build_include(const std::string& library, const std::string& section, const std::set<std::string>& devices,
+}  // namespace
+
+ModelInclude model_include(const std::string& library, const std::string& section, const std::set<std::string>& devices,
                            ModelLoading loading) {
   ModelInclude include;
+  fs::path path = expand_environment(library);
+  std::vector<std::shared_ptr<const KitFile>> all;
+  reach(kit_file(library, path, section), all, 0);
   if (loading == ModelLoading::whole) {
     include.text = "* Written by Gipicap: section " + section + " of " + library + " as a whole; do not edit.\n" +
                    ".lib \"" + library + "\" " + section + "\n";
-    include.files = included_files(library, section);
+    Trim listed;
+    for (const auto& file : all) add_file(listed, *file);
+    include.files = listed.files;
   } else {
-    fs::path path = expand_environment(library);
-    std::vector<std::shared_ptr<const KitFile>> all;
-    reach(kit_file(library, path, section), all, 0);
-
     std::set<std::string> defined;
     for (const auto& file : all) defined.insert(file->defines.begin(), file->defines.end());
     std::vector<std::string> missing;
@@ -305,9 +321,12 @@ ModelInclude build_include(const std::string& library, const std::string& sectio
   return include;
 }
 
+namespace {
+
 // NETLISTS
 
 struct Netlist {
+  Stamp stamp;
   std::map<std::string, std::set<std::string>> subckts;  // name, what its instances name
   std::vector<fs::path> includes;
 };
@@ -351,10 +370,13 @@ std::shared_ptr<const Netlist> netlist_file(const fs::path& path) {
   {
     std::lock_guard<std::mutex> hold(memo_mutex);
     auto found = files.find(key);
-    if (found != files.end()) return found->second;
+    if (found != files.end() && fs::is_regular_file(path) && found->second->stamp == stamp_of(path))
+      return found->second;
   }
   if (!fs::is_regular_file(path)) throw std::runtime_error("netlist " + path.string() + " does not exist");
-  auto netlist = std::make_shared<const Netlist>(parse_netlist(read_text(path), path.string(), path));
+  Netlist parsed = parse_netlist(read_text(path), path.string(), path);
+  parsed.stamp = stamp_of(path);
+  auto netlist = std::make_shared<const Netlist>(std::move(parsed));
   std::lock_guard<std::mutex> hold(memo_mutex);
   files[key] = netlist;
   return netlist;
@@ -400,23 +422,6 @@ void write_once(const fs::path& path, const std::string& text) {
 }
 
 }  // namespace
-
-ModelInclude model_include(const std::string& library, const std::string& section, const std::set<std::string>& devices,
-                           ModelLoading loading) {
-  static std::map<std::string, ModelInclude> includes;
-  std::string key = library + "\n" + section + "\n" + (loading == ModelLoading::whole ? "whole" : "trimmed");
-  if (loading == ModelLoading::trimmed)
-    for (const std::string& device : devices) key += "\n" + device;
-  {
-    std::lock_guard<std::mutex> hold(memo_mutex);
-    auto found = includes.find(key);
-    if (found != includes.end()) return found->second;
-  }
-  ModelInclude include = build_include(library, section, devices, loading);
-  std::lock_guard<std::mutex> hold(memo_mutex);
-  includes[key] = include;
-  return include;
-}
 
 std::set<std::string> deck_devices(const std::string& deck) {
   std::size_t title = deck.find('\n');

@@ -1,0 +1,2 @@
+.param nokit_a = 1
+.ends

@@ -1,0 +1,2 @@
+.lib alpha
+.param switch_a=1

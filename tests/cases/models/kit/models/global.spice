@@ -1,0 +1,2 @@
+.option scale=1.0u
+.param nokit_lambda = 0.05

@@ -1,0 +1,1 @@
+.param nokit_special_mult = 1.0
