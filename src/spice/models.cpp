@@ -28,6 +28,17 @@ struct Statement {
   std::vector<std::string> words;
 };
 
+// the words of a line up to an inline comment, which starts with a lone $ or a ;
+std::vector<std::string> line_words(const std::string& line) {
+  std::vector<std::string> words = deck_words(line);
+  for (std::size_t i = 0; i < words.size(); ++i)
+    if (words[i] == "$" || (!words[i].empty() && words[i][0] == ';')) {
+      words.resize(i);
+      break;
+    }
+  return words;
+}
+
 std::vector<Statement> statements(const std::string& text) {
   std::vector<Statement> out;
   std::istringstream in(text);
@@ -39,10 +50,11 @@ std::vector<Statement> statements(const std::string& text) {
     if (line[0] == '+') {
       if (out.empty()) throw std::runtime_error("continuation line with no statement before it: " + line);
       out.back().text += "\n" + line;
-      for (std::string& word : deck_words(line.substr(1))) out.back().words.push_back(word);
+      for (std::string& word : line_words(line.substr(1))) out.back().words.push_back(word);
       continue;
     }
-    out.push_back({line, deck_words(line)});
+    std::vector<std::string> words = line_words(line);
+    if (!words.empty() && !words.front().empty()) out.push_back({line, words});
   }
   return out;
 }

@@ -168,13 +168,14 @@ TEST_CASE("models: a deck's devices follow its cells through the netlist, past i
                        MessageMatches(ContainsSubstring("no subcircuit nokit_nand")));
 }
 
-TEST_CASE("models: M, D, R and C lines name their models, a deck's own subcircuit is followed", "[models]") {
+TEST_CASE("models: M, D, R and C lines name their models, a deck's own subcircuit is followed, a note is not read",
+          "[models]") {
   std::string deck =
       "title\n"
       ".subckt wrap a b\n"
       "m1 a b 0 0 nokit_plain_model w=1 l=1\n"
       ".ends\n"
-      "xw n1 n2 wrap\n"
+      "xw n1 n2 wrap $ an inline note that names nokit_special\n"
       "d1 n1 0 nokit_junction\n"
       "r1 n1 n2 nokit_poly_res l=2\n"
       "r2 n1 n2 1k\n"

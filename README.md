@@ -87,9 +87,11 @@ The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`
 
 The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. A figure that misses stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error; `gipicap verify --pending` reads those rows and leaves each listed figure out of what it claims for that cell and set, while the cell's Liberty stays written and its other figures are claimed. A set that gates but drives no tree of a cell run fails. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, a listed figure that passes fails the run, and so does a miss of the stress set without its row. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the side states kept on each arc, and the stress set's score to `reports/verify.md`.
 
-The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the models and the netlist.
+The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the netlist and of the model files that the cell's devices need.
 
-Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every model and netlist file it includes. Decks name files through `$PDK_ROOT` and `$GIPICAP_ROOT` only, so a copy of the project finds its cache.
+The deck templates load the models with the kit's `.lib` line, and every deck is run with that line replaced by an include that holds only what the deck's devices need. The include is built from the corner's section of `sky130.lib.spice` at run time. It keeps, in the kit's order, the section's own statements and those of every file the section follows, every file that defines no device (the parameter files and `models_global.spice`), and every model file that defines a device the deck instantiates or a device that such a subcircuit uses. The devices are found by following the deck's instances through the netlists it includes: the cell's FETs, the receivers' FETs in verify and the device under test in the device decks. For every cell of the library that is `models_fet.spice` with `sky130_fd_pr__special_nfet_01v8__tt.pm3.spice` (or its ss file) where a cell uses the special nFET, in place of the BJT, diode, resistor, capacitor, RF and legacy files. A device that no file of the section defines stops the run with its name. The include is written under the run folder (`build/runs/models/tt-DIGEST.spice`, named by the SHA-256 of its text), and ngspice finds it through `$GIPICAP_MODELS`. Loading the models of a deck fell from about 10 s to about 0.5 s (`tests/cases/deck_cost/run`). A test runs one point of every deck kind with the whole section and with the trimmed include and requires every printed measure to be the same, and `make library` and `make left-out` rebuilt every committed Liberty, crossings and device file from an empty cache with the trimmed include, equal below the first comment (`reports/performance.md`).
+
+Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text as it runs. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every netlist file it includes, and where its models are loaded it names the SHA-256 of the section's file and of every file that the include reads, so the key changes when one of those files changes and not when a file the deck does not read changes. Decks name files through `$PDK_ROOT`, `$GIPICAP_ROOT` and `$GIPICAP_MODELS` only, so a copy of the project finds its cache.
 
 ## Layout
 
