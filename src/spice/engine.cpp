@@ -1,6 +1,7 @@
 #include "spice/engine.h"
 
 #include <fstream>
+#include <stdexcept>
 
 #include "spice/digest.h"
 #include "util/text.h"
@@ -33,6 +34,14 @@ void Engine::execute(std::vector<Job>& jobs, const std::vector<DeckRequest>& req
                      std::vector<std::pair<std::size_t, int>>* failed) {
   std::vector<std::string> texts;
   for (const Job& job : jobs) texts.push_back(job.text);
+  if (!kept_.empty()) {
+    std::filesystem::create_directories(kept_);
+    for (const Job& job : jobs) {
+      std::ofstream out(kept_ / (job.key + ".sp"), std::ios::binary);
+      out << job.text;
+      if (!out) throw std::runtime_error("cannot write " + (kept_ / (job.key + ".sp")).string());
+    }
+  }
 
   // progress, counted in the order the runs end; the second try runs each point alone
   bool alone = failed == nullptr;

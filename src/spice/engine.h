@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <functional>
 #include <map>
 #include <string>
@@ -48,6 +49,9 @@ class Engine {
   std::vector<std::map<int, PointResult>> run(const std::vector<DeckRequest>& requests, const std::string& batch = "");
   const EngineStats& stats() const { return stats_; }
 
+  // writes a copy of every deck that runs into folder, as KEY.sp
+  void keep_decks(std::filesystem::path folder) { kept_ = std::move(folder); }
+
   // called once for each deck that ngspice runs, one call at a time, from the pool's threads
   void set_progress(std::function<void(const DeckProgress&)> report) { progress_ = std::move(report); }
 
@@ -62,6 +66,7 @@ class Engine {
                std::vector<std::map<int, PointResult>>& results, std::vector<std::pair<std::size_t, int>>* failed);
 
   PoolOptions pool_;
+  std::filesystem::path kept_;
   Cache cache_;
   EngineStats stats_;
   std::function<void(const DeckProgress&)> progress_;

@@ -81,6 +81,7 @@ int characterise_command(const CharacteriseArguments& args) {
   pool.spiceinit = options.spiceinit;
   fs::path cache = args.cache.empty() ? fs::path(args.build) / "cache" : fs::path(args.cache);
   spice::Engine engine(pool, spice::Cache(cache, !args.no_cache));
+  if (!args.keep_decks.empty()) engine.keep_decks(args.keep_decks);
 
   // progress on standard error, so that standard output stays the same for any worker count
   engine.set_progress([start](const spice::DeckProgress& progress) {

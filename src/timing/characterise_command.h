@@ -25,6 +25,7 @@ struct CharacteriseArguments {
   int points_per_deck = 48;
   bool kit_grid = false;
   bool no_cache = false;
+  std::string keep_decks;  // folder that keeps a copy of every deck run, named by its key
 };
 
 // Characterises the cells at the corners, measures their input pin capacitance and max_capacitance,

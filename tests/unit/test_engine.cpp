@@ -64,6 +64,7 @@ struct Setup {
   int max_rounds = 4;
   std::size_t max_axis_points = 25;
   std::vector<spice::DeckProgress>* progress = nullptr;  // every report, in order, when set
+  fs::path keep;                                         // folder of kept decks, when set
 };
 
 // one characterisation on a small grid; the results point into cells
@@ -88,6 +89,7 @@ Run characterise_small(const std::vector<CellSpec>& cells, const fs::path& work,
   pool.spiceinit = options.spiceinit;
   pool.ngspice = setup.ngspice;
   spice::Engine engine(pool, spice::Cache(work / "cache", setup.cache));
+  if (!setup.keep.empty()) engine.keep_decks(setup.keep);
   if (setup.progress)
     engine.set_progress([&setup](const spice::DeckProgress& progress) { setup.progress->push_back(progress); });
   Run run;
@@ -259,6 +261,28 @@ TEST_CASE("a changed included file or ngspice version gives another key and a ca
     CHECK(changed.stats.points_cached == 0);
   }
   unsetenv("GIPICAP_KEY_ROOT");
+}
+
+TEST_CASE("kept decks are the decks as they ran, one for each run, named by their key", "[engine]") {
+  std::vector<CellSpec> cell = {read_cell(kSource / "tests/cases/cells/dfrtp_1_clk_to_q.toml")};
+  fs::path work = fresh_folder("kept");
+  Setup setup;
+  setup.slews = {0.01};
+  setup.loads = {0.0005, 0.00132718};
+  setup.ngspice = kFake.string();
+  setup.version = "fake";
+  setup.keep = work / "kept";
+  Run run = characterise_small(cell, work, kSource, setup);
+  REQUIRE(run.stats.decks_run == 2);
+  long kept = 0;
+  for (const auto& entry : fs::directory_iterator(setup.keep)) {
+    std::string text = read_text(entry.path());
+    CHECK(entry.path().stem().string() == spice::sha256_hex(text));
+    CHECK(text.find(".include \"$GIPICAP_MODELS/tt-") != std::string::npos);
+    CHECK(text.find(".lib ") == std::string::npos);
+    ++kept;
+  }
+  CHECK(kept == 2);
 }
 
 TEST_CASE("a failed point is never cached, while the good points of its deck are", "[engine]") {
