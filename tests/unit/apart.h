@@ -12,6 +12,7 @@
 
 #include "liberty/corner.h"
 #include "spice/digest.h"
+#include "spice/models.h"
 #include "spice/template.h"
 
 // Decks that check a written figure with a run apart from the characterisation decks.
@@ -29,15 +30,18 @@ inline spice::Values kit_values(const Corner& corner) {
   return values;
 }
 
-// Renders the deck under tests/cases, runs it in a fresh folder with the project's .spiceinit
-// and returns the folder, which holds deck.log and whatever the deck writes.
+// Renders the deck under tests/cases, runs it with the trimmed model include in a fresh folder
+// with the project's .spiceinit and returns the folder, which holds deck.log and whatever the
+// deck writes.
 inline std::filesystem::path run(const std::string& deck, const spice::Values& values, const std::string& name) {
   std::filesystem::path folder = std::filesystem::temp_directory_path() / ("gipicap-" + name + "-" + std::to_string(getpid()));
   std::filesystem::remove_all(folder);
   std::filesystem::create_directories(folder);
-  std::ofstream(folder / "deck.sp") << spice::Template::load(kSource / "tests/cases" / deck).render(values);
+  std::string text = spice::Template::load(kSource / "tests/cases" / deck).render(values);
+  std::ofstream(folder / "deck.sp") << spice::load_models(text, folder / "models", spice::ModelLoading::trimmed);
   std::ofstream(folder / ".spiceinit") << spice::read_text(kSource / "decks/spiceinit");
-  std::string command = "cd '" + folder.string() + "' && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
+  std::string command = "cd '" + folder.string() + "' && GIPICAP_MODELS='" + (folder / "models").string() +
+                        "' OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.log 2>&1";
   if (std::system(command.c_str()) != 0) throw std::runtime_error("ngspice failed on " + deck + " in " + folder.string());
   return folder;
 }

@@ -230,7 +230,8 @@ TEST_CASE("common source: a .devices file without the pin or the group fails", "
   fails(replace(good, "      lambda : 4.022075e-01;\n", ""), "group pull_down has no lambda");
   fails(replace(good, pull_down, replace(pull_down, "      m : 1;\n", "      m : 1;\n      m : 2;\n")), "has m twice");
   fails(replace(good, pull_down, replace(pull_down, "      m : 1;\n", "      m : 1.5;\n")), "m 1.5 is not a whole count");
-  fails(replace(good, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"), "is not of the side pull_down");
+  fails(replace(good, pull_down, replace(pull_down, "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")),
+        "is not of the side pull_down");
   fails(replace(good, "  corner : \"tt_025C_1v80\";\n", ""), "has no corner");
   fails(replace(good, "devices (\"", "cells (\""), "is not a devices file");
   CHECK_THROWS_AS(read_fitted_group(scratch.write(good.substr(0, good.size() / 2)), "Q", "pull_down"), FitError);

@@ -89,7 +89,7 @@ The Ceff stage drives each net through its pi model. The driver is a ramp behind
 
 The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the netlist and of the model files that the cell's devices need.
 
-The deck templates load the models with the kit's `.lib` line, and every deck is run with that line replaced by an include that holds only what the deck's devices need. The include is built from the corner's section of `sky130.lib.spice` at run time. It keeps, in the kit's order, the section's own statements and those of every file the section follows, every file that defines no device (the parameter files and `models_global.spice`), and every model file that defines a device the deck instantiates or a device that such a subcircuit uses. The devices are found by following the deck's instances through the netlists it includes: the cell's FETs, the receivers' FETs in verify and the device under test in the device decks. For every cell of the library that is `models_fet.spice` with `sky130_fd_pr__special_nfet_01v8__tt.pm3.spice` (or its ss file) where a cell uses the special nFET, in place of the BJT, diode, resistor, capacitor, RF and legacy files. A device that no file of the section defines stops the run with its name. The include is written under the run folder (`build/runs/models/tt-DIGEST.spice`, named by the SHA-256 of its text), and ngspice finds it through `$GIPICAP_MODELS`. Loading the models of a deck fell from about 10 s to about 0.5 s (`tests/cases/deck_cost/run`). A test runs one point of every deck kind with the whole section and with the trimmed include and requires every printed measure to be the same, and `make library` and `make left-out` rebuilt every committed Liberty, crossings and device file from an empty cache with the trimmed include, equal below the first comment (`reports/performance.md`).
+The deck templates load the models with the kit's `.lib` line, and every deck runs with that line replaced by an include that holds only what the deck's devices need. The include is built at run time from the corner's section of `sky130.lib.spice`. It keeps, in the kit's order, the section's own statements and those of each file the section follows, every file that defines no device (the parameter files and `models_global.spice`), and every model file that defines a device the deck instantiates or a device that such a subcircuit uses. The devices are found by following the deck's instances through the netlists it includes, so the cell's FETs, the receivers' FETs in verify and the device under test in the device decks are all found. Every one of the six cells uses `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt` and `sky130_fd_pr__special_nfet_01v8`, so their decks keep `models_fet.spice` and the special nFET's `.pm3.spice` file of the corner, and leave out the BJT, diode, resistor, capacitor, RF and legacy model files. A device that no file of the section defines stops the run with its name. The include is written into the run folder's `models/` (for example `build/runs/models/tt-DIGEST.spice`, named by the SHA-256 of its text), and ngspice finds it through `$GIPICAP_MODELS`. The models of a deck now load in about 0.5 s instead of 8 to 10 s (`tests/cases/deck_cost/run`, in `reports/performance.md`). A test runs one point of every deck kind with the whole section and with the trimmed include and requires every printed measure to be the same, and `make library` and `make left-out` rebuilt every committed Liberty, crossings and device file from an empty cache with the trimmed include, equal to the former files below the first comment.
 
 Results are cached in `build/cache/`, one entry per passed point, keyed by the SHA-256 of the full deck text as it runs. Each deck begins with comments that name the ngspice version and the SHA-256 of the `.spiceinit` and of every netlist file it includes, and where its models are loaded it names the SHA-256 of the section's file and of every file that the include reads, so the key changes when one of those files changes and not when a file the deck does not read changes. Decks name files through `$PDK_ROOT`, `$GIPICAP_ROOT` and `$GIPICAP_MODELS` only, so a copy of the project finds its cache.
 

@@ -4,18 +4,16 @@ All figures were taken on the development machine (8 hardware threads) with ngsp
 
 ## One table point
 
-Each deck loads the models and the kit's netlist once and then runs its points in an `alterparam` loop. `tests/cases/deck_cost/run` renders the 49-point deck of the dfrtp_1 clear arc at tt on the kit's own grid (side state CLK=1 D=1) and runs it alone, once as written and once with its control block cut to the first point and a 10 ps transient with no measures.
+Each deck loads the models and the kit's netlist once and then runs its points in an `alterparam` loop. `tests/cases/deck_cost/run` renders the 49-point deck of the dfrtp_1 clear arc at tt on the kit's own grid (side state CLK=1 D=1), keeps it with `--keep-decks`, and runs it alone with the trimmed model include and again with the whole tt section in its place, once as written and once with its control block cut to the first point and a 10 ps transient with no measures. At commit 1390e24 it gave these wall times (`tests/cases/deck_cost/figures.txt`).
 
-| Run | Wall time |
-|---|---|
-| models, netlist and one 10 ps transient | 10.5 and 8.9 s |
-| the whole deck, 49 points | 19.4, 21.3 and 21.5 s |
+| Run | Whole tt section | Trimmed include |
+|---|---|---|
+| models, netlist and one 10 ps transient | 8.7 and 8.1 s | 0.4 and 0.6 s |
+| the whole deck, 49 points | 16.3, 17.3 and 15.0 s | 7.1, 12.3 and 9.2 s |
 
-The transients of the 49 points therefore take about 11 s, 0.23 s a point, and the model loading adds about 0.2 s a point. A point costs about 0.42 s of one core.
+Both loadings printed the same 196 measures. The transients of the 49 points take some 8 to 9 s, about 0.17 s a point, on a machine whose run-to-run spread is as large as the table shows. With the whole section the model loading added about 0.17 s a point, so a point cost some 0.33 s of one core. With the trimmed include it adds about 0.01 s, and a point costs some 0.2 s. At commit a7c7d8e, before the include was trimmed, the same study gave 10.5 and 8.9 s for the loading and 19.4 to 21.5 s for the whole deck.
 
-The whole build agrees. `make library JOBS=8` at commit c9fea7b, from an empty cache, reported 89 decks, 3987 points and 2032.6 s in ngspice for dfrtp_1 at tt, which is 0.51 s a point with the loading of decks that are not full.
-
-Each ngspice runs one thread. In the same study, eight copies of the deck at once took 18.9 to 23.3 s each with `set num_threads=1` in the `.spiceinit` and `OMP_NUM_THREADS=1`, and 309 to 314 s each without either (the run that wrote `tests/cases/deck_cost/figures.txt`). The second figure varies from run to run: two earlier runs of the same step gave 115 to 122 s and 201 to 205 s.
+Each ngspice runs one thread. In the same study, eight copies of the trimmed deck at once took 10.1 to 12.1 s each with `set num_threads=1` in the `.spiceinit` and `OMP_NUM_THREADS=1`, and 202.7 to 206.2 s each without either. The second figure varies from run to run: earlier runs of the same step with the whole section gave 115 to 122 s, 201 to 205 s and 309 to 314 s.
 
 ## Transient settings
 
@@ -28,8 +26,10 @@ The transients use `.option trtol=1 reltol=1e-5` with a largest step of 100 ps. 
 | `make library JOBS=8`, empty cache, commit c9fea7b, dfrtp_1 only | tt_025C_1v80 | 3987 | 2032.6 s | 4 min 57 s |
 | `gipicap characterise` of the six cells with `-j 6`, empty cache, the code of commit 5c54441 | tt_025C_1v80 | 8339 | 2876.4 s | 8 min 24 s |
 | the same at ss | ss_100C_1v60 | 13533 | 4798.2 s | 13 min 53 s |
+| `make library JOBS=8` on a clean clone at commit db6ba52, empty cache, trimmed model include | tt_025C_1v80 | 8365 | 2859.5 s | 8 min 8 s |
+| `make left-out JOBS=8`, the same clone and cache, of which ss_100C_1v60 | ss_100C_1v60 | 13977 | 4359.0 s | 12 min 21 s |
 
-The second and third rows are the first builds of the six cells, whose cache `make library` and `make left-out` then read. In the ss run 279 points of the dfrtp_1 clear arc failed, because a second run used the same run folders; they were run again by `make left-out JOBS=8` (723 points, 282.4 s in ngspice, with the refinement that followed), and the pool now refuses a second run in one folder. The clock gate's deck changed after these runs, and `make library` and `make left-out` then ran its 92 tt and 975 ss points afresh. The ss tables cost more than the tt ones because the ss slews reach 5 ns, and the dfrtp_1 clear arc refines to 24 × 22 points there against 16 × 15 at tt.
+The second and third rows are the first builds of the six cells, whose cache `make library` and `make left-out` then read. In the ss run 279 points of the dfrtp_1 clear arc failed, because a second run used the same run folders; they were run again by `make left-out JOBS=8` (723 points, 282.4 s in ngspice, with the refinement that followed), and the pool now refuses a second run in one folder. The clock gate's deck changed after these runs, and `make library` and `make left-out` then ran its 92 tt and 975 ss points afresh. The last two rows rebuilt every committed Liberty, crossings and device file with the trimmed model include (`make library` and then `make left-out`, 22 min 32 s in all with the builds and device fits), and all 36 of them equal the former ones below the first comment (`gipicap compare` of each pair). That run shared the machine with compiles and with a test that runs whole-section decks two at a time, so its ngspice times per point are not comparable with the rows above it. The ss tables cost more than the tt ones because the ss slews reach 5 ns, and the dfrtp_1 clear arc refines to 24 × 22 points there against 16 × 15 at tt.
 
 ## CI
 
