@@ -15,10 +15,11 @@ left_out_cells = $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/$(1)/prese
 written_cells = $(filter-out $(call left_out_cells,$(1)),$(CELLS))
 
 # CI sample, rebuilt afresh at two workers and compared byte for byte below the first comment
-# with the committed files, which were built at eight: the clock gate's one arc at tt and at ss.
-# dfrtp_1 at tt left the sample when verify came to run every arc, to keep CI inside its budget.
+# with the committed files, which were built at eight: the clock gate's one arc at tt. dfrtp_1
+# at tt left the sample when verify came to run every arc, and the clock gate at ss left it to
+# leave room for the work still planned, as the budget in reports/performance.md says.
 SAMPLE_JOBS := 2
-SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dlclkp_4 left-out/ss_100C_1v60/sky130_fd_sc_hd__dlclkp_4
+SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dlclkp_4
 SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sample).$(kind) $(BUILD)/rebuilt/$(sample).$(kind)))
 
 # one device fit refitted afresh
