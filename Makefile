@@ -100,8 +100,7 @@ signoff:
 	signoff run signoff/gipicap.toml -j $(JOBS)
 
 pending:
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	cat signoff/pending
 
 check: unit rebuilt sta-nets verify signoff pending
 

@@ -108,6 +108,6 @@ Results are cached in `build/cache/`, one entry per passed point, keyed by the S
 | `doc/` | the review table, the design notes and the cases of the second review |
 | `tests/unit/` | Catch2 tests, run by ctest |
 | `tests/cases/` | inputs the project writes for its tests, and one folder per study with its `run` command and printed figures |
-| `scripts/` | package install, the kit reference measurement, the device fit report and the OpenSTA read of the nets |
+| `scripts/` | package install, the kit reference measurement, the device fit report, the OpenSTA read of the nets and the timing of CI by its steps |
 
 Runs, caches and bulk results stay under `build/`, which is not committed.
