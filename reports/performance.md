@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commits 79bde22, 7e01835 and 02c5075 nothing else ran.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commits 79bde22, 7e01835, 02c5075 and 42cbb00 nothing else ran. The last run was made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -42,43 +42,45 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | 5338413 | dlclkp_4 at tt (139.5 s wall), dlclkp_4 at ss (209.4 s) | the same, 2114.3 s wall | 51 min 59.7 s |
 | 7e01835, trimmed model include | dlclkp_4 at tt (72.1 s wall), dlclkp_4 at ss (126.4 s) | the same, 1279.0 s wall | 35 min 7.8 s |
 | 02c5075 | dlclkp_4 at tt (79.6 s wall) | the same, 1357.7 s wall | 34 min 37.7 s |
+| 42cbb00, `scripts/time_ci.py` | dlclkp_4 at tt (48.7 s wall) | the same, 1296.0 s wall | 32 min 19.4 s |
 
-Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. The steps of the last two runs, timed from a timestamp on each line of the log, were these.
+Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 42cbb00.
 
-| Step | 7e01835 | 02c5075 |
-|---|---|---|
-| `scripts/install-deps`, with every package installed | 0.2 s | 0.1 s |
-| configure, and build `gipicap` | 188.3 s | 191.9 s |
-| build `unit_tests` | 187.9 s | 193.1 s |
-| ctest, 385 tests | 218.3 s | 218.4 s |
-| rebuilt sample, dlclkp_4 at tt | 72.2 s | 79.6 s |
-| rebuilt sample, dlclkp_4 at ss | 126.5 s | not in the sample |
-| device refit, comparison, nets grown and compared | 1.4 s | 1.9 s |
-| `scripts/sta-nets` | 0.4 s | 0.4 s |
-| `make verify` | 1279.1 s | 1358.0 s |
-| `signoff run` | 33.3 s | 33.5 s |
-| the pending list | 0.5 s | 0.8 s |
+| Step | Time |
+|---|---|
+| `scripts/install-deps`, with every package installed | 0.2 s |
+| configure | 1.6 s |
+| build `gipicap` | 199.5 s |
+| build `unit_tests` | 193.1 s |
+| ctest, 386 tests | 166.2 s |
+| rebuilt sample, dlclkp_4 at tt | 48.8 s |
+| device refit of dfrtp_1 at tt | 1.2 s |
+| comparison, nets grown and compared | 0.1 s |
+| `scripts/sta-nets` | 0.3 s |
+| `make verify` | 1296.2 s |
+| `signoff run` | 32.0 s |
+| the pending list | 0.0 s |
 
-Of the ctest time, the test that runs every deck kind with the whole section and with the trimmed include took 164.2 s and 162.0 s, because each of its 13 whole-section decks loads the section in some 10 s. With the trimmed include, `make verify` ran the same 40 decks of 242 tree copies in 591.0 s of ngspice at commit 7e01835 (635.0 s at 02c5075) and the same 134 decks of 763 equal-delay copies in 1340.6 s (1379.3 s), against 1004.9 s and 2119.2 s at commit 730ea31, so loading the whole section had cost those decks some 1190 s, less than the 1740 s that ten seconds a deck gives. At commit 7e01835 the rebuilt clock gate took 72.1 s at tt and 126.4 s at ss, against 139.5 s and 209.4 s at commit 5338413.
+Of the ctest time, the test that runs every deck kind with the whole section and with the trimmed include took 126.5 s, because each of its 13 whole-section decks loads the section in some 10 s; in the runs at commits 7e01835 and 02c5075 it took 164.2 s and 162.0 s. With the trimmed include, `make verify` ran the same 40 decks of 242 tree copies in 591.0 to 642.5 s of ngspice over the three runs and the same 134 decks of 763 equal-delay copies in 1315.9 to 1379.3 s, against 1004.9 s and 2119.2 s at commit 730ea31, so loading the whole section had cost those decks some 1150 to 1190 s, less than the 1740 s that ten seconds a deck gives. At commit 7e01835 the rebuilt clock gate took 72.1 s at tt and 126.4 s at ss, against 139.5 s and 209.4 s at commit 5338413. The same 571 points of the sample took 72.1 s, 79.6 s and 48.7 s in the three runs, so the machine's speed itself varies by a third from run to run.
 
 When verify came to run every written arc in every side state, with the clock gate on the acceptance trees and the short net, CI passed its 60 minutes. The rebuilt sample shrank, as the budget rule says, and verify did not: dfrtp_1 at tt left the sample and the clock gate at tt took its place. After the model include was trimmed, the clock gate at ss left the sample too, for the budget below.
 
 ## Budget of the work still planned
 
-The parts still to be built add long nets to verify, three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from the last run above, with the clock gate at tt as the whole sample.
+The parts still to be built add long nets to verify, three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from CI with the clock gate at tt as the whole sample.
 
 | Part | Allowance | Basis |
 |---|---|---|
-| CI as it is now | 34.6 min | the run at commit 02c5075 |
-| long-net set in verify, every committed SPEF grown afresh and compared | 4.5 min | `make verify` took 1358 s for the 60 acceptance trees and the short net, some 22 s a tree over every arc and side state, so two trees per cell cost about 4.5 min if their stimulus windows stay as short as the acceptance trees'; growing every set takes well under a second |
-| three planted faults | 5 min | a fresh build of `gipicap` alone took 192 s on two cores, so three fresh builds would take 9.6 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 22 s each take about 2.2 min |
-| constraint arcs | 2 min | the sample gains the clock gate's GATE setup and hold at tt, some 360 bisection points at the 0.14 s a point that the sample took here on two workers (50 s), and `signoff run` gains its arcs check of each constraint |
-| Verilog models and the small design | 1.5 min | Yosys, OpenSTA and Icarus on a design of eight instances, and signoff's logic check of each cell |
-| SPEF, SDF and whole paths | 2 min | the whole-design transient, budgeted in the design at a few minutes of one core, on two cores, with the SDF, OpenSTA and Icarus steps |
-| datasheets | 0.4 min | gnuplot and the Ceff stage, with no ngspice |
+| CI as it is now | 34.6 min | the slower of the two runs with this sample, at commit 02c5075 (32.3 min at 42cbb00) |
+| long-net set in verify, every committed SPEF grown afresh and compared | 4.5 min | `make verify` took up to 1358 s for the 60 acceptance trees and the short net, some 22 s a tree over every arc and side state, so two trees per cell cost about 4.5 min if their stimulus windows stay as short as the acceptance trees'; growing every set takes well under a second |
+| three planted faults | 5 min | a fresh build of `gipicap` alone took 200 s on two cores, so three fresh builds would take 10 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 22 s each take about 2.2 min |
+| constraint arcs | 2 min | the sample gains the clock gate's GATE setup and hold at tt, some 360 bisection points at the 0.09 to 0.14 s a point that the sample took here on two workers (at most 50 s), and `signoff run` gains its arcs check of each constraint, not measured |
+| Verilog models and the small design | 1.5 min | not measured: Yosys, OpenSTA and Icarus on a design of eight instances, and signoff's logic check of each cell |
+| SPEF, SDF and whole paths | 2 min | not measured: the whole-design transient, budgeted in the design at a few minutes of one core, on two cores, with the SDF, OpenSTA and Icarus steps |
+| datasheets | 0.4 min | not measured: gnuplot and the Ceff stage, with no ngspice |
 | total | 50.0 min | |
 
-The allowances leave no slack. `make verify` ran the same work in 1279.1 s and in 1358.0 s in the two runs above, so the spread between runs is as large as the smallest allowance. The sample now holds one arc at one corner, 80 s of CI, so shrinking it further can win at most that. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the paths never shrink.
+The allowances leave no slack. `make verify` ran the same work in 1279.0 s, 1357.7 s and 1296.0 s in the three runs above, so the spread between runs is larger than the smallest allowance. The sample now holds one arc at one corner, 49 to 80 s of CI, so shrinking it further can win at most that. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the paths never shrink.
 
 ## Verify
 
