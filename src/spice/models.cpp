@@ -244,8 +244,11 @@ void reach(const std::shared_ptr<const KitFile>& file, std::vector<std::shared_p
 
 // TRIMMED INCLUDE
 
+// kept files by path and section, so that a file read again in between is still known
+std::string file_key(const KitFile& file) { return file.path.lexically_normal().string() + "#" + lower_case(file.section); }
+
 struct Trim {
-  std::set<const KitFile*> kept;
+  std::set<std::string> kept;
   std::ostringstream text;
   std::vector<IncludedFile> files;
 };
@@ -264,7 +267,7 @@ void emit(Trim& trim, const KitFile& file) {
     }
     std::shared_ptr<const KitFile> child = child_of(step);
     bool model_file = !child->defines.empty();
-    if (model_file && !trim.kept.count(child.get())) continue;
+    if (model_file && !trim.kept.count(file_key(*child))) continue;
     add_file(trim, *child);
     if (child->includes) {
       emit(trim, *child);
@@ -318,7 +321,7 @@ ModelInclude model_include(const std::string& library, const std::string& sectio
     for (const auto& file : all)
       if (std::any_of(file->defines.begin(), file->defines.end(),
                       [&](const std::string& name) { return needed.count(name) > 0; }))
-        trim.kept.insert(file.get());
+        trim.kept.insert(file_key(*file));
 
     include.devices.assign(devices.begin(), devices.end());
     trim.text << "* Written by Gipicap: section " << section << " of " << library
