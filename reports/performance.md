@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commits 79bde22, 7e01835, 02c5075 and 42cbb00 nothing else ran. The last run was made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commits 79bde22, 7e01835, 02c5075, 42cbb00 and e4fe9f6 nothing else ran. The last two runs were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -43,6 +43,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | 7e01835, trimmed model include | dlclkp_4 at tt (72.1 s wall), dlclkp_4 at ss (126.4 s) | the same, 1279.0 s wall | 35 min 7.8 s |
 | 02c5075 | dlclkp_4 at tt (79.6 s wall) | the same, 1357.7 s wall | 34 min 37.7 s |
 | 42cbb00, `scripts/time_ci.py` | dlclkp_4 at tt (48.7 s wall) | the same, 1296.0 s wall | 32 min 19.4 s |
+| e4fe9f6, `scripts/time_ci.py` | dlclkp_4 at tt (58.6 s wall) | the same, 1284.7 s wall | 32 min 19.6 s |
 
 Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 42cbb00.
 
