@@ -44,7 +44,7 @@ int nets_command(const NetsArguments& args) {
     std::string comment = "Written by Gipicap; do not edit. Run: gipicap nets --corner " + args.corner + ", seeds " +
                           args.seeds + ", wire RC " + args.set_rc + ", pin capacitance from " + liberty.string() +
                           ". Wire capacitance only; the receivers' pins are in their Liberty.";
-    write_file(folder / (set.name + ".spef"), write_spef({"nets_" + set.name, set.nets}, comment));
+    write_file(folder / (set.name + ".spef"), write_spef({"nets_" + set.name, set.nets, {}}, comment));
     write_file(folder / (set.name + ".v"), write_set_verilog(set, "nets_" + set.name));
   }
   if (args.report.empty()) return 0;

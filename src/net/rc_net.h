@@ -11,12 +11,13 @@ struct Resistor {
   double ohms = 0;
 };
 
-// a cell pin on the net: the driver or a receiver
+// a cell pin on the net, the driver or a receiver, or a top-level port of the design
 struct Connection {
-  std::string node;      // "u1:Q"
-  std::string instance;  // "u1"
-  std::string cell;      // sky130_fd_sc_hd__dfrtp_1
-  std::string pin;       // Q
+  std::string node;      // "u1:Q", or the port's name
+  std::string instance;  // "u1", empty for a port
+  std::string cell;      // sky130_fd_sc_hd__dfrtp_1, empty for a port
+  std::string pin;       // Q, empty for a port
+  bool port = false;
 };
 
 // One routed net: wire capacitance to ground at each node and the resistors between

@@ -41,6 +41,31 @@ bool internal_node(const std::string& node, const std::string& net) {
          all_digits(node.substr(net.size() + 1));
 }
 
+// "*7", an index of the *NAME_MAP
+bool name_index(const std::string& word) { return word.size() > 1 && word[0] == '*' && all_digits(word.substr(1)); }
+
+// the last ':' that no backslash escapes, or npos
+std::size_t delimiter(const std::string& word) {
+  std::size_t found = std::string::npos;
+  for (std::size_t i = 0; i < word.size(); ++i) {
+    if (word[i] == '\\') {
+      ++i;
+    } else if (word[i] == ':') {
+      found = i;
+    }
+  }
+  return found;
+}
+
+std::string unescaped(const std::string& word) {
+  std::string text;
+  for (std::size_t i = 0; i < word.size(); ++i) {
+    if (word[i] == '\\' && i + 1 < word.size()) ++i;
+    text += word[i];
+  }
+  return text;
+}
+
 // Writing
 
 bool writable_name(const std::string& name, bool hierarchical) {
@@ -52,13 +77,22 @@ bool writable_name(const std::string& name, bool hierarchical) {
   return name.front() != '/' && name.back() != '/' && name.find("//") == std::string::npos;
 }
 
-void check_writable(const RcNet& net, const std::set<std::string>& pins) {
+void check_writable(const RcNet& net, const std::set<std::string>& pins, const std::map<std::string, std::string>& ports) {
   auto fail = [&](const std::string& message) { throw SpefError("cannot write net " + net.name + " as SPEF: " + message); };
 
   if (!writable_name(net.name, true)) fail("unwritable net name '" + net.name + "'");
   std::vector<const Connection*> connections = {&net.driver};
   for (const Connection& sink : net.sinks) connections.push_back(&sink);
   for (const Connection* connection : connections) {
+    if (connection->port) {
+      if (!connection->instance.empty() || !connection->cell.empty() || !connection->pin.empty())
+        fail("port '" + connection->node + "' names an instance, cell or pin");
+      std::string direction = connection == &net.driver ? "I" : "O";
+      auto declared = ports.find(connection->node);
+      if (declared == ports.end() || declared->second != direction)
+        fail("port '" + connection->node + "' is not among the file's ports with direction " + direction);
+      continue;
+    }
     if (!writable_name(connection->instance, true) || !writable_name(connection->pin, false) ||
         !writable_name(connection->cell, false))
       fail("unwritable pin '" + connection->node + "' of cell '" + connection->cell + "'");
@@ -80,6 +114,18 @@ void check_writable(const RcNet& net, const std::set<std::string>& pins) {
     check_node(resistor.b, "resistor");
     if (!std::isfinite(resistor.ohms)) fail("resistor " + resistor.a + " " + resistor.b + " is not finite");
   }
+}
+
+std::map<std::string, std::string> writable_ports(const SpefFile& file) {
+  std::map<std::string, std::string> ports;
+  for (const Port& port : file.ports) {
+    if (!writable_name(port.name, false)) throw SpefError("cannot write SPEF: unwritable port name '" + port.name + "'");
+    if (port.direction != "I" && port.direction != "O" && port.direction != "B")
+      throw SpefError("cannot write SPEF: port " + port.name + " has direction '" + port.direction + "', not I, O or B");
+    if (!ports.emplace(port.name, port.direction).second)
+      throw SpefError("cannot write SPEF: port " + port.name + " appears twice");
+  }
+  return ports;
 }
 
 // driver, then sinks as listed, then internal nodes by number
@@ -150,6 +196,7 @@ class Reader {
     SpefFile file;
     read_header(file);
     read_name_map();
+    read_ports(file);
     std::set<std::string> names;
     while (at_ < lines_.size()) file.nets.push_back(read_net(names));
     if (file.nets.empty()) fail(end_line(), "*D_NET", "the file holds no *D_NET");
@@ -232,8 +279,7 @@ class Reader {
   void read_name_map() {
     if (at_ >= lines_.size() || lines_[at_].words.front() != "*NAME_MAP") return;
     take();
-    while (at_ < lines_.size() && lines_[at_].words.front().size() > 1 && lines_[at_].words.front()[0] == '*' &&
-           all_digits(lines_[at_].words.front().substr(1))) {
+    while (at_ < lines_.size() && name_index(lines_[at_].words.front())) {
       const Line& line = take();
       expect_words(line, 2, "*NAME_MAP", "*index name");
       if (!names_.emplace(line.words[0], line.words[1]).second)
@@ -241,15 +287,66 @@ class Reader {
     }
   }
 
-  // "*7" and the "*7" before a ':' stand for their *NAME_MAP names
+  // "*7" alone or before the last ':' stands for its *NAME_MAP name, and a backslash takes the
+  // character after it as it is
   std::string resolve(const Line& line, const std::string& word, const std::string& field) const {
-    if (word.empty() || word[0] != '*') return word;
-    std::size_t colon = word.find(':');
-    std::string index = word.substr(0, colon);
-    auto name = names_.find(index);
-    if (!all_digits(index.substr(1)) || name == names_.end())
-      fail(line.number, field, index + " is not in the *NAME_MAP");
-    return colon == std::string::npos ? name->second : name->second + word.substr(colon);
+    std::size_t colon = delimiter(word);
+    std::string head = word.substr(0, colon);
+    std::string tail = colon == std::string::npos ? "" : word.substr(colon);
+    if (!head.empty() && head[0] == '*') {
+      auto name = names_.find(head);
+      if (!name_index(head) || name == names_.end()) fail(line.number, field, head + " is not in the *NAME_MAP");
+      head = name->second;
+    }
+    return unescaped(head) + unescaped(tail);
+  }
+
+  // Ports
+
+  void read_ports(SpefFile& file) {
+    if (at_ >= lines_.size() || lines_[at_].words.front() != "*PORTS") return;
+    expect_words(take(), 1, "*PORTS", "*PORTS");
+    while (at_ < lines_.size() && (lines_[at_].words.front()[0] != '*' || name_index(lines_[at_].words.front()))) {
+      const Line& line = take();
+      if (line.words.size() < 2)
+        fail(line.number, "*PORTS", "expected 'port I|O|B [*C x y] [*L value] [*S rise fall] [*D cell]'");
+      Port port{resolve(line, line.words[0], "*PORTS port"), line.words[1]};
+      if (port.direction != "I" && port.direction != "O" && port.direction != "B")
+        fail(line.number, "*PORTS direction", "'" + port.direction + "' is not I, O or B");
+      read_attributes(line, 2, "*PORTS");
+      if (!ports_.emplace(port.name, port.direction).second)
+        fail(line.number, "*PORTS port", port.name + " appears twice");
+      file.ports.push_back(port);
+    }
+  }
+
+  // Attributes from words[from] on: *C x y, *L value, *S rise fall [threshold threshold] and
+  // *D cell, each at most once and in any order. Gives the *D cell, or "" without one.
+  std::string read_attributes(const Line& line, std::size_t from, const std::string& section) const {
+    static const std::map<std::string, std::string> forms = {
+        {"*C", "*C x y"}, {"*L", "*L value"}, {"*S", "*S rise fall [threshold threshold]"}, {"*D", "*D cell"}};
+    std::set<std::string> seen;
+    std::string cell;
+    std::size_t at = from;
+    while (at < line.words.size()) {
+      const std::string& attribute = line.words[at];
+      auto form = forms.find(attribute);
+      if (form == forms.end()) fail(line.number, section, "'" + attribute + "' is not one of *C, *L, *S, *D");
+      std::string field = section + " " + attribute;
+      if (!seen.insert(attribute).second) fail(line.number, field, "appears twice");
+      std::size_t first = ++at;
+      while (at < line.words.size() && !forms.count(line.words[at])) ++at;
+      std::size_t count = at - first;
+
+      bool counted = attribute == "*C" ? count == 2 : attribute == "*S" ? count == 2 || count == 4 : count == 1;
+      if (!counted) fail(line.number, field, "expected '" + form->second + "'");
+      if (attribute == "*D") {
+        cell = resolve(line, line.words[first], field);
+      } else {
+        for (std::size_t k = first; k < at; ++k) number(line, k, field);
+      }
+    }
+    return cell;
   }
 
   // Nets
@@ -258,7 +355,9 @@ class Reader {
     const Line& opening = take();
     if (opening.words.front() != "*D_NET") {
       const std::string& keyword = opening.words.front();
-      if (keyword == "*PORTS" || keyword == "*R_NET" || keyword == "*D_PNET" || keyword == "*R_PNET" ||
+      if (keyword == "*NAME_MAP" || keyword == "*PORTS")
+        fail(opening.number, keyword, "must come after the header and before the first *D_NET, *NAME_MAP first");
+      if (keyword == "*PHYSICAL_PORTS" || keyword == "*R_NET" || keyword == "*D_PNET" || keyword == "*R_PNET" ||
           keyword == "*POWER_NETS" || keyword == "*GROUND_NETS" || keyword == "*DEFINE" || keyword == "*PDEFINE")
         fail(opening.number, keyword, "this section is not supported");
       fail(opening.number, keyword, "expected *D_NET");
@@ -272,11 +371,13 @@ class Reader {
     double summed = 0;
     bool has_driver = false;
     std::set<std::string> pins;
+    std::set<std::string> grounded;
     std::string section;
 
+    auto on_net = [&](const std::string& node) { return pins.count(node) || internal_node(node, net.name); };
     auto known_node = [&](const Line& line, std::size_t index, const std::string& field) {
       std::string node = resolve(line, line.words[index], field);
-      if (!pins.count(node) && !internal_node(node, net.name))
+      if (!on_net(node))
         fail(line.number, field, node + " is neither a *CONN pin nor an internal node " + net.name + ":N");
       return node;
     };
@@ -308,41 +409,70 @@ class Reader {
 
       // Connections
       if (section == "*CONN") {
-        if (keyword == "*P") fail(line.number, "*CONN", "top-level ports are not supported");
-        if (keyword != "*I" || line.words.size() != 5 || line.words[3] != "*D")
-          fail(line.number, "*CONN", "expected '*I instance:pin I|O *D cell'");
+        bool port = keyword == "*P";
+        if ((keyword != "*I" && !port) || line.words.size() < 3)
+          fail(line.number, "*CONN", "expected '*I instance:pin I|O ... *D cell' or '*P port I|O ...'");
         Connection connection;
-        connection.node = resolve(line, line.words[1], "*CONN pin");
-        std::size_t colon = connection.node.rfind(':');
-        if (colon == std::string::npos || colon == 0 || colon + 1 == connection.node.size())
-          fail(line.number, "*CONN pin", connection.node + " is not instance:pin");
-        connection.instance = connection.node.substr(0, colon);
-        connection.pin = connection.node.substr(colon + 1);
-        connection.cell = line.words[4];
+        connection.port = port;
+        const std::string& direction = line.words[2];
+        if (port) {
+          connection.node = resolve(line, line.words[1], "*CONN port");
+          auto declared = ports_.find(connection.node);
+          if (declared == ports_.end()) fail(line.number, "*CONN port", connection.node + " is not in *PORTS");
+          if (direction == "B")
+            fail(line.number, "*CONN direction",
+                 "bidirectional port " + connection.node + " leaves the driver of net " + net.name + " unknown");
+          if (direction != "I" && direction != "O")
+            fail(line.number, "*CONN direction", "'" + direction + "' is not I or O");
+          if (direction != declared->second)
+            fail(line.number, "*CONN direction", "port " + connection.node + " is " + declared->second + " in *PORTS");
+          // A port's *D names a cell outside the design, which is not kept.
+          read_attributes(line, 3, "*CONN");
+        } else {
+          std::size_t colon = delimiter(line.words[1]);
+          if (colon == std::string::npos || colon == 0 || colon + 1 == line.words[1].size())
+            fail(line.number, "*CONN pin", resolve(line, line.words[1], "*CONN pin") + " is not instance:pin");
+          connection.instance = resolve(line, line.words[1].substr(0, colon), "*CONN pin");
+          connection.pin = unescaped(line.words[1].substr(colon + 1));
+          connection.node = connection.instance + ":" + connection.pin;
+          if (direction != "I" && direction != "O")
+            fail(line.number, "*CONN direction", "'" + direction + "' is not I or O");
+          connection.cell = read_attributes(line, 3, "*CONN");
+          if (connection.cell.empty()) fail(line.number, "*CONN", "pin " + connection.node + " has no '*D cell'");
+        }
         if (!pins.insert(connection.node).second) fail(line.number, "*CONN pin", connection.node + " appears twice");
 
-        const std::string& direction = line.words[2];
-        if (direction == "O") {
+        if (direction == (port ? "I" : "O")) {
           if (has_driver) fail(line.number, "*CONN direction", "second driver " + connection.node + " of net " + net.name);
           has_driver = true;
           net.driver = connection;
-        } else if (direction == "I") {
-          net.sinks.push_back(connection);
         } else {
-          fail(line.number, "*CONN direction", "'" + direction + "' is not I or O");
+          net.sinks.push_back(connection);
         }
         continue;
       }
 
-      // Ground capacitors
+      // Capacitors
       if (section == "*CAP") {
-        if (line.words.size() == 4) fail(line.number, "*CAP", "coupling capacitors are not supported");
-        expect_words(line, 3, "*CAP", "index node value");
+        if (line.words.size() != 3 && line.words.size() != 4)
+          fail(line.number, "*CAP", "expected 'index node value' or 'index node node value'");
         check_index(line, "*CAP index");
-        std::string node = known_node(line, 1, "*CAP node");
-        double value = number(line, 2, "*CAP value");
-        if (!net.capacitance.emplace(node, value * farads_).second)
-          fail(line.number, "*CAP node", node + " has a second capacitor");
+        std::string node;
+        if (line.words.size() == 3) {
+          node = known_node(line, 1, "*CAP node");
+          if (!grounded.insert(node).second) fail(line.number, "*CAP node", node + " has a second capacitor to ground");
+        } else {
+          // grounded at this net's node at its full value, as OpenSTA's read_spef does by default
+          std::string first = resolve(line, line.words[1], "*CAP node");
+          std::string second = resolve(line, line.words[2], "*CAP node");
+          if (on_net(first) == on_net(second))
+            fail(line.number, "*CAP node",
+                 std::string(on_net(first) ? "both " : "neither of ") + first + " and " + second +
+                     (on_net(first) ? " are nodes" : " is a node") + " of net " + net.name);
+          node = on_net(first) ? first : second;
+        }
+        double value = number(line, line.words.size() - 1, "*CAP value");
+        net.capacitance[node] += value * farads_;
         summed += value;
         continue;
       }
@@ -362,7 +492,8 @@ class Reader {
       fail(line.number, keyword, "unexpected in *D_NET " + net.name + " before *CONN");
     }
 
-    if (!has_driver) fail(opening.number, "*CONN", "net " + net.name + " has no driver (direction O)");
+    if (!has_driver)
+      fail(opening.number, "*CONN", "net " + net.name + " has no driver (a pin of direction O or a port of direction I)");
     if (std::abs(total - summed) > 1e-3 * std::abs(summed))
       fail(opening.number, "*D_NET total capacitance",
            format_number("%.10g", total) + " differs from the sum of its *CAP, " + format_number("%.10g", summed) +
@@ -376,6 +507,7 @@ class Reader {
   double farads_ = 0;
   double ohms_ = 0;
   std::map<std::string, std::string> names_;
+  std::map<std::string, std::string> ports_;  // direction by name
 };
 
 }  // namespace
@@ -410,11 +542,17 @@ std::string write_spef(const SpefFile& file, const std::string& comment) {
       << "*R_UNIT 1 OHM\n"
       << "*L_UNIT 1 HENRY\n";
 
+  std::map<std::string, std::string> ports = writable_ports(file);
+  if (!file.ports.empty()) {
+    out << "\n*PORTS\n";
+    for (const Port& port : file.ports) out << port.name << " " << port.direction << "\n";
+  }
+
   std::set<std::string> names;
   for (const RcNet& net : file.nets) {
     std::set<std::string> pins = {net.driver.node};
     for (const Connection& sink : net.sinks) pins.insert(sink.node);
-    check_writable(net, pins);
+    check_writable(net, pins, ports);
     if (!names.insert(net.name).second) throw SpefError("cannot write SPEF: net " + net.name + " appears twice");
 
     std::vector<std::string> order = capacitor_order(net);
@@ -424,8 +562,15 @@ std::string write_spef(const SpefFile& file, const std::string& comment) {
     out << "\n*D_NET " << net.name << " " << format_number("%.10g", total) << "\n";
 
     out << "\n*CONN\n";
-    out << "*I " << net.driver.node << " O *D " << net.driver.cell << "\n";
-    for (const Connection& sink : net.sinks) out << "*I " << sink.node << " I *D " << sink.cell << "\n";
+    auto connect = [&](const Connection& connection, bool driver) {
+      if (connection.port) {
+        out << "*P " << connection.node << " " << (driver ? "I" : "O") << "\n";
+      } else {
+        out << "*I " << connection.node << " " << (driver ? "O" : "I") << " *D " << connection.cell << "\n";
+      }
+    };
+    connect(net.driver, true);
+    for (const Connection& sink : net.sinks) connect(sink, false);
 
     out << "\n*CAP\n";
     int index = 0;

@@ -8,6 +8,8 @@
 #include <regex>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
@@ -185,9 +187,50 @@ TEST_CASE("spef: each garbled file fails naming its file and line and field", "[
   check_garbled("missing_unit.spef", 16, "*R_UNIT");
   check_garbled("unknown_node.spef", 37, "*RES node");
   check_garbled("non_numeric.spef", 28, "*CAP value");
-  check_garbled("coupling_cap.spef", 30, "*CAP");
   check_garbled("bad_total.spef", 17, "*D_NET total capacitance");
   check_garbled("missing_end.spef", 37, "*END");
+}
+
+TEST_CASE("spef: each garbled file of ports, attributes, coupling and name map fails naming its line and field", "[net]") {
+  check_garbled("ports_direction.spef", 19, "*PORTS direction");
+  check_garbled("port_undeclared.spef", 42, "*CONN port");
+  check_garbled("conn_attribute_garbled.spef", 21, "*CONN *C");
+  check_garbled("coupling_both.spef", 34, "*CAP node");
+  check_garbled("coupling_neither.spef", 34, "*CAP node");
+  check_garbled("name_map_unknown.spef", 32, "*CONN pin");
+}
+
+TEST_CASE("spef: garbled ports and attributes fail", "[net]") {
+  std::string ports = read_text(spef_case("ports.spef"));
+  auto fails = [](const std::string& text, const std::string& part) {
+    CAPTURE(part);
+    CHECK_THROWS_WITH(read_spef(text, "ports.spef"), ContainsSubstring(part));
+  };
+
+  fails(replaced(ports, "*P d I", "*P d B"), "ports.spef:27: *CONN direction:");
+  fails(replaced(replaced(ports, "\nd I *C", "\nd B *C"), "*P d I", "*P d B"), "ports.spef:27: *CONN direction:");
+  fails(replaced(ports, "*P out O", "*P out I"), "ports.spef:43: *CONN direction:");
+  fails(replaced(ports, "*P out O", "*P out"), "ports.spef:43: *CONN:");
+  fails(replaced(ports, "*P out O", "*P out O\n*P out O"), "ports.spef:44: *CONN pin:");
+  fails(replaced(ports, "\nclk I\n", "\nclk I\nclk I\n"), "ports.spef:20: *PORTS port:");
+  fails(replaced(ports, "\nclk I\n", "\nclk\n"), "ports.spef:19: *PORTS:");
+  fails(replaced(ports, "\nclk I\n", "\nclk I *L\n"), "ports.spef:19: *PORTS *L:");
+  fails(replaced(ports, "\nclk I\n", "\n*9 I\n"), "ports.spef:19: *PORTS port:");
+  fails(replaced(ports, "*P d I", "*P d I *L 0.1 0.2"), "ports.spef:27: *CONN *L:");
+  fails(replaced(ports, "*P d I", "*P d I *S 0.1 0.2 0.3"), "ports.spef:27: *CONN *S:");
+  fails(replaced(ports, "*P d I", "*P d I *C 1 y"), "ports.spef:27: *CONN *C:");
+  fails(replaced(ports, "*P d I", "*P d I *C 1 2 *C 1 2"), "ports.spef:27: *CONN *C:");
+  fails(replaced(ports, "*P d I", "*P d I *X 1"), "ports.spef:27: *CONN:");
+  fails(replaced(ports, "*P d I", "*P d I *D"), "ports.spef:27: *CONN *D:");
+  fails(replaced(ports, "u1:D I *D sky130_fd_sc_hd__dfrtp_1\n", "u1:D I *C 1 2\n"), "ports.spef:28: *CONN:");
+  fails(replaced(ports, "\n*PORTS\n", "\n*PHYSICAL_PORTS\n"), "ports.spef:18: *PHYSICAL_PORTS:");
+  fails(ports + "\n*PORTS\nreq I\n", "ports.spef:57: *PORTS:");
+
+  // a port that drives a net with a cell driver, and a net with two driving ports
+  fails(replaced(ports, "*P out O", "*P d I"), "ports.spef:44: *CONN direction:");
+  fails(replaced(ports, "*I u1:D I *D sky130_fd_sc_hd__dfrtp_1", "*P clk I"), "ports.spef:28: *CONN direction:");
+
+  CHECK_NOTHROW(read_spef(replaced(ports, "*P d I", "*P d I *S 0.1 0.2 0.2 0.8 *D sky130_fd_sc_hd__buf_2"), "ports.spef"));
 }
 
 TEST_CASE("spef: a missing file fails", "[net]") {
@@ -243,6 +286,177 @@ TEST_CASE("spef: other garbled lines fail", "[net]") {
   CHECK_THROWS_AS(read_spef("", "blank.spef"), SpefError);
 }
 
+// Routed nets as OpenROAD writes them
+
+TEST_CASE("spef: a name map in OpenROAD's form resolves indices, bus bits and escaped characters", "[net]") {
+  SpefFile read = read_spef_file(spef_case("openroad_name_map.spef"));
+
+  REQUIRE(read.nets.size() == 1);
+  const RcNet& net = read.nets[0];
+  CHECK(net.name == "data_q[3]");
+  check_connection(net.driver, {"launch.out[3]$_DFF_P_:Q", "launch.out[3]$_DFF_P_", kCell, "Q"});
+  REQUIRE(net.sinks.size() == 3);
+  check_connection(net.sinks[0], {"u2:D", "u2", kCell, "D"});
+  check_connection(net.sinks[1], {"u3[1]:D", "u3[1]", "sky130_fd_sc_hd__dfxbp_2", "D"});
+  check_connection(net.sinks[2], {"_119_/_177_:SCD", "_119_/_177_", "sky130_fd_sc_hd__sdfxtp_4", "SCD"});
+  CHECK(net.resistors.at(0).a == "launch.out[3]$_DFF_P_:Q");
+  CHECK(net.resistors.at(0).b == "data_q[3]:3");
+  CHECK(net.resistors.at(3).b == "u3[1]:D");
+
+  // *12:3 holds 0.0021 pF to ground and 0.0006 pF coupled to *1:2 of net clk
+  CHECK_THAT(net.capacitance.at("data_q[3]:3"), WithinRel(2.7e-15, 1e-12));
+  CHECK(net.capacitance.at("u3[1]:D") == 0);
+  CHECK(net.capacitance.count("clk:2") == 0);
+  CHECK_NOTHROW(check_tree(net));
+}
+
+TEST_CASE("spef: ports keep their directions, and a net may be driven by one or drive one", "[net]") {
+  SpefFile read = read_spef_file(spef_case("ports.spef"));
+
+  REQUIRE(read.ports.size() == 4);
+  std::vector<std::pair<std::string, std::string>> ports;
+  for (const auto& port : read.ports) ports.emplace_back(port.name, port.direction);
+  CHECK(ports == std::vector<std::pair<std::string, std::string>>{{"clk", "I"}, {"d", "I"}, {"out", "O"}, {"pad", "B"}});
+
+  REQUIRE(read.nets.size() == 2);
+  const RcNet& driven = read.nets[0];
+  CHECK(driven.name == "d");
+  CHECK(driven.driver.port);
+  check_connection(driven.driver, {"d", "", "", ""});
+  REQUIRE(driven.sinks.size() == 1);
+  CHECK_FALSE(driven.sinks[0].port);
+  check_connection(driven.sinks[0], {"u1:D", "u1", kCell, "D"});
+  CHECK_THAT(driven.capacitance.at("d"), WithinRel(0.5e-15, 1e-12));
+
+  const RcNet& fanout = read.nets[1];
+  CHECK_FALSE(fanout.driver.port);
+  check_connection(fanout.driver, {"u1:Q", "u1", kCell, "Q"});
+  REQUIRE(fanout.sinks.size() == 2);
+  CHECK(fanout.sinks[1].port);
+  check_connection(fanout.sinks[1], {"out", "", "", ""});
+  CHECK_THAT(fanout.capacitance.at("out"), WithinRel(1.5e-15, 1e-12));
+  CHECK(fanout.capacitance.count("u1:Q") == 0);
+
+  for (const RcNet& net : read.nets) CHECK_NOTHROW(check_tree(net));
+}
+
+TEST_CASE("spef: a port given by its name map index is the port of that name", "[net]") {
+  std::string text = read_text(spef_case("ports.spef"));
+  std::string mapped = replaced(replaced(replaced(text, "\n*PORTS\n", "\n*NAME_MAP\n*3 out\n\n*PORTS\n"), "\nout O\n", "\n*3 O\n"),
+                                "*P out O", "*P *3 O");
+
+  SpefFile read = read_spef(mapped, "mapped.spef");
+  CHECK(read.ports.at(2).name == "out");
+  check_connection(read.nets.at(1).sinks.at(1), {"out", "", "", ""});
+}
+
+TEST_CASE("spef: a net with ports writes back as *P and *PORTS and reads back equal", "[net]") {
+  SpefFile read = read_spef_file(spef_case("ports.spef"));
+  std::string text = write_spef(read, kComment);
+
+  CHECK(text.find("\n*PORTS\nclk I\nd I\nout O\npad B\n") != std::string::npos);
+  CHECK(text.find("\n*CONN\n*P d I\n*I u1:D I *D " + kCell + "\n") != std::string::npos);
+  CHECK(text.find("\n*CONN\n*I u1:Q O *D " + kCell + "\n*I u2:D I *D " + kCell + "\n*P out O\n") != std::string::npos);
+  SpefFile again = read_spef(text, "written.spef");
+  REQUIRE(again.nets.size() == 2);
+  for (std::size_t i = 0; i < 2; ++i) {
+    check_same_net(again.nets[i], read.nets[i]);
+    CHECK(again.nets[i].driver.port == read.nets[i].driver.port);
+    for (std::size_t j = 0; j < read.nets[i].sinks.size(); ++j) CHECK(again.nets[i].sinks[j].port == read.nets[i].sinks[j].port);
+  }
+  CHECK(write_spef(again, kComment) == text);
+}
+
+TEST_CASE("spef: connection attributes in any order read the same net", "[net]") {
+  SpefFile read = read_spef_file(spef_case("conn_attributes.spef"));
+
+  REQUIRE(read.nets.size() == 1);
+  check_same_net(read.nets[0], fanout_net());
+}
+
+TEST_CASE("spef: coupling capacitors are grounded at this net's node, whichever node comes first", "[net]") {
+  std::string text = read_text(spef_case("coupling_cap.spef"));
+  std::string swapped = replaced(replaced(replaced(text, "7 fanout:10 other:3 0.4", "7 other:3 fanout:10 0.4"),
+                                          "8 other:5 fanout:10 0.25", "8 fanout:10 other:5 0.25"),
+                                 "9 u2:D u7:A 0.3", "9 u7:A u2:D 0.3");
+
+  for (const std::string& form : {text, swapped}) {
+    RcNet net = read_spef(form, "coupling.spef").nets.at(0);
+    // fanout:10: 1.75 fF to ground, 0.4 and 0.25 fF coupled; u2:D: 0.6 fF to ground, 0.3 fF coupled
+    CHECK_THAT(net.capacitance.at("fanout:10"), WithinRel(2.4e-15, 1e-12));
+    CHECK_THAT(net.capacitance.at("u2:D"), WithinRel(0.9e-15, 1e-12));
+    CHECK_THAT(net.capacitance.at("fanout:2"), WithinRel(2.5e-15, 1e-12));
+    CHECK(net.capacitance.size() == 6);
+    double total = 0;
+    for (const auto& [node, farads] : net.capacitance) total += farads;
+    CHECK_THAT(total, WithinRel(8.75e-15, 1e-12));
+    CHECK_NOTHROW(check_tree(net));
+  }
+}
+
+TEST_CASE("spef: the net total counts the coupling capacitors", "[net]") {
+  std::string text = read_text(spef_case("coupling_cap.spef"));
+
+  // 7.8 fF to ground and 0.95 fF coupled
+  CHECK_THROWS_WITH(read_spef(replaced(text, "*D_NET fanout 8.75", "*D_NET fanout 7.8"), "ground.spef"),
+                    ContainsSubstring("ground.spef:17: *D_NET total capacitance:"));
+}
+
+TEST_CASE("spef: a driver pin without a capacitor line, or with 0, reads as 0 F and is a tree", "[net]") {
+  RcNet net = read_spef_file(spef_case("driver_zero.spef")).nets.at(0);
+
+  CHECK(net.capacitance.count("u1:Q") == 0);
+  CHECK(net.capacitance.at("u2:D") == 0);
+  CHECK(net.capacitance.size() == 5);
+  CHECK_NOTHROW(check_tree(net));
+
+  std::string text = read_text(spef_case("driver_zero.spef"));
+  RcNet zero = read_spef(replaced(text, "*CAP\n", "*CAP\n6 u1:Q 0\n"), "zero.spef").nets.at(0);
+  CHECK(zero.capacitance.at("u1:Q") == 0);
+  CHECK_NOTHROW(check_tree(zero));
+}
+
+// The pins of net q are 0 F, as the router writes them; its wire adds up to 137 um of met1 and
+// met2 at 0.8929 ohm/um behind four contacts of 9.24915 ohm and three vias of 4.5 ohm.
+TEST_CASE("spef: the routed design reads with its ports, coupling and 0 F driver pin", "[net]") {
+  SpefFile read = read_spef_file(spef_case("routed.spef"));
+
+  CHECK(read.design == "spef_routed");
+  REQUIRE(read.ports.size() == 4);
+  REQUIRE(read.nets.size() == 4);
+  for (const RcNet& net : read.nets) {
+    INFO(net.name);
+    CHECK_NOTHROW(check_tree(net));
+    CHECK(net.driver.port == (net.name != "q"));
+  }
+
+  const RcNet& q = read.nets[2];
+  REQUIRE(q.name == "q");
+  check_connection(q.driver, {"launch:Q", "launch", kCell, "Q"});
+  REQUIRE(q.sinks.size() == 4);
+  check_connection(q.sinks[0], {"q", "", "", ""});
+  CHECK(q.sinks[0].port);
+  check_connection(q.sinks[1], {"capture_a:D", "capture_a", kCell, "D"});
+  check_connection(q.sinks[2], {"capture_b:D", "capture_b", "sky130_fd_sc_hd__dfxbp_2", "D"});
+  check_connection(q.sinks[3], {"capture_c:SCD", "capture_c", "sky130_fd_sc_hd__sdfxtp_4", "SCD"});
+  CHECK(q.capacitance.count("launch:Q") == 0);
+
+  // table values to ground plus the coupling to rst_n, in pF
+  CHECK_THAT(q.capacitance.at("q:3"), WithinRel((0.00299713 + 0.00035) * 1e-12, 1e-12));
+  CHECK_THAT(q.capacitance.at("q:4"), WithinRel((0.00422322 + 0.00021) * 1e-12, 1e-12));
+  CHECK_THAT(q.capacitance.at("q:6"), WithinRel((0.00103425 + 0.00008) * 1e-12, 1e-12));
+  const RcNet& reset = read.nets[3];
+  CHECK_THAT(reset.capacitance.at("rst_n:1"), WithinRel((0.00374641 + 0.00035) * 1e-12, 1e-12));
+  CHECK_THAT(reset.capacitance.at("capture_a:RESET_B"), WithinRel(0.00008 * 1e-12, 1e-12));
+
+  double total = 0;
+  for (const auto& [node, farads] : q.capacitance) total += farads;
+  CHECK_THAT(total, WithinRel(0.0216531e-12, 1e-5));
+  double wire = 0;
+  for (const Resistor& resistor : q.resistors) wire += resistor.ohms;
+  CHECK_THAT((wire - 4 * 9.24915 - 3 * 4.5) / 0.8929, WithinRel(137.0, 1e-5));
+}
+
 // Writer refusals
 
 TEST_CASE("spef: a net that cannot be read back is not written", "[net]") {
@@ -264,6 +478,30 @@ TEST_CASE("spef: a net that cannot be read back is not written", "[net]") {
 
   CHECK_THROWS_AS(write_spef({"spef_fanout", {fanout_net(), fanout_net()}}, ""), SpefError);
   CHECK_THROWS_AS(write_spef({"spef_fanout", {}}, ""), SpefError);
+}
+
+TEST_CASE("spef: a port that its file does not list with its direction is not written", "[net]") {
+  SpefFile file = read_spef_file(spef_case("ports.spef"));
+  CHECK_NOTHROW(write_spef(file, ""));
+
+  SpefFile unlisted = file;
+  unlisted.ports.erase(unlisted.ports.begin() + 2);
+  CHECK_THROWS_WITH(write_spef(unlisted, ""), ContainsSubstring("port 'out' is not among the file's ports"));
+
+  SpefFile turned = file;
+  turned.ports[1].direction = "O";
+  CHECK_THROWS_WITH(write_spef(turned, ""), ContainsSubstring("port 'd' is not among the file's ports"));
+
+  SpefFile garbled = file;
+  garbled.ports[3].direction = "X";
+  CHECK_THROWS_AS(write_spef(garbled, ""), SpefError);
+  garbled = file;
+  garbled.ports.push_back(garbled.ports[0]);
+  CHECK_THROWS_AS(write_spef(garbled, ""), SpefError);
+
+  SpefFile celled = file;
+  celled.nets[0].driver.cell = kCell;
+  CHECK_THROWS_WITH(write_spef(celled, ""), ContainsSubstring("port 'd' names an instance, cell or pin"));
 }
 
 // Tree checks

@@ -1,4 +1,4 @@
-// fanout.spef with a coupling capacitor to net other
+// fanout.spef with coupling capacitors to pins and nodes of other nets, this net's node first or second
 *SPEF "IEEE 1481-1998"
 *DESIGN "spef_fanout"
 *DATE "Thu Jan 01 00:00:00 1970"
@@ -14,7 +14,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-*D_NET fanout 7.8
+*D_NET fanout 8.75
 
 *CONN
 *I u1:Q O *D sky130_fd_sc_hd__dfrtp_1
@@ -27,7 +27,10 @@
 3 u3:D 0.9
 4 fanout:1 1.25
 5 fanout:2 2.5
-6 fanout:10 other:3 1.75
+6 fanout:10 1.75
+7 fanout:10 other:3 0.4
+8 other:5 fanout:10 0.25
+9 u2:D u7:A 0.3
 
 *RES
 1 u1:Q fanout:1 12.5
