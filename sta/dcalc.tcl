@@ -25,6 +25,13 @@ proc net_of {pin} {
   return [get_full_name [get_nets -of_objects $pin]]
 }
 
+# the top-level ports on the net of pin
+proc ports_on_net_of {pin} {
+  set names {}
+  foreach port [get_ports -quiet -of_objects [get_nets -of_objects $pin]] { lappend names [get_full_name $port] }
+  return $names
+}
+
 # Ceff of each output edge, in the library's capacitance unit, from report_dcalc's pi model line.
 # Two arcs to one output edge would leave the Ceff ambiguous, so they fail.
 proc edge_ceffs {from to} {
@@ -133,8 +140,15 @@ foreach entry $nets {
     set wires {}
     foreach sink $sinks {
       set sink_pin [get_pins -quiet $sink]
-      if {[llength $sink_pin] != 1} { error "no sink pin $sink" }
-      if {[net_of $sink_pin] ne $net} { error "sink $sink is on net [net_of $sink_pin]" }
+      if {[llength $sink_pin] == 0} {
+        # get_pins finds no top-level port, and get_nets takes none
+        set sink_pin [get_ports -quiet $sink]
+        if {[llength $sink_pin] != 1} { error "no sink pin $sink, nor a port of that name" }
+        if {[lsearch -exact [ports_on_net_of $driver] $sink] < 0} { error "sink port $sink is not on net $net" }
+      } else {
+        if {[llength $sink_pin] != 1} { error "no sink pin $sink" }
+        if {[net_of $sink_pin] ne $net} { error "sink $sink is on net [net_of $sink_pin]" }
+      }
       set wire [get_timing_edges -from $to -to $sink]
       if {[llength $wire] != 1} { error "no wire edge $to -> $sink" }
       lappend sink_pins $sink_pin

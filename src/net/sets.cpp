@@ -210,6 +210,15 @@ double largest_resistance_to_sink(const RcNet& net) {
 }
 
 std::string write_set_verilog(const NetSet& set, const std::string& module) {
+  for (const RcNet& net : set.nets) {
+    std::vector<Connection> connections = net.sinks;
+    connections.push_back(net.driver);
+    for (const Connection& connection : connections)
+      if (connection.port)
+        throw std::invalid_argument("set " + set.name + ": net " + net.name + " connects port " + connection.node +
+                                    ", and a set's Verilog holds cells only");
+  }
+
   std::ostringstream out;
   out << "// Written by gipicap nets: every driver and receiver of the " << set.name << " set on its net.\n";
   out << "module " << module << " (tie);\n";

@@ -45,7 +45,8 @@ std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, 
 // the largest resistance from the driver to any sink, ohms
 double largest_resistance_to_sink(const RcNet& net);
 
-// a Verilog netlist that instantiates every driver and receiver of a set on its net, for OpenSTA
+// a Verilog netlist that instantiates every driver and receiver of a set on its net, for
+// OpenSTA; a net with a port connection throws std::invalid_argument
 std::string write_set_verilog(const NetSet& set, const std::string& module);
 
 }  // namespace gipicap::net

@@ -213,6 +213,11 @@ std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const fs::pa
   std::map<std::string, std::map<std::string, net::Receiver>> cells;
   std::map<std::string, PinLoad> pins;
   for (const net::Connection& sink : net.sinks) {
+    // no receiver at a port, as OpenSTA has none without set_load
+    if (sink.port) {
+      pins[sink.node] = {0, 0};
+      continue;
+    }
     if (!cells.count(sink.cell)) cells[sink.cell] = net::liberty_inputs(liberty_folder / (sink.cell + ".lib"), sink.cell);
     auto found = cells[sink.cell].find(sink.pin);
     if (found == cells[sink.cell].end())
@@ -250,6 +255,7 @@ std::vector<Receiver> net_receivers(const net::RcNet& net, const std::map<std::s
   std::vector<Receiver> receivers;
   for (const net::Connection& sink : net.sinks) {
     const std::string where = "net " + net.name + " sink " + sink.node;
+    if (sink.port) throw DirectError(where + ": a port has no receiver's transistors to run");
     auto cell = cells.find(sink.cell);
     if (cell == cells.end()) throw DirectError(where + ": no description of " + sink.cell);
     auto held = levels.find(sink.cell);

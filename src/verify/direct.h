@@ -44,13 +44,13 @@ struct Tree {
   std::vector<Receiver> receivers;
 };
 
-// rise and fall capacitance of every sink, from liberty_folder/<cell>.lib
+// rise and fall capacitance of every sink, from liberty_folder/<cell>.lib, and 0 at a port
 std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const std::filesystem::path& liberty_folder);
 
 // held levels by cell and pin, one TOML table a cell, each level 0 or 1
 std::map<std::string, std::map<std::string, int>> read_receiver_levels(const std::filesystem::path& toml);
 
-// receivers of the net's sinks; each must hold exactly its other inputs
+// receivers of the net's sinks; each must hold exactly its other inputs, and a port sink fails
 std::vector<Receiver> net_receivers(const net::RcNet& net, const std::map<std::string, CellSpec>& cells,
                                     const std::map<std::string, std::map<std::string, int>>& levels);
 

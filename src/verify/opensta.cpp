@@ -112,7 +112,7 @@ Output run_sta(const StaRun& run, const fs::path& request, const fs::path& log) 
 
 StaNet sta_net(const net::RcNet& net, const std::string& related_pin, const std::vector<std::string>& edges) {
   StaNet out{net.name, net.driver.instance, related_pin, net.driver.pin, {}, edges};
-  for (const net::Connection& sink : net.sinks) out.sinks.push_back(sink.instance + "/" + sink.pin);
+  for (const net::Connection& sink : net.sinks) out.sinks.push_back(sink.port ? sink.node : sink.instance + "/" + sink.pin);
   return out;
 }
 

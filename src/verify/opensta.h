@@ -19,7 +19,7 @@ class OpenStaError : public std::runtime_error {
 // alone, with the instance's other arcs to the pin disabled, so that the pin's slew is its own.
 struct StaNet {
   std::string net, instance, related_pin, pin;
-  std::vector<std::string> sinks;  // instance/pin, in the net's order
+  std::vector<std::string> sinks;  // instance/pin or a top-level port, in the net's order
   std::vector<std::string> edges;  // output edges of the arc, rise and fall
 };
 

@@ -106,6 +106,10 @@ Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std:
     net::SpefFile spef = net::read_spef_file(file);
     std::map<std::string, std::size_t> index;
     for (const net::RcNet& rc : spef.nets) {
+      if (rc.driver.port) {
+        std::cout << "left out: net " << rc.name << " is driven by port " << rc.driver.node << "\n";
+        continue;
+      }
       const std::string& cell = rc.driver.cell;
       if (!args.cells.empty() && std::find(args.cells.begin(), args.cells.end(), cell) == args.cells.end()) continue;
       if (!fs::exists(liberty / (cell + ".lib"))) {
@@ -120,7 +124,7 @@ Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std:
       Tree tree{rc, receiver_pins(rc, liberty), {}};
       if (transistors) {
         for (const net::Connection& sink : rc.sinks)
-          if (!receiver_cells.count(sink.cell))
+          if (!sink.port && !receiver_cells.count(sink.cell))
             receiver_cells[sink.cell] = read_cell(fs::path(args.cell_dir) / (sink.cell + ".toml"));
         tree.receivers = net_receivers(rc, receiver_cells, levels);
       }

@@ -282,6 +282,13 @@ TEST_CASE("opensta: a net's OpenSTA names come from its SPEF connections", "[ver
   CHECK(net.sinks == std::vector<std::string>{"u2/D", "u3/D"});
 }
 
+TEST_CASE("opensta: a port sink is named by its port", "[verify][opensta]") {
+  net::SpefFile spef = net::read_spef_file(kCase / "routed.spef");
+  StaNet net = sta_net(spef.nets.at(2), "CLK", {"rise"});
+  CHECK(net.instance == "launch");
+  CHECK(net.sinks == std::vector<std::string>{"q", "capture_a/D", "capture_b/D", "capture_c/SCD"});
+}
+
 // RUNS OF STA
 
 // The driver delay must be the Liberty table at the input slew and OpenSTA's own Ceff. OpenSTA
@@ -342,6 +349,36 @@ TEST_CASE("opensta: the dfrtp_1 clear arc on the fanout net gives its own cell_f
   // the pin's slew is the clear arc's own, not that of CLK->Q, which differs by more than 1 ps
   CHECK(std::fabs(clear[0].fall.driver.slew - clock[0].fall.driver.slew) > 1e-12);
   CHECK(std::fabs(clear[0].fall.driver.slew - transition) < 0.1 * transition);
+}
+
+// OpenSTA grounds the coupling capacitors as the reader does, and the port q carries no load.
+TEST_CASE("opensta: the routed net times at its port sink as at its cell sinks", "[verify][opensta]") {
+  StaRun run = fanout_run("routed");
+  run.liberty.clear();
+  for (const char* cell : {"dfrtp_1", "dfxbp_2", "sdfxtp_4"})
+    run.liberty.push_back(kSource / ("liberty/tt_025C_1v80/sky130_fd_sc_hd__" + std::string(cell) + ".lib"));
+  run.verilog = kCase / "routed.v";
+  run.spef = kCase / "routed.spef";
+  run.design = "spef_routed";
+  net::SpefFile spef = net::read_spef_file(run.spef);
+  std::vector<StaResult> results = opensta_dcalc(run, {sta_net(spef.nets.at(2), "CLK", {"rise", "fall"})});
+  REQUIRE(results.size() == 1);
+  for (const StaEdge& edge : {results[0].rise, results[0].fall}) {
+    REQUIRE(edge.sinks.size() == 4);
+    for (const StaTiming& sink : edge.sinks) {
+      CHECK(sink.delay > edge.driver.delay);
+      CHECK(sink.slew >= edge.driver.slew);
+    }
+  }
+
+  auto fails = [&](const std::vector<std::string>& sinks, const std::string& part) {
+    CAPTURE(part);
+    CHECK_THROWS_MATCHES(opensta_dcalc(run, {{"q", "launch", "CLK", "Q", sinks, {"rise"}}}), OpenStaError,
+                         MessageMatches(ContainsSubstring(part)));
+  };
+  fails({"capture_a/D", "d"}, "net q: sink port d is not on net q");
+  fails({"capture_a/D", "nowhere"}, "net q: no sink pin nowhere, nor a port of that name");
+  fs::remove_all(run.folder);
 }
 
 TEST_CASE("opensta: a net without parasitics, a pin the design lacks, a missing script or a missing sta fails",

@@ -114,3 +114,17 @@ TEST_CASE("sets: garbled seeds fail", "[net]") {
                        MessageMatches(ContainsSubstring("trees_per_cell")));
   CHECK_THROWS(read_seeds(kSource / "tests/cases/nets_seeds/absent.toml"));
 }
+
+TEST_CASE("sets: a set's Verilog holds cells only, so a net with a port fails", "[net]") {
+  SpefFile routed = read_spef_file(kSource / "tests/cases/spef/routed.spef");
+  NetSet cells{"routed", {routed.nets.at(2)}};
+  cells.nets[0].sinks.erase(cells.nets[0].sinks.begin());
+  CHECK(write_set_verilog(cells, "nets_routed").find("sky130_fd_sc_hd__sdfxtp_4 capture_c (.SCD(q));\n") != std::string::npos);
+
+  NetSet sink{"routed", {routed.nets.at(2)}};
+  CHECK_THROWS_MATCHES(write_set_verilog(sink, "nets_routed"), std::invalid_argument,
+                       MessageMatches(ContainsSubstring("net q connects port q")));
+  NetSet driver{"routed", {routed.nets.at(0)}};
+  CHECK_THROWS_MATCHES(write_set_verilog(driver, "nets_routed"), std::invalid_argument,
+                       MessageMatches(ContainsSubstring("net clk connects port clk")));
+}

@@ -64,6 +64,17 @@ TEST_CASE("verify command: transistor receivers without held levels fail before 
   CHECK(output.find("no held levels of sky130_fd_sc_hd__dfrtp_1") != std::string::npos);
 }
 
+// The nets driven by ports are left out as the set is read, before net q's port sink fails.
+TEST_CASE("verify command: a net driven by a port is left out, and a port sink on a set marked transistors fails",
+          "[verify]") {
+  auto [status, output] = verify("--transistor-nets tests/cases/spef/routed.spef --cell sky130_fd_sc_hd__dfrtp_1");
+  CHECK(status == 2);
+  for (const char* net : {"clk", "d"})
+    CHECK(output.find("left out: net " + std::string(net) + " is driven by port " + net + "\n") != std::string::npos);
+  CHECK(output.find("left out: net q ") == std::string::npos);
+  CHECK(output.find("net q sink q: a port has no receiver's transistors to run") != std::string::npos);
+}
+
 // One dlxtn_2 tree of the acceptance set, written apart, through the whole command: both arcs to
 // Q, each on both output edges, are run, judged and named in the report.
 TEST_CASE("verify command: both written arcs of the latch's output run through verify on a tree", "[verify][ngspice]") {

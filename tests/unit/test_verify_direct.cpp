@@ -192,6 +192,23 @@ TEST_CASE("verify: receivers need their cell and exactly their other inputs held
   CHECK_THROWS_WITH(copies_deck(clk_to_q(2e-9), two_tree_copies(mixed)), ContainsSubstring("1 receivers for 2 sinks"));
 }
 
+TEST_CASE("verify: a port sink has no receiver, so 0 F of pin and no transistors", "[verify]") {
+  net::RcNet q = net::read_spef_file(kSource / "tests/cases/spef/routed.spef").nets.at(2);
+  REQUIRE(q.sinks.at(0).port);
+
+  std::map<std::string, PinLoad> pins = receiver_pins(q, kSource / "liberty/tt_025C_1v80");
+  REQUIRE(pins.size() == 4);
+  CHECK(pins.at("q").rise == 0);
+  CHECK(pins.at("q").fall == 0);
+  CHECK(pins.at("capture_a:D").rise > 0);
+  CHECK(pins.at("capture_c:SCD").fall > 0);
+
+  std::map<std::string, CellSpec> cells = {{dfrtp().name, dfrtp()}};
+  std::map<std::string, std::map<std::string, int>> levels = {{dfrtp().name, {{"CLK", 0}, {"D", 0}, {"RESET_B", 1}}}};
+  CHECK_THROWS_MATCHES(net_receivers(q, cells, levels), DirectError,
+                       MessageMatches(ContainsSubstring("net q sink q: a port has no receiver's transistors to run")));
+}
+
 TEST_CASE("verify: held levels read from TOML, and a level other than 0 or 1 fails", "[verify]") {
   fs::path folder = fs::temp_directory_path() / ("gipicap-levels-" + std::to_string(getpid()));
   fs::create_directories(folder);
