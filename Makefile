@@ -59,13 +59,14 @@ nets: build
 sta-nets:
 	scripts/sta-nets
 
-# Every written cell on the acceptance nets of each written corner, and the short net on its
-# receivers' own transistors, against direct ngspice runs, over every written arc. A figure that
+# Every written cell on the acceptance and long nets of each written corner, and the short net on
+# its receivers' own transistors, against direct ngspice runs, over every written arc. A figure that
 # misses stands on the pending list as spec:verify:CELL/SET/FIGURE and is reported, not claimed.
 # Both targets run committed sets, so a listed figure must still miss; verify-report also scores
 # the stress set, which gates nothing but whose misses must be listed.
 VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS) --pending signoff/pending --check-listed
-verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --transistor-nets tests/cases/nets/$(1)/short.spef
+verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --nets tests/cases/nets/$(1)/long.spef \
+  --transistor-nets tests/cases/nets/$(1)/short.spef
 verify: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
 	  $(addprefix --cell ,$(call written_cells,$(corner))) $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
@@ -94,7 +95,7 @@ rebuilt: build
 	  --out $(BUILD)/rebuilt/liberty --build $(BUILD)/rebuilt -j $(SAMPLE_JOBS)
 	$(GIPICAP) compare $(SAMPLE_FILES) $(DEVICE_SAMPLE).devices $(BUILD)/rebuilt/$(DEVICE_SAMPLE).devices
 	$(foreach corner,$(WRITTEN),$(GIPICAP) nets --corner $(corner) $(NETS_ARGS) --out $(BUILD)/rebuilt/nets && \
-	  cmp tests/cases/nets/$(corner)/acceptance.spef $(BUILD)/rebuilt/nets/$(corner)/acceptance.spef &&) true
+	  for file in tests/cases/nets/$(corner)/*; do cmp $$file $(BUILD)/rebuilt/nets/$(corner)/$${file##*/} || exit 1; done &&) true
 
 signoff:
 	signoff run signoff/gipicap.toml -j $(JOBS)

@@ -100,6 +100,7 @@ int main(int argc, char** argv) {
   nets->add_option("--report", net_args.report, "write the pi-against-tree report here");
   nets->add_option("--build", net_args.build, "folder of the check runs");
   nets->add_option("--cell-dir", net_args.cell_dir, "folder of the cell descriptions");
+  nets->add_option("--slew", net_args.slew, "input slew in the library's time unit that sizes the long runs");
 
   verify::VerifyOptions verify_args;
   CLI::App* verify = app.add_subcommand("verify", "Check the Ceff stage against ngspice running the cells on whole trees");

@@ -36,23 +36,6 @@ double positive_number(const std::string& text, const std::string& where, const 
   return value;
 }
 
-class Draw {
- public:
-  explicit Draw(std::uint64_t seed) : engine_(seed) {}
-
-  // 53 bits of one raw draw, in [0, 1)
-  double unit() { return static_cast<double>(engine_() >> 11) * 0x1.0p-53; }
-
-  double between(double low, double high) { return low + (high - low) * unit(); }
-
-  std::size_t below(std::size_t count) {
-    return std::min(static_cast<std::size_t>(unit() * static_cast<double>(count)), count - 1);
-  }
-
- private:
-  std::mt19937_64 engine_;
-};
-
 // one straight run of wire between two points of the plan
 struct Segment {
   std::size_t from = 0, to = 0;
@@ -214,6 +197,10 @@ void size_plan(Plan& plan, const Stack& stack, double budget) {
 
 }  // namespace
 
+std::size_t Draw::below(std::size_t count) {
+  return std::min(static_cast<std::size_t>(unit() * static_cast<double>(count)), count - 1);
+}
+
 const LayerRc& Technology::layer(const std::string& name) const {
   for (const LayerRc& layer : layers)
     if (layer.layer == name) return layer;
@@ -353,6 +340,113 @@ RcNet grow_tree(const Technology& technology, const TreeSpec& spec, std::uint64_
   if (std::abs(wire - budget) > 1e-6 * budget)
     throw std::logic_error("net " + spec.name + " grew " + std::to_string(wire * 1e15) + " fF of wire for a budget of " +
                            std::to_string(budget * 1e15) + " fF");
+  return net;
+}
+
+namespace {
+
+int run_level(const RunSpec& spec) {
+  if (spec.layer == "met1") return kMet1;
+  if (spec.layer == "met2") return kMet2;
+  throw std::invalid_argument("run " + spec.name + " is in " + spec.layer + "; a run is in met1 or met2");
+}
+
+void check_run(const RunSpec& spec) {
+  auto fail = [&](const std::string& message) { throw std::invalid_argument("run " + spec.name + ": " + message); };
+  if (spec.name.empty()) throw std::invalid_argument("run needs a net name");
+  if (spec.driver.node.empty()) fail("no driver node");
+  if (spec.receivers.empty() || spec.receivers.size() > kMostSinks)
+    fail(std::to_string(spec.receivers.size()) + " receivers; one to eight are grown");
+  if (spec.taps.size() != spec.receivers.size() || spec.stubs.size() != spec.receivers.size())
+    fail("needs one tap and one stub a receiver");
+  for (const Receiver& receiver : spec.receivers)
+    if (receiver.cell.empty() || receiver.pin.empty()) fail("a receiver without cell or pin");
+  for (double tap : spec.taps)
+    if (!(tap > 0 && tap <= 1)) fail("a tap at " + std::to_string(tap) + " of the run, outside (0, 1]");
+  for (double stub : spec.stubs)
+    if (!(stub > 0) || !std::isfinite(stub)) fail("a pin stub that is not a positive length");
+  if (!(spec.driver_stub > 0) || !std::isfinite(spec.driver_stub)) fail("the driver stub is not a positive length");
+  if (!(spec.length > 0) || !std::isfinite(spec.length)) fail("the run is not a positive length");
+  if (!(spec.section > 0) || !std::isfinite(spec.section)) fail("the section is not a positive length");
+  for (std::size_t k = 0; k < spec.receivers.size(); ++k)
+    if (spec.driver.node == "u" + std::to_string(k + 1) + ":" + spec.receivers[k].pin)
+      fail("driver node " + spec.driver.node + " is a sink's name");
+}
+
+}  // namespace
+
+double run_wire(const Technology& technology, const RunSpec& spec) {
+  check_run(spec);
+  Stack stack = stack_of(technology);
+  double li1 = spec.driver_stub;
+  for (double stub : spec.stubs) li1 += stub;
+  return li1 * stack.layers[kLi1]->farads_per_um + spec.length * stack.layers[run_level(spec)]->farads_per_um;
+}
+
+// The driver's li1 stub climbs one via stack to the run; each tap point of the run drops one
+// via stack to its sink's li1 stub. The run is cut at the taps and then into sections of at
+// most spec.section, each with half its capacitance at either end.
+RcNet grow_run(const Technology& technology, const RunSpec& spec) {
+  check_run(spec);
+  Stack stack = stack_of(technology);
+  int level = run_level(spec);
+
+  RcNet net;
+  net.name = spec.name;
+  net.driver = spec.driver;
+  for (std::size_t k = 0; k < spec.receivers.size(); ++k) {
+    const Receiver& receiver = spec.receivers[k];
+    std::string instance = "u" + std::to_string(k + 1);
+    net.sinks.push_back({instance + ":" + receiver.pin, instance, receiver.cell, receiver.pin});
+  }
+
+  int internal = 0;
+  auto fresh = [&] { return spec.name + ":" + std::to_string(++internal); };
+  auto lay = [&](std::string node, int on, double length, double section, const std::string& end) {
+    // a share of the run may land a rounding error past a whole number of sections
+    const LayerRc& layer = *stack.layers[on];
+    int sections = std::max(1, static_cast<int>(std::ceil(length / section * (1 - 1e-12))));
+    while (length / sections > section * (1 + 1e-12)) ++sections;
+    for (int k = 0; k < sections; ++k) {
+      std::string next = k == sections - 1 && !end.empty() ? end : fresh();
+      net.resistors.push_back({node, next, layer.ohms_per_um * length / sections});
+      net.capacitance[node] += 0.5 * layer.farads_per_um * length / sections;
+      net.capacitance[next] += 0.5 * layer.farads_per_um * length / sections;
+      node = next;
+    }
+    return node;
+  };
+  auto via = [&](const std::string& node, int from, int to) {
+    std::string landing = fresh();
+    net.resistors.push_back({node, landing, stack.ohms_between(from, to)});
+    return landing;
+  };
+
+  // driver up to the run
+  std::string node = lay(spec.driver.node, kLi1, spec.driver_stub, kSectionMicrons, "");
+  node = via(node, kLi1, level);
+
+  // run from tap to tap
+  std::vector<double> shares = spec.taps;
+  std::sort(shares.begin(), shares.end());
+  shares.erase(std::unique(shares.begin(), shares.end()), shares.end());
+  std::map<double, std::string> tap_node;
+  double at = 0;
+  for (double share : shares) {
+    node = lay(node, level, (share - at) * spec.length, spec.section, "");
+    tap_node[share] = node;
+    at = share;
+  }
+
+  // down to each pin
+  for (std::size_t k = 0; k < spec.receivers.size(); ++k) {
+    std::string landing = via(tap_node.at(spec.taps[k]), level, kLi1);
+    lay(landing, kLi1, spec.stubs[k], kSectionMicrons, net.sinks[k].node);
+  }
+
+  if (net.capacitance.size() != net.resistors.size() + 1)
+    throw std::invalid_argument("run " + spec.name + ": driver or pin names collide with the internal nodes " +
+                                spec.name + ":<k>");
   return net;
 }
 

@@ -2,6 +2,7 @@
 
 #include <cstdint>
 #include <filesystem>
+#include <random>
 #include <string>
 #include <vector>
 
@@ -47,5 +48,40 @@ struct TreeSpec {
 };
 
 RcNet grow_tree(const Technology& technology, const TreeSpec& spec, std::uint64_t seed);
+
+// One straight run in met1 or met2 from the driver, each sink tapping it through the via stack
+// and an li1 stub to its pin.
+struct RunSpec {
+  std::string name;
+  Connection driver;                // node "u0:Q"
+  std::vector<Receiver> receivers;  // one to six; sink k is instance "u<k>"
+  std::string layer;                // met1 or met2
+  double length = 0;                // um of the run
+  double driver_stub = 0;           // um of li1 from the driver pin to the via stack
+  std::vector<double> taps;         // share of the run at each sink's tap, in (0, 1]
+  std::vector<double> stubs;        // um of li1 from each tap to its pin
+  double section = 0;               // longest section of the run, um
+};
+
+RcNet grow_run(const Technology& technology, const RunSpec& spec);
+
+// farads of wire on the run with its stubs
+double run_wire(const Technology& technology, const RunSpec& spec);
+
+// Uniform draws from a 64-bit Mersenne twister, 53 bits a number, so that a seed gives the
+// same draws on every machine.
+class Draw {
+ public:
+  explicit Draw(std::uint64_t seed) : engine_(seed) {}
+  explicit Draw(std::seed_seq& seeds) : engine_(seeds) {}
+
+  double unit() { return static_cast<double>(engine_() >> 11) * 0x1.0p-53; }  // [0, 1)
+  double between(double low, double high) { return low + (high - low) * unit(); }
+  std::size_t below(std::size_t count);
+  std::uint64_t raw() { return engine_(); }
+
+ private:
+  std::mt19937_64 engine_;
+};
 
 }  // namespace gipicap::net

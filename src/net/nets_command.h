@@ -15,10 +15,12 @@ struct NetsArguments {
   std::string report;
   std::string build = "build";
   std::string cell_dir = "cells";
+  double slew = 0.1;  // library time unit, the input slew that sizes a long run, as verify drives
 };
 
 // Grows the net sets from the seeds and writes their SPEF and Verilog under OUT/CORNER, and
-// with a report, checks each net's pi models against the whole tree in ngspice and writes it.
+// with a report, checks each net's pi models against the whole tree in ngspice and writes them
+// with every tree's shielding factor.
 int nets_command(const NetsArguments& args);
 
 }  // namespace gipicap::net

@@ -1,6 +1,8 @@
 #include "net/sets.h"
 
+#include <algorithm>
 #include <cmath>
+#include <random>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -10,6 +12,8 @@
 #include "net/pi.h"
 
 namespace gipicap::net {
+
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -22,6 +26,7 @@ const std::vector<std::pair<std::string, std::string>> kReceivers = {
 constexpr int kMaxSinks = 6;
 constexpr int kShortReceivers = 8;
 constexpr double kShortWire = 4e-15;  // farads of wire on the clock gate's short net
+constexpr double kRunSection = 50;     // um, the longest section of a long run
 
 double farads_per_unit(const liberty::Group& library, const std::string& source) {
   const liberty::Attribute* unit = library.find("capacitive_load_unit");
@@ -96,6 +101,19 @@ std::map<std::string, Receiver> liberty_inputs(const std::filesystem::path& libe
   return inputs;
 }
 
+double liberty_max_transition(const std::filesystem::path& liberty) {
+  liberty::Group library = liberty::parse_file(liberty);
+  const liberty::Attribute* unit = library.find("time_unit");
+  if (!unit || unit->values.size() != 1) throw std::runtime_error(liberty.string() + " has no time_unit");
+  std::map<std::string, double> seconds = {{"1ns", 1e-9}, {"1ps", 1e-12}, {"10ps", 1e-11}, {"100ps", 1e-10}};
+  auto scale = seconds.find(unit->values[0]);
+  if (scale == seconds.end()) throw std::runtime_error(liberty.string() + ": time_unit " + unit->values[0] + " is not read");
+  double value = number(library, "default_max_transition", liberty.string());
+  if (!(value > 0) || !std::isfinite(value))
+    throw std::runtime_error(liberty.string() + ": default_max_transition is not a positive number");
+  return value * scale->second;
+}
+
 double liberty_max_capacitance(const std::filesystem::path& liberty, const std::string& cell, const std::string& pin) {
   liberty::Group library = liberty::parse_file(liberty);
   const liberty::Group* group = cell_group(library, cell, liberty.string()).child("pin", pin);
@@ -110,88 +128,269 @@ Seeds read_seeds(const std::filesystem::path& path) {
   } catch (const toml::parse_error& error) {
     throw std::runtime_error(path.string() + ": " + std::string(error.description()));
   }
-  auto seed = [&](const char* key) {
-    auto value = root[key].value<int64_t>();
-    if (!value || *value < 0) throw std::runtime_error(path.string() + " has no seed " + key);
-    return static_cast<std::uint64_t>(*value);
-  };
+  auto fail = [&](const std::string& message) { throw std::runtime_error(path.string() + ": " + message); };
+
   Seeds seeds;
-  seeds.acceptance = seed("acceptance");
-  seeds.short_net = seed("short");
-  seeds.stress = seed("stress");
-  std::set<std::uint64_t> distinct = {seeds.acceptance, seeds.short_net, seeds.stress};
-  if (distinct.size() != 3) throw std::runtime_error(path.string() + ": the sets need seeds of their own");
-  auto trees = root["trees_per_cell"].value<int64_t>();
-  if (!trees || *trees < 2) throw std::runtime_error(path.string() + " needs trees_per_cell of at least 2");
-  seeds.trees_per_cell = static_cast<int>(*trees);
   seeds.source = path;
+  std::set<std::uint64_t> distinct;
+  for (const auto& [key, node] : root) {
+    std::string name(key.str());
+    if (std::find(kSetNames.begin(), kSetNames.end(), name) == kSetNames.end())
+      fail("unknown set " + name + "; the sets are acceptance, short, stress and long");
+    const toml::array* parts = node.as_array();
+    if (!parts || parts->empty() || !parts->is_array_of_tables()) fail(name + " must be one or more [[" + name + "]] tables");
+
+    for (const toml::node& entry : *parts) {
+      const toml::table& table = *entry.as_table();
+      for (const auto& [field, value] : table)
+        if (field.str() != "draw" && field.str() != "seed" && field.str() != "trees")
+          fail(name + " has an unknown key " + std::string(field.str()));
+      SeedPart part;
+      auto draw = table["draw"].value<int64_t>();
+      if (!draw || (*draw != 1 && *draw != 2)) fail(name + " needs draw = 1 or 2");
+      part.draw = static_cast<int>(*draw);
+      auto seed = table["seed"].value<int64_t>();
+      if (!seed || *seed < 0) fail(name + " has no seed of 0 or more");
+      part.seed = static_cast<std::uint64_t>(*seed);
+      if (!distinct.insert(part.seed).second) fail("the seed " + std::to_string(*seed) + " serves twice; the sets need seeds of their own");
+      auto trees = table["trees"].value<int64_t>();
+      if (name == "short") {
+        if (trees) fail("the short set is one net and takes no trees");
+        if (parts->size() != 1) fail("the short set is one net from one seed");
+      } else {
+        if (!trees || *trees < 1) fail(name + " needs trees, a cell's count, of 1 or more");
+        part.trees = static_cast<int>(*trees);
+      }
+      if (name == "acceptance" && part.draw == 1 && part.trees < 2)
+        fail("acceptance under draw 1 spreads its loads over the trees and needs trees of at least 2");
+      if (name == "stress" && part.draw == 1 && part.trees != 1) fail("stress under draw 1 grows one tree a cell");
+      if (name == "long" && part.draw != 2) fail("the long set grows under draw 2 only");
+      seeds.sets[name].push_back(part);
+    }
+  }
+  for (const char* name : {"acceptance", "short", "stress"})
+    if (!seeds.sets.count(name)) fail("has no set " + std::string(name));
   return seeds;
 }
 
-std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, const std::vector<DriverCell>& drivers,
-                              const std::filesystem::path& liberty_folder) {
-  std::map<std::string, std::map<std::string, Receiver>> inputs;
-  auto receiver = [&](const std::string& cell, const std::string& pin) {
-    if (!inputs.count(cell)) inputs[cell] = liberty_inputs(liberty_of(liberty_folder, cell), cell);
-    auto found = inputs[cell].find(pin);
-    if (found == inputs[cell].end()) throw std::runtime_error(cell + " has no input " + pin);
-    return found->second;
-  };
+double longest_run(double limit, const std::function<bool(double)>& fits) {
+  double low = 1;
+  if (!(limit >= low) || !fits(low)) throw std::runtime_error("no run of one um fits the limits");
+  double high = std::floor(limit);
+  if (fits(high)) return high;
+  for (int step = 0; high - low > 1; ++step) {
+    if (step == 40) throw std::runtime_error("the run length did not settle in 40 steps");
+    double middle = std::floor(0.5 * (low + high));
+    (fits(middle) ? low : high) = middle;
+  }
+  return low;
+}
 
-  NetSet acceptance{"acceptance", {}};
-  NetSet stress{"stress", {}};
-  for (std::size_t c = 0; c < drivers.size(); ++c) {
-    const DriverCell& driver = drivers[c];
-    std::string name = short_name(driver.cell);
-    for (int k = 0; k < seeds.trees_per_cell + 1; ++k) {
-      bool is_stress = k == seeds.trees_per_cell;
-      const std::string& output = driver.outputs.at(static_cast<std::size_t>(k) % driver.outputs.size());
-      TreeSpec spec;
-      spec.name = (is_stress ? "s_" : "a_") + name + "_" + std::to_string(is_stress ? 0 : k);
-      spec.driver = {"u0:" + output, "u0", driver.cell, output};
-      int sinks = 1 + (is_stress ? static_cast<int>(c) : k) % kMaxSinks;
-      double pins = 0, rise = 0, fall = 0;
+namespace {
+
+// draw 1 numbered a cell's stress tree after its ten acceptance trees
+constexpr int kDrawOneStressNumber = 10;
+
+// seeds of a tree under draw 2: the part's seed, the cell's place and the tree's number
+std::seed_seq tree_seeds(std::uint64_t seed, std::size_t cell, int tree) {
+  return std::seed_seq{static_cast<std::uint32_t>(seed), static_cast<std::uint32_t>(seed >> 32),
+                       static_cast<std::uint32_t>(cell), static_cast<std::uint32_t>(tree)};
+}
+
+class Grower {
+ public:
+  Grower(const Technology& technology, const std::vector<DriverCell>& drivers, const fs::path& liberty,
+         const RunLimits* limits)
+      : technology_(technology), drivers_(drivers), liberty_(liberty), limits_(limits) {}
+
+  // acceptance and stress trees of one cell, routed in the stack
+  RcNet routed(std::size_t c, const SeedPart& part, int k, int number, bool stress) {
+    const DriverCell& driver = drivers_[c];
+    TreeSpec spec;
+    spec.name = std::string(stress ? "s_" : "a_") + short_name(driver.cell) + "_" + std::to_string(number);
+    spec.stress = stress;
+    std::uint64_t seed = 0;
+    std::string output;
+    double share = 0;
+
+    if (part.draw == 1) {
+      // load, sinks and receivers by the cell and the tree's number
+      int n = stress ? kDrawOneStressNumber : k;
+      output = driver.outputs.at(static_cast<std::size_t>(n) % driver.outputs.size());
+      int sinks = 1 + (stress ? static_cast<int>(c) : k) % kMaxSinks;
       for (int j = 0; j < sinks; ++j) {
-        const auto& [cell, pin] = kReceivers[(c + static_cast<std::size_t>(k + j)) % kReceivers.size()];
+        const auto& [cell, pin] = kReceivers[(c + static_cast<std::size_t>(n + j)) % kReceivers.size()];
         spec.receivers.push_back(receiver(cell, pin));
-        rise += spec.receivers.back().rise_capacitance;
-        fall += spec.receivers.back().fall_capacitance;
       }
-      pins = 0.5 * (rise + fall);
-
-      // Loads spread evenly in log from just above the pins to the driver's max_capacitance, which
-      // the larger of the rising and falling pins must not take the tree past.
-      double low = std::max(1.5 * pins, pins + 2e-15);
-      double high = liberty_max_capacitance(liberty_of(liberty_folder, driver.cell), driver.cell, output) -
-                    (std::max(rise, fall) - pins);
-      if (high <= low) throw std::runtime_error(driver.cell + " " + output + ": max_capacitance is below the smallest tree");
-      double share = is_stress ? 0.5 : static_cast<double>(k) / (seeds.trees_per_cell - 1);
-      spec.total_capacitance = low * std::pow(high / low, share);
-      spec.stress = is_stress;
-
-      std::uint64_t seed = (is_stress ? seeds.stress : seeds.acceptance) + 1000 * c + static_cast<std::uint64_t>(k);
-      RcNet net = grow_tree(technology, spec, seed);
-      prefix_instances(net);
-      (is_stress ? stress : acceptance).nets.push_back(net);
+      share = stress ? 0.5 : static_cast<double>(k) / (part.trees - 1);
+      seed = part.seed + 1000 * c + static_cast<std::uint64_t>(n);
+    } else {
+      // every choice drawn
+      std::seed_seq seeds = tree_seeds(part.seed, c, k);
+      Draw draw(seeds);
+      output = driver.outputs[draw.below(driver.outputs.size())];
+      std::size_t sinks = 1 + draw.below(kMaxSinks);
+      for (std::size_t j = 0; j < sinks; ++j) {
+        const auto& [cell, pin] = kReceivers[draw.below(kReceivers.size())];
+        spec.receivers.push_back(receiver(cell, pin));
+      }
+      share = draw.unit();
+      seed = draw.raw();
     }
+
+    spec.driver = {"u0:" + output, "u0", driver.cell, output};
+    auto [low, high] = load_range(driver.cell, output, spec.receivers);
+    spec.total_capacitance = low * std::pow(high / low, share);
+    RcNet net = grow_tree(technology_, spec, seed);
+    prefix_instances(net);
+    return net;
   }
 
   // the clock gate driving flop clock pins over a few femtofarads of wire
-  NetSet short_set{"short", {}};
-  TreeSpec spec;
-  spec.name = "c_dlclkp_4";
-  spec.driver = {"u0:GCLK", "u0", "sky130_fd_sc_hd__dlclkp_4", "GCLK"};
-  double pins = 0;
-  for (int j = 0; j < kShortReceivers; ++j) {
-    spec.receivers.push_back(receiver("sky130_fd_sc_hd__dfrtp_1", "CLK"));
-    pins += 0.5 * (spec.receivers.back().rise_capacitance + spec.receivers.back().fall_capacitance);
+  RcNet short_net(const SeedPart& part) {
+    TreeSpec spec;
+    spec.name = "c_dlclkp_4";
+    spec.driver = {"u0:GCLK", "u0", "sky130_fd_sc_hd__dlclkp_4", "GCLK"};
+    std::size_t receivers = kShortReceivers;
+    double wire = kShortWire;
+    std::uint64_t seed = part.seed;
+    if (part.draw == 2) {
+      std::seed_seq seeds = tree_seeds(part.seed, 0, 0);
+      Draw draw(seeds);
+      receivers = 4 + draw.below(kShortReceivers - 3);
+      wire = draw.between(2e-15, 6e-15);
+      seed = draw.raw();
+    }
+    double pins = 0;
+    for (std::size_t j = 0; j < receivers; ++j) {
+      spec.receivers.push_back(receiver("sky130_fd_sc_hd__dfrtp_1", "CLK"));
+      pins += 0.5 * (spec.receivers.back().rise_capacitance + spec.receivers.back().fall_capacitance);
+    }
+    spec.total_capacitance = pins + wire;
+    RcNet net = grow_tree(technology_, spec, seed);
+    prefix_instances(net);
+    return net;
   }
-  spec.total_capacitance = pins + kShortWire;
-  RcNet net = grow_tree(technology, spec, seeds.short_net);
-  prefix_instances(net);
-  short_set.nets.push_back(net);
 
-  return {acceptance, short_set, stress};
+  // The longest run in met1 (even trees) or met2 (odd trees) that keeps the driving pin's
+  // max_capacitance and every pin's slew within the limit.
+  std::pair<RcNet, LongRun> long_run(std::size_t c, const SeedPart& part, int k, int number) {
+    if (!limits_ || !limits_->worst_slew || !limits_->max_transition)
+      throw std::runtime_error("the long set needs the slew limit and the driver's timing");
+    const DriverCell& driver = drivers_[c];
+    std::seed_seq seeds = tree_seeds(part.seed, c, k);
+    Draw draw(seeds);
+
+    RunSpec spec;
+    spec.name = "l_" + short_name(driver.cell) + "_" + std::to_string(number);
+    std::string output = driver.outputs[draw.below(driver.outputs.size())];
+    spec.driver = {"u0:" + output, "u0", driver.cell, output};
+    spec.layer = k % 2 == 0 ? "met1" : "met2";
+    spec.section = kRunSection;
+    spec.driver_stub = draw.between(0.3, 1.5);
+    std::size_t sinks = 1 + draw.below(kMaxSinks);
+    for (std::size_t j = 0; j < sinks; ++j) {
+      const auto& [cell, pin] = kReceivers[draw.below(kReceivers.size())];
+      spec.receivers.push_back(receiver(cell, pin));
+      spec.taps.push_back(draw.between(0.05, 1.0));
+      spec.stubs.push_back(draw.between(0.3, 1.5));
+    }
+    *std::max_element(spec.taps.begin(), spec.taps.end()) = 1.0;
+
+    // room under max_capacitance
+    double rise = 0, fall = 0;
+    for (const Receiver& pin : spec.receivers) {
+      rise += pin.rise_capacitance;
+      fall += pin.fall_capacitance;
+    }
+    double room = liberty_max_capacitance(liberty_of(liberty_, driver.cell), driver.cell, output) - std::max(rise, fall);
+    double per_um = technology_.layer(spec.layer).farads_per_um;
+    double stubs = spec.driver_stub;
+    for (double stub : spec.stubs) stubs += stub;
+    stubs *= technology_.layer("li1").farads_per_um;
+    double limit = (room - stubs) / per_um;
+    if (!(limit >= 1)) throw std::runtime_error(spec.name + ": the pins and stubs alone reach max_capacitance");
+
+    // longest within the slew limit
+    auto grown = [&](double length) {
+      RunSpec sized = spec;
+      sized.length = length;
+      RcNet net = grow_run(technology_, sized);
+      prefix_instances(net);
+      return net;
+    };
+    double max_transition = limits_->max_transition(driver.cell);
+    spec.length = longest_run(limit, [&](double length) { return limits_->worst_slew(grown(length)) <= max_transition; });
+    RcNet net = grown(spec.length);
+    LongRun run{net.name, spec.layer, spec.length,
+                std::floor(limit) == spec.length ? "max_capacitance" : "max_transition",
+                run_wire(technology_, spec) + std::max(rise, fall), limits_->worst_slew(net), grown(std::floor(limit))};
+    return {net, run};
+  }
+
+ private:
+  Receiver receiver(const std::string& cell, const std::string& pin) {
+    if (!inputs_.count(cell)) inputs_[cell] = liberty_inputs(liberty_of(liberty_, cell), cell);
+    auto found = inputs_[cell].find(pin);
+    if (found == inputs_[cell].end()) throw std::runtime_error(cell + " has no input " + pin);
+    return found->second;
+  }
+
+  // Loads from just above the pins to the driver's max_capacitance, which the larger of the
+  // rising and falling pins must not take the tree past.
+  std::pair<double, double> load_range(const std::string& cell, const std::string& output,
+                                       const std::vector<Receiver>& receivers) {
+    double rise = 0, fall = 0;
+    for (const Receiver& pin : receivers) {
+      rise += pin.rise_capacitance;
+      fall += pin.fall_capacitance;
+    }
+    double pins = 0.5 * (rise + fall);
+    double low = std::max(1.5 * pins, pins + 2e-15);
+    double high = liberty_max_capacitance(liberty_of(liberty_, cell), cell, output) - (std::max(rise, fall) - pins);
+    if (high <= low) throw std::runtime_error(cell + " " + output + ": max_capacitance is below the smallest tree");
+    return {low, high};
+  }
+
+  const Technology& technology_;
+  const std::vector<DriverCell>& drivers_;
+  fs::path liberty_;
+  const RunLimits* limits_;
+  std::map<std::string, std::map<std::string, Receiver>> inputs_;
+};
+
+}  // namespace
+
+std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, const std::vector<DriverCell>& drivers,
+                              const std::filesystem::path& liberty_folder, const RunLimits* limits) {
+  Grower grower(technology, drivers, liberty_folder, limits);
+  std::vector<NetSet> sets;
+  for (const std::string& name : kSetNames) {
+    auto parts = seeds.sets.find(name);
+    if (parts == seeds.sets.end()) continue;
+    NetSet set{name, {}, {}};
+    if (name == "short") {
+      set.nets.push_back(grower.short_net(parts->second.front()));
+      sets.push_back(set);
+      continue;
+    }
+    for (std::size_t c = 0; c < drivers.size(); ++c) {
+      int number = 0;
+      for (const SeedPart& part : parts->second) {
+        for (int k = 0; k < part.trees; ++k, ++number) {
+          if (name == "long") {
+            auto [net, run] = grower.long_run(c, part, k, number);
+            set.nets.push_back(net);
+            set.runs.push_back(run);
+          } else {
+            set.nets.push_back(grower.routed(c, part, k, number, name == "stress"));
+          }
+        }
+      }
+    }
+    sets.push_back(set);
+  }
+  return sets;
 }
 
 double largest_resistance_to_sink(const RcNet& net) {

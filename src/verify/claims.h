@@ -12,14 +12,15 @@ namespace gipicap::verify {
 inline const std::vector<std::string> kFigures = {"delay", "slew", "ceff"};
 
 // A row spec:verify:CELL/SET/FIGURE of the pending list. The figure misses on that set, so it is
-// reported and left out of what verify claims for the cell.
+// reported and left out of what verify claims for the cell. A score set's row is
+// spec:verify:CELL/SET, one a cell, and stands for every figure of that set.
 struct Listed {
-  std::string cell, set, figure;
+  std::string cell, set, figure;  // figure empty for the whole set
   std::string key() const;
 };
 
 // The spec:verify rows among the keys of a pending list. Throws InputError on such a key that is
-// not CELL/SET/FIGURE with a figure of kFigures.
+// not CELL/SET/FIGURE with a figure of kFigures, or CELL/SET.
 std::vector<Listed> listed_figures(const std::vector<std::string>& keys);
 
 bool is_listed(const std::vector<Listed>& listed, const std::string& cell, const std::string& set,
@@ -38,9 +39,10 @@ struct Scope {
 };
 
 // One message per failure. An unlisted figure of a set that gates fails when it misses or was
-// never judged. With check_listed, which the committed sets ask for, a listed figure fails once it
-// passes, an unlisted miss of a score set fails for want of its row, and a row whose set and cell
-// the run covered but never judged fails.
+// never judged, and a whole-set row on a set that gates fails. With check_listed, which the
+// committed sets ask for, a listed figure fails once it passes, a whole-set row once every figure
+// of its set passes, an unlisted miss of a score set fails for want of its row, and a row whose set
+// and cell the run covered but never judged fails.
 std::vector<std::string> claim_failures(const std::vector<Judged>& judged, const std::vector<Listed>& listed,
                                         const Scope& scope, bool check_listed);
 

@@ -79,7 +79,7 @@ struct Context {
 
 // rows of the report's tables
 struct ReportRows {
-  std::ostringstream summary, ours, theirs, arcs, score_misses;
+  std::ostringstream summary, ours, theirs, arcs, score_misses, score_rows;
 };
 
 std::string edge_list(const std::vector<Edge>& edges) {
@@ -314,12 +314,14 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
   }
 
   int trees_within = 0;
+  std::vector<std::string> missed;
   for (const Tree& tree : group.trees) {
     auto failure = result.tree_failures.find(tree.net.name);
     const Worst& worst = result.tree_worst[tree.net.name];
     if (failure == result.tree_failures.end() && worst.passes()) {
       ++trees_within;
     } else if (group.score) {
+      missed.push_back(tree.net.name);
       rows.score_misses << "| " << group.set << " | " << name << " | " << tree.net.name << " | "
                         << (failure == result.tree_failures.end() ? describe(worst) : "no Ceff: " + failure->second)
                         << " |\n";
@@ -338,6 +340,19 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
       continue;
     }
     passed = passed && worst->passes();
+  }
+  if (group.score && !missed.empty()) {
+    const std::pair<std::string, const Worst*>* worst = &named.front();
+    for (const auto& entry : named)
+      if (entry.second->judged() && (!worst->second->judged() || !std::isfinite(entry.second->ratio) ||
+                                     entry.second->ratio > worst->second->ratio))
+        worst = &entry;
+    std::string trees;
+    for (std::size_t k = 0; k < missed.size(); ++k)
+      trees += (k == 0 ? "" : k + 1 == missed.size() ? " and " : ", ") + missed[k];
+    rows.score_rows << "| spec:verify:" << name << "/" << group.set << " | " << missed.size() << " of "
+                    << group.trees.size() << " trees miss (" << trees << "); worst " << worst->first << " "
+                    << describe(*worst->second) << " |\n";
   }
   std::string verdict = group.score ? "score: " + std::to_string(trees_within) + " of " +
                                           std::to_string(group.trees.size()) + " trees within every bound"
@@ -425,6 +440,8 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
     } else {
       report << "Each tree of a score set that misses a bound, with its worst figure. These trees gate nothing.\n\n"
              << "| Set | Cell | Tree | Worst figure |\n|---|---|---|---|\n" << misses;
+      report << "\nThe pending list holds one row a cell for them, whose reason gives the trees and the worst figure.\n\n"
+             << "| Row | Trees and worst figure |\n|---|---|\n" << rows.score_rows.str();
     }
   }
   return report.str();

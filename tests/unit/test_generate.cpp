@@ -12,6 +12,8 @@
 
 #include "liberty/corner.h"
 #include "net/generate.h"
+#include "net/pi.h"
+#include "net/response.h"
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
@@ -279,4 +281,100 @@ TEST_CASE("generate: garbled tree spec fails", "[net]") {
   TreeSpec internal = tree_spec(50, 2);
   internal.driver.node = "n42:1";
   CHECK_THROWS_AS(grow_tree(technology, internal, 1), std::invalid_argument);
+}
+
+namespace {
+
+RunSpec run_spec(const std::string& layer, double length, double section) {
+  RunSpec spec;
+  spec.name = "r7";
+  spec.driver = {"u0:Q", "u0", "sky130_fd_sc_hd__sdfxtp_4", "Q"};
+  spec.receivers.assign(kReceivers.begin(), kReceivers.begin() + 3);
+  spec.layer = layer;
+  spec.length = length;
+  spec.driver_stub = 0.8;
+  spec.taps = {0.35, 1.0, 0.7};
+  spec.stubs = {1.2, 0.5, 0.9};
+  spec.section = section;
+  return spec;
+}
+
+}  // namespace
+
+TEST_CASE("generate: a run's wire and resistance to each pin, worked out in the test", "[net]") {
+  Technology technology = read_set_rc(platform_set_rc());
+  for (const char* layer : {"met1", "met2"}) {
+    RunSpec spec = run_spec(layer, 1000, 50);
+    RcNet net = grow_run(technology, spec);
+    const LayerRc& metal = technology.layer(layer);
+    const LayerRc& li1 = technology.layer("li1");
+    double stack = technology.via("mcon").ohms + (std::string(layer) == "met2" ? technology.via("via").ohms : 0);
+
+    // li1 stubs of 0.8 + 1.2 + 0.5 + 0.9 um and 1000 um of metal
+    CHECK_THAT(wire_of(net), WithinRel(3.4 * li1.farads_per_um + 1000 * metal.farads_per_um, 1e-12));
+    CHECK_THAT(run_wire(technology, spec), WithinRel(wire_of(net), 1e-12));
+
+    // to u2 at the far end: the driver stub, a via stack up, the whole run, a stack down and its stub
+    std::map<std::string, double> reach = walk(net);
+    CHECK_THAT(reach.at("u2:" + kReceivers[1].pin),
+               WithinRel((0.8 + 0.5) * li1.ohms_per_um + 2 * stack + 1000 * metal.ohms_per_um, 1e-12));
+    CHECK_THAT(reach.at("u1:" + kReceivers[0].pin),
+               WithinRel((0.8 + 1.2) * li1.ohms_per_um + 2 * stack + 350 * metal.ohms_per_um, 1e-12));
+    // one li1 section a stub, a via stack at each end of a stub, and 350, 350 and 300 um of run in 50 um sections
+    CHECK(net.resistors.size() == 4 + 4 + 7 + 7 + 6);
+  }
+}
+
+TEST_CASE("generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um", "[net]") {
+  // 3.1 mm of met2 behind 1 kOhm, the scale of the longest runs behind the strong cells. The pi
+  // parts move by at most 0.06 % and the sinks' 20, 50 and 80 % crossings by under 0.01 %, far
+  // inside the 5 % bounds of verify.
+  Technology technology = read_set_rc(platform_set_rc());
+  std::map<std::string, double> pins;
+  RcNet fine = grow_run(technology, run_spec("met2", 3100, 10));
+  RcNet coarse = grow_run(technology, run_spec("met2", 3100, 50));
+  for (const Connection& sink : fine.sinks) pins[sink.node] = 2e-15;
+  REQUIRE(coarse.resistors.size() < fine.resistors.size() / 4);
+
+  PiModel a = pi_model(fine, pins), b = pi_model(coarse, pins);
+  CHECK_THAT(b.c1, WithinRel(a.c1, 1e-3));
+  CHECK_THAT(b.r, WithinRel(a.r, 1e-3));
+  CHECK_THAT(b.c2, WithinRel(a.c2, 1e-3));
+
+  TreeResponse slow(fine, pins, 1000), fast(coarse, pins, 1000);
+  Ramp ramp{0, 100e-12, 1.0};
+  for (const Connection& sink : fine.sinks)
+    for (double fraction : {0.2, 0.5, 0.8})
+      CHECK_THAT(fast.crossing(sink.node, ramp, fraction), WithinRel(slow.crossing(sink.node, ramp, fraction), 1e-4));
+}
+
+TEST_CASE("generate: a garbled run fails", "[net]") {
+  Technology technology = read_set_rc(platform_set_rc());
+  auto fails = [&](RunSpec spec, const std::string& text) {
+    CHECK_THROWS_WITH(grow_run(technology, spec), ContainsSubstring(text));
+  };
+  RunSpec spec = run_spec("met1", 100, 50);
+  CHECK_NOTHROW(grow_run(technology, spec));
+  RunSpec other = spec;
+  other.layer = "met3";
+  fails(other, "met1 or met2");
+  other = spec;
+  other.taps[1] = 1.0000001;
+  fails(other, "outside (0, 1]");
+  other.taps[1] = 0;
+  fails(other, "outside (0, 1]");
+  other = spec;
+  other.stubs.pop_back();
+  fails(other, "one tap and one stub");
+  other = spec;
+  other.length = 0;
+  fails(other, "positive length");
+  other = spec;
+  other.section = -1;
+  fails(other, "positive length");
+  other = spec;
+  other.receivers.clear();
+  other.taps.clear();
+  other.stubs.clear();
+  fails(other, "receivers");
 }

@@ -28,9 +28,34 @@ std::vector<DriverCell> drivers() {
           {"sky130_fd_sc_hd__dlclkp_4", {"GCLK"}},     {"sky130_fd_sc_hd__dfxbp_2", {"Q", "Q_N"}}};
 }
 
+Technology technology() {
+  return read_set_rc(spice::expand_environment("$FLOW_HOME/platforms/sky130hd/setRC.tcl"));
+}
+
+// The long set is sized by Gipicap's Ceff stage, which gipicap nets brings; make rebuilt grows it
+// through that command and compares it with the committed file.
 std::vector<NetSet> committed_sets() {
-  Technology technology = read_set_rc(spice::expand_environment("$FLOW_HOME/platforms/sky130hd/setRC.tcl"));
-  return grow_sets(technology, read_seeds(kSource / "tests/cases/nets/seeds.toml"), drivers(), kLiberty);
+  Seeds seeds = read_seeds(kSource / "tests/cases/nets/seeds.toml");
+  seeds.sets.erase("long");
+  return grow_sets(technology(), seeds, drivers(), kLiberty);
+}
+
+Seeds seeds_of(const std::map<std::string, std::vector<SeedPart>>& sets) {
+  Seeds seeds;
+  seeds.sets = sets;
+  return seeds;
+}
+
+// a stand-in for the Ceff stage: slew grows with the largest resistance to a sink times the wire
+RunLimits stand_in_limits(double max_transition) {
+  RunLimits limits;
+  limits.max_transition = [=](const std::string&) { return max_transition; };
+  limits.worst_slew = [](const RcNet& net) {
+    double wire = 0;
+    for (const auto& [node, farads] : net.capacitance) wire += farads;
+    return largest_resistance_to_sink(net) * wire;
+  };
+  return limits;
 }
 
 }  // namespace
@@ -49,7 +74,7 @@ TEST_CASE("sets: the seeds give byte-identical SPEF on two runs, equal to the co
   }
 }
 
-TEST_CASE("sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set", "[net]") {
+TEST_CASE("sets: ten trees a cell from the pins to max_capacitance, the short net and ten stress trees a cell", "[net]") {
   std::vector<NetSet> sets = committed_sets();
   const NetSet& acceptance = sets[0];
   CHECK(acceptance.name == "acceptance");
@@ -76,7 +101,10 @@ TEST_CASE("sets: ten trees a cell from the pins to max_capacitance, the short ne
   REQUIRE(sets[1].nets.size() == 1);
   CHECK(sets[1].nets[0].driver.cell == "sky130_fd_sc_hd__dlclkp_4");
   CHECK(sets[1].nets[0].sinks.size() == 8);
-  REQUIRE(sets[2].nets.size() == 6);
+  REQUIRE(sets[2].nets.size() == 60);
+  CHECK(sets[2].nets[0].name == "s_dfrtp_1_0");
+  CHECK(sets[2].nets[9].name == "s_dfrtp_1_9");
+  CHECK(sets[2].nets[10].name == "s_sdfxtp_4_0");
   double stress = 0;
   for (const RcNet& net : sets[2].nets) stress = std::max(stress, largest_resistance_to_sink(net));
   double routed = 0;
@@ -106,11 +134,124 @@ TEST_CASE("sets: largest resistance to a sink, worked out in the test", "[net]")
 }
 
 TEST_CASE("sets: garbled seeds fail", "[net]") {
-  CHECK_THROWS_MATCHES(read_seeds(kSource / "tests/cases/nets_seeds/shared_seed.toml"), std::runtime_error,
-                       MessageMatches(ContainsSubstring("seeds of their own")));
-  CHECK_THROWS_MATCHES(read_seeds(kSource / "tests/cases/nets_seeds/missing_stress.toml"), std::runtime_error,
-                       MessageMatches(ContainsSubstring("stress")));
-  CHECK_THROWS_MATCHES(read_seeds(kSource / "tests/cases/nets_seeds/one_tree.toml"), std::runtime_error,
-                       MessageMatches(ContainsSubstring("trees_per_cell")));
+  auto fails = [](const std::string& file, const std::string& text) {
+    CHECK_THROWS_MATCHES(read_seeds(kSource / "tests/cases/nets_seeds" / file), std::runtime_error,
+                         MessageMatches(ContainsSubstring(text)));
+  };
+  fails("shared_seed.toml", "seeds of their own");
+  fails("missing_stress.toml", "no set stress");
+  fails("one_tree.toml", "trees of at least 2");
+  fails("unknown_set.toml", "unknown set");
+  fails("draw_three.toml", "draw = 1 or 2");
+  fails("two_stress_trees.toml", "one tree a cell");
+  fails("long_draw_one.toml", "draw 2 only");
+  fails("short_trees.toml", "takes no trees");
+  fails("unknown_key.toml", "unknown key");
+  fails("missing_seed.toml", "no seed");
+  fails("plain_table.toml", "[[acceptance]]");
   CHECK_THROWS(read_seeds(kSource / "tests/cases/nets_seeds/absent.toml"));
+}
+
+TEST_CASE("sets: under draw 1 a seed moves the geometry only, under draw 2 the whole tree", "[net]") {
+  auto grown = [](int draw, std::uint64_t seed) {
+    return grow_sets(technology(),
+                     seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}}, {"stress", {{draw, seed, 2}}}}),
+                     drivers(), kLiberty)
+        .at(2);
+  };
+  auto shape = [](const RcNet& net) {
+    double wire = 0;
+    for (const auto& [node, farads] : net.capacitance) wire += farads;
+    std::string receivers = net.driver.pin;
+    for (const Connection& sink : net.sinks) receivers += " " + sink.cell + "/" + sink.pin;
+    return std::make_pair(receivers, wire);
+  };
+
+  // draw 1 grows one stress tree a cell; the loads and receivers stay with a new seed
+  NetSet one = grow_sets(technology(), seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}},
+                                                  {"stress", {{1, 13, 1}}}}), drivers(), kLiberty).at(2);
+  NetSet other = grow_sets(technology(), seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}},
+                                                    {"stress", {{1, 14, 1}}}}), drivers(), kLiberty).at(2);
+  REQUIRE(one.nets.size() == 6);
+  int moved = 0;
+  for (std::size_t k = 0; k < one.nets.size(); ++k) {
+    CHECK(shape(one.nets[k]).first == shape(other.nets[k]).first);
+    CHECK(std::fabs(shape(one.nets[k]).second - shape(other.nets[k]).second) < 1e-3 * shape(one.nets[k]).second);
+    moved += one.nets[k].resistors.size() != other.nets[k].resistors.size() ||
+             one.nets[k].resistors[0].ohms != other.nets[k].resistors[0].ohms;
+  }
+  CHECK(moved > 0);
+
+  // draw 2: another seed draws other receivers and loads, the same seed the same set
+  NetSet first = grown(2, 21), again = grown(2, 21), second = grown(2, 22);
+  REQUIRE(first.nets.size() == 12);
+  int receivers_differ = 0, loads_differ = 0;
+  for (std::size_t k = 0; k < first.nets.size(); ++k) {
+    CHECK(shape(first.nets[k]) == shape(again.nets[k]));
+    receivers_differ += shape(first.nets[k]).first != shape(second.nets[k]).first;
+    loads_differ += std::fabs(shape(first.nets[k]).second - shape(second.nets[k]).second) > 0.01 * shape(first.nets[k]).second;
+  }
+  CHECK(receivers_differ >= 6);
+  CHECK(loads_differ >= 10);
+
+  // every tree within its cell's range
+  for (const RcNet& net : first.nets) {
+    CHECK(net.sinks.size() >= 1);
+    CHECK(net.sinks.size() <= 6);
+    double wire = shape(net).second, rise = 0, fall = 0;
+    for (const Connection& sink : net.sinks) {
+      Receiver pin = liberty_inputs(kLiberty / (sink.cell + ".lib"), sink.cell).at(sink.pin);
+      rise += pin.rise_capacitance;
+      fall += pin.fall_capacitance;
+    }
+    double max = liberty_max_capacitance(kLiberty / (net.driver.cell + ".lib"), net.driver.cell, net.driver.pin);
+    CHECK(wire + std::max(rise, fall) <= max * (1 + 1e-9));
+  }
+}
+
+TEST_CASE("sets: the longest run stops at one micron under each limit", "[net]") {
+  // a limit of 517.9 um that everything fits, then a slew limit that stops at 312 um
+  CHECK(longest_run(517.9, [](double) { return true; }) == 517);
+  CHECK(longest_run(517.9, [](double length) { return length <= 312; }) == 312);
+  CHECK(longest_run(517.9, [](double length) { return length <= 313; }) == 313);
+  CHECK(longest_run(517.9, [](double length) { return length <= 1; }) == 1);
+  CHECK_THROWS_WITH(longest_run(517.9, [](double) { return false; }), ContainsSubstring("one um"));
+  CHECK_THROWS_WITH(longest_run(0.5, [](double) { return true; }), ContainsSubstring("one um"));
+}
+
+TEST_CASE("sets: long runs stop at the slew limit or at max_capacitance, whichever comes first", "[net]") {
+  std::map<std::string, std::vector<SeedPart>> parts = {
+      {"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}}, {"stress", {{1, 13, 1}}}, {"long", {{2, 14, 2}}}};
+
+  // a slew limit no run reaches: every run carries max_capacitance within one micron of metal
+  RunLimits loose = stand_in_limits(1.0);
+  NetSet capped = grow_sets(technology(), seeds_of(parts), drivers(), kLiberty, &loose).at(3);
+  REQUIRE(capped.nets.size() == 12);
+  REQUIRE(capped.runs.size() == 12);
+  for (std::size_t k = 0; k < capped.nets.size(); ++k) {
+    const RcNet& net = capped.nets[k];
+    const LongRun& run = capped.runs[k];
+    CHECK(run.layer == (k % 2 == 0 ? "met1" : "met2"));
+    CHECK(run.bound == "max_capacitance");
+    double max = liberty_max_capacitance(kLiberty / (net.driver.cell + ".lib"), net.driver.cell, net.driver.pin);
+    double per_um = technology().layer(run.layer).farads_per_um;
+    CHECK(run.capacitance <= max * (1 + 1e-9));
+    CHECK(run.capacitance + per_um > max);
+  }
+
+  // a tight one, from the stand-in's figure on the first run at half its length
+  RunLimits probe = stand_in_limits(1.0);
+  double limit = probe.worst_slew(capped.nets[0]) / 4;
+  RunLimits tight = stand_in_limits(limit);
+  NetSet slowed = grow_sets(technology(), seeds_of(parts), drivers(), kLiberty, &tight).at(3);
+  for (std::size_t k = 0; k < slowed.nets.size(); ++k) {
+    const LongRun& run = slowed.runs[k];
+    CHECK(run.worst_slew <= limit);
+    if (run.bound == "max_transition") CHECK(run.length < capped.runs[k].length);
+  }
+  CHECK(slowed.runs[0].bound == "max_transition");
+  CHECK(slowed.runs[0].length < capped.runs[0].length);
+
+  // without limits the long set cannot grow
+  CHECK_THROWS_WITH(grow_sets(technology(), seeds_of(parts), drivers(), kLiberty), ContainsSubstring("slew limit"));
 }

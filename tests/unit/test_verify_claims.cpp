@@ -41,10 +41,19 @@ TEST_CASE("claims: spec:verify rows give cell, set and figure, and a garbled row
   CHECK_FALSE(is_listed(rows, "a", "short", "delay"));
   CHECK_FALSE(is_listed(rows, "a", "acceptance", "ceff"));
 
-  for (const char* garbled : {"spec:verify:a/short", "spec:verify:a/short/ceff/rise", "spec:verify:/short/ceff",
-                              "spec:verify:a//ceff", "spec:verify:a/short/", "spec:verify:a"})
+  for (const char* garbled : {"spec:verify:a/short/ceff/rise", "spec:verify:/short/ceff", "spec:verify:a//ceff",
+                              "spec:verify:a/short/", "spec:verify:a", "spec:verify:a/", "spec:verify:/stress"})
     CHECK_THROWS_MATCHES(listed_figures({garbled}), InputError,
                          MessageMatches(ContainsSubstring("is not spec:verify:CELL/SET/FIGURE")));
+
+  // a whole-set row stands for every figure of its set
+  std::vector<Listed> whole = listed_figures({"spec:verify:b/stress"});
+  REQUIRE(whole.size() == 1);
+  CHECK(whole[0].figure.empty());
+  CHECK(whole[0].key() == "spec:verify:b/stress");
+  for (const char* name : {"delay", "slew", "ceff"}) CHECK(is_listed(whole, "b", "stress", name));
+  CHECK_FALSE(is_listed(whole, "a", "stress", "delay"));
+  CHECK_FALSE(is_listed(whole, "b", "short", "delay"));
   CHECK_THROWS_MATCHES(listed_figures({"spec:verify:a/short/charge"}), InputError,
                        MessageMatches(ContainsSubstring("names the figure charge")));
 }
@@ -96,8 +105,34 @@ TEST_CASE("claims: a score set fails nothing, and with the committed sets its mi
   std::vector<std::string> failures = claim_failures(score, {}, kScope, true);
   REQUIRE(failures.size() == 1);
   CHECK_THAT(failures[0], ContainsSubstring("b on stress: slew misses on a score set"));
-  CHECK_THAT(failures[0], ContainsSubstring("has no row spec:verify:b/stress/slew"));
+  CHECK_THAT(failures[0], ContainsSubstring("has no row spec:verify:b/stress"));
   CHECK(claim_failures(score, listed_figures({"spec:verify:b/stress/slew"}), kScope, true).empty());
+  CHECK(claim_failures(score, listed_figures({"spec:verify:b/stress"}), kScope, true).empty());
+}
+
+TEST_CASE("claims: a whole-set row must still miss somewhere, and only a score set takes one", "[verify]") {
+  std::vector<Listed> listed = listed_figures({"spec:verify:b/stress"});
+
+  // every figure just inside its bound, in both orders
+  for (bool swapped : {false, true}) {
+    std::vector<Judged> within = {figure("b", "stress", "slew", 1.0, true), figure("b", "stress", "delay", 0.2, true)};
+    if (swapped) std::swap(within[0], within[1]);
+    CHECK(claim_failures(within, listed, kScope, false).empty());
+    std::vector<std::string> failures = claim_failures(within, listed, kScope, true);
+    REQUIRE(failures.size() == 1);
+    CHECK_THAT(failures[0], ContainsSubstring("spec:verify:b/stress passes now"));
+
+    // one figure just past it
+    std::vector<Judged> one_miss = {figure("b", "stress", "slew", 1.001, true), figure("b", "stress", "delay", 0.2, true)};
+    if (swapped) std::swap(one_miss[0], one_miss[1]);
+    CHECK(claim_failures(one_miss, listed, kScope, true).empty());
+  }
+
+  // on a set that gates
+  std::vector<std::string> failures =
+      claim_failures({figure("a", "acceptance", "delay", 3.0)}, listed_figures({"spec:verify:a/acceptance"}), kScope, false);
+  REQUIRE(failures.size() == 1);
+  CHECK_THAT(failures[0], ContainsSubstring("spec:verify:a/acceptance stands for a whole set that gates"));
 }
 
 TEST_CASE("claims: with the committed sets, a row whose set and cell ran but was never judged fails", "[verify]") {

@@ -1,3 +1,8 @@
-trees_per_cell = 10
-acceptance = 5
-short = 6
+[[acceptance]]
+draw = 1
+seed = 5
+trees = 10
+
+[[short]]
+draw = 1
+seed = 6

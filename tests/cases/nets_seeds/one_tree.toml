@@ -1,4 +1,13 @@
-trees_per_cell = 1
-acceptance = 5
-short = 6
-stress = 7
+[[acceptance]]
+draw = 1
+seed = 5
+trees = 1
+
+[[short]]
+draw = 1
+seed = 6
+
+[[stress]]
+draw = 1
+seed = 7
+trees = 1

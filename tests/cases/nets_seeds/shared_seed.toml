@@ -1,4 +1,13 @@
-trees_per_cell = 10
-acceptance = 5
-short = 5
-stress = 7
+[[acceptance]]
+draw = 1
+seed = 5
+trees = 10
+
+[[short]]
+draw = 1
+seed = 5
+
+[[stress]]
+draw = 1
+seed = 7
+trees = 1
