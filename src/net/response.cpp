@@ -3,6 +3,7 @@
 #include <Eigen/Dense>
 #include <cmath>
 #include <stdexcept>
+#include <utility>
 
 #include "net/pi.h"
 #include "util/text.h"
@@ -34,6 +35,22 @@ double mode(double rate, double dt, double tau) {
   return 1 + std::exp(-rate * (tau - dt)) * std::expm1(-rate * dt) / (rate * dt);
 }
 
+// the source ramp itself, as a share of vdd
+double source_share(double dt, double tau) {
+  if (tau <= 0) return 0;
+  if (tau < dt) return tau / dt;
+  return 1;
+}
+
+// A node without capacitance taken out of the tree: its voltage is the mean of the source and
+// of the nodes it was joined to when it went, weighted by their conductance to it.
+struct Removal {
+  int node = 0;
+  double fed = 0;    // siemens to the source
+  double total = 0;  // siemens in all
+  std::vector<std::pair<int, double>> links;  // node and siemens
+};
+
 }  // namespace
 
 TreeResponse::TreeResponse(const RcNet& net, const std::map<std::string, double>& pin_capacitance,
@@ -44,53 +61,127 @@ TreeResponse::TreeResponse(const RcNet& net, const std::map<std::string, double>
   RootedTree tree = rooted_tree(net, pin_capacitance);
   const int size = static_cast<int>(tree.node.size());
 
-  // node capacitance and conductance
+  // nodes with and without capacitance
+  std::vector<int> charged, uncharged;
   for (int k = 0; k < size; ++k) {
-    if (tree.capacitance[k] <= 0)
-      throw std::invalid_argument(name + ": node " + tree.node[k] + " has no capacitance to ground");
     if (k > 0 && tree.ohms[k] <= 0)
       throw std::invalid_argument(name + ": a 0 Ohm resistor joins " + tree.node[k] + " to " +
                                   tree.node[tree.parent[k]]);
+    (tree.capacitance[k] > 0 ? charged : uncharged).push_back(k);
   }
-  Eigen::MatrixXd conductance = Eigen::MatrixXd::Zero(size, size);
+  if (charged.empty()) throw std::invalid_argument(name + ": no node has capacitance to ground");
+  const int order = static_cast<int>(charged.size());
+  const bool reduced = !uncharged.empty();
   const double driver_siemens = 1 / r_driver;
-  conductance(0, 0) = driver_siemens;
-  for (int k = 1; k < size; ++k) {
-    int parent = tree.parent[k];
-    double siemens = 1 / tree.ohms[k];
-    conductance(k, k) += siemens;
-    conductance(parent, parent) += siemens;
-    conductance(k, parent) -= siemens;
-    conductance(parent, k) -= siemens;
+
+  Eigen::MatrixXd conductance = Eigen::MatrixXd::Zero(order, order);
+  Eigen::VectorXd source = Eigen::VectorXd::Zero(order);
+  std::vector<Removal> removals;
+  if (!reduced) {
+    conductance(0, 0) = driver_siemens;
+    for (int k = 1; k < size; ++k) {
+      int parent = tree.parent[k];
+      double siemens = 1 / tree.ohms[k];
+      conductance(k, k) += siemens;
+      conductance(parent, parent) += siemens;
+      conductance(k, parent) -= siemens;
+      conductance(parent, k) -= siemens;
+    }
+  } else {
+    // Kron reduction, one node without capacitance at a time
+    std::vector<std::map<int, double>> links(size);
+    std::vector<double> fed(size, 0);
+    fed[0] = driver_siemens;
+    for (int k = 1; k < size; ++k) {
+      double siemens = 1 / tree.ohms[k];
+      links[k][tree.parent[k]] = siemens;
+      links[tree.parent[k]][k] = siemens;
+    }
+    for (int node : uncharged) {
+      Removal removal{node, fed[node], fed[node], {}};
+      for (const auto& [neighbour, siemens] : links[node]) {
+        removal.links.push_back({neighbour, siemens});
+        removal.total += siemens;
+      }
+      for (const auto& [i, to_i] : removal.links) {
+        links[i].erase(node);
+        fed[i] += to_i * removal.fed / removal.total;
+        for (const auto& [j, to_j] : removal.links)
+          if (j != i) links[i][j] += to_i * to_j / removal.total;
+      }
+      links[node].clear();
+      removals.push_back(std::move(removal));
+    }
+
+    // Each diagonal is built as a sum of positive terms, so that a small resistor next to a
+    // removed node leaves no cancellation in it.
+    std::vector<int> position(size, -1);
+    for (int p = 0; p < order; ++p) position[charged[p]] = p;
+    for (int p = 0; p < order; ++p) {
+      int node = charged[p];
+      source(p) = fed[node];
+      conductance(p, p) = fed[node];
+      for (const auto& [neighbour, siemens] : links[node]) {
+        conductance(p, p) += siemens;
+        conductance(p, position[neighbour]) = -siemens;
+      }
+    }
   }
 
   // symmetric form and its modes
-  Eigen::VectorXd scale(size);
-  for (int k = 0; k < size; ++k) scale(k) = 1 / std::sqrt(tree.capacitance[k]);
+  Eigen::VectorXd scale(order);
+  for (int p = 0; p < order; ++p) scale(p) = 1 / std::sqrt(tree.capacitance[charged[p]]);
   Eigen::MatrixXd symmetric = scale.asDiagonal() * conductance * scale.asDiagonal();
   Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> solver(symmetric);
   if (solver.info() != Eigen::Success) throw std::runtime_error(name + ": the eigen solver did not converge");
   const Eigen::VectorXd& rates = solver.eigenvalues();
   const Eigen::MatrixXd& vectors = solver.eigenvectors();
 
-  // weights of each mode at each node
+  // weights of each mode at each node with capacitance
   nodes_ = tree.node;
   for (int k = 0; k < size; ++k) index_[tree.node[k]] = k;
-  rates_.assign(rates.data(), rates.data() + size);
-  weights_.assign(static_cast<std::size_t>(size) * size, 0);
+  rates_.assign(rates.data(), rates.data() + order);
+  weights_.assign(static_cast<std::size_t>(size) * order, 0);
+  direct_.assign(size, 0);
   if (rates(0) <= 0)
     throw std::runtime_error(name + ": a mode of rate " + format_number("%.6g", rates(0)) +
                              "/s; the tree is too stiff to solve");
-  for (int i = 0; i < size; ++i) {
-    double sum = 0;
-    for (int j = 0; j < size; ++j) {
-      double weight = vectors(i, j) * vectors(0, j) * driver_siemens * scale(i) * scale(0) / rates(j);
-      weights_[static_cast<std::size_t>(i) * size + j] = weight;
-      sum += weight;
-    }
+  auto check_settle = [&](int node, double sum) {
     if (!(std::fabs(sum - 1) <= kSettleTolerance))
-      throw std::runtime_error(name + ": node " + tree.node[i] + " settles at " + format_number("%.6g", sum) +
+      throw std::runtime_error(name + ": node " + tree.node[node] + " settles at " + format_number("%.6g", sum) +
                                " of vdd; the tree is too stiff to solve");
+  };
+  Eigen::VectorXd projection;
+  if (reduced) projection = vectors.transpose() * scale.cwiseProduct(source);
+  for (int i = 0; i < order; ++i) {
+    double* row = &weights_[static_cast<std::size_t>(charged[i]) * order];
+    double sum = 0;
+    for (int j = 0; j < order; ++j) {
+      // Without removed nodes the source feeds node 0 alone, and this product keeps the
+      // rounding that the committed figures were made with.
+      row[j] = reduced ? vectors(i, j) * scale(i) * projection(j) / rates(j)
+                       : vectors(i, j) * vectors(0, j) * driver_siemens * scale(i) * scale(0) / rates(j);
+      sum += row[j];
+    }
+    check_settle(charged[i], sum);
+  }
+
+  // removed nodes, last removed first
+  for (auto removal = removals.rbegin(); removal != removals.rend(); ++removal) {
+    double* row = &weights_[static_cast<std::size_t>(removal->node) * order];
+    double direct = removal->fed;
+    for (const auto& [neighbour, siemens] : removal->links) {
+      const double* from = &weights_[static_cast<std::size_t>(neighbour) * order];
+      for (int j = 0; j < order; ++j) row[j] += siemens * from[j];
+      direct += siemens * direct_[neighbour];
+    }
+    double sum = 0;
+    for (int j = 0; j < order; ++j) {
+      row[j] /= removal->total;
+      sum += row[j];
+    }
+    direct_[removal->node] = direct / removal->total;
+    check_settle(removal->node, sum + direct_[removal->node]);
   }
 }
 
@@ -106,6 +197,7 @@ double TreeResponse::evaluate(int node, const Ramp& ramp, double t) const {
   double tau = t - ramp.t0;
   double sum = 0;
   for (std::size_t j = 0; j < size; ++j) sum += weights[j] * mode(rates_[j], ramp.dt, tau);
+  sum += direct_[node] * source_share(ramp.dt, tau);
   return ramp.vdd * sum;
 }
 

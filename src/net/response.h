@@ -16,10 +16,12 @@ struct Ramp {
 
 // Every node of an RC tree driven through r_driver by a rising ramp, in closed form:
 // the tree's modes come from the symmetric eigen-decomposition of C^-1/2 G C^-1/2.
-// A falling net is the mirror, vdd minus the rising voltage.
+// Nodes without capacitance are first taken out of G by Kron reduction; each follows its
+// neighbours and the source ramp without lag, so it has the same modes plus a share of the
+// ramp itself. A falling net is the mirror, vdd minus the rising voltage.
 //
-// The constructor throws std::invalid_argument on whatever rooted_tree() refuses, a node
-// without capacitance, a 0 Ohm resistor or an r_driver that is not positive, and
+// The constructor throws std::invalid_argument on whatever rooted_tree() refuses, a tree
+// where no node has capacitance, a 0 Ohm resistor or an r_driver that is not positive, and
 // std::runtime_error when the tree is too stiff for the modes to reach vdd in double
 // precision.
 class TreeResponse {
@@ -35,7 +37,7 @@ class TreeResponse {
   // breadth first from the driver node
   const std::vector<std::string>& nodes() const { return nodes_; }
 
-  // rates of the modes, 1/s, lowest first
+  // rates of the modes, 1/s, lowest first; one for each node with capacitance
   const std::vector<double>& rates() const { return rates_; }
 
  private:
@@ -45,7 +47,8 @@ class TreeResponse {
   std::vector<std::string> nodes_;
   std::map<std::string, int> index_;
   std::vector<double> rates_;
-  std::vector<double> weights_;  // node by mode, row-major; each row sums to 1
+  std::vector<double> weights_;  // node by mode, row-major
+  std::vector<double> direct_;   // share of the source ramp by node; with the row, sums to 1
 };
 
 }  // namespace gipicap::net

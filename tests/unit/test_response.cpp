@@ -76,6 +76,35 @@ const std::map<std::string, std::string> kBranchDeckNodes = {
     {"u0:Q", "d"},     {"branch:1", "n1"}, {"branch:2", "n2"}, {"u1:D", "s1"},
     {"branch:3", "n3"}, {"u2:D", "s2"},     {"u3:D", "s3"}};
 
+// the middle-sink tree driven at its first node, here named middle:1
+RcNet unpinned() {
+  RcNet net;
+  net.name = "unpinned";
+  net.driver = {"middle:1", "", "", ""};
+  net.sinks = {connection("u1", "D")};
+  net.capacitance = {{"middle:1", 20e-15}, {"u1:D", 20e-15}, {"middle:3", 20e-15}};
+  net.resistors = {{"middle:1", "u1:D", 500}, {"u1:D", "middle:3", 500}};
+  return net;
+}
+
+// the same behind a driver pin u0:Q of 0 F, joined to middle:1 through ohms
+RcNet pinned(double ohms) {
+  RcNet net = unpinned();
+  net.name = "pinned";
+  net.driver = connection("u0", "Q");
+  net.capacitance["u0:Q"] = 0;
+  net.resistors.push_back({"u0:Q", "middle:1", ohms});
+  return net;
+}
+
+// the source itself, 0 to vdd over the ramp
+double source_voltage(const Ramp& ramp, double t) {
+  double tau = t - ramp.t0;
+  if (tau <= 0) return 0;
+  if (tau >= ramp.dt) return ramp.vdd;
+  return ramp.vdd * tau / ramp.dt;
+}
+
 // Every "gipicap NAME=VALUE" line, each expected name once as a finite number; anything
 // else printed under gipicap, or an error line, throws.
 std::map<std::string, double> printed_strictly(const std::string& text, const std::set<std::string>& names) {
@@ -261,31 +290,167 @@ TEST_CASE("response: a 10 ps and a 500 ps ramp on a branching tree cross 50 % wh
   }
 }
 
-// ERRORS
+// NODES WITHOUT CAPACITANCE
 
-TEST_CASE("response: a node without capacitance throws, one with 1 aF does not", "[net]") {
-  RcNet net = middle_sink();
-  net.capacitance["middle:3"] = 0;
-  CHECK_THROWS_AS(TreeResponse(net, kMiddlePins, 1e3), std::invalid_argument);
-  net.capacitance["middle:3"] = 1e-18;
-  CHECK_NOTHROW(TreeResponse(net, kMiddlePins, 1e3));
+TEST_CASE("response: a driver pin of 0 F behind one resistor puts that resistor in series with R_d", "[net]") {
+  // No current leaves the pin to ground, so the rest of the tree sees R_d + R1 as one driver
+  // resistance, and the pin divides between the source and middle:1:
+  // v_pin = (R1 v_source + R_d v_1) / (R_d + R1).
+  const double r_driver = 1e3, r1 = 120;
+  TreeResponse response(pinned(r1), kMiddlePins, r_driver);
+  TreeResponse reference(unpinned(), kMiddlePins, r_driver + r1);
+  REQUIRE(response.nodes() == std::vector<std::string>{"u0:Q", "middle:1", "u1:D", "middle:3"});
+  REQUIRE(response.rates().size() == 3);
+  for (std::size_t j = 0; j < 3; ++j) CHECK(response.rates()[j] == Approx(reference.rates()[j]).epsilon(1e-12));
 
-  // a node named only by a resistor holds no capacitance
-  net = middle_sink();
-  net.resistors.push_back({"middle:3", "middle:4", 100});
-  CHECK_THROWS_AS(TreeResponse(net, kMiddlePins, 1e3), std::invalid_argument);
+  for (const Ramp& ramp : {Ramp{0, 0, 1.8}, Ramp{5e-12, 30e-12, 1.8}}) {
+    for (double t : {20e-12, 35e-12, 60e-12, 150e-12, 400e-12}) {
+      INFO(ramp.dt * 1e12 << " ps ramp, t = " << t);
+      for (const std::string& node : reference.nodes()) {
+        INFO(node);
+        CHECK(response.voltage(node, ramp, t) == Approx(reference.voltage(node, ramp, t)).epsilon(1e-12));
+      }
+      double pin = (r1 * source_voltage(ramp, t) + r_driver * reference.voltage("middle:1", ramp, t)) / (r_driver + r1);
+      CHECK(response.voltage("u0:Q", ramp, t) == Approx(pin).epsilon(1e-12));
+    }
+  }
 
-  // the driver node with its wire capacitance gone
-  net = middle_sink();
-  net.capacitance.erase("u0:Q");
-  CHECK_THROWS_AS(TreeResponse(net, kMiddlePins, 1e3), std::invalid_argument);
-
-  // a sink with no wire capacitance is held up by its pin
-  net = middle_sink();
-  net.capacitance.erase("u1:D");
-  CHECK_THROWS_AS(TreeResponse(net, kMiddlePins, 1e3), std::invalid_argument);
-  CHECK_NOTHROW(TreeResponse(net, {{"u1:D", 1e-15}}, 1e3));
+  // after a step the pin jumps to R1 / (R_d + R1) of vdd, so its 10 % crossing comes at once
+  const Ramp step{10e-12, 0, 1.8};
+  CHECK(response.voltage("u0:Q", step, 10e-12) == 0);
+  CHECK(response.voltage("u0:Q", step, 10.001e-12) > r1 / (r_driver + r1) * 1.8);
+  CHECK(std::fabs(response.crossing("u0:Q", step, 0.1) - 10e-12) < 2e-15);
+  CHECK(response.crossing("u0:Q", step, 0.5) < response.crossing("middle:1", step, 0.5));
 }
+
+TEST_CASE("response: an inner node of 0 F between 200 and 300 Ohm acts as one resistor of 500 Ohm", "[net]") {
+  RcNet split = middle_sink();
+  split.resistors[0] = {"u0:Q", "series:1", 200};
+  split.resistors.push_back({"series:1", "u1:D", 300});
+  split.capacitance["series:1"] = 0;
+  TreeResponse response(split, kMiddlePins, 1e3);
+  TreeResponse reference(middle_sink(), kMiddlePins, 1e3);
+  REQUIRE(response.rates().size() == 3);
+  for (std::size_t j = 0; j < 3; ++j) CHECK(response.rates()[j] == Approx(reference.rates()[j]).epsilon(1e-12));
+
+  // the inner node divides between its two neighbours: (300 v_u0 + 200 v_u1) / 500
+  for (const Ramp& ramp : {Ramp{0, 0, 1.8}, Ramp{5e-12, 30e-12, 1.8}}) {
+    for (double t : {20e-12, 35e-12, 60e-12, 150e-12, 400e-12}) {
+      INFO(ramp.dt * 1e12 << " ps ramp, t = " << t);
+      for (const std::string& node : reference.nodes()) {
+        INFO(node);
+        CHECK(response.voltage(node, ramp, t) == Approx(reference.voltage(node, ramp, t)).epsilon(1e-12));
+      }
+      double inner = (300 * reference.voltage("u0:Q", ramp, t) + 200 * reference.voltage("u1:D", ramp, t)) / 500;
+      CHECK(response.voltage("series:1", ramp, t) == Approx(inner).epsilon(1e-12));
+    }
+  }
+  CHECK(response.crossing("u0:Q", {0, 0, 1.8}, 0.5) < response.crossing("series:1", {0, 0, 1.8}, 0.5));
+  CHECK(response.crossing("series:1", {0, 0, 1.8}, 0.5) < response.crossing("u1:D", {0, 0, 1.8}, 0.5));
+}
+
+TEST_CASE("response: a branching node of 0 F crosses 50 % where ngspice puts it, and so do the sinks",
+          "[net][ngspice]") {
+  const std::set<std::string> names = {"fast_n1", "fast_s2", "fast_s3", "slow_n1", "slow_s2", "slow_s3"};
+  std::map<std::string, double> crossings = run_deck("response/branch_zero_cap.sp", "response-zero-cap", names);
+
+  RcNet net = branching();
+  net.capacitance["branch:1"] = 0;
+  TreeResponse response(net, kBranchPins, 1.5e3);
+  const std::map<std::string, Ramp> ramps = {{"fast", {20e-12, 10e-12, 1.8}}, {"slow", {20e-12, 500e-12, 1.8}}};
+  const std::map<std::string, std::string> deck_nodes = {{"branch:1", "n1"}, {"u2:D", "s2"}, {"u3:D", "s3"}};
+  for (const auto& [prefix, ramp] : ramps) {
+    for (const auto& [node, deck_node] : deck_nodes) {
+      double eigen = response.crossing(node, ramp, 0.5);
+      double ngspice = crossings.at(prefix + "_" + deck_node);
+      double delay = ngspice - (ramp.t0 + ramp.dt / 2);
+      INFO(prefix << " " << node << ": eigen " << eigen * 1e12 << " ps, ngspice " << ngspice * 1e12 << " ps");
+      CHECK(delay > 0);
+      CHECK(std::fabs(eigen - ngspice) <= std::max(0.005 * delay, 0.2e-12));
+    }
+  }
+}
+
+TEST_CASE("response: a driver pin of 0 F behind 9.25 Ohm leaves the rates of the tree without it", "[net]") {
+  // A 1 aF stand-in at the pin would add a mode near (1/R_d + 1/R1) / 1 aF, 1.08e17/s to first
+  // order, against a slowest rate of 2.29e9/s here: a spread of about 5e7. Taking the pin out
+  // leaves the three rates of the tree behind R_d + R1, whose spread is 132.
+  const double r_driver = 7e3, r1 = 9.25;
+  TreeResponse response(pinned(r1), kMiddlePins, r_driver);
+  TreeResponse reference(unpinned(), kMiddlePins, r_driver + r1);
+  REQUIRE(response.rates().size() == 3);
+  for (std::size_t j = 0; j < 3; ++j) CHECK(response.rates()[j] == Approx(reference.rates()[j]).epsilon(1e-12));
+
+  double spread = response.rates().back() / response.rates().front();
+  double stand_in = (1 / r_driver + 1 / r1) / 1e-18 / response.rates().front();
+  INFO("spread " << spread << ", with a stand-in " << stand_in);
+  CHECK(spread < 140);
+  CHECK(stand_in > 4e7);
+  CHECK(stand_in < 6e7);
+}
+
+TEST_CASE("response: a tree of only 0 F nodes throws, one with a single charged node follows its RC", "[net]") {
+  RcNet net = middle_sink();
+  for (auto& [node, farads] : net.capacitance) farads = 0;
+  CHECK_THROWS_AS(TreeResponse(net, kMiddlePins, 1e3), std::invalid_argument);
+  RcNet lone = single_node();
+  lone.capacitance["u0:Q"] = 0;
+  CHECK_THROWS_AS(TreeResponse(lone, {{"u0:Q", 0}}, 1e3), std::invalid_argument);
+  CHECK_NOTHROW(TreeResponse(lone, {{"u0:Q", 5e-15}}, 1e3));
+  RcNet named_only = middle_sink();
+  named_only.capacitance.clear();
+  CHECK_THROWS_AS(TreeResponse(named_only, kMiddlePins, 1e3), std::invalid_argument);
+
+  // With 20 fF on middle:3 alone, one current flows through R_d and both segments:
+  // RC = 2 kOhm * 20 fF, and each node lies on the straight line from the source to middle:3.
+  net.capacitance["middle:3"] = 20e-15;
+  const double rc = 2e3 * 20e-15;
+  TreeResponse response(net, kMiddlePins, 1e3);
+  REQUIRE(response.rates().size() == 1);
+  CHECK(response.rates().front() == Approx(1 / rc).epsilon(1e-12));
+  const Ramp step{0, 0, 1.8};
+  for (double t : {5e-12, 20e-12, 40e-12, 100e-12}) {
+    INFO("t = " << t);
+    double far = 1.8 * (1 - std::exp(-t / rc));
+    CHECK(response.voltage("middle:3", step, t) == Approx(far).epsilon(1e-12));
+    CHECK(response.voltage("u1:D", step, t) == Approx(far + (1.8 - far) * 500 / 2e3).epsilon(1e-12));
+    CHECK(response.voltage("u0:Q", step, t) == Approx(far + (1.8 - far) * 1e3 / 2e3).epsilon(1e-12));
+  }
+}
+
+TEST_CASE("response: 0 F at a node named only by a resistor, at the driver or at a sink without pin", "[net]") {
+  const Ramp step{0, 0, 1.8};
+
+  // A dangling node carries no current, so it follows middle:3.
+  RcNet net = middle_sink();
+  net.resistors.push_back({"middle:3", "middle:4", 100});
+  TreeResponse dangling(net, kMiddlePins, 1e3);
+  TreeResponse reference(middle_sink(), kMiddlePins, 1e3);
+  for (double t : {20e-12, 60e-12, 200e-12}) {
+    CHECK(dangling.voltage("middle:4", step, t) == Approx(reference.voltage("middle:3", step, t)).epsilon(1e-12));
+    CHECK(dangling.voltage("u1:D", step, t) == Approx(reference.voltage("u1:D", step, t)).epsilon(1e-12));
+  }
+
+  // the driver node and a sink with their wire capacitance gone, the sink's pin at 0
+  for (const std::string& gone : {"u0:Q", "u1:D"}) {
+    INFO(gone);
+    net = middle_sink();
+    net.capacitance.erase(gone);
+    TreeResponse response(net, kMiddlePins, 1e3);
+    CHECK(response.nodes().size() == 3);
+    CHECK(response.rates().size() == 2);
+    for (const std::string& node : response.nodes()) CHECK(response.voltage(node, step, 2e-9) == Approx(1.8));
+    CHECK(response.crossing("u0:Q", step, 0.5) < response.crossing("u1:D", step, 0.5));
+    CHECK(response.crossing("u1:D", step, 0.5) < response.crossing("middle:3", step, 0.5));
+  }
+}
+
+TEST_CASE("response: a 0 Ohm resistor from a driver pin of 0 F throws, 1 mOhm does not", "[net]") {
+  CHECK_THROWS_AS(TreeResponse(pinned(0), kMiddlePins, 1e3), std::invalid_argument);
+  CHECK_NOTHROW(TreeResponse(pinned(1e-3), kMiddlePins, 1e3));
+}
+
+// ERRORS
 
 TEST_CASE("response: a pin capacitance on a node that is no sink throws", "[net]") {
   CHECK_THROWS_AS(TreeResponse(middle_sink(), {{"u1:D", 0}, {"middle:3", 1e-15}}, 1e3), std::invalid_argument);
