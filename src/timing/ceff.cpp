@@ -37,12 +37,16 @@ net::RcNet pi_net(const net::PiModel& pi) {
   net::RcNet net;
   net.name = "pi";
   net.driver = {"pi:1", "", "", ""};
-  const double least = 1e-21;  // the response needs a capacitance at every node
+  const double least = 1e-21;
   if (pi.r <= 0 || pi.c2 <= 0) {
     net.capacitance["pi:1"] = std::max(pi.c1 + pi.c2, least);
     return net;
   }
-  net.capacitance["pi:1"] = std::max(pi.c1, least);
+
+  // A C1 under 1 zF, such as the rounding left of a C1 of 0 when the tree's capacitance all
+  // sits behind one resistor, is taken as none: a capacitance that small at the driving point
+  // would make the response too stiff to solve.
+  net.capacitance["pi:1"] = pi.c1 < least ? 0.0 : pi.c1;
   net.capacitance["pi:2"] = pi.c2;
   net.resistors.push_back({"pi:1", "pi:2", pi.r});
   return net;

@@ -5,6 +5,8 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <map>
+#include <string>
 #include <vector>
 
 #include "net/rc_net.h"
@@ -73,6 +75,16 @@ net::RcNet line(double ohms, double farads) {
   net.sinks = {{"u1:D", "u1", "cell", "D"}};
   net.capacitance = {{"u0:Q", farads / 4}, {"line:1", farads / 2}, {"u1:D", farads / 4}};
   net.resistors = {{"u0:Q", "line:1", ohms / 2}, {"line:1", "u1:D", ohms / 2}};
+  return net;
+}
+
+// the line behind a driver pin u0:Y of 0 F, joined to the line's first node through ohms
+net::RcNet pinned_line(double ohms) {
+  net::RcNet net = line(2000, 50e-15);
+  net.name = "pinned_line";
+  net.driver = {"u0:Y", "u0", "cell", "Y"};
+  net.capacitance["u0:Y"] = 0;
+  net.resistors.push_back({"u0:Y", "u0:Q", ohms});
   return net;
 }
 
@@ -271,6 +283,36 @@ TEST_CASE("ceff: a resistive line shields part of its capacitance", "[ceff]") {
   CHECK(result.ceff > 0.5 * 52e-15);
   REQUIRE(result.sink_delay.count("u1:D"));
   CHECK(result.sink_delay.at("u1:D") > result.delay);
+}
+
+TEST_CASE("ceff: a net whose driver pin holds 0 F gives a finite delay and finite sink figures", "[ceff]") {
+  Synthetic s = synthetic();
+  const std::map<std::string, double> pins = {{"u1:D", 2e-15}};
+  auto check_figures = [](const CeffResult& result, double total) {
+    CAPTURE(result.delay, result.slew, result.ceff, result.charge_ceff);
+    CHECK(std::isfinite(result.delay));
+    CHECK(result.delay > 0);
+    CHECK(std::isfinite(result.slew));
+    CHECK(result.slew > 0);
+    CHECK(result.charge_ceff > 0);
+    CHECK(result.charge_ceff < total);
+    REQUIRE(result.sink_delay.count("u1:D"));
+    REQUIRE(result.sink_slew.count("u1:D"));
+    CHECK(std::isfinite(result.sink_delay.at("u1:D")));
+    CHECK(result.sink_delay.at("u1:D") > result.delay);
+    CHECK(std::isfinite(result.sink_slew.at("u1:D")));
+    CHECK(result.sink_slew.at("u1:D") > 0);
+  };
+
+  // the line behind 9.25 Ohm, whose pi model keeps the line's own C1
+  INFO("line behind a pin");
+  check_figures(effective_capacitance(pinned_line(9.25), pins, edge_of(s), 0.1, kR), 52e-15);
+
+  // all the capacitance behind one resistor, so that the pi model's driving point has none either
+  net::RcNet behind = two_node(0, 2000, 18e-15);
+  REQUIRE(net::pi_model(behind, pins).c1 < 1e-21);
+  INFO("sink behind one resistor");
+  check_figures(effective_capacitance(behind, pins, edge_of(s), 0.1, kR), 20e-15);
 }
 
 TEST_CASE("ceff: an iteration that cannot settle in its count fails with its last two values", "[ceff]") {
