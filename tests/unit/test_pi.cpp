@@ -326,6 +326,22 @@ TEST_CASE("pi check: a driver, ramp or supply that is not positive throws before
   CHECK_THROWS_AS(pi_check_deck(net, pins, {pi.c1, -1, pi.c2}, 500, 100e-12, 1.8, decks), std::invalid_argument);
 }
 
+TEST_CASE("pi check: a driver node of 0 F and a C1 of 0 get no capacitor in the deck", "[net]") {
+  RcNet net;
+  net.name = "single";
+  net.driver = connection("u0", "Q");
+  net.sinks = {connection("u1", "D")};
+  net.capacitance = {{"u0:Q", 0}, {"u1:D", 20e-15}};
+  net.resistors = {{"u0:Q", "u1:D", 1e3}};
+  std::map<std::string, double> pins = {{"u1:D", 0}};
+  std::string deck = pi_check_deck(net, pins, {0, 1e3, 20e-15}, 500, 100e-12, 1.8, kSource / "decks");
+  CHECK(deck.find("\nct0 ") == std::string::npos);
+  CHECK(deck.find("\nct1 t1 0 ") != std::string::npos);
+  CHECK(deck.find("\nrt1 t0 t1 ") != std::string::npos);
+  CHECK(deck.find("\ncp1 ") == std::string::npos);
+  CHECK(deck.find("\ncp2 p2 0 ") != std::string::npos);
+}
+
 // THROUGH NGSPICE
 
 TEST_CASE("pi check: on the 100-section ladder the pi model's driving point delay is within 1 % of the tree's",

@@ -149,6 +149,27 @@ TEST_CASE("verify: two tree copies share one subcircuit and carry their own edge
   CHECK(has(deck, "tw=2e-09"));
 }
 
+TEST_CASE("verify: a tree node of 0 F gets no wire capacitor and keeps its resistors", "[verify]") {
+  Tree tree = two_branch();
+  tree.net.capacitance["u0:Q"] = 0;
+  tree.net.capacitance.erase("w:1");
+  std::string deck = copies_deck(clk_to_q(2e-9), two_tree_copies(tree));
+  std::size_t begin = deck.find(".subckt net1 ");
+  std::size_t end = deck.find(".ends net1\n");
+  REQUIRE(begin != std::string::npos);
+  REQUIRE(end != std::string::npos);
+  std::string subcircuit = deck.substr(begin, end - begin);
+  CHECK(has(subcircuit, "* d u0:Q\n"));
+  CHECK(has(subcircuit, "* n1 w:1\n"));
+  CHECK(has(subcircuit, " d n1 100\n"));
+  CHECK(has(subcircuit, " n1 s1 200\n"));
+  CHECK(has(subcircuit, " n1 s2 300\n"));
+  CHECK_FALSE(has(subcircuit, " d 0 "));
+  CHECK_FALSE(has(subcircuit, " n1 0 "));
+  CHECK(has(subcircuit, " s1 0 3e-15\n"));
+  CHECK(has(subcircuit, " s2 0 4e-15\n"));
+}
+
 TEST_CASE("verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "[verify]") {
   Tree tree = two_branch();
   std::map<std::string, CellSpec> cells = {{dfrtp().name, dfrtp()}};
