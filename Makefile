@@ -59,14 +59,15 @@ nets: build
 sta-nets:
 	scripts/sta-nets
 
-# Every written cell on the acceptance and long nets of each written corner, and the short net on
-# its receivers' own transistors, against direct ngspice runs, over every written arc. A figure that
+# Every written cell on the acceptance and long nets of each written corner, the routed net in the
+# form OpenROAD writes, and the short net on its receivers' own transistors, against direct ngspice
+# runs, over every written arc. A figure that
 # misses stands on the pending list as spec:verify:CELL/SET/FIGURE and is reported, not claimed.
 # Both targets run committed sets, so a listed figure must still miss; verify-report also scores
 # the stress set, which gates nothing but whose misses must be listed.
 VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS) --pending signoff/pending --check-listed
 verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --nets tests/cases/nets/$(1)/long.spef \
-  --transistor-nets tests/cases/nets/$(1)/short.spef
+  --nets tests/cases/spef/routed.spef --transistor-nets tests/cases/nets/$(1)/short.spef
 verify: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
 	  $(addprefix --cell ,$(call written_cells,$(corner))) $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true

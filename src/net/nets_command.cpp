@@ -4,7 +4,6 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
-#include <memory>
 #include <set>
 #include <sstream>
 
@@ -17,11 +16,9 @@
 #include "net/spef.h"
 #include "net/tree.h"
 #include "spice/digest.h"
-#include "timing/ceff.h"
-#include "timing/crossings.h"
 #include "util/text.h"
 #include "verify/direct.h"
-#include "verify/run.h"
+#include "verify/slew_limit.h"
 #include "views/provenance.h"
 
 namespace gipicap::net {
@@ -29,56 +26,6 @@ namespace gipicap::net {
 namespace fs = std::filesystem;
 
 namespace {
-
-// The driving cells' written arcs, their crossing tables and r_DS seeds, which the Ceff stage
-// times a net with, as verify does.
-class DriverTiming {
- public:
-  DriverTiming(const NetsArguments& args, const fs::path& liberty)
-      : args_(args), liberty_(liberty), corner_(read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml")))) {}
-
-  // the largest slew at the driving pin and every sink, over the written arcs to the pin and their edges
-  double worst_slew(const RcNet& net) {
-    const Driver& driver = of(net.driver.cell);
-    std::map<std::string, verify::PinLoad> pins = verify::receiver_pins(net, liberty_);
-    double worst = 0;
-    for (const verify::WrittenArc& written : verify::written_arcs(driver.cell, driver.crossings, net.driver.pin))
-      for (verify::Edge edge_kind : written.edges) {
-        std::string edge = verify::edge_name(edge_kind);
-        std::map<std::string, double> added;
-        for (const auto& [node, load] : pins) added[node] = edge == "rise" ? load.rise : load.fall;
-        double r_driver = device::read_seed_r_ds(liberty_ / (net.driver.cell + ".devices"), net.driver.pin, edge);
-        EdgeTables tables = edge_tables(*written.crossings, driver.crossings, corner_, edge);
-        CeffResult result = effective_capacitance(net, added, tables, args_.slew, r_driver);
-        worst = std::max(worst, result.slew);
-        for (const auto& [node, slew] : result.sink_slew) worst = std::max(worst, slew);
-      }
-    return worst;
-  }
-
-  double max_transition(const std::string& cell) { return liberty_max_transition(liberty_ / (cell + ".lib")); }
-
- private:
-  struct Driver {
-    CellSpec cell;
-    Crossings crossings;
-  };
-
-  const Driver& of(const std::string& cell) {
-    auto found = drivers_.find(cell);
-    if (found == drivers_.end())
-      found = drivers_
-                  .emplace(cell, std::make_unique<Driver>(Driver{read_cell(fs::path(args_.cell_dir) / (cell + ".toml")),
-                                                                 read_crossings(liberty_ / (cell + ".crossings"))}))
-                  .first;
-    return *found->second;
-  }
-
-  const NetsArguments& args_;
-  fs::path liberty_;
-  Corner corner_;
-  std::map<std::string, std::unique_ptr<Driver>> drivers_;
-};
 
 std::string short_cell(const std::string& cell) {
   const std::string prefix = "sky130_fd_sc_hd__";
@@ -117,7 +64,8 @@ int nets_command(const NetsArguments& args) {
   Seeds seeds = read_seeds(args.seeds);
   Technology technology = read_set_rc(spice::expand_environment(args.set_rc));
   fs::path liberty = fs::path(args.liberty) / args.corner;
-  DriverTiming timing(args, liberty);
+  verify::SlewLimit timing(liberty, args.cell_dir,
+                           read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml"))), args.slew);
   RunLimits limits{[&](const std::string& cell) { return timing.max_transition(cell); },
                    [&](const RcNet& net) { return timing.worst_slew(net); }};
   std::vector<NetSet> sets = grow_sets(technology, seeds, drivers, liberty, &limits);
@@ -157,7 +105,7 @@ int nets_command(const NetsArguments& args) {
     }
     figures.r_driver = device::read_seed_r_ds(liberty / (rc.driver.cell + ".devices"), rc.driver.pin, edge);
     PiModel pi = pi_model(rc, figures.pins);
-    figures.factor = pi.r * pi.c2 / (figures.r_driver * figures.total);
+    figures.factor = shielding_factor(pi, figures.r_driver, figures.total);
     return figures;
   };
   for (const NetSet& set : sets) {

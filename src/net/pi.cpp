@@ -162,4 +162,12 @@ PiModel pi_model(const RcNet& net, const std::map<std::string, double>& pin_capa
   return reduce(driving_point_moments(net, pin_capacitance));
 }
 
+double shielding_factor(const PiModel& pi, double r_driver, double total) {
+  if (!(r_driver > 0) || !std::isfinite(r_driver))
+    throw std::invalid_argument("driver resistance " + format_number("%.6g", r_driver) + " is not positive");
+  if (!(total > 0) || !std::isfinite(total))
+    throw std::invalid_argument("net capacitance " + format_number("%.6g", total) + " F is not positive");
+  return pi.r * pi.c2 / (r_driver * total);
+}
+
 }  // namespace gipicap::net

@@ -46,4 +46,9 @@ PiModel reduce(const Moments& moments);
 
 PiModel pi_model(const RcNet& net, const std::map<std::string, double>& pin_capacitance);
 
+// R C2 / (r_driver total): how far the wire shields its far capacitance from the driver, with
+// total the net's wire and pin capacitance in farads. Throws std::invalid_argument on an
+// r_driver or total that is not positive.
+double shielding_factor(const PiModel& pi, double r_driver, double total);
+
 }  // namespace gipicap::net

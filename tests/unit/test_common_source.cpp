@@ -36,7 +36,7 @@ spice::PoolOptions pool_options(const std::string& name) {
   pool.workers = 1;
   pool.runs = fs::temp_directory_path() / ("gipicap-common-source-" + std::to_string(getpid()) + "-" + name);
   pool.project_root = kSource;
-  // the models of the hand-made decks are named through $GIPICAP_ROOT, which the model include reads here too
+  // the models of the test's own decks are named through $GIPICAP_ROOT, which the model include reads here too
   setenv("GIPICAP_ROOT", kSource.c_str(), 1);
   pool.spiceinit = spice::read_text(kSource / "decks/spiceinit");
   fs::remove_all(pool.runs);

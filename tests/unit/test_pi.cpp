@@ -148,6 +148,22 @@ TEST_CASE("pi: one resistor into one capacitor is its own pi with C1 = 0", "[net
   CHECK(pi.c2 == Approx(20e-15).epsilon(1e-12));
 }
 
+TEST_CASE("pi: the shielding factor of one resistor into one capacitor is R over R_d", "[net]") {
+  // C1 = 0, R = 1 kOhm, C2 = 20 fF behind 4 kOhm: 1e3 * 20e-15 / (4e3 * 20e-15) = 0.25
+  RcNet net;
+  net.name = "single";
+  net.driver = connection("u0", "Q");
+  net.sinks = {connection("u1", "D")};
+  net.capacitance = {{"u1:D", 20e-15}};
+  net.resistors = {{"u0:Q", "u1:D", 1e3}};
+  PiModel pi = pi_model(net, {{"u1:D", 0}});
+  CHECK(shielding_factor(pi, 4e3, 20e-15) == Approx(0.25).epsilon(1e-9));
+
+  CHECK_THROWS_AS(shielding_factor(pi, 0, 20e-15), std::invalid_argument);
+  CHECK_THROWS_AS(shielding_factor(pi, 4e3, 0), std::invalid_argument);
+  CHECK_THROWS_AS(shielding_factor(pi, std::nan(""), 20e-15), std::invalid_argument);
+}
+
 // RECEIVER PINS
 
 TEST_CASE("pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders", "[net]") {

@@ -36,7 +36,7 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::string kCell = "sky130_fd_sc_hd__dfrtp_1";
-const std::string kComment = "hand-made net of the SPEF unit tests";
+const std::string kComment = "a net of the SPEF unit tests";
 
 fs::path spef_case(const std::string& name) { return fs::path(GIPICAP_SOURCE_DIR) / "tests/cases/spef" / name; }
 
@@ -506,7 +506,7 @@ TEST_CASE("spef: a port that its file does not list with its direction is not wr
 
 // Tree checks
 
-TEST_CASE("tree: the hand-made net is a tree", "[net]") {
+TEST_CASE("tree: the fanout net of the tests is a tree", "[net]") {
   CHECK_NOTHROW(check_tree(fanout_net()));
 }
 

@@ -47,7 +47,7 @@ TEST_CASE("verify command: a set that gates but runs no tree fails before any ru
 
 TEST_CASE("verify command: a garbled spec:verify row of the pending list fails before any run", "[verify]") {
   fs::path pending = fs::temp_directory_path() / ("gipicap-pending-" + std::to_string(getpid()));
-  std::ofstream(pending) << "spec:verify:sky130_fd_sc_hd__dlclkp_4/short 18.07 % above\n";
+  std::ofstream(pending) << "spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff/rise 18.07 % above\n";
   auto [status, output] = verify("--pending '" + pending.string() + "'");
   fs::remove(pending);
   CHECK(status == 2);

@@ -1,4 +1,4 @@
-// hand-made net of the SPEF unit tests
+// a net of the SPEF unit tests
 *SPEF "IEEE 1481-1998"
 *DESIGN "spef_fanout"
 *DATE "Thu Jan 01 00:00:00 1970"

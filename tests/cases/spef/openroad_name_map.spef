@@ -1,10 +1,10 @@
-// Hand-made in the form of OpenROAD's *NAME_MAP: nets and instances by index, a bus bit of a
+// Written in the form of OpenROAD's *NAME_MAP: nets and instances by index, a bus bit of a
 // net name as it is and escaped characters in instance names, ports by name
 *SPEF "ieee 1481-1999"
 *DESIGN "spef_name_map"
 *DATE "Thu Jan 01 00:00:00 1970"
 *VENDOR "gipicap"
-*PROGRAM "hand-made"
+*PROGRAM "gipicap tests"
 *VERSION "1.0"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /

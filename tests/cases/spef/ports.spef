@@ -1,10 +1,10 @@
-// Hand-made in the form OpenROAD writes ports: net d driven by input port d, and output port out
+// Written in the form OpenROAD writes ports: net d driven by input port d, and output port out
 // among the sinks of net fanout, whose driver pin has no capacitor line
 *SPEF "ieee 1481-1999"
 *DESIGN "spef_ports"
 *DATE "Thu Jan 01 00:00:00 1970"
 *VENDOR "gipicap"
-*PROGRAM "hand-made"
+*PROGRAM "gipicap tests"
 *VERSION "1.0"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /

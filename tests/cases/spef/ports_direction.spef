@@ -3,7 +3,7 @@
 *DESIGN "spef_ports"
 *DATE "Thu Jan 01 00:00:00 1970"
 *VENDOR "gipicap"
-*PROGRAM "hand-made"
+*PROGRAM "gipicap tests"
 *VERSION "1.0"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /

@@ -1,4 +1,4 @@
-// Hand-made in the form OpenROAD's write_spef gives a routed sky130hd design: net names and
+// Written in the form OpenROAD's write_spef gives a routed sky130hd design: net names and
 // instances by index, ports by name, no capacitor line at a driver pin, coupling capacitors in
 // the *D_NET of both nets. Wires at the per-micron RC of the flow's sky130hd setRC.tcl; q runs
 // 137 um of met1 and met2.
@@ -6,7 +6,7 @@
 *DESIGN "spef_routed"
 *DATE "Thu Jan 01 00:00:00 1970"
 *VENDOR "gipicap"
-*PROGRAM "hand-made"
+*PROGRAM "gipicap tests"
 *VERSION "1.0"
 *DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
 *DIVIDER /

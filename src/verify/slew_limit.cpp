@@ -1,0 +1,51 @@
+#include "verify/slew_limit.h"
+
+#include <algorithm>
+#include <utility>
+
+#include "device/seed.h"
+#include "net/sets.h"
+#include "timing/ceff.h"
+#include "verify/direct.h"
+#include "verify/run.h"
+
+namespace gipicap::verify {
+
+namespace fs = std::filesystem;
+
+SlewLimit::SlewLimit(fs::path liberty_folder, fs::path cell_dir, Corner corner, double input_slew)
+    : liberty_(std::move(liberty_folder)), cells_(std::move(cell_dir)), corner_(std::move(corner)),
+      input_slew_(input_slew) {}
+
+const SlewLimit::Driver& SlewLimit::driver(const std::string& cell) {
+  auto found = drivers_.find(cell);
+  if (found == drivers_.end()) {
+    auto loaded = std::make_unique<Driver>(Driver{read_cell(cells_ / (cell + ".toml")), read_crossings(liberty_ / (cell + ".crossings"))});
+    found = drivers_.emplace(cell, std::move(loaded)).first;
+  }
+  return *found->second;
+}
+
+double SlewLimit::worst_slew(const net::RcNet& net) {
+  const Driver& cell = driver(net.driver.cell);
+  std::map<std::string, PinLoad> pins = receiver_pins(net, liberty_);
+  double worst = 0;
+  for (const WrittenArc& written : written_arcs(cell.cell, cell.crossings, net.driver.pin))
+    for (Edge edge_kind : written.edges) {
+      std::string edge = edge_name(edge_kind);
+      std::map<std::string, double> added;
+      for (const auto& [node, load] : pins) added[node] = edge_kind == Edge::rise ? load.rise : load.fall;
+      double r_driver = device::read_seed_r_ds(liberty_ / (net.driver.cell + ".devices"), net.driver.pin, edge);
+      EdgeTables tables = edge_tables(*written.crossings, cell.crossings, corner_, edge);
+      CeffResult result = effective_capacitance(net, added, tables, input_slew_, r_driver);
+      worst = std::max(worst, result.slew);
+      for (const auto& [node, slew] : result.sink_slew) worst = std::max(worst, slew);
+    }
+  return worst;
+}
+
+double SlewLimit::max_transition(const std::string& cell) const {
+  return net::liberty_max_transition(liberty_ / (cell + ".lib"));
+}
+
+}  // namespace gipicap::verify

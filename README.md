@@ -83,7 +83,18 @@ Beside each delay, the decks measure the output's crossings of the two slew thre
 
 The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated. `gipicap common-source` biases the fitted pull-down of dfrtp_1 Q at tt as the common-source stage of steps C7 and C10, with the gate and the drain at VDD/2, and sets its predicted operating point and gain against ngspice's `.op` and `.ac` on the kit device. The fit predicts a gain of −4.02 where ngspice gives −4.94, because the fit's g_m at that bias, 124.17 µS, is 29.0 % below the kit device's own 174.84 µS (`make device-report`, which writes the figures beside the fit and gates nothing).
 
-The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`make nets`) from the seeds in `tests/cases/nets/seeds.toml`: ten acceptance trees for each cell at each written corner, with one to six sinks and loads spread from just above the pins to the driver's `max_capacitance`, the clock gate driving eight flop clock pins over 4 fF of wire, and a stress set of long li1 runs and far loads, which gates nothing. Each tree is routed in li1 and met1 to met4, with the per-micron resistance and capacitance and the via resistances of `$FLOW_HOME/platforms/sky130hd/setRC.tcl`, in sections of at most 10 µm. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes the worst difference of the driving-point delays to `reports/nets.md`.
+The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`make nets`) from the seeds in `tests/cases/nets/seeds.toml`. Each written corner has four sets:
+
+| Set | Trees | Shape | In CI |
+|---|---|---|---|
+| acceptance | ten a cell | routed in li1 and met1 to met4, one to six sinks, loads spread from just above the pins to the driver's `max_capacitance` | verify, gating |
+| long | two a cell | one straight run at minimum width in met1 and in met2, with li1 stubs to the pins, as long as `max_capacitance` and `default_max_transition` allow | verify, gating |
+| short | one | the clock gate driving eight dfrtp_1 clock pins over 4 fF of wire | verify on the receivers' transistors, gating |
+| stress | ten a cell | long li1 runs and far loads behind several kOhm, beyond real routing | not run; `make verify-report` scores it |
+
+The seeds file gives each part of a set its seed and a draw version. Under draw 1 a tree's load, sink count and receivers follow from its cell and number, so a new seed moves only its geometry. The committed acceptance and short sets and the first stress tree of each cell keep draw 1, so that they stay byte for byte as committed. Under draw 2 the seed draws every free choice of a tree within its cell's range (the driving output, one to six sinks, the receivers, the load on a log scale between its bounds, and the geometry), so a new seed gives a new set. Every layer's resistance and capacitance per micron and every via's resistance come from `$FLOW_HOME/platforms/sky130hd/setRC.tcl`; routed trees use sections of at most 10 µm and long runs sections of at most 50 µm, which move the pi model by under 0.06 % and the sinks' crossings by under 0.01 % on a 3.1 mm met2 run ("generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um", `unit/test_generate.cpp`). A long run's length is the longest whole number of microns at which the wire and the larger of the rising and falling pins stay within the driver's `max_capacitance`, and the slew at the driving pin and at every sink stays within the library's `default_max_transition` as the Ceff stage times it at the input slew of verify (0.1 ns) over every written arc to the pin and both edges, because no repaired route leaves a slower net. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`; `make rebuilt` grows them afresh and compares every committed file byte for byte, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes to `reports/nets.md` the difference of the driving-point delays and the shielding factor R_pi·C2/(R_d·C_total) of every tree of every set, with R_d the r_DS seed of the edge.
+
+The SPEF reader takes the files a router writes: the header with its units, `*NAME_MAP`, `*PORTS`, and `*D_NET` sections whose `*CONN` lists cell pins (`*I`) and ports (`*P`) with the attributes `*C`, `*L`, `*S` and `*D`. A coupling capacitor is grounded at its full value at the node of the net it is listed under, as OpenSTA does by default. A net driven by a port is read and left out of verify, and a port sink carries no pin load, as in OpenSTA without `set_load`. A node without capacitance, often the driver pin of a routed net, stays in the tree; the sink response removes it by Kron reduction of the conductance matrix before the eigen-decomposition, so that it follows its neighbours and the source ramp without lag, because a small stand-in capacitance would spread the rates past what double precision holds. `tests/cases/spef/routed.spef` is a net of dfrtp_1 in OpenROAD's form, with a name map, ports, coupling capacitors and no capacitor at the driver pin, and `make verify` runs it beside the acceptance set.
 
 The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. A figure that misses stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error; `gipicap verify --pending` reads those rows and leaves each listed figure out of what it claims for that cell and set, while the cell's Liberty stays written and its other figures are claimed. A set that gates but drives no tree of a cell run fails. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, a listed figure that passes fails the run, and so does a miss of the stress set without its row. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the side states kept on each arc, and the stress set's score to `reports/verify.md`.
 

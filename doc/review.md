@@ -20,7 +20,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | R12 | The kit median missed and the plan had no next step | The kit reference report (`make kit-reference`): plain, C-only and RC medians of the six cells at both corners, each beside signoff's arcs verdict of the same run, with each cell's median and the histograms per arc class; the cause of the ss miss from `tests/cases/ss_cause/run`; the extracted variant stands as `spec:variant:extracted` | built in part |
 | R13 | Later steps had nothing to read when a corner is left out | `make library` writes only the corners and cells that are not on the pending list as `gipicap:liberty:CORNER/present` or `gipicap:liberty:CELL/CORNER/present`, and `make left-out` writes the rest under `left-out/`; the later steps stand with their own rows | built in part |
 | R14 | Thevenin driver fitted to 20/80 missed on resistive nets | The ramp is fitted at the table's 20 % and 50 % crossings and the delay read from the pi model's driving point: "ceff: …" (`unit/test_ceff.cpp`), with a second simulation of the fitted driver into the pi model; `make verify` on every written cell | built, tested |
-| R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and the stress set" (`unit/test_sets.cpp`); `make verify` runs the acceptance and short sets and `make verify-report` scores the stress set as well | built, tested |
+| R15 | Trees from an arbitrary resistance range | `gipicap nets` routes each tree in li1 and met1 to met4 with the per-micron RC and via resistances of the flow's sky130hd platform, with loads from the pins to each driver's max_capacitance: "generate: …" (`unit/test_generate.cpp`) and "sets: ten trees a cell from the pins to max_capacitance, the short net and ten stress trees a cell" (`unit/test_sets.cpp`); `make verify` runs the acceptance, long, routed and short sets and `make verify-report` scores the stress set as well | built, tested |
 
 ## Repairs of the first review
 
@@ -45,6 +45,16 @@ Each finding of the design review of the first plan, and each repair that the fi
 | T3 | The orders together brought CI near its budget | CI rebuilds one sample at two workers and compares it byte for byte with the committed files built at eight (repair 5); the CI time is in the performance report | built |
 | T4 | A delay error grows several times as a Ceff error | The Ceff bound stays as specified, and the verify report names beside the worst Ceff error the table delay it amounts to; "bounds: Ceff just inside and just past 5 % and 0.5 fF" (`unit/test_bounds.cpp`) | built, tested |
 | T5 | Step 2 of the Ceff iteration estimated the 20 % crossing from the slew | "ceff: the stored first crossing drives the fit, not a straight line from the slew" (`unit/test_ceff.cpp`), where a fit from the straight-line estimate misses the slew by more than 5 % | built, tested |
+
+## Findings of the review of the nets order
+
+| No. | Finding | Covered by | State |
+|---|---|---|---|
+| V1 | The long-net set could not shield the weak cells | `reports/nets.md` sets each cell's long runs beside a met2 run at its `max_capacitance`, and names the cells that routing cannot shield further | built |
+| V2 | Strong cells on the longest runs leave the slew limit | Runs are sized to `default_max_transition` as well as `max_capacitance`; a miss is keyed by cell, set and figure and the Liberty stays written | built, tested |
+| V3 | Regrowing the committed sets would drop failing cases | Draw versions in the seeds file; CI compares every committed SPEF and netlist | built, tested |
+| V4 | A 0 F node cannot simply stand in the tree | Kron reduction before the eigen-decomposition (see the nets section) | built, tested |
+| V5 | CI would run past 60 minutes | The stress set runs in `make verify-report` only; the CI steps are timed in the performance report | built |
 
 ## Cases of the second review
 
@@ -83,8 +93,13 @@ Each finding of the design review of the first plan, and each repair that the fi
 
 | Part | Covered by | State |
 |---|---|---|
-| Acceptance, short and stress sets from committed seeds, as SPEF with their netlists | `make nets` writes `tests/cases/nets/CORNER/`; "sets: the seeds give byte-identical SPEF on two runs, equal to the committed files" (`unit/test_sets.cpp`); CI grows the sets afresh and compares the acceptance SPEF byte for byte (`make rebuilt`) | built, tested |
+| Acceptance, long, short and stress sets from committed seeds, as SPEF with their netlists | `make nets` writes `tests/cases/nets/CORNER/`; "sets: the seeds give byte-identical SPEF on two runs, equal to the committed files" (`unit/test_sets.cpp`) for the sets that need no timing; CI grows every set afresh and compares every committed SPEF and netlist byte for byte (`make rebuilt`) | built, tested |
+| Draw versions of the seeds | "sets: under draw 1 a seed moves the geometry only, under draw 2 the whole tree" and "sets: garbled seeds fail", one case file each under `tests/cases/nets_seeds/` (`unit/test_sets.cpp`) | built, tested |
+| Long runs in met1 and met2 | "generate: a run's wire and resistance to each pin, worked out in the test", "generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um" and "generate: a garbled run fails" (`unit/test_generate.cpp`); "sets: the longest run stops at one micron under each limit" and "sets: long runs stop at the slew limit or at max_capacitance, whichever comes first" (`unit/test_sets.cpp`); the slew that sizes them, "slew limit: …" (`unit/test_slew_limit.cpp`), which verify sets against ngspice | built, tested |
+| Shielding factor of every tree | R_pi C2 / (R_d C_total) per edge in `reports/nets.md`: "pi: the shielding factor of one resistor into one capacitor is R over R_d" (`unit/test_pi.cpp`) | built, tested |
 | SPEF writer and reader, tree checks | "spef: …" and "tree: …" (`unit/test_spef.cpp`), with units, a name map and each garbled file and tree error | built, tested |
+| SPEF as routers write it | OpenROAD's `*NAME_MAP`, `*PORTS`, `*CONN` with `*I`, `*P` and attributes, coupling capacitors grounded at their own net's node, and nodes without capacitance: "spef: …" (`unit/test_spef.cpp`) on the cases of `tests/cases/spef/` with a garbled file of each kind; ports in verify, "verify: …" (`unit/test_verify_direct.cpp`) and "verify command: …" (`unit/test_verify_command.cpp`); `tests/cases/spef/routed.spef` runs in `make verify` | built, tested |
+| Nodes without capacitance in the sink response | Kron reduction before the eigen-decomposition: "response: …" (`unit/test_response.cpp`), among them a 0 F driver pin against the series resistor worked out in the test, an interior node against one resistor of the sum, and a branching 0 F node against ngspice (`tests/cases/response/branch_zero_cap.sp`) | built, tested |
 | Pi model per edge with the receivers' pins | "pi: …" (`unit/test_pi.cpp`): the 100-section line against C/6, 5C/6 and 12R/25, a two-branch tree worked out in the test, unequal receivers in both orders; OpenSTA's `report_dcalc` on the same SPEF | built, tested |
 | Pi model against the whole tree in ngspice | `make nets` writes the nets report; "pi: …" ngspice tests on the ladder, where a swapped C1 and C2 moves the delay by 33 % | built, tested |
 | OpenSTA reads every SPEF | `scripts/sta-nets`, run by `make check` | built |
@@ -102,7 +117,8 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin slew one part of the edge at a time | The first-to-half and half-to-last parts are read from the crossing tables at the load that takes each part's charge in the pi model: "ceff: each part of the edge is read from the tables at the load that takes its charge" and "ceff: a part of the edge past the grid's last load is read along the end interval" (`unit/test_ceff.cpp`), worked out from the table values off the grid in both axes | built, tested |
 | OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
 | The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss stands on the pending list | built, tested; one figure listed |
-| The stress set as a score | `gipicap verify --score-nets` in `make verify-report`: each cell's count of trees within every bound, and each miss listed in the report and on `signoff/pending`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" (`unit/test_verify_claims.cpp`) | built, tested |
+| The stress set as a score | `gipicap verify --score-nets` in `make verify-report` on ten stress trees a cell: each cell's count of trees within every bound, each missing tree in the report, and one row a cell on `signoff/pending` as `spec:verify:CELL/stress`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" and "claims: a whole-set row must still miss somewhere, and only a score set takes one" (`unit/test_verify_claims.cpp`) | built, tested |
+| The long set in CI | `make verify` runs the two long runs of every cell at the same bounds as the acceptance set; each figure that misses stands on `signoff/pending` as `spec:verify:CELL/long/FIGURE` with its error | built; figures listed |
 
 ## Repairs of the third review
 
