@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 
 #include "cell/cell.h"
 #include "device/seed.h"
@@ -51,6 +52,18 @@ struct TreeRow {
 };
 
 }  // namespace
+
+NamedFigure greatest(const std::vector<NamedFigure>& figures, bool by_magnitude) {
+  if (figures.empty()) throw std::invalid_argument("no figures to take the greatest of");
+  const NamedFigure* found = nullptr;
+  for (const NamedFigure& figure : figures) {
+    if (!std::isfinite(figure.value))
+      throw std::invalid_argument("figure of " + figure.name + " is not finite");
+    double value = by_magnitude ? std::fabs(figure.value) : figure.value;
+    if (!found || value > (by_magnitude ? std::fabs(found->value) : found->value)) found = &figure;
+  }
+  return *found;
+}
 
 int nets_command(const NetsArguments& args) {
   std::vector<DriverCell> drivers;
@@ -147,23 +160,26 @@ int nets_command(const NetsArguments& args) {
   report << "|---|---|---|---|---|---|---|---|\n";
   for (const NetSet& set : sets) {
     double c_low = 1e9, c_high = 0, r_high = 0;
-    std::map<std::string, std::pair<double, std::string>> worst, shield;
+    std::map<std::string, std::vector<NamedFigure>> errors, factors;  // by edge
     for (const TreeRow& row : rows[set.name]) {
       r_high = std::max(r_high, row.largest_resistance);
       for (const auto& [edge, figures] : row.edges) {
         c_low = std::min(c_low, figures.total);
         c_high = std::max(c_high, figures.total);
-        if (!worst.count(edge) || std::fabs(figures.pi_error) >= std::fabs(worst[edge].first))
-          worst[edge] = {figures.pi_error, row.net->name};
-        if (!shield.count(edge) || figures.factor >= shield[edge].first) shield[edge] = {figures.factor, row.net->name};
+        errors[edge].push_back({figures.pi_error, row.net->name});
+        factors[edge].push_back({figures.factor, row.net->name});
       }
     }
     report << "| " << set.name << " | " << set.nets.size() << " | " << format_number("%.1f", c_low * 1e15) << " to "
            << format_number("%.1f", c_high * 1e15) << " | " << format_number("%.0f", r_high);
-    for (const char* edge : {"rise", "fall"})
-      report << " | " << format_number("%+.3f %%", 100 * worst[edge].first) << " (" << worst[edge].second << ")";
-    for (const char* edge : {"rise", "fall"})
-      report << " | " << format_number("%.3f", shield[edge].first) << " (" << shield[edge].second << ")";
+    for (const char* edge : {"rise", "fall"}) {
+      NamedFigure worst = greatest(errors[edge], true);
+      report << " | " << format_number("%+.3f %%", 100 * worst.value) << " (" << worst.name << ")";
+    }
+    for (const char* edge : {"rise", "fall"}) {
+      NamedFigure most = greatest(factors[edge], false);
+      report << " | " << format_number("%.3f", most.value) << " (" << most.name << ")";
+    }
     report << " |\n";
   }
 

@@ -18,6 +18,16 @@ struct NetsArguments {
   double slew = 0.1;  // library time unit, the input slew that sizes a long run, as verify drives
 };
 
+// one figure of a named net
+struct NamedFigure {
+  double value = 0;
+  std::string name;
+};
+
+// The greatest figure, or the one of greatest magnitude, the first on a tie. Throws
+// std::invalid_argument on no figures or one that is not finite.
+NamedFigure greatest(const std::vector<NamedFigure>& figures, bool by_magnitude);
+
 // Grows the net sets from the seeds and writes their SPEF and Verilog under OUT/CORNER, and
 // with a report, checks each net's pi models against the whole tree in ngspice and writes them
 // with every tree's shielding factor.

@@ -47,6 +47,14 @@ bool is_listed(const std::vector<Listed>& listed, const std::string& cell, const
   });
 }
 
+std::size_t worst_figure(const std::vector<Worst>& figures) {
+  if (figures.empty()) throw InputError("no figures to take the worst of");
+  std::size_t found = 0;
+  for (std::size_t k = 1; k < figures.size(); ++k)
+    if (figures[k].ratio > figures[found].ratio) found = k;
+  return found;
+}
+
 std::string describe(const Worst& worst) {
   if (!worst.judged()) return "not judged";
   if (!std::isfinite(worst.error)) return "no figure: " + worst.where;

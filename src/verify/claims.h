@@ -46,6 +46,10 @@ struct Scope {
 std::vector<std::string> claim_failures(const std::vector<Judged>& judged, const std::vector<Listed>& listed,
                                         const Scope& scope, bool check_listed);
 
+// Index of the figure of largest share of its bound, the first on a tie; one that could not be
+// worked out has an infinite share and is the worst. Throws InputError on no figures.
+std::size_t worst_figure(const std::vector<Worst>& figures);
+
 // "+1.24 % (0.25 of its bound) where", or the reason a figure could not be worked out
 std::string describe(const Worst& worst);
 

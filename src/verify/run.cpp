@@ -346,11 +346,9 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
     passed = passed && worst->passes();
   }
   if (group.score && !missed.empty()) {
-    const std::pair<std::string, const Worst*>* worst = &named.front();
-    for (const auto& entry : named)
-      if (entry.second->judged() && (!worst->second->judged() || !std::isfinite(entry.second->ratio) ||
-                                     entry.second->ratio > worst->second->ratio))
-        worst = &entry;
+    std::vector<Worst> figures;
+    for (const auto& entry : named) figures.push_back(*entry.second);
+    const auto* worst = &named.at(worst_figure(figures));
     std::string trees;
     for (std::size_t k = 0; k < missed.size(); ++k)
       trees += (k == 0 ? "" : k + 1 == missed.size() ? " and " : ", ") + missed[k];

@@ -145,3 +145,20 @@ TEST_CASE("claims: with the committed sets, a row whose set and cell ran but was
   REQUIRE(failures.size() == 1);
   CHECK(failures[0] == "spec:verify:b/short/ceff names a cell that drives no net of the set short");
 }
+
+TEST_CASE("claims: the worst figure is the one of largest share of its bound, in both orders", "[verify]") {
+  std::vector<Worst> figures = {at(0.8), at(1.3), at(1.2)};
+  CHECK(worst_figure(figures) == 1);
+  std::vector<Worst> reversed(figures.rbegin(), figures.rend());
+  CHECK(worst_figure(reversed) == 1);
+
+  // just past, a tie, one never judged and one not worked out
+  CHECK(worst_figure({at(1.3), at(1.3001)}) == 1);
+  CHECK(worst_figure({at(1.3), at(1.3)}) == 0);
+  CHECK(worst_figure({Worst{}, at(0.1)}) == 1);
+  Worst none;
+  no_figure(none, "t2 rise: no Ceff");
+  CHECK(worst_figure({at(7.0), none}) == 1);
+  CHECK(worst_figure({none, at(7.0)}) == 0);
+  CHECK_THROWS_AS(worst_figure({}), InputError);
+}
