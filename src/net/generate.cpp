@@ -124,6 +124,18 @@ double pin_capacitance(const TreeSpec& spec) {
   return pins;
 }
 
+// the driver and a sink u<k> for each receiver, before any wire
+RcNet pins_only(const std::string& name, const Connection& driver, const std::vector<Receiver>& receivers) {
+  RcNet net;
+  net.name = name;
+  net.driver = driver;
+  for (std::size_t k = 0; k < receivers.size(); ++k) {
+    std::string instance = "u" + std::to_string(k + 1);
+    net.sinks.push_back({instance + ":" + receivers[k].pin, instance, receivers[k].cell, receivers[k].pin});
+  }
+  return net;
+}
+
 // Layout without lengths for the metal: the driver run, the trunk, and a branch and li1 run to each pin.
 Plan draw_plan(const TreeSpec& spec, Draw& draw) {
   Plan plan;
@@ -293,14 +305,7 @@ RcNet grow_tree(const Technology& technology, const TreeSpec& spec, std::uint64_
   Plan plan = draw_plan(spec, draw);
   size_plan(plan, stack, budget);
 
-  RcNet net;
-  net.name = spec.name;
-  net.driver = spec.driver;
-  for (std::size_t k = 0; k < spec.receivers.size(); ++k) {
-    const Receiver& receiver = spec.receivers[k];
-    std::string instance = "u" + std::to_string(k + 1);
-    net.sinks.push_back({instance + ":" + receiver.pin, instance, receiver.cell, receiver.pin});
-  }
+  RcNet net = pins_only(spec.name, spec.driver, spec.receivers);
 
   // lay down the sections
   int internal = 0;
@@ -391,14 +396,7 @@ RcNet grow_run(const Technology& technology, const RunSpec& spec) {
   Stack stack = stack_of(technology);
   int level = run_level(spec);
 
-  RcNet net;
-  net.name = spec.name;
-  net.driver = spec.driver;
-  for (std::size_t k = 0; k < spec.receivers.size(); ++k) {
-    const Receiver& receiver = spec.receivers[k];
-    std::string instance = "u" + std::to_string(k + 1);
-    net.sinks.push_back({instance + ":" + receiver.pin, instance, receiver.cell, receiver.pin});
-  }
+  RcNet net = pins_only(spec.name, spec.driver, spec.receivers);
 
   int internal = 0;
   auto fresh = [&] { return spec.name + ":" + std::to_string(++internal); };

@@ -131,13 +131,19 @@ TEST_CASE("pi: with C/N at the far end of each section the ladder's C1 misses C/
   CHECK(pi.c1 / (farads / 6) - 1 < -0.02);
 }
 
-TEST_CASE("pi: one resistor into one capacitor is its own pi with C1 = 0", "[net]") {
+// 1 kOhm into 20 fF
+RcNet single() {
   RcNet net;
   net.name = "single";
   net.driver = connection("u0", "Q");
   net.sinks = {connection("u1", "D")};
   net.capacitance = {{"u1:D", 20e-15}};
   net.resistors = {{"u0:Q", "u1:D", 1e3}};
+  return net;
+}
+
+TEST_CASE("pi: one resistor into one capacitor is its own pi with C1 = 0", "[net]") {
+  RcNet net = single();
 
   Moments moments = driving_point_moments(net, {{"u1:D", 0}});
   same_moments(moments, {20e-15, -1e3 * 400e-30, 1e6 * 8000e-45});
@@ -150,12 +156,7 @@ TEST_CASE("pi: one resistor into one capacitor is its own pi with C1 = 0", "[net
 
 TEST_CASE("pi: the shielding factor of one resistor into one capacitor is R over R_d", "[net]") {
   // C1 = 0, R = 1 kOhm, C2 = 20 fF behind 4 kOhm: 1e3 * 20e-15 / (4e3 * 20e-15) = 0.25
-  RcNet net;
-  net.name = "single";
-  net.driver = connection("u0", "Q");
-  net.sinks = {connection("u1", "D")};
-  net.capacitance = {{"u1:D", 20e-15}};
-  net.resistors = {{"u0:Q", "u1:D", 1e3}};
+  RcNet net = single();
   PiModel pi = pi_model(net, {{"u1:D", 0}});
   CHECK(shielding_factor(pi, 4e3, 20e-15) == Approx(0.25).epsilon(1e-9));
 
