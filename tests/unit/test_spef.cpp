@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <limits>
 #include <regex>
 #include <sstream>
@@ -15,6 +16,7 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "net/response.h"
 #include "net/spef.h"
 #include "net/tree.h"
 
@@ -505,6 +507,48 @@ TEST_CASE("spef: a port that its file does not list with its direction is not wr
 }
 
 // Tree checks
+
+TEST_CASE("spef: the flow's routed gcd, as OpenROAD writes it, reads whole and every cell's net solves", "[net]") {
+  // tests/fixtures/openroad/make-gcd-spef wrote it from the flow's own gcd design
+  fs::path fixture = fs::path(GIPICAP_SOURCE_DIR) / "tests/fixtures/openroad/gcd_sky130hd.spef";
+  std::string text = read_text(fixture);
+  CHECK(text.find("\n*PORTS\n") != std::string::npos);
+
+  // coupling capacitors: lines of four words between *CAP and *RES
+  int coupling = 0;
+  bool in_cap = false;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    if (line == "*CAP" || line == "*RES") in_cap = line == "*CAP";
+    std::istringstream words(line);
+    std::vector<std::string> fields{std::istream_iterator<std::string>(words), {}};
+    coupling += in_cap && fields.size() == 4;
+  }
+  CHECK(coupling == 7544);
+
+  SpefFile file = read_spef_file(fixture);
+  CHECK(file.design == "gcd");
+  REQUIRE(file.nets.size() == 504);
+  int by_port = 0, bare_driver = 0;
+  for (const RcNet& net : file.nets) {
+    INFO(net.name);
+    CHECK_NOTHROW(check_tree(net));
+    if (net.driver.port) {
+      ++by_port;
+      continue;
+    }
+
+    // 1 fF at every cell pin and none at a port, behind 1 kOhm
+    auto at_driver = net.capacitance.find(net.driver.node);
+    bare_driver += at_driver == net.capacitance.end() || at_driver->second == 0;
+    std::map<std::string, double> pins;
+    for (const Connection& sink : net.sinks) pins[sink.node] = sink.port ? 0 : 1e-15;
+    gipicap::net::TreeResponse response(net, pins, 1e3);
+    for (const Connection& sink : net.sinks) CHECK(response.crossing(sink.node, {0, 50e-12, 1.8}, 0.5) > 0);
+  }
+  CHECK(by_port == 36);
+  CHECK(bare_driver > 0);
+}
 
 TEST_CASE("tree: the fanout net of the tests is a tree", "[net]") {
   CHECK_NOTHROW(check_tree(fanout_net()));
