@@ -23,6 +23,11 @@ class StepError(Exception):
     pass
 
 
+def tenths(seconds):
+    """Seconds as the log writes them, so that the run's end compares with its last line."""
+    return float(f"{seconds:.1f}")
+
+
 def parse_log(lines):
     """(seconds, text) of each "SECONDS TEXT" line; a line without its time fails."""
     out = []
@@ -94,10 +99,10 @@ def main():
         run = subprocess.Popen(taskset + ["bash", ".ci/run"], cwd=clone, env=environment, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True, errors="replace")
         for line in run.stdout:
-            log.write(f"{time.monotonic() - start:.1f} {line}")
+            log.write(f"{tenths(time.monotonic() - start)} {line}")
             log.flush()
         status = run.wait()
-    end = time.monotonic() - start
+    end = tenths(time.monotonic() - start)
 
     # STEPS
     print(f"time-ci: .ci/run at commit {commit} on cores {CORES} ended with status {status} after {end:.1f} s; "

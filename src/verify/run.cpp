@@ -26,6 +26,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// Two copies a deck keep CI's two workers busy on the few trees of a long run, and split a cell's
+// ten acceptance trees evenly. The trimmed models load in half a second, so a deck costs little
+// more than its transient, and a transient of fewer copies takes fewer steps.
+constexpr int kCopiesPerDeck = 2;
+
 const std::string kModels = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
 const std::string kNetlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 
@@ -173,7 +178,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
   for (std::size_t s = 0; s < arc.side_states.size(); ++s) {
     Stimulus state = stimulus;
     state.side_state = s;
-    state_runs.push_back(run_trees(state, these, written.edges, run.pool, 8, &run.trees));
+    state_runs.push_back(run_trees(state, these, written.edges, run.pool, kCopiesPerDeck, &run.trees));
   }
 
   // The table keeps the slowest state, so each tree and edge is judged in the state whose
@@ -196,7 +201,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
     search.side_state = state;
     std::vector<EqualTarget> targets;
     for (const auto& [k, edge] : members) targets.push_back({&these[k], edge, state_runs[state][k].edges.at(edge).driver.delay});
-    std::vector<SearchResult> found = equal_delay_loads(search, targets, range, run.pool, 8, &run.searches);
+    std::vector<SearchResult> found = equal_delay_loads(search, targets, range, run.pool, kCopiesPerDeck, &run.searches);
     for (std::size_t t = 0; t < targets.size(); ++t) lumped[members[t]] = found[t].load;
   }
 

@@ -39,6 +39,14 @@ class Steps(unittest.TestCase):
         with self.assertRaisesRegex(time_ci.StepError, "ends before its last step"):
             time_ci.steps(RECIPES, time_ci.parse_log(LOG), 401.1)
 
+    def test_a_last_step_in_the_run_s_last_tenth_of_a_second_ends_with_the_run(self):
+        # the last line read at 401.26 s is written as 401.3; the run ends at 401.27 s
+        log = LOG[:-1] + [f"{time_ci.tenths(401.26)} spec:view:sdf   not written yet"]
+        timed = time_ci.steps(RECIPES, time_ci.parse_log(log), time_ci.tenths(401.27))
+        self.assertAlmostEqual(timed[-1][0], 0.1, places=6)
+        with self.assertRaisesRegex(time_ci.StepError, "ends before its last step"):
+            time_ci.steps(RECIPES, time_ci.parse_log(LOG[:-2] + ["401.3 cat signoff/pending"]), 401.27)
+
     def test_a_continued_recipe_line_starts_no_step(self):
         printed = ["a \\", "  --b", "c", "d \\", "  --e \\", "  --f", "g"]
         self.assertEqual(time_ci.recipe_starts(printed), ["a \\", "c", "d \\", "g"])

@@ -96,7 +96,7 @@ The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`
 
 The seeds file gives each part of a set its seed and a draw version. Under draw 1 a tree's load, sink count and receivers follow from its cell and number, so a new seed moves only its geometry. The committed acceptance and short sets and the first stress tree of each cell keep draw 1, so that they stay byte for byte as committed. Under draw 2 the seed draws every free choice of a tree within its cell's range (the driving output, one to six sinks, the receivers, the load on a log scale between its bounds, and the geometry), so a new seed gives a new set. Every layer's resistance and capacitance per micron and every via's resistance come from `$FLOW_HOME/platforms/sky130hd/setRC.tcl`; routed trees use sections of at most 10 µm and long runs sections of at most 50 µm, which move the pi model by under 0.06 % and the sinks' crossings by under 0.01 % on a 3.1 mm met2 run ("generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um", `unit/test_generate.cpp`). A long run's length is the longest whole number of microns at which the wire and the larger of the rising and falling pins stay within the driver's `max_capacitance`, and the slew at the driving pin and at every sink stays within the library's `default_max_transition` as the Ceff stage times it at the input slew of verify (0.1 ns) over every written arc to the pin and both edges, because no repaired route leaves a slower net. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`; `make rebuilt` grows them afresh and compares every committed file byte for byte, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes to `reports/nets.md` the difference of the driving-point delays and the shielding factor R_pi·C2/(R_d·C_total) of every tree of every set, with R_d the r_DS seed of the edge.
 
-The SPEF reader takes the files a router writes: the header with its units, `*NAME_MAP`, `*PORTS`, and `*D_NET` sections whose `*CONN` lists cell pins (`*I`) and ports (`*P`) with the attributes `*C`, `*L`, `*S` and `*D`. A coupling capacitor is grounded at its full value at the node of the net it is listed under, as OpenSTA does by default. A net driven by a port is read and left out of verify, and a port sink carries no pin load, as in OpenSTA without `set_load`. A node without capacitance, often the driver pin of a routed net, stays in the tree; the sink response removes it by Kron reduction of the conductance matrix before the eigen-decomposition, so that it follows its neighbours and the source ramp without lag, because a small stand-in capacitance would spread the rates past what double precision holds. `tests/cases/spef/routed.spef` is a net of dfrtp_1 in OpenROAD's form, with a name map, ports, coupling capacitors and no capacitor at the driver pin, and `make verify` runs it beside the acceptance set.
+The SPEF reader takes the files a router writes: the header with its units, `*NAME_MAP`, `*PORTS`, and `*D_NET` sections whose `*CONN` lists cell pins (`*I`) and ports (`*P`) with the attributes `*C`, `*L`, `*S` and `*D`. A coupling capacitor is grounded at its full value at the node of the net it is listed under, as OpenSTA does by default. A net driven by a port is read and left out of verify, and a port sink carries no pin load, as in OpenSTA without `set_load`. A node without capacitance, often the driver pin of a routed net, stays in the tree; the sink response removes it by Kron reduction of the conductance matrix before the eigen-decomposition, so that it follows its neighbours and the source ramp without lag, because a small stand-in capacitance would spread the rates past what double precision holds. `tests/cases/spef/routed.spef` is a net of dfrtp_1 in OpenROAD's form, with a name map, ports, coupling capacitors and no capacitor at the driver pin, and `make verify` runs it beside the acceptance set. The reader's tests also read the SPEF that OpenROAD writes for the flow's own routed gcd design (`tests/fixtures/openroad/gcd_sky130hd.spef`, made by `tests/fixtures/openroad/make-gcd-spef`): its 504 nets, 36 of them driven by ports, with 7544 coupling capacitors, pass the tree checks, and the sink response solves every net that a cell drives.
 
 The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. A figure that misses stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error; `gipicap verify --pending` reads those rows and leaves each listed figure out of what it claims for that cell and set, while the cell's Liberty stays written and its other figures are claimed. A set that gates but drives no tree of a cell run fails. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, a listed figure that passes fails the run, and so does a miss of the stress set without its row. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the side states kept on each arc, and the stress set's score to `reports/verify.md`.
 
