@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31 and 5338413 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time; at commits 79bde22, 7e01835, 02c5075, 42cbb00 and e4fe9f6 nothing else ran. The last two runs were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab and 786744e `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00 and e4fe9f6 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -44,48 +44,54 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | 02c5075 | dlclkp_4 at tt (79.6 s wall) | the same, 1357.7 s wall | 34 min 37.7 s |
 | 42cbb00, `scripts/time_ci.py` | dlclkp_4 at tt (48.7 s wall) | the same, 1296.0 s wall | 32 min 19.4 s |
 | e4fe9f6, `scripts/time_ci.py` | dlclkp_4 at tt (58.6 s wall) | the same, 1284.7 s wall | 32 min 19.6 s |
+| e7f26ab, long runs and the routed net added, eight copies a deck | dlclkp_4 at tt (74.2 s wall) | the same with the two long runs of each cell and the routed net, 1963.9 s wall | 44 min 1.1 s |
+| 786744e, two copies a deck | dlclkp_4 at tt (70.8 s wall) | the same, 1174.3 s wall | 32 min 47.1 s |
 
-Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 42cbb00.
+Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 786744e.
 
 | Step | Time |
 |---|---|
-| `scripts/install-deps`, with every package installed | 0.2 s |
-| configure | 1.6 s |
-| build `gipicap` | 199.5 s |
-| build `unit_tests` | 193.1 s |
-| ctest, 386 tests | 166.2 s |
-| rebuilt sample, dlclkp_4 at tt | 48.8 s |
-| device refit of dfrtp_1 at tt | 1.2 s |
-| comparison, nets grown and compared | 0.1 s |
-| `scripts/sta-nets` | 0.3 s |
-| `make verify` | 1296.2 s |
-| `signoff run` | 32.0 s |
+| `scripts/install-deps`, with every package installed | 0.3 s |
+| configure | 2.1 s |
+| build `gipicap` | 244.3 s |
+| build `unit_tests` | 232.0 s |
+| ctest, 425 tests | 214.4 s |
+| rebuilt sample, dlclkp_4 at tt | 70.9 s |
+| device refit of dfrtp_1 at tt | 1.7 s |
+| comparison of the sample | 0.0 s |
+| nets grown, every committed net file compared | 2.5 s |
+| `scripts/sta-nets` | 0.7 s |
+| `make verify` | 1174.4 s |
+| `signoff run` | 23.5 s |
 | the pending list | 0.0 s |
 
 Of the ctest time, the test that runs every deck kind with the whole section and with the trimmed include took 126.5 s, because each of its 13 whole-section decks loads the section in some 10 s; in the runs at commits 7e01835 and 02c5075 it took 164.2 s and 162.0 s. With the trimmed include, `make verify` ran the same 40 decks of 242 tree copies in 591.0 to 642.5 s of ngspice over the three runs and the same 134 decks of 763 equal-delay copies in 1315.9 to 1379.3 s, against 1004.9 s and 2119.2 s at commit 730ea31, so loading the whole section had cost those decks some 1150 to 1190 s, less than the 1740 s that ten seconds a deck gives. At commit 7e01835 the rebuilt clock gate took 72.1 s at tt and 126.4 s at ss, against 139.5 s and 209.4 s at commit 5338413. The same 571 points of the sample took 72.1 s, 79.6 s and 48.7 s in the three runs, so the machine's speed itself varies by a third from run to run.
+
+The step times of commit 42cbb00, the first that `scripts/time_ci.py` took, are in the history of this report; the compile and test steps took 199.5 s, 193.1 s and 166.2 s there, on a quiet machine.
+
+At commit e7f26ab verify gained the two long runs of each cell and the routed net, and CI took 44 min. In that run the acceptance set took 1517 s of `make verify`, the long runs 406 s, the routed net 17 s and the short net 24 s. A long run's equal-delay search holds the lumped copies of its two trees and two edges, so with eight copies a deck each search step was one deck, and one of the two workers stood idle. Verify now runs two copies a deck. The models load in about half a second a deck, and a transient of fewer copies takes fewer steps, so the run at commit 786744e spent less ngspice time in all (636.0 s of trees and 1381.3 s of searches, against 885.0 s and 1836.8 s), and `make verify` took 1174 s: 913 s for the acceptance set, 225 s for the long runs, 17.5 s for the routed net and 18.4 s for the short net. The figures that verify prints moved by at most 0.02 ps, 0.02 fF or 0.02 points of a percentage, because copies that share a transient share its time steps.
 
 When verify came to run every written arc in every side state, with the clock gate on the acceptance trees and the short net, CI passed its 60 minutes. The rebuilt sample shrank, as the budget rule says, and verify did not: dfrtp_1 at tt left the sample and the clock gate at tt took its place. After the model include was trimmed, the clock gate at ss left the sample too, for the budget below.
 
 ## Budget of the work still planned
 
-The parts still to be built add long nets to verify, three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from CI with the clock gate at tt as the whole sample.
+The parts still to be built add three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from CI with the clock gate at tt as the whole sample and with the long runs and the routed net in verify.
 
 | Part | Allowance | Basis |
 |---|---|---|
-| CI as it is now | 34.6 min | the slower of the two runs with this sample, at commit 02c5075 (32.3 min at 42cbb00) |
-| long-net set in verify, every committed SPEF grown afresh and compared | 4.5 min | `make verify` took up to 1358 s for the 60 acceptance trees and the short net, some 22 s a tree over every arc and side state, so two trees per cell cost about 4.5 min if their stimulus windows stay as short as the acceptance trees'; growing every set takes well under a second |
-| three planted faults | 5 min | a fresh build of `gipicap` alone took 200 s on two cores, so three fresh builds would take 10 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 22 s each take about 2.2 min |
+| CI as it is now | 32.8 min | the run at commit 786744e, with `make verify-report` on the other six cores; the long runs took 3.8 min of it against their allowance of 4.5 min, and growing and comparing every set 2.5 s |
+| three planted faults | 5 min | a fresh build of `gipicap` alone took 200 to 244 s on two cores, so three fresh builds would take 10 to 12 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 20 s each take about 2 min |
 | constraint arcs | 2 min | the sample gains the clock gate's GATE setup and hold at tt, some 360 bisection points at the 0.09 to 0.14 s a point that the sample took here on two workers (at most 50 s), and `signoff run` gains its arcs check of each constraint, not measured |
 | Verilog models and the small design | 1.5 min | not measured: Yosys, OpenSTA and Icarus on a design of eight instances, and signoff's logic check of each cell |
 | SPEF, SDF and whole paths | 2 min | not measured: the whole-design transient, budgeted in the design at a few minutes of one core, on two cores, with the SDF, OpenSTA and Icarus steps |
 | datasheets | 0.4 min | not measured: gnuplot and the Ceff stage, with no ngspice |
-| total | 50.0 min | |
+| total | 43.7 min | |
 
-The allowances leave no slack. `make verify` ran the same work in 1279.0 s, 1357.7 s and 1296.0 s in the three runs above, so the spread between runs is larger than the smallest allowance. The sample now holds one arc at one corner, 49 to 80 s of CI, so shrinking it further can win at most that. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the paths never shrink.
+The allowances leave 6.3 min of the 50. CI itself took 32.3 min and 34.6 min in two runs of the same work at commits 42cbb00 and 02c5075, so the spread between runs is about a third of that slack. The sample now holds one arc at one corner, 49 to 80 s of CI, so shrinking it further can win at most that. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the constraints are where the time goes.
 
 ## Verify
 
-`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees on every written arc and side state, the short net on its receivers' own transistors and the six stress trees, with OpenSTA's delay calculation on each arc. At commit 5338413, which wrote the verify report, it took 40 min 52 s (build included), with 54 decks of 266 tree copies (1263.9 s of ngspice) and 189 decks of 859 equal-delay copies (3043.3 s). At commit b33e1b3, when verify ran one arc a cell in one side state, the same target took 17 min 7 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most eight copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
+`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees and 12 long runs on every written arc and side state, the routed net, the short net on its receivers' own transistors and the 60 stress trees, with OpenSTA's delay calculation on each arc. At commit 786744e, which wrote the verify report, it took 25 min 8 s (build included), with 270 decks of 536 tree copies (1326.8 s of ngspice) and 958 decks of 1864 equal-delay copies (3363.0 s). At commit e7f26ab, with eight copies a deck, the same target took 50 min 10 s, with 98 decks of 536 copies (1718.9 s) and 351 decks of 1857 copies (4025.6 s). At commit 5338413, with six stress trees and no long runs, it took 40 min 52 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most two copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
 
 ## Netlists on the kit grid
 
