@@ -96,9 +96,9 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Acceptance, long, short and stress sets from committed seeds, as SPEF with their netlists | `make nets` writes `tests/cases/nets/CORNER/`; "sets: the seeds give byte-identical SPEF on two runs, equal to the committed files" (`unit/test_sets.cpp`) for the sets that need no timing; CI grows every set afresh and compares every committed SPEF and netlist byte for byte (`make rebuilt`) | built, tested |
 | Draw versions of the seeds | "sets: under draw 1 a seed moves the geometry only, under draw 2 the whole tree" and "sets: garbled seeds fail", one case file each under `tests/cases/nets_seeds/` (`unit/test_sets.cpp`) | built, tested |
 | Long runs in met1 and met2 | "generate: a run's wire and resistance to each pin, worked out in the test", "generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um" and "generate: a garbled run fails" (`unit/test_generate.cpp`); "sets: the longest run stops at one micron under each limit" and "sets: long runs stop at the slew limit or at max_capacitance, whichever comes first" (`unit/test_sets.cpp`); the slew that sizes them, "slew limit: …" (`unit/test_slew_limit.cpp`), which verify sets against ngspice | built, tested |
-| Shielding factor of every tree | R_pi C2 / (R_d C_total) per edge in `reports/nets.md`: "pi: the shielding factor of one resistor into one capacitor is R over R_d" (`unit/test_pi.cpp`) | built, tested |
+| Shielding factor of every tree | R_pi C2 / (R_d C_total) per edge in `reports/nets.md`: "pi: the shielding factor of one resistor into one capacitor is R over R_d" (`unit/test_pi.cpp`); the largest of a set, "nets command: the greatest figure of a set, in both orders, the first on a tie" (`unit/test_nets_command.cpp`) | built, tested |
 | SPEF writer and reader, tree checks | "spef: …" and "tree: …" (`unit/test_spef.cpp`), with units, a name map and each garbled file and tree error | built, tested |
-| SPEF as routers write it | OpenROAD's `*NAME_MAP`, `*PORTS`, `*CONN` with `*I`, `*P` and attributes, coupling capacitors grounded at their own net's node, and nodes without capacitance: "spef: …" (`unit/test_spef.cpp`) on the cases of `tests/cases/spef/` with a garbled file of each kind; ports in verify, "verify: …" (`unit/test_verify_direct.cpp`) and "verify command: …" (`unit/test_verify_command.cpp`); `tests/cases/spef/routed.spef` runs in `make verify` | built, tested |
+| SPEF as routers write it | OpenROAD's `*NAME_MAP`, `*PORTS`, `*CONN` with `*I`, `*P` and attributes, coupling capacitors grounded at their own net's node, and nodes without capacitance: "spef: …" (`unit/test_spef.cpp`) on the cases of `tests/cases/spef/` with a garbled file of each kind; ports in verify, "verify: …" (`unit/test_verify_direct.cpp`) and "verify command: …" (`unit/test_verify_command.cpp`); `tests/cases/spef/routed.spef` runs in `make verify`; OpenROAD's own SPEF of the flow's routed gcd reads whole, "spef: the flow's routed gcd, as OpenROAD writes it, reads whole and every cell's net solves" (`unit/test_spef.cpp`, fixture and its script under `tests/fixtures/openroad/`) | built, tested |
 | Nodes without capacitance in the sink response | Kron reduction before the eigen-decomposition: "response: …" (`unit/test_response.cpp`), among them a 0 F driver pin against the series resistor worked out in the test, an interior node against one resistor of the sum, and a branching 0 F node against ngspice (`tests/cases/response/branch_zero_cap.sp`) | built, tested |
 | Pi model per edge with the receivers' pins | "pi: …" (`unit/test_pi.cpp`): the 100-section line against C/6, 5C/6 and 12R/25, a two-branch tree worked out in the test, unequal receivers in both orders; OpenSTA's `report_dcalc` on the same SPEF | built, tested |
 | Pi model against the whole tree in ngspice | `make nets` writes the nets report; "pi: …" ngspice tests on the ladder, where a swapped C1 and C2 moves the delay by 33 % | built, tested |
@@ -117,7 +117,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin slew one part of the edge at a time | The first-to-half and half-to-last parts are read from the crossing tables at the load that takes each part's charge in the pi model: "ceff: each part of the edge is read from the tables at the load that takes its charge" and "ceff: a part of the edge past the grid's last load is read along the end interval" (`unit/test_ceff.cpp`), worked out from the table values off the grid in both axes | built, tested |
 | OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
 | The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss stands on the pending list | built, tested; one figure listed |
-| The stress set as a score | `gipicap verify --score-nets` in `make verify-report` on ten stress trees a cell: each cell's count of trees within every bound, each missing tree in the report, and one row a cell on `signoff/pending` as `spec:verify:CELL/stress`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" and "claims: a whole-set row must still miss somewhere, and only a score set takes one" (`unit/test_verify_claims.cpp`) | built, tested |
+| The stress set as a score | `gipicap verify --score-nets` in `make verify-report` on ten stress trees a cell: each cell's count of trees within every bound, each missing tree in the report, and one row a cell on `signoff/pending` as `spec:verify:CELL/stress`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" and "claims: a whole-set row must still miss somewhere, and only a score set takes one" and "claims: the worst figure is the one of largest share of its bound, in both orders" (`unit/test_verify_claims.cpp`) | built, tested |
 | The long set in CI | `make verify` runs the two long runs of every cell at the same bounds as the acceptance set; each figure that misses stands on `signoff/pending` as `spec:verify:CELL/long/FIGURE` with its error | built; figures listed |
 
 ## Repairs of the third review
