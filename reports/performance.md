@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab and 786744e `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00 and e4fe9f6 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab and 786744e `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -46,8 +46,9 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | e4fe9f6, `scripts/time_ci.py` | dlclkp_4 at tt (58.6 s wall) | the same, 1284.7 s wall | 32 min 19.6 s |
 | e7f26ab, long runs and the routed net added, eight copies a deck | dlclkp_4 at tt (74.2 s wall) | the same with the two long runs of each cell and the routed net, 1963.9 s wall | 44 min 1.1 s |
 | 786744e, two copies a deck | dlclkp_4 at tt (70.8 s wall) | the same, 1174.3 s wall | 32 min 47.1 s |
+| 6bef3c4, reports and pending reasons only since 786744e | dlclkp_4 at tt (64.9 s wall) | the same, 1150.3 s wall | 29 min 27.1 s |
 
-Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 786744e.
+Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 786744e, with `make verify-report` on the other six cores; at commit 6bef3c4, on a quiet machine, the compile steps took 184.0 s and 171.4 s, ctest 158.0 s, the sample 64.9 s, `make verify` 1150.4 s (the long runs 238 s of it) and `signoff run` 31.7 s.
 
 | Step | Time |
 |---|---|
@@ -79,7 +80,7 @@ The parts still to be built add three planted faults, constraint arcs, the Veril
 
 | Part | Allowance | Basis |
 |---|---|---|
-| CI as it is now | 32.8 min | the run at commit 786744e, with `make verify-report` on the other six cores; the long runs took 3.8 min of it against their allowance of 4.5 min, and growing and comparing every set 2.5 s |
+| CI as it is now | 32.8 min | the slower of the two runs at commits 786744e (with `make verify-report` on the other six cores) and 6bef3c4 (29.5 min, quiet); the long runs took 3.8 and 4.0 min of them against their allowance of 4.5 min, and growing and comparing every set 2.5 s |
 | three planted faults | 5 min | a fresh build of `gipicap` alone took 200 to 244 s on two cores, so three fresh builds would take 10 to 12 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 20 s each take about 2 min |
 | constraint arcs | 2 min | the sample gains the clock gate's GATE setup and hold at tt, some 360 bisection points at the 0.09 to 0.14 s a point that the sample took here on two workers (at most 50 s), and `signoff run` gains its arcs check of each constraint, not measured |
 | Verilog models and the small design | 1.5 min | not measured: Yosys, OpenSTA and Icarus on a design of eight instances, and signoff's logic check of each cell |
