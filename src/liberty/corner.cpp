@@ -37,6 +37,8 @@ std::string required_text(const liberty::Group& group, const std::string& where,
   return text_of(attribute);
 }
 
+}  // namespace
+
 double unit_scale(const std::string& where, const std::string& name, const std::string& text,
                   const std::string& base) {
   // "1ns", "10ps", "1V"
@@ -58,8 +60,6 @@ double unit_scale(const std::string& where, const std::string& name, const std::
   else throw InputError(where + ": " + name + " has an unknown prefix: '" + text + "'");
   return count * scale;
 }
-
-}  // namespace
 
 double load_unit_farads(double value, const std::string& unit) {
   std::string lower = unit;

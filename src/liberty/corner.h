@@ -35,6 +35,11 @@ std::filesystem::path kit_liberty_path(const CornerSpec& spec);
 // farads of one load unit, as capacitive_load_unit (value, "pf" or "ff") in either case; 0 for another unit
 double load_unit_farads(double value, const std::string& unit);
 
+// A Liberty unit such as "1ns" or "10ps" against its base ("s", "V"), in base units. Throws
+// InputError, naming where and name, on a missing number, another base or an unknown prefix.
+double unit_scale(const std::string& where, const std::string& name, const std::string& text,
+                  const std::string& base);
+
 struct Thresholds {
   double input_rise = 0, input_fall = 0;    // percent of VDD
   double output_rise = 0, output_fall = 0;

@@ -229,27 +229,20 @@ int nets_command(const NetsArguments& args) {
     std::vector<std::string> shielded, tested;
     for (const DriverCell& driver : drivers) {
       const std::string& cell = driver.cell;
-      std::string bounds;
-      for (const std::string& bound : cell_bounds[cell]) bounds += (bounds.empty() ? "" : " and ") + bound;
+      std::string bounds = join_list({cell_bounds[cell].begin(), cell_bounds[cell].end()});
       report << "| " << short_cell(cell) << " | " << bounds << " | " << format_number("%.3f", reached[cell]["rise"])
              << " | " << format_number("%.3f", reached[cell]["fall"]) << " | " << format_number("%.3f", most[cell]["rise"])
              << " | " << format_number("%.3f", most[cell]["fall"]) << " |\n";
       (reached[cell]["fall"] >= kNearlyAll * most[cell]["fall"] ? shielded : tested).push_back(short_cell(cell));
     }
-    auto names = [](const std::vector<std::string>& cells) {
-      std::string text;
-      for (std::size_t k = 0; k < cells.size(); ++k)
-        text += (k == 0 ? "" : k + 1 == cells.size() ? " and " : ", ") + cells[k];
-      return text;
-    };
     report << "\n";
     if (!shielded.empty())
-      report << "On " << names(shielded) << " the runs reach at least " << format_number("%.0f", 100 * kNearlyAll)
+      report << "On " << join_list(shielded) << " the runs reach at least " << format_number("%.0f", 100 * kNearlyAll)
              << " % of the falling factor that a met2 run at `max_capacitance` gives, so real routing cannot shield "
              << (shielded.size() == 1 ? "that cell" : "those cells") << " further, and for "
              << (shielded.size() == 1 ? "it" : "them") << " the long set is a heavy-load test. ";
     if (!tested.empty())
-      report << "On " << names(tested) << " the slew limit stops the runs first, with the wire strong beside the "
+      report << "On " << join_list(tested) << " the slew limit stops the runs first, with the wire strong beside the "
              << "driver, and that is where the method is tested.";
     report << "\n";
   }

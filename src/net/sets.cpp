@@ -8,6 +8,7 @@
 #include <stdexcept>
 #include <toml++/toml.hpp>
 
+#include "liberty/corner.h"
 #include "liberty/liberty_parser.h"
 #include "net/pi.h"
 
@@ -105,13 +106,11 @@ double liberty_max_transition(const std::filesystem::path& liberty) {
   liberty::Group library = liberty::parse_file(liberty);
   const liberty::Attribute* unit = library.find("time_unit");
   if (!unit || unit->values.size() != 1) throw std::runtime_error(liberty.string() + " has no time_unit");
-  std::map<std::string, double> seconds = {{"1ns", 1e-9}, {"1ps", 1e-12}, {"10ps", 1e-11}, {"100ps", 1e-10}};
-  auto scale = seconds.find(unit->values[0]);
-  if (scale == seconds.end()) throw std::runtime_error(liberty.string() + ": time_unit " + unit->values[0] + " is not read");
+  double scale = unit_scale(liberty.string(), "time_unit", unit->values[0], "s");
   double value = number(library, "default_max_transition", liberty.string());
   if (!(value > 0) || !std::isfinite(value))
     throw std::runtime_error(liberty.string() + ": default_max_transition is not a positive number");
-  return value * scale->second;
+  return value * scale;
 }
 
 double liberty_max_capacitance(const std::filesystem::path& liberty, const std::string& cell, const std::string& pin) {

@@ -354,11 +354,8 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
     std::vector<Worst> figures;
     for (const auto& entry : named) figures.push_back(*entry.second);
     const auto* worst = &named.at(worst_figure(figures));
-    std::string trees;
-    for (std::size_t k = 0; k < missed.size(); ++k)
-      trees += (k == 0 ? "" : k + 1 == missed.size() ? " and " : ", ") + missed[k];
     rows.score_rows << "| spec:verify:" << name << "/" << group.set << " | " << missed.size() << " of "
-                    << group.trees.size() << " trees miss (" << trees << "); worst " << worst->first << " "
+                    << group.trees.size() << " trees miss (" << join_list(missed) << "); worst " << worst->first << " "
                     << describe(*worst->second) << " |\n";
   }
   std::string verdict = group.score ? "score: " + std::to_string(trees_within) + " of " +

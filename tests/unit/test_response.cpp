@@ -267,6 +267,27 @@ TEST_CASE("response: on a branching tree every node settles at vdd and no crossi
   }
 }
 
+namespace {
+
+// 50 % crossings of a 10 ps and a 500 ps ramp from 20 ps against those the deck printed as
+// fast_NODE and slow_NODE, within 0.5 % of the delay or 0.2 ps
+void same_as_ngspice(const TreeResponse& response, const std::map<std::string, double>& crossings,
+                     const std::map<std::string, std::string>& deck_nodes) {
+  const std::map<std::string, Ramp> ramps = {{"fast", {20e-12, 10e-12, 1.8}}, {"slow", {20e-12, 500e-12, 1.8}}};
+  for (const auto& [prefix, ramp] : ramps) {
+    for (const auto& [node, deck_node] : deck_nodes) {
+      double eigen = response.crossing(node, ramp, 0.5);
+      double ngspice = crossings.at(prefix + "_" + deck_node);
+      double delay = ngspice - (ramp.t0 + ramp.dt / 2);
+      INFO(prefix << " " << node << ": eigen " << eigen * 1e12 << " ps, ngspice " << ngspice * 1e12 << " ps");
+      CHECK(delay > 0);
+      CHECK(std::fabs(eigen - ngspice) <= std::max(0.005 * delay, 0.2e-12));
+    }
+  }
+}
+
+}  // namespace
+
 TEST_CASE("response: a 10 ps and a 500 ps ramp on a branching tree cross 50 % where ngspice does",
           "[net][ngspice]") {
   std::set<std::string> names;
@@ -276,18 +297,7 @@ TEST_CASE("response: a 10 ps and a 500 ps ramp on a branching tree cross 50 % wh
   }
   std::map<std::string, double> crossings = run_deck("response/branch_ramps.sp", "response-branch", names);
 
-  TreeResponse response(branching(), kBranchPins, 1.5e3);
-  const std::map<std::string, Ramp> ramps = {{"fast", {20e-12, 10e-12, 1.8}}, {"slow", {20e-12, 500e-12, 1.8}}};
-  for (const auto& [prefix, ramp] : ramps) {
-    for (const auto& [node, deck_node] : kBranchDeckNodes) {
-      double eigen = response.crossing(node, ramp, 0.5);
-      double ngspice = crossings.at(prefix + "_" + deck_node);
-      double delay = ngspice - (ramp.t0 + ramp.dt / 2);
-      INFO(prefix << " " << node << ": eigen " << eigen * 1e12 << " ps, ngspice " << ngspice * 1e12 << " ps");
-      CHECK(delay > 0);
-      CHECK(std::fabs(eigen - ngspice) <= std::max(0.005 * delay, 0.2e-12));
-    }
-  }
+  same_as_ngspice(TreeResponse(branching(), kBranchPins, 1.5e3), crossings, kBranchDeckNodes);
 }
 
 // NODES WITHOUT CAPACITANCE
@@ -356,19 +366,8 @@ TEST_CASE("response: a branching node of 0 F crosses 50 % where ngspice puts it,
 
   RcNet net = branching();
   net.capacitance["branch:1"] = 0;
-  TreeResponse response(net, kBranchPins, 1.5e3);
-  const std::map<std::string, Ramp> ramps = {{"fast", {20e-12, 10e-12, 1.8}}, {"slow", {20e-12, 500e-12, 1.8}}};
-  const std::map<std::string, std::string> deck_nodes = {{"branch:1", "n1"}, {"u2:D", "s2"}, {"u3:D", "s3"}};
-  for (const auto& [prefix, ramp] : ramps) {
-    for (const auto& [node, deck_node] : deck_nodes) {
-      double eigen = response.crossing(node, ramp, 0.5);
-      double ngspice = crossings.at(prefix + "_" + deck_node);
-      double delay = ngspice - (ramp.t0 + ramp.dt / 2);
-      INFO(prefix << " " << node << ": eigen " << eigen * 1e12 << " ps, ngspice " << ngspice * 1e12 << " ps");
-      CHECK(delay > 0);
-      CHECK(std::fabs(eigen - ngspice) <= std::max(0.005 * delay, 0.2e-12));
-    }
-  }
+  same_as_ngspice(TreeResponse(net, kBranchPins, 1.5e3), crossings,
+                  {{"branch:1", "n1"}, {"u2:D", "s2"}, {"u3:D", "s3"}});
 }
 
 TEST_CASE("response: a driver pin of 0 F behind 9.25 Ohm leaves the rates of the tree without it", "[net]") {

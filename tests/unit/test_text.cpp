@@ -41,3 +41,10 @@ TEST_CASE("write_file writes the whole text and fails on a folder it cannot writ
   CHECK_THROWS(gipicap::write_file(folder / "missing" / "out.txt", "text"));
   fs::remove_all(folder);
 }
+
+TEST_CASE("text: a list reads a, b and c", "[text]") {
+  CHECK(gipicap::join_list({}) == "");
+  CHECK(gipicap::join_list({"a"}) == "a");
+  CHECK(gipicap::join_list({"a", "b"}) == "a and b");
+  CHECK(gipicap::join_list({"a", "b", "c"}) == "a, b and c");
+}
