@@ -61,7 +61,7 @@ The same run measures the six cells on the kit's own 7 × 7 grid with three netl
 
 On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of all six cells within its bounds against direct ngspice runs of their transistors on the whole trees, on every written arc (the dfrtp_1 clear arc and the latch's D→Q among them) and in the side state that each table keeps: the worst driver-pin or sink delay is 1.8 % off, the worst slew 2.4 % and the worst Ceff 1.7 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 1.8 % on delay, 4.8 % on slew and 1.2 % on Ceff. On the short net, where the clock gate dlclkp_4 drives eight dfrtp_1 clock pins and ngspice runs the receivers' own transistors, the delays and slews stay within 1.9 %, but our Ceff is 18.1 % above the lumped load of equal delay (OpenSTA's 17.5 %), because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`). That figure stands on `signoff/pending` as `spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff` and is not claimed, while the clock gate's other figures are. On the routed net in OpenROAD's form the worst error is 0.3 %.
 
-The long runs test the method where the wire is strong beside the driver. On dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 the runs reach at least 90 % of the shielding factor that a met2 run at `max_capacitance` gives (0.15 falling on dfrtp_1), so real routing cannot shield those cells further and the set is a heavy-load test for them. dfrtp_1 and edfxtp_1 pass every bound there, and dlxtn_2 and dfxbp_2 miss only on the falling driver-pin slew (5.5 % and 5.4 %). On sdfxtp_4 and dlclkp_4 the slew limit stops the runs at 2.5 to 3.1 mm, with factors up to 1.50 and 1.53 falling, and there the falling edge misses: driver-pin slew by 34 % and 36 % (OpenSTA's by 15 % and 17 %), the far sinks' delay by 7.5 % and 13.1 %, and Ceff by 5.8 % and 6.8 %, while the driver-pin delay stays within 2.2 %. Each of these eight figures stands on the pending list as `spec:verify:CELL/long/FIGURE` and is not claimed. On the stress set, which gates nothing, 16 of the 60 trees are within every bound, and each cell's misses stand on the pending list in one row, `spec:verify:CELL/stress`, that names the trees and the worst figure. The report is `reports/verify.md`.
+The long runs test the method where the wire is strong beside the driver. On dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 the runs reach at least 90 % of the shielding factor that a met2 run at `max_capacitance` gives (0.15 falling on dfrtp_1, `make nets` in `reports/nets.md`), so real routing cannot shield those cells further and the set is a heavy-load test for them. dfrtp_1 and edfxtp_1 pass every bound there, and dlxtn_2 and dfxbp_2 miss only on the falling driver-pin slew (5.5 % and 5.4 %). On sdfxtp_4 and dlclkp_4 the slew limit stops the runs at 2.5 to 3.1 mm, with factors up to 1.50 and 1.53 falling, and there the falling edge misses: driver-pin slew by 34 % and 36 % (OpenSTA's by 15 % and 17 %), the far sinks' delay by 7.5 % and 13.1 %, and Ceff by 5.8 % and 6.8 %, while the driver-pin delay stays within 2.2 %. Each of these eight figures stands on the pending list as `spec:verify:CELL/long/FIGURE` and is not claimed. On the stress set, which gates nothing, 16 of the 60 trees are within every bound, and each cell's misses stand on the pending list in one row, `spec:verify:CELL/stress`, that names the trees and the worst figure. The report is `reports/verify.md`.
 
 All three netlists lean fast against the kit at ss. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The extracted variant is not built yet, so no extracted corner is written. The costs are in `reports/performance.md`.
 

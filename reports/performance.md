@@ -70,7 +70,7 @@ Of the ctest time, the test that runs every deck kind with the whole section and
 
 The step times of commit 42cbb00, the first that `scripts/time_ci.py` took, are in the history of this report; the compile and test steps took 199.5 s, 193.1 s and 166.2 s there, on a quiet machine.
 
-At commit e7f26ab verify gained the two long runs of each cell and the routed net, and CI took 44 min. In that run the acceptance set took 1517 s of `make verify`, the long runs 406 s, the routed net 17 s and the short net 24 s. A long run's equal-delay search holds the lumped copies of its two trees and two edges, so with eight copies a deck each search step was one deck, and one of the two workers stood idle. Verify now runs two copies a deck. The models load in about half a second a deck, and a transient of fewer copies takes fewer steps, so the run at commit 786744e spent less ngspice time in all (636.0 s of trees and 1381.3 s of searches, against 885.0 s and 1836.8 s), and `make verify` took 1174 s: 913 s for the acceptance set, 225 s for the long runs, 17.5 s for the routed net and 18.4 s for the short net. The ngspice figures moved, because copies that share a transient share its time steps. Over the 185 printed driver-pin lines of the acceptance set, the long runs, the routed net and the short net (the logs of the CI runs at e7f26ab and 786744e), the delays moved by at most 0.09 ps (0.06 %), the slews by at most 0.19 ps (0.35 %) and the loads of equal delay by at most 0.042 fF (0.30 %). On the stress trees (`make verify-report` against a verify run of the stress set alone with eight copies a deck) they moved by up to 0.2 ps, 0.46 ps (0.75 %) and 0.089 fF (0.79 %), so the worst stress slew of dlclkp_4 went from +173.7 % to +171.7 % and s_dlxtn_2_4 came within every bound. That is the scale at which a verify figure depends on which copies share a deck.
+At commit e7f26ab verify gained the two long runs of each cell and the routed net, and CI took 44 min. In that run the acceptance set took 1517 s of `make verify`, the long runs 406 s, the routed net 17 s and the short net 24 s. A long run's equal-delay search holds the lumped copies of its two trees and two edges, so with eight copies a deck each search step was one deck, and one of the two workers stood idle. Verify now runs two copies a deck. The models load in about half a second a deck, and a transient of fewer copies takes fewer steps, so the run at commit 786744e spent less ngspice time in all (636.0 s of trees and 1381.3 s of searches, against 885.0 s and 1836.8 s), and `make verify` took 1174 s: 913 s for the acceptance set, 225 s for the long runs, 17.5 s for the routed net and 18.4 s for the short net. The ngspice figures moved, because copies that share a transient share its time steps. Over the 185 printed driver-pin lines of the acceptance set, the long runs, the routed net and the short net (the logs of `scripts/time_ci.py` at commits e7f26ab and 786744e), the delays moved by at most 0.09 ps (0.06 %), the slews by at most 0.19 ps (0.35 %) and the loads of equal delay by at most 0.042 fF (0.30 %). On the stress trees (`make verify-report` at commit 786744e against `gipicap verify --corner tt_025C_1v80 --score-nets tests/cases/nets/tt_025C_1v80/stress.spef` at commit a896560, with eight copies a deck) they moved by up to 0.2 ps, 0.46 ps (0.75 %) and 0.089 fF (0.79 %), so the worst stress slew of dlclkp_4 went from +173.7 % to +171.7 % and s_dlxtn_2_4 came within every bound. That is the scale at which a verify figure depends on which copies share a deck.
 
 When verify came to run every written arc in every side state, with the clock gate on the acceptance trees and the short net, CI passed its 60 minutes. The rebuilt sample shrank, as the budget rule says, and verify did not: dfrtp_1 at tt left the sample and the clock gate at tt took its place. After the model include was trimmed, the clock gate at ss left the sample too, for the budget below.
 
