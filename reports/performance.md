@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab and 786744e `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab, 786744e and 026b3f1 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -47,6 +47,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | e7f26ab, long runs and the routed net added, eight copies a deck | dlclkp_4 at tt (74.2 s wall) | the same with the two long runs of each cell and the routed net, 1963.9 s wall | 44 min 1.1 s |
 | 786744e, two copies a deck | dlclkp_4 at tt (70.8 s wall) | the same, 1174.3 s wall | 32 min 47.1 s |
 | 6bef3c4, reports and pending reasons only since 786744e | dlclkp_4 at tt (64.9 s wall) | the same, 1150.3 s wall | 29 min 27.1 s |
+| 026b3f1, shared unit and list helpers, output unchanged | dlclkp_4 at tt (75.3 s wall) | the same, 1219.6 s wall | 33 min 20.6 s |
 
 Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 786744e, with `make verify-report` on the other six cores; at commit 6bef3c4, on a quiet machine, the compile steps took 184.0 s and 171.4 s, ctest 158.0 s, the sample 64.9 s, `make verify` 1150.4 s (the long runs 238 s of it) and `signoff run` 31.7 s.
 
@@ -92,7 +93,7 @@ The allowances leave 6.3 min of the 50. CI itself took 32.3 min and 34.6 min in 
 
 ## Verify
 
-`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees and 12 long runs on every written arc and side state, the routed net, the short net on its receivers' own transistors and the 60 stress trees, with OpenSTA's delay calculation on each arc. At commit 786744e, which wrote the verify report, it took 25 min 8 s (build included), with 270 decks of 536 tree copies (1326.8 s of ngspice) and 958 decks of 1864 equal-delay copies (3363.0 s). At commit e7f26ab, with eight copies a deck, the same target took 50 min 10 s, with 98 decks of 536 copies (1718.9 s) and 351 decks of 1857 copies (4025.6 s). At commit 5338413, with six stress trees and no long runs, it took 40 min 52 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most two copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
+`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees and 12 long runs on every written arc and side state, the routed net, the short net on its receivers' own transistors and the 60 stress trees, with OpenSTA's delay calculation on each arc. At commit 786744e it took 25 min 8 s (build included), with 270 decks of 536 tree copies (1326.8 s of ngspice) and 958 decks of 1864 equal-delay copies (3363.0 s). At commit 026b3f1, which wrote the verify report with the same figures, it took 24 min 47 s. At commit e7f26ab, with eight copies a deck, the same target took 50 min 10 s, with 98 decks of 536 copies (1718.9 s) and 351 decks of 1857 copies (4025.6 s). At commit 5338413, with six stress trees and no long runs, it took 40 min 52 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most two copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
 
 ## Netlists on the kit grid
 
