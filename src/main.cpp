@@ -94,6 +94,7 @@ int main(int argc, char** argv) {
   nets->add_option("--corner", net_args.corner, "corner of the written library whose pins load the nets")->required();
   nets->add_option("--cell", net_args.cells, "driving cells, each with its trees")->required();
   nets->add_option("--liberty", net_args.liberty, "folder of the written library");
+  nets->add_option("--left-out", net_args.left_out, "folder of the tables left out of the written library");
   nets->add_option("--seeds", net_args.seeds, "the committed seeds");
   nets->add_option("--set-rc", net_args.set_rc, "the flow's per-micron RC, named with $FLOW_HOME");
   nets->add_option("--out", net_args.out, "folder of the SPEF and Verilog, as OUT/CORNER/SET.spef");
@@ -115,6 +116,7 @@ int main(int argc, char** argv) {
   verify->add_flag("--check-listed", verify_args.check_listed,
                    "the committed sets: every listed row must still miss, and every score miss must be listed");
   verify->add_option("--liberty", verify_args.liberty, "folder of the written library");
+  verify->add_option("--left-out", verify_args.left_out, "folder of the tables left out of the written library");
   verify->add_option("--report", verify_args.report, "write the report here");
   verify->add_option("--build", verify_args.build, "folder of the run folders");
   verify->add_option("--slew", verify_args.slew, "input slew of the related pin, library time unit");

@@ -76,12 +76,12 @@ int nets_command(const NetsArguments& args) {
   }
   Seeds seeds = read_seeds(args.seeds);
   Technology technology = read_set_rc(spice::expand_environment(args.set_rc));
-  fs::path liberty = fs::path(args.liberty) / args.corner;
-  verify::SlewLimit timing(liberty, args.cell_dir,
+  CellFiles files(fs::path(args.liberty) / args.corner, fs::path(args.left_out) / args.corner);
+  verify::SlewLimit timing(files, args.cell_dir,
                            read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml"))), args.slew);
   RunLimits limits{[&](const std::string& cell) { return timing.max_transition(cell); },
                    [&](const RcNet& net) { return timing.worst_slew(net); }};
-  std::vector<NetSet> sets = grow_sets(technology, seeds, drivers, liberty, &limits);
+  std::vector<NetSet> sets = grow_sets(technology, seeds, drivers, files, &limits);
 
   // SPEF AND NETLIST OF EACH SET
   fs::path folder = fs::path(args.out) / args.corner;
@@ -89,12 +89,13 @@ int nets_command(const NetsArguments& args) {
   for (const NetSet& set : sets) {
     for (const RcNet& rc : set.nets) check_tree(rc);
     std::string comment = "Written by Gipicap; do not edit. Run: gipicap nets --corner " + args.corner + ", seeds " +
-                          args.seeds + ", wire RC " + args.set_rc + ", pin capacitance from " + liberty.string() +
-                          ". Wire capacitance only; the receivers' pins are in their Liberty.";
+                          args.seeds + ", wire RC " + args.set_rc + ", pin capacitance from " +
+                          files.written_folder().string() + " and, for a cell left out of it, " +
+                          files.left_out_folder().string() + ". Wire capacitance only; the receivers' pins are in their Liberty.";
     if (!set.runs.empty())
       comment += " Each run is as long as max_capacitance and default_max_transition allow, as Gipicap's Ceff stage "
                  "times it at an input slew of " + format_number("%g", args.slew) + " on the crossing tables and r_DS "
-                 "seeds of " + liberty.string() + ".";
+                 "seeds of the same folders.";
     write_file(folder / (set.name + ".spef"), write_spef({"nets_" + set.name, set.nets, {}}, comment));
     write_file(folder / (set.name + ".v"), write_set_verilog(set, "nets_" + set.name));
   }
@@ -112,11 +113,11 @@ int nets_command(const NetsArguments& args) {
     double wire = 0;
     for (const auto& [node, farads] : rc.capacitance) wire += farads;
     figures.total = wire;
-    for (const auto& [node, load] : verify::receiver_pins(rc, liberty)) {
+    for (const auto& [node, load] : verify::receiver_pins(rc, files)) {
       figures.pins[node] = edge == "rise" ? load.rise : load.fall;
       figures.total += figures.pins[node];
     }
-    figures.r_driver = device::read_seed_r_ds(liberty / (rc.driver.cell + ".devices"), rc.driver.pin, edge);
+    figures.r_driver = device::read_seed_r_ds(files.file(rc.driver.cell, ".devices"), rc.driver.pin, edge);
     PiModel pi = pi_model(rc, figures.pins);
     figures.factor = shielding_factor(pi, figures.r_driver, figures.total);
     return figures;

@@ -9,6 +9,7 @@ struct NetsArguments {
   std::string corner;
   std::vector<std::string> cells;
   std::string liberty = "liberty";
+  std::string left_out = "left-out";
   std::string seeds = "tests/cases/nets/seeds.toml";
   std::string set_rc = "$FLOW_HOME/platforms/sky130hd/setRC.tcl";
   std::string out = "tests/cases/nets";

@@ -52,10 +52,6 @@ double number(const liberty::Group& pin, const std::string& name, const std::str
   return std::stod(attribute->values[0]);
 }
 
-std::filesystem::path liberty_of(const std::filesystem::path& folder, const std::string& cell) {
-  return folder / (cell + ".lib");
-}
-
 // instance names u0, u1, ... of one tree become NET_u0, NET_u1, ... so that a set links as one design
 void prefix_instances(RcNet& net) {
   auto rename = [&](std::string& node) {
@@ -198,9 +194,9 @@ std::seed_seq tree_seeds(std::uint64_t seed, std::size_t cell, int tree) {
 
 class Grower {
  public:
-  Grower(const Technology& technology, const std::vector<DriverCell>& drivers, const fs::path& liberty,
+  Grower(const Technology& technology, const std::vector<DriverCell>& drivers, const CellFiles& files,
          const RunLimits* limits)
-      : technology_(technology), drivers_(drivers), liberty_(liberty), limits_(limits) {}
+      : technology_(technology), drivers_(drivers), files_(files), limits_(limits) {}
 
   // acceptance and stress trees of one cell, routed in the stack
   RcNet routed(std::size_t c, const SeedPart& part, int k, int number, bool stress) {
@@ -302,7 +298,7 @@ class Grower {
       rise += pin.rise_capacitance;
       fall += pin.fall_capacitance;
     }
-    double room = liberty_max_capacitance(liberty_of(liberty_, driver.cell), driver.cell, output) - std::max(rise, fall);
+    double room = liberty_max_capacitance(files_.file(driver.cell, ".lib"), driver.cell, output) - std::max(rise, fall);
     double per_um = technology_.layer(spec.layer).farads_per_um;
     double stubs = spec.driver_stub;
     for (double stub : spec.stubs) stubs += stub;
@@ -329,7 +325,7 @@ class Grower {
 
  private:
   Receiver receiver(const std::string& cell, const std::string& pin) {
-    if (!inputs_.count(cell)) inputs_[cell] = liberty_inputs(liberty_of(liberty_, cell), cell);
+    if (!inputs_.count(cell)) inputs_[cell] = liberty_inputs(files_.file(cell, ".lib"), cell);
     auto found = inputs_[cell].find(pin);
     if (found == inputs_[cell].end()) throw std::runtime_error(cell + " has no input " + pin);
     return found->second;
@@ -346,14 +342,14 @@ class Grower {
     }
     double pins = 0.5 * (rise + fall);
     double low = std::max(1.5 * pins, pins + 2e-15);
-    double high = liberty_max_capacitance(liberty_of(liberty_, cell), cell, output) - (std::max(rise, fall) - pins);
+    double high = liberty_max_capacitance(files_.file(cell, ".lib"), cell, output) - (std::max(rise, fall) - pins);
     if (high <= low) throw std::runtime_error(cell + " " + output + ": max_capacitance is below the smallest tree");
     return {low, high};
   }
 
   const Technology& technology_;
   const std::vector<DriverCell>& drivers_;
-  fs::path liberty_;
+  const CellFiles& files_;
   const RunLimits* limits_;
   std::map<std::string, std::map<std::string, Receiver>> inputs_;
 };
@@ -361,8 +357,8 @@ class Grower {
 }  // namespace
 
 std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, const std::vector<DriverCell>& drivers,
-                              const std::filesystem::path& liberty_folder, const RunLimits* limits) {
-  Grower grower(technology, drivers, liberty_folder, limits);
+                              const CellFiles& files, const RunLimits* limits) {
+  Grower grower(technology, drivers, files, limits);
   std::vector<NetSet> sets;
   for (const std::string& name : kSetNames) {
     auto parts = seeds.sets.find(name);

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "liberty/cell_files.h"
+
 #include "net/generate.h"
 #include "net/rc_net.h"
 
@@ -71,7 +73,7 @@ struct NetSet {
 
 // The sets at one corner, those the seeds name. The long set needs limits.
 std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, const std::vector<DriverCell>& drivers,
-                              const std::filesystem::path& liberty_folder, const RunLimits* limits = nullptr);
+                              const CellFiles& files, const RunLimits* limits = nullptr);
 
 // Longest run of whole microns, from one um to a limit, that fits: bisection with at most
 // 40 steps. Throws std::runtime_error when one um does not fit.

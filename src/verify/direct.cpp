@@ -209,7 +209,7 @@ std::string sink_name(std::size_t j) { return "sink" + std::to_string(j + 1); }
 
 const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
-std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const fs::path& liberty_folder) {
+std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const CellFiles& files) {
   std::map<std::string, std::map<std::string, net::Receiver>> cells;
   std::map<std::string, PinLoad> pins;
   for (const net::Connection& sink : net.sinks) {
@@ -218,7 +218,7 @@ std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const fs::pa
       pins[sink.node] = {0, 0};
       continue;
     }
-    if (!cells.count(sink.cell)) cells[sink.cell] = net::liberty_inputs(liberty_folder / (sink.cell + ".lib"), sink.cell);
+    if (!cells.count(sink.cell)) cells[sink.cell] = net::liberty_inputs(files.file(sink.cell, ".lib"), sink.cell);
     auto found = cells[sink.cell].find(sink.pin);
     if (found == cells[sink.cell].end())
       throw DirectError("net " + net.name + ": " + sink.cell + " has no input " + sink.pin);

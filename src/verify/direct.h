@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "cell/cell.h"
+#include "liberty/cell_files.h"
 #include "liberty/corner.h"
 #include "net/rc_net.h"
 #include "spice/pool.h"
@@ -45,7 +46,7 @@ struct Tree {
 };
 
 // rise and fall capacitance of every sink, from liberty_folder/<cell>.lib, and 0 at a port
-std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const std::filesystem::path& liberty_folder);
+std::map<std::string, PinLoad> receiver_pins(const net::RcNet& net, const CellFiles& files);
 
 // held levels by cell and pin, one TOML table a cell, each level 0 or 1
 std::map<std::string, std::map<std::string, int>> read_receiver_levels(const std::filesystem::path& toml);

@@ -76,7 +76,7 @@ struct Sets {
 struct Context {
   const VerifyOptions& args;
   const Corner& corner;
-  fs::path liberty;
+  CellFiles files;
   spice::PoolOptions pool;
   std::vector<fs::path> libraries;
   DirectStats trees, searches;
@@ -94,7 +94,7 @@ std::string edge_list(const std::vector<Edge>& edges) {
 }
 
 // The trees' receivers point into receiver_cells, which must outlive them.
-Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std::string, CellSpec>& receiver_cells) {
+Sets read_sets(const VerifyOptions& args, const CellFiles& cell_files, std::map<std::string, CellSpec>& receiver_cells) {
   std::vector<SetFile> files;
   for (const std::string& file : args.nets) files.push_back({file, false, false});
   for (const std::string& file : args.transistor_nets) files.push_back({file, true, false});
@@ -117,7 +117,7 @@ Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std:
       }
       const std::string& cell = rc.driver.cell;
       if (!args.cells.empty() && std::find(args.cells.begin(), args.cells.end(), cell) == args.cells.end()) continue;
-      if (!fs::exists(liberty / (cell + ".lib"))) {
+      if (!fs::exists(cell_files.written_folder() / (cell + ".lib"))) {
         std::cout << "left out: " << cell << " is not written at " << args.corner << "\n";
         continue;
       }
@@ -126,7 +126,7 @@ Sets read_sets(const VerifyOptions& args, const fs::path& liberty, std::map<std:
         index[cell] = sets.groups.size();
         sets.groups.push_back({set, file, spef.design, transistors, score, cell, {}});
       }
-      Tree tree{rc, receiver_pins(rc, liberty), {}};
+      Tree tree{rc, receiver_pins(rc, cell_files), {}};
       if (transistors) {
         for (const net::Connection& sink : rc.sinks)
           if (!sink.port && !receiver_cells.count(sink.cell))
@@ -250,7 +250,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
       std::string where = rc.name + " " + arc.label() + " " + edge;
       std::map<std::string, double> pins;
       for (const auto& [node, load] : these[k].pins) pins[node] = rising ? load.rise : load.fall;
-      double r_driver = device::read_seed_r_ds(run.liberty / (cell.name + ".devices"), pin, edge);
+      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge);
       EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
       CeffResult ours;
       try {
@@ -310,7 +310,7 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
                std::vector<Judged>& judged) {
   const std::string& name = group.cell;
   CellSpec cell = read_cell(fs::path(run.args.cell_dir) / (name + ".toml"));
-  Crossings crossings = read_crossings(run.liberty / (name + ".crossings"));
+  Crossings crossings = read_crossings(run.files.file(name, ".crossings"));
   std::map<std::string, std::vector<const Tree*>> by_pin;
   for (const Tree& tree : group.trees) by_pin[tree.net.driver.pin].push_back(&tree);
 
@@ -500,7 +500,7 @@ int run_verify(const VerifyOptions& args) {
   auto start = std::chrono::steady_clock::now();
   setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
   Corner corner = read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml")));
-  Context run{args, corner, fs::path(args.liberty) / args.corner, {}, {}, {}, {}};
+  Context run{args, corner, CellFiles(fs::path(args.liberty) / args.corner, fs::path(args.left_out) / args.corner), {}, {}, {}, {}};
   run.pool.workers = args.jobs;
   run.pool.runs = fs::path(args.build) / "verify-runs";
   run.pool.project_root = fs::current_path();
@@ -512,10 +512,8 @@ int run_verify(const VerifyOptions& args) {
     listed = listed_figures({pending.keys().begin(), pending.keys().end()});
   }
   std::map<std::string, CellSpec> receiver_cells;
-  Sets sets = read_sets(args, run.liberty, receiver_cells);
-  for (const auto& entry : fs::directory_iterator(run.liberty))
-    if (entry.path().extension() == ".lib") run.libraries.push_back(entry.path());
-  std::sort(run.libraries.begin(), run.libraries.end());
+  Sets sets = read_sets(args, run.files, receiver_cells);
+  run.libraries = run.files.libraries();
 
   ReportRows rows;
   std::vector<Judged> judged;

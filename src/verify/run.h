@@ -20,6 +20,7 @@ struct VerifyOptions {
   std::string pending;        // its spec:verify rows are reported and not claimed
   bool check_listed = false;  // the committed sets: every listed row must still miss
   std::string liberty = "liberty";
+  std::string left_out = "left-out";
   std::string report;
   std::string build = "build";
   std::string cell_dir = "cells";

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "cell/cell.h"
+#include "liberty/cell_files.h"
 #include "liberty/corner.h"
 #include "net/rc_net.h"
 #include "timing/crossings.h"
@@ -17,12 +18,12 @@ namespace gipicap::verify {
 // arc to the driving pin and each of its output edges, at one input slew.
 class SlewLimit {
  public:
-  // liberty_folder holds each cell's .lib, .crossings and .devices; input_slew in the library time unit
-  SlewLimit(std::filesystem::path liberty_folder, std::filesystem::path cell_dir, Corner corner, double input_slew);
+  // files hold each cell's .lib, .crossings and .devices; input_slew in the library time unit
+  SlewLimit(CellFiles files, std::filesystem::path cell_dir, Corner corner, double input_slew);
 
   double worst_slew(const net::RcNet& net);  // seconds
 
-  // default_max_transition of the cell's written Liberty, seconds
+  // default_max_transition of the cell's Liberty, seconds
   double max_transition(const std::string& cell) const;
 
  private:
@@ -32,7 +33,8 @@ class SlewLimit {
   };
   const Driver& driver(const std::string& cell);
 
-  std::filesystem::path liberty_, cells_;
+  CellFiles files_;
+  std::filesystem::path cells_;
   Corner corner_;
   double input_slew_ = 0;
   std::map<std::string, std::unique_ptr<Driver>> drivers_;

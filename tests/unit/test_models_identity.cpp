@@ -244,7 +244,7 @@ TEST_CASE("models identity: every deck kind prints the same measures with the tr
     net::SpefFile spef = net::read_spef_file(kSource / "tests/cases/nets/tt_025C_1v80/acceptance.spef");
     auto net = std::find_if(spef.nets.begin(), spef.nets.end(), [](const net::RcNet& rc) { return rc.name == "a_dfrtp_1_0"; });
     REQUIRE(net != spef.nets.end());
-    std::vector<verify::Tree> trees = {{*net, verify::receiver_pins(*net, kSource / "liberty/tt_025C_1v80"), {}}};
+    std::vector<verify::Tree> trees = {{*net, verify::receiver_pins(*net, CellFiles(kSource / "liberty/tt_025C_1v80", kSource / "left-out/tt_025C_1v80")), {}}};
 
     const CellSpec& flop = cell("dfrtp_1");
     verify::Stimulus stimulus;

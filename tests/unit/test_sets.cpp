@@ -21,6 +21,7 @@ namespace {
 
 const fs::path kSource = GIPICAP_SOURCE_DIR;
 const fs::path kLiberty = kSource / "liberty/tt_025C_1v80";
+const CellFiles kFiles(kLiberty, kSource / "left-out/tt_025C_1v80");
 
 std::vector<DriverCell> drivers() {
   return {{"sky130_fd_sc_hd__dfrtp_1", {"Q"}},         {"sky130_fd_sc_hd__sdfxtp_4", {"Q"}},
@@ -37,7 +38,7 @@ Technology technology() {
 std::vector<NetSet> committed_sets() {
   Seeds seeds = read_seeds(kSource / "tests/cases/nets/seeds.toml");
   seeds.sets.erase("long");
-  return grow_sets(technology(), seeds, drivers(), kLiberty);
+  return grow_sets(technology(), seeds, drivers(), kFiles);
 }
 
 Seeds seeds_of(const std::map<std::string, std::vector<SeedPart>>& sets) {
@@ -90,7 +91,7 @@ TEST_CASE("sets: ten trees a cell from the pins to max_capacitance, the short ne
   double wire = 0, rise = 0, fall = 0;
   for (const auto& [node, farads] : largest.capacitance) wire += farads;
   for (const Connection& sink : largest.sinks) {
-    Receiver pin = liberty_inputs(kLiberty / (sink.cell + ".lib"), sink.cell).at(sink.pin);
+    Receiver pin = liberty_inputs(kFiles.file(sink.cell, ".lib"), sink.cell).at(sink.pin);
     rise += pin.rise_capacitance;
     fall += pin.fall_capacitance;
   }
@@ -156,7 +157,7 @@ TEST_CASE("sets: under draw 1 a seed moves the geometry only, under draw 2 the w
   auto grown = [](int draw, std::uint64_t seed) {
     return grow_sets(technology(),
                      seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}}, {"stress", {{draw, seed, 2}}}}),
-                     drivers(), kLiberty)
+                     drivers(), kFiles)
         .at(2);
   };
   auto shape = [](const RcNet& net) {
@@ -169,9 +170,9 @@ TEST_CASE("sets: under draw 1 a seed moves the geometry only, under draw 2 the w
 
   // draw 1 grows one stress tree a cell; the loads and receivers stay with a new seed
   NetSet one = grow_sets(technology(), seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}},
-                                                  {"stress", {{1, 13, 1}}}}), drivers(), kLiberty).at(2);
+                                                  {"stress", {{1, 13, 1}}}}), drivers(), kFiles).at(2);
   NetSet other = grow_sets(technology(), seeds_of({{"acceptance", {{1, 11, 3}}}, {"short", {{1, 12, 0}}},
-                                                    {"stress", {{1, 14, 1}}}}), drivers(), kLiberty).at(2);
+                                                    {"stress", {{1, 14, 1}}}}), drivers(), kFiles).at(2);
   REQUIRE(one.nets.size() == 6);
   int moved = 0;
   for (std::size_t k = 0; k < one.nets.size(); ++k) {
@@ -200,11 +201,11 @@ TEST_CASE("sets: under draw 1 a seed moves the geometry only, under draw 2 the w
     CHECK(net.sinks.size() <= 6);
     double wire = shape(net).second, rise = 0, fall = 0;
     for (const Connection& sink : net.sinks) {
-      Receiver pin = liberty_inputs(kLiberty / (sink.cell + ".lib"), sink.cell).at(sink.pin);
+      Receiver pin = liberty_inputs(kFiles.file(sink.cell, ".lib"), sink.cell).at(sink.pin);
       rise += pin.rise_capacitance;
       fall += pin.fall_capacitance;
     }
-    double max = liberty_max_capacitance(kLiberty / (net.driver.cell + ".lib"), net.driver.cell, net.driver.pin);
+    double max = liberty_max_capacitance(kFiles.file(net.driver.cell, ".lib"), net.driver.cell, net.driver.pin);
     CHECK(wire + std::max(rise, fall) <= max * (1 + 1e-9));
   }
 }
@@ -225,7 +226,7 @@ TEST_CASE("sets: long runs stop at the slew limit or at max_capacitance, whichev
 
   // a slew limit no run reaches: every run carries max_capacitance within one micron of metal
   RunLimits loose = stand_in_limits(1.0);
-  NetSet capped = grow_sets(technology(), seeds_of(parts), drivers(), kLiberty, &loose).at(3);
+  NetSet capped = grow_sets(technology(), seeds_of(parts), drivers(), kFiles, &loose).at(3);
   REQUIRE(capped.nets.size() == 12);
   REQUIRE(capped.runs.size() == 12);
   for (std::size_t k = 0; k < capped.nets.size(); ++k) {
@@ -233,7 +234,7 @@ TEST_CASE("sets: long runs stop at the slew limit or at max_capacitance, whichev
     const LongRun& run = capped.runs[k];
     CHECK(run.layer == (k % 2 == 0 ? "met1" : "met2"));
     CHECK(run.bound == "max_capacitance");
-    double max = liberty_max_capacitance(kLiberty / (net.driver.cell + ".lib"), net.driver.cell, net.driver.pin);
+    double max = liberty_max_capacitance(kFiles.file(net.driver.cell, ".lib"), net.driver.cell, net.driver.pin);
     double per_um = technology().layer(run.layer).farads_per_um;
     CHECK(run.capacitance <= max * (1 + 1e-9));
     CHECK(run.capacitance + per_um > max);
@@ -243,7 +244,7 @@ TEST_CASE("sets: long runs stop at the slew limit or at max_capacitance, whichev
   RunLimits probe = stand_in_limits(1.0);
   double limit = probe.worst_slew(capped.nets[0]) / 4;
   RunLimits tight = stand_in_limits(limit);
-  NetSet slowed = grow_sets(technology(), seeds_of(parts), drivers(), kLiberty, &tight).at(3);
+  NetSet slowed = grow_sets(technology(), seeds_of(parts), drivers(), kFiles, &tight).at(3);
   for (std::size_t k = 0; k < slowed.nets.size(); ++k) {
     const LongRun& run = slowed.runs[k];
     CHECK(run.worst_slew <= limit);
@@ -253,7 +254,7 @@ TEST_CASE("sets: long runs stop at the slew limit or at max_capacitance, whichev
   CHECK(slowed.runs[0].length < capped.runs[0].length);
 
   // without limits the long set cannot grow
-  CHECK_THROWS_WITH(grow_sets(technology(), seeds_of(parts), drivers(), kLiberty), ContainsSubstring("slew limit"));
+  CHECK_THROWS_WITH(grow_sets(technology(), seeds_of(parts), drivers(), kFiles), ContainsSubstring("slew limit"));
 }
 
 TEST_CASE("sets: a set's Verilog holds cells only, so a net with a port fails", "[net]") {

@@ -65,7 +65,7 @@ double worst_of(const CeffResult& result) {
 }  // namespace
 
 TEST_CASE("slew limit: the worst of the driver pin and every sink over every written arc and edge", "[verify]") {
-  SlewLimit limit(kLiberty, kSource / "cells", tt(), 0.1);
+  SlewLimit limit(CellFiles(kLiberty, kSource / "left-out/tt_025C_1v80"), kSource / "cells", tt(), 0.1);
   double worst = limit.worst_slew(two_sinks(false));
   CHECK(worst == limit.worst_slew(two_sinks(true)));
 
@@ -81,7 +81,7 @@ TEST_CASE("slew limit: the worst of the driver pin and every sink over every wri
 }
 
 TEST_CASE("slew limit: default_max_transition in seconds, and a missing or garbled input fails", "[verify]") {
-  SlewLimit limit(kLiberty, kSource / "cells", tt(), 0.1);
+  SlewLimit limit(CellFiles(kLiberty, kSource / "left-out/tt_025C_1v80"), kSource / "cells", tt(), 0.1);
   CHECK_THAT(limit.max_transition(kFlop), WithinRel(1.5e-9, 1e-12));
   CHECK_THROWS(limit.max_transition("sky130_fd_sc_hd__nokit_1"));
 
@@ -93,7 +93,7 @@ TEST_CASE("slew limit: default_max_transition in seconds, and a missing or garbl
   net.capacitance.erase("u0:Q");
   net.resistors[0].a = "u0:D";
   CHECK_THROWS_WITH(limit.worst_slew(net), ContainsSubstring("no written arc to D"));
-  SlewLimit empty(kSource / "tests/cases/liberty", kSource / "cells", tt(), 0.1);
+  SlewLimit empty(CellFiles(kSource / "tests/cases/liberty", kSource / "tests/cases/liberty"), kSource / "cells", tt(), 0.1);
   CHECK_THROWS(empty.worst_slew(two_sinks(false)));
 
   // a Liberty without default_max_transition
@@ -105,7 +105,7 @@ TEST_CASE("slew limit: default_max_transition in seconds, and a missing or garbl
   while (std::getline(in, line))
     if (line.find("default_max_transition") == std::string::npos) out << line << "\n";
   out.close();
-  SlewLimit garbled(folder, kSource / "cells", tt(), 0.1);
+  SlewLimit garbled(CellFiles(folder, folder / "left-out"), kSource / "cells", tt(), 0.1);
   CHECK_THROWS_WITH(garbled.max_transition(kFlop), ContainsSubstring("default_max_transition"));
   fs::remove_all(folder);
 }

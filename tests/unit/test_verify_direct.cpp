@@ -217,7 +217,7 @@ TEST_CASE("verify: a port sink has no receiver, so 0 F of pin and no transistors
   net::RcNet q = net::read_spef_file(kSource / "tests/cases/spef/routed.spef").nets.at(2);
   REQUIRE(q.sinks.at(0).port);
 
-  std::map<std::string, PinLoad> pins = receiver_pins(q, kSource / "liberty/tt_025C_1v80");
+  std::map<std::string, PinLoad> pins = receiver_pins(q, CellFiles(kSource / "liberty/tt_025C_1v80", kSource / "left-out/tt_025C_1v80"));
   REQUIRE(pins.size() == 4);
   CHECK(pins.at("q").rise == 0);
   CHECK(pins.at("q").fall == 0);
@@ -502,7 +502,7 @@ TEST_CASE("verify: dfrtp_1 CLK->Q on two acceptance trees, their total as a lump
   std::vector<Tree> trees;
   for (const char* name : {"a_dfrtp_1_0", "a_dfrtp_1_5"})
     for (const net::RcNet& net : spef.nets)
-      if (net.name == name) trees.push_back({net, receiver_pins(net, kSource / "liberty/tt_025C_1v80")});
+      if (net.name == name) trees.push_back({net, receiver_pins(net, CellFiles(kSource / "liberty/tt_025C_1v80", kSource / "left-out/tt_025C_1v80"))});
   REQUIRE(trees.size() == 2);
 
   Axes axes = delay_axes(tt(), dfrtp().name, "Q", "CLK", "rising_edge");
