@@ -15,11 +15,11 @@ left_out_cells = $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/$(1)/prese
 written_cells = $(filter-out $(call left_out_cells,$(1)),$(CELLS))
 
 # CI sample, rebuilt afresh at two workers and compared byte for byte below the first comment
-# with the committed files, which were built at eight: the clock gate's one arc at tt. dfrtp_1
-# at tt left the sample when verify came to run every arc, and the clock gate at ss left it to
-# leave room for the work still planned, as the budget in reports/performance.md says.
+# with the committed files, which were built at eight: the enable flop's one arc at tt. The
+# sample is always a written cell, and of the two written at tt this one has a single arc and
+# side state, which leaves CI room for the work still planned (reports/performance.md).
 SAMPLE_JOBS := 2
-SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__dlclkp_4
+SAMPLES := liberty/tt_025C_1v80/sky130_fd_sc_hd__edfxtp_1
 SAMPLE_FILES := $(foreach sample,$(SAMPLES),$(foreach kind,lib crossings,$(sample).$(kind) $(BUILD)/rebuilt/$(sample).$(kind)))
 
 # one device fit refitted afresh
@@ -59,18 +59,17 @@ nets: build
 sta-nets:
 	scripts/sta-nets
 
-# Every written cell on the acceptance and long nets of each written corner, the routed net in the
-# form OpenROAD writes, and the short net on its receivers' own transistors, against direct ngspice
-# runs, over every written arc. A figure that
-# misses stands on the pending list as spec:verify:CELL/SET/FIGURE and is reported, not claimed.
-# Both targets run committed sets, so a listed figure must still miss; verify-report also scores
-# the stress set, which gates nothing but whose misses must be listed.
+# Every cell of each written corner on the acceptance and long nets, the routed net in the form
+# OpenROAD writes, and the short net on its receivers' own transistors, against direct ngspice runs,
+# over every arc of its tables. Every figure of a written cell gates. A cell left out of the written
+# library is run and reported, gates nothing, and its row on the pending list must give the figures
+# that the run measures. verify-report also scores the stress set, whose misses must be listed.
 VERIFY_ARGS = --build $(BUILD)/verify -j $(JOBS) --pending signoff/pending --check-listed
 verify_sets = --nets tests/cases/nets/$(1)/acceptance.spef --nets tests/cases/nets/$(1)/long.spef \
   --nets tests/cases/spef/routed.spef --transistor-nets tests/cases/nets/$(1)/short.spef
 verify: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
-	  $(addprefix --cell ,$(call written_cells,$(corner))) $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
+	  $(addprefix --cell ,$(CELLS)) $(VERIFY_ARGS) --report $(BUILD)/verify/$(corner).md &&) true
 
 verify-report: build
 	$(foreach corner,$(WRITTEN),$(GIPICAP) verify --corner $(corner) $(call verify_sets,$(corner)) \
@@ -106,9 +105,10 @@ pending:
 
 check: unit rebuilt sta-nets verify signoff pending
 
-# medians of the written library, the left-out corners and three netlists on the kit grid
+# medians of the written library, the left-out corners and cells, and three netlists on the kit grid
 kit-reference: build left-out
-	scripts/kit-reference $(JOBS) "$(CELLS)" "$(CORNERS)" "$(LEFT_OUT)"
+	scripts/kit-reference $(JOBS) "$(CELLS)" "$(CORNERS)" "$(LEFT_OUT)" \
+	  "$(foreach corner,$(WRITTEN),$(addprefix $(corner)/,$(call left_out_cells,$(corner))))"
 
 clean:
 	rm -rf $(BUILD)

@@ -23,8 +23,9 @@ vdata {{data}} 0 pwl(0 0 {2*tw} 0 {2*tw+ramp_fast} {vdd} {5*tw} {vdd} {5*tw+ramp
 .control
 set noaskquit
 save {{saved}}
-* Steps of at most 10 ps keep each copy's delay within some 10 fs of what it is beside other
-* copies, well inside the tolerance of the equal-delay search.
+* Copies in one transient share its time steps, of at most 10 ps. Going from eight copies a deck
+* to two moved a delay by up to 0.09 ps, a slew by up to 0.19 ps and an equal-delay load by up
+* to 0.30 %, so a figure within 0.5 % of its bound is judged again on its tree alone.
 tran 10p {{stop}} 0 10p
 {{measures}}
 .endc

@@ -182,3 +182,90 @@ line of equality and its 5 % band.
 Will be covered by: the two plots of each datasheet written by ``gipicap datasheet``.
 
 Not built. Pending row: ``spec:view:datasheet``.
+
+Cases from the fourth review
+============================
+
+These findings come from the "Fourth review" in "Design review of the first plan", a reading of
+the repairs, the trimmed model include and the nets, with a run of new seeds. The figures below
+are those of the committed verify report and the performance report, which name the runs that
+make them again.
+
+W1. Accuracy misses stood on the list of unmet figures while CI stayed green
+-----------------------------------------------------------------------------
+
+The verify report marked eight figures of the long set and the clock gate's Ceff on the short
+net as "pass; listed, not claimed", and the four cells behind them stayed in the written library.
+
+Rule: every figure of a written cell on the acceptance, long, routed and short sets gates, and a
+miss fails ``gipicap verify`` and CI. A ``spec:verify:`` row that names a set that gates is an
+error. A cell that misses there leaves the written library at that corner, its tables go to
+``left-out/CORNER/`` through ``make left-out``, and it stands on ``signoff/pending`` as
+``gipicap:liberty:CELL/CORNER/present`` with the worst figure of each set that it misses. Verify
+still runs it on the sets that gate; with ``--check-listed`` its row must give what the run
+measures, to the digits the row prints, and a left-out cell that passes every figure fails the
+run, so that it returns to the library.
+
+Covered by: "claims: a figure of a written cell on a set that gates fails just past its bound",
+"claims: no row excuses a set that gates, and a spec:verify row naming one fails", "claims:
+left-out rows of a corner and the figures they name", "claims: the segment of each set a
+left-out cell misses takes its worst figure, in both orders" and "claims: a left-out cell gates
+nothing, and its row must give what the run measures" (``unit/test_verify_claims.cpp``);
+"verify command: a left-out row of a written cell fails before any run" and "verify command: a
+run of left-out cells alone fails before any run" (``unit/test_verify_command.cpp``); ``make
+verify`` in CI with the four rows of sdfxtp_4, dlxtn_2, dlclkp_4 and dfxbp_2.
+
+W2. The corner check could not tell ss from tt
+----------------------------------------------
+
+sky130's tt and ss headers share every unit and threshold, so the ss crossings file of dfrtp_1
+was read at tt without a word and gave rise_output 0.426 ns against 0.272 ns at 0.1 ns and
+10 fF.
+
+Rule: each crossings and devices file names its corner, voltage and temperature, and the Ceff
+stage refuses a file of another corner or one without them.
+
+Covered by: the crossings and devices tests named in the review table, among them the committed
+ss files of dfrtp_1 offered at tt.
+
+W3. dfxbp_2's Q had no long run
+-------------------------------
+
+Under draw 2 the driving output of a long run is drawn, and both runs of dfxbp_2 fell on Q_N.
+
+Rule: every output of every cell has its own met1 and met2 run. Runs added to the committed set
+come under draw 3, which gives each output that lacks one a met1 and a met2 run, so the
+committed trees stay byte for byte.
+
+Covered by: the draw-3 tests of ``unit/test_sets.cpp``; ``make rebuilt`` regrows every set and
+compares it byte for byte; ``make verify`` runs l_dfxbp_2_2 and l_dfxbp_2_3.
+
+W4. Verdicts near a bound depended on which trees shared a deck
+---------------------------------------------------------------
+
+Two copies in one transient share its time steps. Against eight copies a deck, two moved a
+delay by up to 0.09 ps, a slew by up to 0.19 ps and an equal-delay load by up to 0.30 %, while
+the decks' comments said "some 10 fs".
+
+Rule: the decks' comments give the measured shift, and a figure of a set that gates whose error
+lies within 0.5 % of ngspice's value from its bound is judged on runs of its tree alone.
+
+Covered by: "bounds: a figure within 0.5 % of ngspice's value from its bound is near it, on
+either side" (``unit/test_bounds.cpp``), just inside and just past the band on both sides of the
+bound, at 100 ps, at 20 ps where 2 ps applies, and for Ceff; the verify report lists every tree
+so judged.
+
+W5. The report's verdicts hid misses and sinks
+----------------------------------------------
+
+A listed figure showed "pass" in the verdict column, and the report gave only the worst figure
+of a cell, so a held-out long run's sink slews at -12.6 % stood behind a +34.6 % driver-pin
+slew. The nets report's prose named two cells as stopped by the slew limit, while its table said
+that all twelve runs were.
+
+Rule: the verdict is MISS wherever a figure misses, the verify report gives every tree, arc and
+edge with each sink's delay and slew, and the nets report's prose names every run from the same
+figures as its table.
+
+Covered by: the "Every tree" section of the verify report (``make verify-report``); the test of
+the nets report's prose in ``unit/test_nets_command.cpp``.

@@ -20,6 +20,9 @@ PendingList PendingList::read(const std::filesystem::path& path) {
       throw InputError(path.string() + ":" + std::to_string(number) + ": row " + key + " gives no reason");
     if (!list.keys_.insert(key).second)
       throw InputError(path.string() + ":" + std::to_string(number) + ": row " + key + " is given twice");
+    std::string rest;
+    std::getline(words, rest);
+    list.rows_[key] = reason + rest;
   }
   return list;
 }

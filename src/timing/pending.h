@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -15,9 +16,11 @@ class PendingList {
   static PendingList read(const std::filesystem::path& path);
   bool has(const std::string& key) const { return keys_.count(key) != 0; }
   const std::set<std::string>& keys() const { return keys_; }
+  const std::map<std::string, std::string>& rows() const { return rows_; }  // reason by key
 
  private:
   std::set<std::string> keys_;
+  std::map<std::string, std::string> rows_;
 };
 
 // arc:CELL/CORNER/RELATED_PIN/PIN/TIMING_TYPE

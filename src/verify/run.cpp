@@ -47,6 +47,7 @@ struct Group {
   std::string design;
   bool transistors = false;
   bool score = false;
+  bool left_out = false;  // a cell left out of the written library, run and reported only
   std::string cell;
   std::vector<Tree> trees;
 };
@@ -64,6 +65,8 @@ struct GroupResult {
   std::map<std::string, Worst> tree_worst;           // by net
   std::map<std::string, std::string> tree_failures;  // a score tree the Ceff stage cannot take
   std::string arcs;                                  // rows of the arcs and side states
+  std::string tree_rows;                             // every tree, arc and edge, with each sink
+  std::vector<std::string> alone;                    // trees and arcs judged on runs of their own
 };
 
 // the trees of every set by driving cell, and what the run covers
@@ -84,7 +87,7 @@ struct Context {
 
 // rows of the report's tables
 struct ReportRows {
-  std::ostringstream summary, ours, theirs, arcs, score_misses, score_rows;
+  std::ostringstream summary, ours, theirs, arcs, trees, alone, left_out, score_misses, score_rows;
 };
 
 std::string edge_list(const std::vector<Edge>& edges) {
@@ -108,6 +111,7 @@ Sets read_sets(const VerifyOptions& args, const CellFiles& cell_files, std::map<
   for (const auto& [file, transistors, score] : files) {
     std::string set = fs::path(file).stem().string();
     if (!sets.scope.sets.insert(set).second) throw std::runtime_error("two sets are named " + set);
+    if (!score) sets.scope.gating.insert(set);
     net::SpefFile spef = net::read_spef_file(file);
     std::map<std::string, std::size_t> index;
     for (const net::RcNet& rc : spef.nets) {
@@ -117,14 +121,18 @@ Sets read_sets(const VerifyOptions& args, const CellFiles& cell_files, std::map<
       }
       const std::string& cell = rc.driver.cell;
       if (!args.cells.empty() && std::find(args.cells.begin(), args.cells.end(), cell) == args.cells.end()) continue;
-      if (!fs::exists(cell_files.written_folder() / (cell + ".lib"))) {
-        std::cout << "left out: " << cell << " is not written at " << args.corner << "\n";
+      bool written = fs::exists(cell_files.written_folder() / (cell + ".lib"));
+      bool left_out = fs::exists(cell_files.left_out_folder() / (cell + ".lib"));
+      if (!written && !left_out) {
+        std::cout << "left out: " << cell << " is not characterised at " << args.corner << "\n";
         continue;
       }
+      left_out = !cell_files.written(cell);
       sets.scope.cells.insert(cell);
+      if (left_out) sets.scope.left_out.insert(cell);
       if (!index.count(cell)) {
         index[cell] = sets.groups.size();
-        sets.groups.push_back({set, file, spef.design, transistors, score, cell, {}});
+        sets.groups.push_back({set, file, spef.design, transistors, score, left_out, cell, {}});
       }
       Tree tree{rc, receiver_pins(rc, cell_files), {}};
       if (transistors) {
@@ -141,8 +149,62 @@ Sets read_sets(const VerifyOptions& args, const CellFiles& cell_files, std::map<
   }
   for (const std::string& name : args.cells)
     if (!driving.count(name)) throw std::runtime_error("no net of the sets that gate is driven by " + name);
+  for (const std::string& cell : sets.scope.left_out)
+    std::cout << "left out: " << cell << " is left out of the written library at " << args.corner
+              << ", so it is run and reported and gates nothing\n";
+  if (sets.scope.left_out.size() == sets.scope.cells.size())
+    throw std::runtime_error("no cell of the run is written at " + args.corner);
   return sets;
 }
+
+// ngspice's figures of one tree and edge, in the side state kept for it
+struct Direct {
+  std::size_t state = 0;
+  CopyRun run;
+  double lumped = 0;  // farads of equal driver-pin delay
+};
+
+using TreeEdge = std::pair<std::size_t, Edge>;  // index into the trees, output edge
+
+// Every side state of the arc on the trees, and the equal-delay load of each tree and edge in
+// the state whose driver-pin delay is largest, because the table keeps the slowest state.
+std::map<TreeEdge, Direct> direct_figures(Context& run, const Stimulus& stimulus, const std::vector<Tree>& trees,
+                                          const std::vector<Edge>& edges, LoadRange range, int copies) {
+  std::vector<std::vector<TreeRun>> state_runs;
+  for (std::size_t s = 0; s < stimulus.arc->side_states.size(); ++s) {
+    Stimulus state = stimulus;
+    state.side_state = s;
+    state_runs.push_back(run_trees(state, trees, edges, run.pool, copies, &run.trees));
+  }
+
+  std::map<TreeEdge, Direct> found;
+  std::map<std::size_t, std::vector<TreeEdge>> by_state;
+  for (std::size_t k = 0; k < trees.size(); ++k)
+    for (Edge edge : edges) {
+      std::vector<const CopyRun*> states;
+      for (const std::vector<TreeRun>& runs : state_runs) states.push_back(&runs[k].edges.at(edge));
+      std::size_t state = slowest_state(states);
+      found[{k, edge}] = {state, state_runs[state][k].edges.at(edge), 0};
+      by_state[state].push_back({k, edge});
+    }
+  for (const auto& [state, members] : by_state) {
+    Stimulus search = stimulus;
+    search.side_state = state;
+    std::vector<EqualTarget> targets;
+    for (const auto& [k, edge] : members) targets.push_back({&trees[k], edge, found.at({k, edge}).run.driver.delay});
+    std::vector<SearchResult> loads = equal_delay_loads(search, targets, range, run.pool, copies, &run.searches);
+    for (std::size_t t = 0; t < targets.size(); ++t) found.at(members[t]).lumped = loads[t].load;
+  }
+  return found;
+}
+
+// a sink's node with its tree's prefix taken off, u3:D for a_dfrtp_1_0_u3:D
+std::string short_sink(const net::RcNet& rc, const std::string& node) {
+  std::string prefix = rc.name + "_";
+  return node.rfind(prefix, 0) == 0 ? node.substr(prefix.size()) : node;
+}
+
+std::string percent(double ours, double ngspice) { return format_number("%+.2f", 100 * (ours - ngspice) / ngspice); }
 
 // The trees of one pin on one written arc: direct runs in every side state, the equal-delay loads
 // in the state kept for each tree and edge, OpenSTA's figures, and ours against both.
@@ -153,7 +215,6 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
   const ArcSpec& arc = *written.arc;
   const Table& half = written.crossings->tables.at(std::string(edge_name(written.edges.front())) + "_output");
 
-  // DIRECT RUNS, EVERY SIDE STATE
   Stimulus stimulus;
   stimulus.cell = &cell;
   stimulus.arc = &arc;
@@ -174,37 +235,59 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
     largest = std::max(largest, total);
   }
   stimulus.window = stimulus_window(cell, corner, args.slew, these, std::min(1.5 * largest, range.highest));
-  std::vector<std::vector<TreeRun>> state_runs;
-  for (std::size_t s = 0; s < arc.side_states.size(); ++s) {
-    Stimulus state = stimulus;
-    state.side_state = s;
-    state_runs.push_back(run_trees(state, these, written.edges, run.pool, kCopiesPerDeck, &run.trees));
-  }
 
-  // The table keeps the slowest state, so each tree and edge is judged in the state whose
-  // driver-pin delay is largest, and its equal-delay load is searched in that state.
-  std::map<std::pair<std::size_t, Edge>, std::size_t> kept;
-  std::map<std::size_t, std::vector<std::pair<std::size_t, Edge>>> by_state;
-  std::map<Edge, std::map<std::size_t, int>> kept_count;
+  // OURS
+  std::map<TreeEdge, CeffResult> ours;
   for (std::size_t k = 0; k < these.size(); ++k)
-    for (Edge edge : written.edges) {
-      std::vector<const CopyRun*> states;
-      for (const std::vector<TreeRun>& runs : state_runs) states.push_back(&runs[k].edges.at(edge));
-      std::size_t state = slowest_state(states);
-      kept[{k, edge}] = state;
-      by_state[state].push_back({k, edge});
-      ++kept_count[edge][state];
+    for (Edge edge_kind : written.edges) {
+      const std::string edge = edge_name(edge_kind);
+      std::map<std::string, double> pins;
+      for (const auto& [node, load] : these[k].pins) pins[node] = edge_kind == Edge::rise ? load.rise : load.fall;
+      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge);
+      EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
+      try {
+        ours[{k, edge_kind}] = effective_capacitance(these[k].net, pins, tables, args.slew, r_driver);
+      } catch (const CeffError& error) {
+        // a stress tree the Ceff stage cannot take is a miss of the score, listed with its reason
+        if (!group.score) throw;
+        std::string& failure = result.tree_failures[these[k].net.name];
+        failure += std::string(failure.empty() ? "" : "; ") + arc.label() + " " + edge + ": " + error.what();
+      }
     }
-  std::map<std::pair<std::size_t, Edge>, double> lumped;
-  for (const auto& [state, members] : by_state) {
-    Stimulus search = stimulus;
-    search.side_state = state;
-    std::vector<EqualTarget> targets;
-    for (const auto& [k, edge] : members) targets.push_back({&these[k], edge, state_runs[state][k].edges.at(edge).driver.delay});
-    std::vector<SearchResult> found = equal_delay_loads(search, targets, range, run.pool, kCopiesPerDeck, &run.searches);
-    for (std::size_t t = 0; t < targets.size(); ++t) lumped[members[t]] = found[t].load;
+
+  // DIRECT RUNS, EVERY SIDE STATE
+  std::map<TreeEdge, Direct> direct = direct_figures(run, stimulus, these, written.edges, range, kCopiesPerDeck);
+
+  // A figure this close to its bound could pass or miss with the copy beside it in the deck.
+  std::set<std::size_t> alone;
+  if (!group.score)
+    for (std::size_t k = 0; k < these.size(); ++k)
+      for (Edge edge : written.edges) {
+        auto found = ours.find({k, edge});
+        if (found == ours.end()) continue;
+        const CeffResult& figures = found->second;
+        const Direct& measured = direct.at({k, edge});
+        bool near = near_bound(figures.delay, measured.run.driver.delay, kDelayBound) ||
+                    near_bound(figures.slew, measured.run.driver.slew, kDelayBound) ||
+                    near_bound(figures.ceff, measured.lumped, kCeffBound);
+        for (std::size_t j = 0; j < these[k].net.sinks.size(); ++j) {
+          const std::string& sink = these[k].net.sinks[j].node;
+          near = near || near_bound(figures.sink_delay.at(sink), measured.run.sinks.at(j).delay, kDelayBound) ||
+                 near_bound(figures.sink_slew.at(sink), measured.run.sinks.at(j).slew, kDelayBound);
+        }
+        if (near) alone.insert(k);
+      }
+  for (std::size_t k : alone) {
+    std::map<TreeEdge, Direct> own = direct_figures(run, stimulus, {these[k]}, written.edges, range, 1);
+    for (Edge edge : written.edges) direct[{k, edge}] = own.at({0, edge});
+    std::string what = these[k].net.name + " " + arc.label();
+    std::printf("verify %s: a figure lies within 0.5 %% of its bound, so the tree is judged on runs of its own\n",
+                what.c_str());
+    result.alone.push_back(what);
   }
 
+  std::map<Edge, std::map<std::size_t, int>> kept_count;
+  for (const auto& [key, measured] : direct) ++kept_count[key.second][measured.state];
   std::string states_text;
   for (Edge edge : written.edges) {
     states_text += std::string(states_text.empty() ? "" : "; ") + edge_name(edge) + ":";
@@ -240,67 +323,83 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
   for (std::size_t k = 0; k < these.size(); ++k) {
     const net::RcNet& rc = these[k].net;
     Worst& worst_of_tree = result.tree_worst[rc.name];
-    auto check = [&](Worst& worst, double ours, double ngspice, const Bound& bound, const std::string& where) {
-      judge(worst, ours, ngspice, bound, where);
-      judge(worst_of_tree, ours, ngspice, bound, where);
-    };
     for (Edge edge_kind : written.edges) {
       const std::string edge = edge_name(edge_kind);
-      bool rising = edge_kind == Edge::rise;
       std::string where = rc.name + " " + arc.label() + " " + edge;
-      std::map<std::string, double> pins;
-      for (const auto& [node, load] : these[k].pins) pins[node] = rising ? load.rise : load.fall;
-      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge);
-      EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
-      CeffResult ours;
-      try {
-        ours = effective_capacitance(rc, pins, tables, args.slew, r_driver);
-      } catch (const CeffError& error) {
-        // a stress tree the Ceff stage cannot take is a miss of the score, listed with its reason
-        if (!group.score) throw;
-        std::string& failure = result.tree_failures[rc.name];
-        failure += std::string(failure.empty() ? "" : "; ") + arc.label() + " " + edge + ": " + error.what();
-        for (Worst* worst : {&result.delay, &result.slew, &result.ceff}) no_figure(*worst, where + ": no Ceff, " + error.what());
+      auto found = ours.find({k, edge_kind});
+      if (found == ours.end()) {
+        std::string reason = where + ": no Ceff, " + result.tree_failures.at(rc.name);
+        for (Worst* worst : {&result.delay, &result.slew, &result.ceff, &worst_of_tree}) no_figure(*worst, reason);
+        result.tree_rows += "| " + group.set + " | " + rc.name + " | " + arc.label() + " | " + edge +
+                            " | | no Ceff | | | | MISS |\n";
         continue;
       }
-      const CopyRun& direct = state_runs[kept.at({k, edge_kind})][k].edges.at(edge_kind);
-      double equal = lumped.at({k, edge_kind});
-      check(result.delay, ours.delay, direct.driver.delay, kDelayBound, where + " driver pin");
-      check(result.slew, ours.slew, direct.driver.slew, kDelayBound, where + " driver pin");
+      const CeffResult& figures = found->second;
+      const Direct& measured = direct.at({k, edge_kind});
+      const CopyRun& copy = measured.run;
+      Worst edge_worst;
+      auto check = [&](Worst& worst, double value, double ngspice, const Bound& bound, const std::string& point,
+                       const std::string& note = "") {
+        judge(worst, value, ngspice, bound, point, note);
+        judge(worst_of_tree, value, ngspice, bound, point, note);
+        judge(edge_worst, value, ngspice, bound, point, note);
+      };
+      check(result.delay, figures.delay, copy.driver.delay, kDelayBound, where + " driver pin");
+      check(result.slew, figures.slew, copy.driver.slew, kDelayBound, where + " driver pin");
+      std::string sinks_text;
       for (std::size_t j = 0; j < rc.sinks.size(); ++j) {
         const std::string& sink = rc.sinks[j].node;
-        check(result.delay, ours.sink_delay.at(sink), direct.sinks.at(j).delay, kDelayBound, where + " " + sink);
-        check(result.slew, ours.sink_slew.at(sink), direct.sinks.at(j).slew, kDelayBound, where + " " + sink);
+        double delay = figures.sink_delay.at(sink), slew = figures.sink_slew.at(sink);
+        check(result.delay, delay, copy.sinks.at(j).delay, kDelayBound, where + " " + sink);
+        check(result.slew, slew, copy.sinks.at(j).slew, kDelayBound, where + " " + sink);
+        sinks_text += std::string(sinks_text.empty() ? "" : ", ") + short_sink(rc, sink) + " " +
+                      percent(delay, copy.sinks.at(j).delay) + " / " + percent(slew, copy.sinks.at(j).slew);
       }
       // a Ceff error read back as delay: the table at our Ceff less the table at the equal-delay load
-      double amounts = (interpolate(*tables.half, args.slew, ours.ceff / corner.capacitance_unit_farads) -
-                        interpolate(*tables.half, args.slew, equal / corner.capacitance_unit_farads)) *
+      EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
+      double amounts = (interpolate(*tables.half, args.slew, figures.ceff / corner.capacitance_unit_farads) -
+                        interpolate(*tables.half, args.slew, measured.lumped / corner.capacitance_unit_farads)) *
                        crossings.time_unit_seconds;
-      check(result.ceff, ours.ceff, equal, kCeffBound,
-            where + ", " + format_number("%+.2f", amounts * 1e12) + " ps of table delay");
+      check(result.ceff, figures.ceff, measured.lumped, kCeffBound, where,
+            format_number("%+.2f", amounts * 1e12) + " ps of table delay");
 
-      std::string state = arc.side_states[kept.at({k, edge_kind})].label();
+      std::string state = arc.side_states[measured.state].label();
+      bool own_run = alone.count(k) != 0;
+      result.tree_rows += "| " + group.set + " | " + rc.name + " | " + arc.label() + " | " + edge + " | " + state +
+                          (own_run ? ", run alone" : "") + " | " + percent(figures.delay, copy.driver.delay) + " | " +
+                          percent(figures.slew, copy.driver.slew) + " | " + percent(figures.ceff, measured.lumped) +
+                          " | " + sinks_text + " | " + (edge_worst.passes() ? "pass" : "MISS") + " |\n";
+
+      std::string sink_line;
+      for (std::size_t j = 0; j < rc.sinks.size(); ++j)
+        sink_line += "; " + rc.sinks[j].node + " delay " +
+                     format_number("%.2f", figures.sink_delay.at(rc.sinks[j].node) * 1e12) +
+                     format_number(" ps (ngspice %.2f), slew ", copy.sinks.at(j).delay * 1e12) +
+                     format_number("%.2f", figures.sink_slew.at(rc.sinks[j].node) * 1e12) +
+                     format_number(" ps (ngspice %.2f)", copy.sinks.at(j).slew * 1e12);
       if (!timed_by_sta) {
         std::printf("verify %s: delay %.2f ps (ngspice %.2f), slew %.2f ps (ngspice %.2f), Ceff %.3f fF "
-                    "(equal-delay %.3f, charge %.3f), side state %s, OpenSTA does not time this arc\n",
-                    where.c_str(), ours.delay * 1e12, direct.driver.delay * 1e12, ours.slew * 1e12,
-                    direct.driver.slew * 1e12, ours.ceff * 1e15, equal * 1e15, ours.charge_ceff * 1e15, state.c_str());
+                    "(equal-delay %.3f, charge %.3f), side state %s%s%s\n",
+                    where.c_str(), figures.delay * 1e12, copy.driver.delay * 1e12, figures.slew * 1e12,
+                    copy.driver.slew * 1e12, figures.ceff * 1e15, measured.lumped * 1e15, figures.charge_ceff * 1e15,
+                    state.c_str(), own_run ? ", run alone" : "", sink_line.c_str());
         continue;
       }
-      const StaEdge& theirs = rising ? sta[k].rise : sta[k].fall;
-      judge(result.sta_delay, theirs.driver.delay, direct.driver.delay, kDelayBound, where + " driver pin");
-      judge(result.sta_slew, theirs.driver.slew, direct.driver.slew, kDelayBound, where + " driver pin");
+      const StaEdge& theirs = edge_kind == Edge::rise ? sta[k].rise : sta[k].fall;
+      judge(result.sta_delay, theirs.driver.delay, copy.driver.delay, kDelayBound, where + " driver pin");
+      judge(result.sta_slew, theirs.driver.slew, copy.driver.slew, kDelayBound, where + " driver pin");
       for (std::size_t j = 0; j < rc.sinks.size(); ++j) {
         const std::string& sink = rc.sinks[j].node;
-        judge(result.sta_delay, theirs.sinks.at(j).delay, direct.sinks.at(j).delay, kDelayBound, where + " " + sink);
-        judge(result.sta_slew, theirs.sinks.at(j).slew, direct.sinks.at(j).slew, kDelayBound, where + " " + sink);
+        judge(result.sta_delay, theirs.sinks.at(j).delay, copy.sinks.at(j).delay, kDelayBound, where + " " + sink);
+        judge(result.sta_slew, theirs.sinks.at(j).slew, copy.sinks.at(j).slew, kDelayBound, where + " " + sink);
       }
-      judge(result.sta_ceff, theirs.ceff, equal, kCeffBound, where);
+      judge(result.sta_ceff, theirs.ceff, measured.lumped, kCeffBound, where);
       std::printf("verify %s: delay %.2f ps (ngspice %.2f, OpenSTA %.2f), slew %.2f ps (ngspice %.2f, OpenSTA "
-                  "%.2f), Ceff %.3f fF (equal-delay %.3f, charge %.3f, OpenSTA %.3f), side state %s\n",
-                  where.c_str(), ours.delay * 1e12, direct.driver.delay * 1e12, theirs.driver.delay * 1e12,
-                  ours.slew * 1e12, direct.driver.slew * 1e12, theirs.driver.slew * 1e12, ours.ceff * 1e15,
-                  equal * 1e15, ours.charge_ceff * 1e15, theirs.ceff * 1e15, state.c_str());
+                  "%.2f), Ceff %.3f fF (equal-delay %.3f, charge %.3f, OpenSTA %.3f), side state %s%s%s\n",
+                  where.c_str(), figures.delay * 1e12, copy.driver.delay * 1e12, theirs.driver.delay * 1e12,
+                  figures.slew * 1e12, copy.driver.slew * 1e12, theirs.driver.slew * 1e12, figures.ceff * 1e15,
+                  measured.lumped * 1e15, figures.charge_ceff * 1e15, theirs.ceff * 1e15, state.c_str(),
+                  own_run ? ", run alone" : "", sink_line.c_str());
     }
   }
 }
@@ -343,12 +442,9 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
   bool passed = true;
   std::string listed_text;
   for (const auto& [figure, worst] : named) {
-    judged.push_back({name, group.set, figure, group.score, *worst});
-    if (is_listed(listed, name, group.set, figure)) {
-      listed_text += std::string(listed_text.empty() ? "" : ", ") + figure + (worst->passes() ? " passes" : " misses");
-      continue;
-    }
+    judged.push_back({name, group.set, figure, group.score, group.left_out, *worst});
     passed = passed && worst->passes();
+    if (is_listed(listed, name, group.set, figure)) listed_text += std::string(listed_text.empty() ? "" : ", ") + figure;
   }
   if (group.score && !missed.empty()) {
     std::vector<Worst> figures;
@@ -358,10 +454,11 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
                     << group.trees.size() << " trees miss (" << join_list(missed) << "); worst " << worst->first << " "
                     << describe(*worst->second) << " |\n";
   }
-  std::string verdict = group.score ? "score: " + std::to_string(trees_within) + " of " +
-                                          std::to_string(group.trees.size()) + " trees within every bound"
-                                    : (passed ? "pass" : "MISS");
-  if (!listed_text.empty()) verdict += "; listed, not claimed: " + listed_text;
+  std::string verdict = passed ? "pass" : "MISS";
+  if (group.score)
+    verdict += " (score: " + std::to_string(trees_within) + " of " + std::to_string(group.trees.size()) +
+               " trees within every bound" + (listed_text.empty() ? "" : "; listed: " + listed_text) + ")";
+  if (group.left_out) verdict += "; left out of the written library";
 
   std::string sinks = group.transistors ? "transistors" : "pin capacitance";
   std::string count = std::to_string(group.trees.size());
@@ -378,6 +475,31 @@ void run_group(Context& run, const Group& group, const std::vector<Listed>& list
                << show_short(result.sta_slew) << " | " << show_short(result.ceff) << " | "
                << show_short(result.sta_ceff) << " | " << verdict << " |\n";
   rows.arcs << result.arcs;
+  rows.trees << result.tree_rows;
+  for (const std::string& what : result.alone) rows.alone << "| " << group.set << " | " << what << " |\n";
+}
+
+// The rows the run measured for each left-out cell, and for each written cell that misses on a
+// set that gates, the row that would leave it out.
+void left_out_report(const VerifyOptions& args, const std::vector<Judged>& judged, const Scope& scope,
+                     const std::vector<LeftOut>& rows, ReportRows& report) {
+  std::string run = "from make verify at " + gipicap::describe(git_state(fs::current_path(), {args.build}));
+  for (const std::string& cell : scope.cells) {
+    std::vector<std::string> segments = measured_segments(judged, cell);
+    bool left_out = scope.left_out.count(cell) != 0;
+    if (!left_out && segments.empty()) continue;
+    std::string key = "gipicap:liberty:" + cell + "/" + args.corner + "/present";
+    std::string text;
+    for (const std::string& segment : segments) text += (text.empty() ? "" : "; ") + segment;
+    if (segments.empty()) text = "passes every figure of every set that gates";
+    if (left_out) {
+      bool has_row = std::any_of(rows.begin(), rows.end(), [&](const LeftOut& row) { return row.cell == cell; });
+      report.left_out << "| " << cell << " | " << text << " | " << (has_row ? "listed" : "no row") << " |\n";
+    }
+    if (!segments.empty())
+      std::cout << (left_out ? "measured for its row: " : "to leave it out: ") << key << "   " << text << "; " << run
+                << "\n";
+  }
 }
 
 std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
@@ -415,19 +537,30 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
          << "cell as ours less ngspice, with the share of its bound (delay and slew 5 % or 2 ps, Ceff 5 % or 0.5 fF, "
          << "whichever is larger). Beside the worst Ceff stands the delay it amounts to, the table's delay at our Ceff "
          << "less that at the equal-delay load.\n\n";
+  report << "Two trees or loads share each ngspice transient. A figure whose error lies within 0.5 % of ngspice's "
+         << "value from its bound, on a set that gates, is judged on runs of its tree alone, because sharing a "
+         << "transient moves ngspice's figures by up to 0.30 %.\n\n";
   report << "OpenSTA's own delay calculation (`dmp_ceff_elmore`, read through `sta/dcalc.tcl` from `report_dcalc` and "
          << "the timing graph) runs on the same SPEF, netlist and written Liberty with the same input slew, one arc at "
          << "a time with the instance's other arcs to the pin disabled, and is set against the same ngspice runs and "
          << "equal-delay loads. Its figures are a comparison and gate nothing. Its graph leaves out a latch's D->Q "
          << "arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures.\n\n";
-  report << "A figure that misses a bound on a set stands on the pending list as `spec:verify:CELL/SET/FIGURE` with "
-         << "its measured error. Verify reports it and leaves it out of what it claims for that cell and set, and "
-         << "the cell's other figures are claimed. A score set goes beyond real routing; its rows count the trees "
-         << "within every bound, its misses are listed below, and it gates nothing.\n\n";
+  report << "Every figure of a written cell on a set that gates must be within its bound, and a miss fails verify. "
+         << "A cell that misses there is left out of the written library at the corner and stands on the pending "
+         << "list as `gipicap:liberty:CELL/CORNER/present`, with the worst figure of each set that it misses. Such a "
+         << "cell is still run on the sets that gate and reported here, and gates nothing. A score set goes beyond "
+         << "real routing; its rows count the trees within every bound, its misses are listed below, and it gates "
+         << "nothing. The verdict is MISS wherever a figure misses.\n\n";
   report << "## Worst errors, ours and OpenSTA's\n\n";
   report << "Each figure is ours or OpenSTA's less ngspice over ngspice, with its share of the bound in parentheses.\n\n";
   report << "| Set | Cell | Delay | OpenSTA delay | Slew | OpenSTA slew | Ceff | OpenSTA Ceff | Verdict |\n"
          << "|---|---|---|---|---|---|---|---|---|\n" << rows.summary.str();
+  std::string left_out = rows.left_out.str();
+  if (!left_out.empty()) {
+    report << "\n## Cells left out of the written library\n\n";
+    report << "The worst figure of each set that gates and that the cell misses, as its pending row must give it.\n\n"
+           << "| Cell | Measured | Row |\n|---|---|---|\n" << left_out;
+  }
   report << "\n## Arcs and side states\n\n";
   report << "Each written arc run on the set, with the side state kept for each edge and the number of trees on "
          << "which it was the slowest.\n\n";
@@ -439,6 +572,12 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
   report << "\n## Where the worst errors lie, OpenSTA's\n\n";
   report << "| Set | Sinks | Cell | Trees | Worst delay | Worst slew | Worst Ceff |\n"
          << "|---|---|---|---|---|---|---|\n" << rows.theirs.str();
+  std::string alone = rows.alone.str();
+  report << "\n## Trees judged on runs of their own\n\n";
+  if (alone.empty())
+    report << "No figure of a set that gates lay within 0.5 % of its bound.\n";
+  else
+    report << "| Set | Tree and arc |\n|---|---|\n" << alone;
   if (!args.score_nets.empty()) {
     report << "\n## Misses of the score sets\n\n";
     std::string misses = rows.score_misses.str();
@@ -451,6 +590,11 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
              << "| Row | Trees and worst figure |\n|---|---|\n" << rows.score_rows.str();
     }
   }
+  report << "\n## Every tree\n\n";
+  report << "Ours less ngspice over ngspice, in percent, for each tree, arc and output edge in the side state kept: "
+         << "the driver pin's delay and slew, Ceff against the load of equal delay, and each sink's delay and slew.\n\n"
+         << "| Set | Tree | Arc | Edge | Kept state | Delay | Slew | Ceff | Sinks, delay / slew | Verdict |\n"
+         << "|---|---|---|---|---|---|---|---|---|---|\n" << rows.trees.str();
   return report.str();
 }
 
@@ -500,17 +644,24 @@ int run_verify(const VerifyOptions& args) {
   auto start = std::chrono::steady_clock::now();
   setenv("GIPICAP_ROOT", fs::current_path().c_str(), 1);
   Corner corner = read_corner(read_corner_spec(fs::path("corners") / (args.corner + ".toml")));
-  Context run{args, corner, CellFiles(fs::path(args.liberty) / args.corner, fs::path(args.left_out) / args.corner), {}, {}, {}, {}};
+  Context run{args, corner, CellFiles(fs::path(args.liberty) / args.corner, fs::path(args.left_out) / args.corner),
+              {}, {}, {}, {}};
   run.pool.workers = args.jobs;
   run.pool.runs = fs::path(args.build) / "verify-runs";
   run.pool.project_root = fs::current_path();
   run.pool.spiceinit = spice::read_text("decks/spiceinit");
 
   std::vector<Listed> listed;
+  std::vector<LeftOut> left_out;
   if (!args.pending.empty()) {
     PendingList pending = PendingList::read(args.pending);
     listed = listed_figures({pending.keys().begin(), pending.keys().end()});
+    left_out = left_out_rows(pending.rows(), args.corner);
   }
+  for (const LeftOut& row : left_out)
+    if (run.files.written(row.cell))
+      throw InputError(row.key + " stands on the pending list, but " + row.cell + " is in " +
+                       run.files.written_folder().string());
   std::map<std::string, CellSpec> receiver_cells;
   Sets sets = read_sets(args, run.files, receiver_cells);
   run.libraries = run.files.libraries();
@@ -518,6 +669,7 @@ int run_verify(const VerifyOptions& args) {
   ReportRows rows;
   std::vector<Judged> judged;
   for (const Group& group : sets.groups) run_group(run, group, listed, rows, judged);
+  left_out_report(args, judged, sets.scope, left_out, rows);
 
   double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::printf("ngspice: trees %d decks of %d copies, %.1f s; equal-delay searches %d decks of %d copies, %.1f s; "
@@ -525,11 +677,13 @@ int run_verify(const VerifyOptions& args) {
               run.trees.decks, run.trees.copies, run.trees.seconds, run.searches.decks, run.searches.copies,
               run.searches.seconds, wall, args.jobs);
 
-  std::vector<std::string> failures = claim_failures(judged, listed, sets.scope, args.check_listed);
+  std::vector<std::string> failures = claim_failures(judged, listed, left_out, sets.scope, args.check_listed);
   for (const std::string& failure : failures) std::cout << "error: " << failure << "\n";
   for (const Listed& row : listed)
     if (!sets.scope.sets.count(row.set) || !sets.scope.cells.count(row.cell))
       std::cout << "not judged here: " << row.key() << "\n";
+  for (const LeftOut& row : left_out)
+    if (!sets.scope.cells.count(row.cell)) std::cout << "not judged here: " << row.key << "\n";
   if (!args.report.empty()) write_file(args.report, report_text(args, rows));
   return failures.empty() ? 0 : 1;
 }

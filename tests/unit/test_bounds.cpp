@@ -66,6 +66,30 @@ TEST_CASE("bounds: the worst tree is kept over unequal errors in either order", 
   CHECK(backward.where == "large");
   CHECK(std::fabs(forward.error + 0.03) < 1e-12);
   CHECK(std::fabs(forward.ratio - 0.6) < 1e-9);
+  CHECK(forward.ours == 97e-12);
+  CHECK(forward.ngspice == 100e-12);
+}
+
+TEST_CASE("bounds: a figure within 0.5 % of ngspice's value from its bound is near it, on either side", "[verify]") {
+  // 100 ps: the bound is 5 ps, so errors of 4.5 to 5.5 ps are near it, above and below ngspice
+  for (double sign : {1.0, -1.0}) {
+    CHECK(near_bound(100e-12 + sign * 4.501e-12, 100e-12, kDelayBound));
+    CHECK_FALSE(near_bound(100e-12 + sign * 4.499e-12, 100e-12, kDelayBound));
+    CHECK(near_bound(100e-12 + sign * 5.499e-12, 100e-12, kDelayBound));
+    CHECK_FALSE(near_bound(100e-12 + sign * 5.501e-12, 100e-12, kDelayBound));
+  }
+
+  // 20 ps: the bound is 2 ps and the band 0.1 ps
+  CHECK(near_bound(21.901e-12, 20e-12, kDelayBound));
+  CHECK_FALSE(near_bound(21.899e-12, 20e-12, kDelayBound));
+  CHECK(near_bound(17.901e-12, 20e-12, kDelayBound));
+  CHECK_FALSE(near_bound(17.899e-12, 20e-12, kDelayBound));
+
+  // Ceff of 3 fF: the bound is 0.5 fF and the band 0.015 fF
+  CHECK(near_bound(3.4851e-15, 3e-15, kCeffBound));
+  CHECK_FALSE(near_bound(3.4849e-15, 3e-15, kCeffBound));
+  CHECK_THROWS(near_bound(1e-12, 0, kDelayBound));
+  CHECK_THROWS(near_bound(std::numeric_limits<double>::infinity(), 1e-12, kDelayBound));
 }
 
 TEST_CASE("bounds: nothing judged does not pass, and a garbled figure throws", "[verify]") {

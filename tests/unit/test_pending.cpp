@@ -44,6 +44,8 @@ TEST_CASE("pending: rows are read by key", "[pending]") {
   CHECK(list.has("arc:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/RESET_B/Q/clear"));
   CHECK_FALSE(list.has("#"));
   CHECK_FALSE(list.has("a"));
+  CHECK(list.rows().size() == list.keys().size());
+  CHECK(list.rows().at("gipicap:liberty:ss_100C_1v60/present") == "plain median 34.1 %");
 }
 
 TEST_CASE("pending: a row without a reason, a row given twice and a missing file fail", "[pending]") {

@@ -54,6 +54,23 @@ TEST_CASE("verify command: a garbled spec:verify row of the pending list fails b
   CHECK(output.find("is not spec:verify:CELL/SET/FIGURE") != std::string::npos);
 }
 
+TEST_CASE("verify command: a left-out row of a written cell fails before any run", "[verify]") {
+  fs::path pending = fs::temp_directory_path() / ("gipicap-pending-" + std::to_string(getpid()));
+  std::ofstream(pending) << "gipicap:liberty:sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80/present misses long: ...\n";
+  auto [status, output] = verify("--pending '" + pending.string() + "' --cell sky130_fd_sc_hd__dfrtp_1");
+  fs::remove(pending);
+  CHECK(status == 2);
+  CHECK(output.find("stands on the pending list, but sky130_fd_sc_hd__dfrtp_1 is in liberty/tt_025C_1v80") !=
+        std::string::npos);
+}
+
+TEST_CASE("verify command: a run of left-out cells alone fails before any run", "[verify]") {
+  auto [status, output] = verify("--cell sky130_fd_sc_hd__dlclkp_4");
+  CHECK(status == 2);
+  CHECK(output.find("left out: sky130_fd_sc_hd__dlclkp_4 is left out of the written library") != std::string::npos);
+  CHECK(output.find("no cell of the run is written at tt_025C_1v80") != std::string::npos);
+}
+
 TEST_CASE("verify command: transistor receivers without held levels fail before any run", "[verify]") {
   fs::path levels = fs::temp_directory_path() / ("gipicap-no-levels-" + std::to_string(getpid()) + ".toml");
   std::ofstream(levels) << "[sky130_fd_sc_hd__dfxbp_2]\nCLK = 0\nD = 0\n";
@@ -76,10 +93,15 @@ TEST_CASE("verify command: a net driven by a port is left out, and a port sink o
 }
 
 // One dlxtn_2 tree of the acceptance set, written apart, through the whole command: both arcs to
-// Q, each on both output edges, are run, judged and named in the report.
+// Q, each on both output edges, are run, judged and named in the report. The latch is left out
+// of the written library, so the test writes a library of every cell's files for the run.
 TEST_CASE("verify command: both written arcs of the latch's output run through verify on a tree", "[verify][ngspice]") {
   fs::path folder = fs::temp_directory_path() / ("gipicap-two-arcs-" + std::to_string(getpid()));
-  fs::create_directories(folder);
+  fs::create_directories(folder / "liberty/tt_025C_1v80");
+  for (const char* source : {"liberty/tt_025C_1v80", "left-out/tt_025C_1v80"})
+    if (fs::exists(kSource / source))
+      for (const auto& entry : fs::directory_iterator(kSource / source))
+        fs::copy_file(entry.path(), folder / "liberty/tt_025C_1v80" / entry.path().filename());
   gipicap::net::SpefFile acceptance =
       gipicap::net::read_spef_file(kSource / "tests/cases/nets/tt_025C_1v80/acceptance.spef");
   gipicap::net::NetSet set{"two_arcs", {}};
@@ -92,7 +114,8 @@ TEST_CASE("verify command: both written arcs of the latch's output run through v
   fs::path log = folder / "verify.log";
   std::string command = "cd '" + kSource.string() + "' && '" + std::string(GIPICAP_BINARY) +
                         "' verify --corner tt_025C_1v80 --nets '" + (folder / "two_arcs.spef").string() +
-                        "' --build '" + (folder / "build").string() + "' -j 2 --report '" +
+                        "' --liberty '" + (folder / "liberty").string() + "' --left-out '" +
+                        (folder / "left-out").string() + "' --build '" + (folder / "build").string() + "' -j 2 --report '" +
                         (folder / "report.md").string() + "' > '" + log.string() + "' 2>&1";
   int status = std::system(command.c_str());
   std::string output = gipicap::spice::read_text(log);
