@@ -65,6 +65,34 @@ NamedFigure greatest(const std::vector<NamedFigure>& figures, bool by_magnitude)
   return *found;
 }
 
+std::string run_bounds(const std::vector<LongRun>& runs) {
+  if (runs.empty()) throw std::invalid_argument("no long runs to name the bounds of");
+  std::vector<std::string> transition, capacitance;
+  for (const LongRun& run : runs) {
+    if (run.bound == "max_transition")
+      transition.push_back(run.net);
+    else if (run.bound == "max_capacitance")
+      capacitance.push_back(run.net);
+    else
+      throw std::invalid_argument("long run " + run.net + " stops at \"" + run.bound +
+                                  "\", which is neither max_transition nor max_capacitance");
+  }
+
+  auto share = [&](const std::vector<std::string>& names) {
+    if (names.size() < runs.size()) return std::to_string(names.size()) + " of the " + std::to_string(runs.size()) + " runs";
+    if (runs.size() == 1) return std::string("the one run");
+    return runs.size() == 2 ? std::string("both runs") : "all " + std::to_string(runs.size()) + " runs";
+  };
+  std::string text;
+  if (!transition.empty())
+    text = "The slew limit, `max_transition`, stops " + share(transition) + " before `max_capacitance`: " +
+           join_list(transition) + ".";
+  if (!capacitance.empty())
+    text += std::string(text.empty() ? "" : " ") + "`max_capacitance` stops " + share(capacitance) +
+            " with every slew within `max_transition`: " + join_list(capacitance) + ".";
+  return text;
+}
+
 int nets_command(const NetsArguments& args) {
   std::vector<DriverCell> drivers;
   for (const std::string& name : args.cells) {
@@ -236,14 +264,14 @@ int nets_command(const NetsArguments& args) {
              << " | " << format_number("%.3f", most[cell]["fall"]) << " |\n";
       (reached[cell]["fall"] >= kNearlyAll * most[cell]["fall"] ? shielded : tested).push_back(short_cell(cell));
     }
-    report << "\n";
+    report << "\n" << run_bounds(long_set->runs) << "\n\n";
     if (!shielded.empty())
       report << "On " << join_list(shielded) << " the runs reach at least " << format_number("%.0f", 100 * kNearlyAll)
              << " % of the falling factor that a met2 run at `max_capacitance` gives, so real routing cannot shield "
              << (shielded.size() == 1 ? "that cell" : "those cells") << " further, and for "
              << (shielded.size() == 1 ? "it" : "them") << " the long set is a heavy-load test. ";
     if (!tested.empty())
-      report << "On " << join_list(tested) << " the slew limit stops the runs first, with the wire strong beside the "
+      report << "On " << join_list(tested) << " the runs stay below that share, with the wire strong beside the "
              << "driver, and that is where the method is tested.";
     report << "\n";
   }

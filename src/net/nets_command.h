@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "net/sets.h"
+
 namespace gipicap::net {
 
 struct NetsArguments {
@@ -28,6 +30,11 @@ struct NamedFigure {
 // The greatest figure, or the one of greatest magnitude, the first on a tie. Throws
 // std::invalid_argument on no figures or one that is not finite.
 NamedFigure greatest(const std::vector<NamedFigure>& figures, bool by_magnitude);
+
+// The report's sentences that name the long runs stopped at max_transition and those stopped
+// at max_capacitance, each in the order of the runs. Throws std::invalid_argument on no runs
+// or a bound that is neither.
+std::string run_bounds(const std::vector<LongRun>& runs);
 
 // Grows the net sets from the seeds and writes their SPEF and Verilog under OUT/CORNER, and
 // with a report, checks each net's pi models against the whole tree in ngspice and writes them

@@ -142,8 +142,10 @@ Seeds read_seeds(const std::filesystem::path& path) {
           fail(name + " has an unknown key " + std::string(field.str()));
       SeedPart part;
       auto draw = table["draw"].value<int64_t>();
-      if (!draw || (*draw != 1 && *draw != 2)) fail(name + " needs draw = 1 or 2");
+      if (!draw || *draw < 1 || *draw > 3) fail(name + " needs draw = 1, 2 or 3");
       part.draw = static_cast<int>(*draw);
+      if (part.draw == 3 && name != "long")
+        fail(name + " has draw = 3, which grows the long runs that outputs lack and serves the long set only");
       auto seed = table["seed"].value<int64_t>();
       if (!seed || *seed < 0) fail(name + " has no seed of 0 or more");
       part.seed = static_cast<std::uint64_t>(*seed);
@@ -152,6 +154,8 @@ Seeds read_seeds(const std::filesystem::path& path) {
       if (name == "short") {
         if (trees) fail("the short set is one net and takes no trees");
         if (parts->size() != 1) fail("the short set is one net from one seed");
+      } else if (part.draw == 3) {
+        if (table.contains("trees")) fail("long under draw 3 grows the runs that its outputs lack and takes no trees");
       } else {
         if (!trees || *trees < 1) fail(name + " needs trees, a cell's count, of 1 or more");
         part.trees = static_cast<int>(*trees);
@@ -159,7 +163,7 @@ Seeds read_seeds(const std::filesystem::path& path) {
       if (name == "acceptance" && part.draw == 1 && part.trees < 2)
         fail("acceptance under draw 1 spreads its loads over the trees and needs trees of at least 2");
       if (name == "stress" && part.draw == 1 && part.trees != 1) fail("stress under draw 1 grows one tree a cell");
-      if (name == "long" && part.draw != 2) fail("the long set grows under draw 2 only");
+      if (name == "long" && part.draw == 1) fail("the long set grows under draw 2 or 3");
       seeds.sets[name].push_back(part);
     }
   }
@@ -268,8 +272,10 @@ class Grower {
   }
 
   // The longest run in met1 (even trees) or met2 (odd trees) that keeps the driving pin's
-  // max_capacitance and every pin's slew within the limit.
-  std::pair<RcNet, LongRun> long_run(std::size_t c, const SeedPart& part, int k, int number) {
+  // max_capacitance and every pin's slew within the limit. Draw 2 draws the driving output;
+  // draw 3 takes the one it is given.
+  std::pair<RcNet, LongRun> long_run(std::size_t c, const SeedPart& part, int k, int number,
+                                     const std::string& given_output) {
     if (!limits_ || !limits_->worst_slew || !limits_->max_transition)
       throw std::runtime_error("the long set needs the slew limit and the driver's timing");
     const DriverCell& driver = drivers_[c];
@@ -278,7 +284,7 @@ class Grower {
 
     RunSpec spec;
     spec.name = "l_" + short_name(driver.cell) + "_" + std::to_string(number);
-    std::string output = driver.outputs[draw.below(driver.outputs.size())];
+    std::string output = part.draw == 3 ? given_output : driver.outputs[draw.below(driver.outputs.size())];
     spec.driver = {"u0:" + output, "u0", driver.cell, output};
     spec.layer = k % 2 == 0 ? "met1" : "met2";
     spec.section = kRunSection;
@@ -364,6 +370,12 @@ std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, 
     auto parts = seeds.sets.find(name);
     if (parts == seeds.sets.end()) continue;
     NetSet set{name, {}, {}};
+    for (const SeedPart& part : parts->second) {
+      if (part.draw < 1 || part.draw > 3)
+        throw std::runtime_error("set " + name + ": draw " + std::to_string(part.draw) + " is not 1, 2 or 3");
+      if (part.draw == 3 && name != "long")
+        throw std::runtime_error("set " + name + ": draw 3 serves the long set only");
+    }
     if (name == "short") {
       set.nets.push_back(grower.short_net(parts->second.front()));
       sets.push_back(set);
@@ -371,15 +383,30 @@ std::vector<NetSet> grow_sets(const Technology& technology, const Seeds& seeds, 
     }
     for (std::size_t c = 0; c < drivers.size(); ++c) {
       int number = 0;
+      std::map<std::string, std::set<std::string>> layers;  // by output, from the cell's runs so far
+      auto add_run = [&](const SeedPart& part, int k, const std::string& output) {
+        auto [net, run] = grower.long_run(c, part, k, number++, output);
+        layers[net.driver.pin].insert(run.layer);
+        set.nets.push_back(net);
+        set.runs.push_back(run);
+      };
+
       for (const SeedPart& part : parts->second) {
-        for (int k = 0; k < part.trees; ++k, ++number) {
-          if (name == "long") {
-            auto [net, run] = grower.long_run(c, part, k, number);
-            set.nets.push_back(net);
-            set.runs.push_back(run);
-          } else {
-            set.nets.push_back(grower.routed(c, part, k, number, name == "stress"));
+        if (part.draw == 3) {
+          // a met1 and a met2 run on each output that lacks either
+          int k = 0;
+          for (const std::string& output : drivers[c].outputs) {
+            if (layers[output].count("met1") && layers[output].count("met2")) continue;
+            add_run(part, k++, output);
+            add_run(part, k++, output);
           }
+          continue;
+        }
+        for (int k = 0; k < part.trees; ++k) {
+          if (name == "long")
+            add_run(part, k, "");
+          else
+            set.nets.push_back(grower.routed(c, part, k, number++, name == "stress"));
         }
       }
     }

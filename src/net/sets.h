@@ -27,12 +27,13 @@ double liberty_max_capacitance(const std::filesystem::path& liberty, const std::
 struct SeedPart {
   int draw = 0;
   std::uint64_t seed = 0;
-  int trees = 0;  // a cell's trees; the short set is one net
+  int trees = 0;  // a cell's trees; none on the short set and under draw 3
 };
 
 // Draw 1 fixes a tree's load, sink count and receivers by its cell and number, so that its
 // seed moves only the geometry; the committed sets keep it. Draw 2 draws every free choice
-// of a tree from its seed.
+// of a tree from its seed. Draw 3, for the long set only, gives each output that the set's
+// earlier parts left without a met1 or a met2 run one of each, and draws the rest as draw 2.
 struct Seeds {
   std::map<std::string, std::vector<SeedPart>> sets;  // acceptance, short, stress, long
   std::filesystem::path source;

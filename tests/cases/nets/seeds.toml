@@ -8,6 +8,12 @@
 # sink count, the receivers, the load within the cell's range and the geometry; on a long run
 # the taps and stubs, with the length sized to the limits) from the seed, the cell's place and
 # the tree's number, so a new seed gives a new set.
+#
+# Draw 3 serves the long set only and takes no trees. It gives each output that the set's
+# earlier parts left without a met1 or a met2 run one run in met1 and then one in met2,
+# output by output in the order of the cell file, numbered after the cell's earlier runs.
+# Draw 2 draws the driving output, so its runs can miss an output of a cell with two; draw 3
+# draws the rest of each run from its seed as draw 2 does, and sizes it the same way.
 
 [[acceptance]]
 draw = 1
@@ -33,3 +39,8 @@ trees = 9
 draw = 2
 seed = 640271
 trees = 2
+
+# one met1 and one met2 run on each output still without both; dfxbp_2 Q here
+[[long]]
+draw = 3
+seed = 640283

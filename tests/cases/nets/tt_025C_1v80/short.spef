@@ -1,4 +1,4 @@
-// Written by Gipicap; do not edit. Run: gipicap nets --corner tt_025C_1v80, seeds tests/cases/nets/seeds.toml, wire RC $FLOW_HOME/platforms/sky130hd/setRC.tcl, pin capacitance from liberty/tt_025C_1v80. Wire capacitance only; the receivers' pins are in their Liberty.
+// Written by Gipicap; do not edit. Run: gipicap nets --corner tt_025C_1v80, seeds tests/cases/nets/seeds.toml, wire RC $FLOW_HOME/platforms/sky130hd/setRC.tcl, pin capacitance from liberty/tt_025C_1v80 and, for a cell left out of it, left-out/tt_025C_1v80. Wire capacitance only; the receivers' pins are in their Liberty.
 *SPEF "IEEE 1481-1998"
 *DESIGN "nets_short"
 *DATE "Thu Jan 01 00:00:00 1970"

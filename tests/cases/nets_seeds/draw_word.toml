@@ -1,0 +1,17 @@
+[[acceptance]]
+draw = 1
+seed = 5
+trees = 10
+
+[[short]]
+draw = 1
+seed = 6
+
+[[stress]]
+draw = 1
+seed = 7
+trees = 1
+
+[[long]]
+draw = "three"
+seed = 8

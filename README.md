@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, verify, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees and the two long runs of each cell, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today those are the clock gate's Ceff on the short net and eight figures of four cells on the long runs, so every figure on the acceptance trees and the routed net is claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees of each cell and its long runs, one in met1 and one in met2 on each output, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today those are the clock gate's Ceff on the short net and eight figures of four cells on the long runs, so every figure on the acceptance trees and the routed net is claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -61,7 +61,7 @@ The same run measures the six cells on the kit's own 7 × 7 grid with three netl
 
 On the ten acceptance trees of each cell at tt_025C_1v80, `make verify-report` puts the Ceff stage of all six cells within its bounds against direct ngspice runs of their transistors on the whole trees, on every written arc (the dfrtp_1 clear arc and the latch's D→Q among them) and in the side state that each table keeps: the worst driver-pin or sink delay is 1.8 % off, the worst slew 2.4 % and the worst Ceff 1.7 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 1.8 % on delay, 4.8 % on slew and 1.2 % on Ceff. On the short net, where the clock gate dlclkp_4 drives eight dfrtp_1 clock pins and ngspice runs the receivers' own transistors, the delays and slews stay within 1.9 %, but our Ceff is 18.1 % above the lumped load of equal delay (OpenSTA's 17.5 %), because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`). That figure stands on `signoff/pending` as `spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff` and is not claimed, while the clock gate's other figures are. On the routed net in OpenROAD's form the worst error is 0.3 %.
 
-The long runs test the method where the wire is strong beside the driver. On dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 the runs reach at least 90 % of the shielding factor that a met2 run at `max_capacitance` gives (0.15 falling on dfrtp_1, `make nets` in `reports/nets.md`), so real routing cannot shield those cells further and the set is a heavy-load test for them. dfrtp_1 and edfxtp_1 pass every bound there, and dlxtn_2 and dfxbp_2 miss only on the falling driver-pin slew (5.5 % and 5.4 %). On sdfxtp_4 and dlclkp_4 the slew limit stops the runs at 2.5 to 3.1 mm, with factors up to 1.50 and 1.53 falling, and there the falling edge misses: driver-pin slew by 34 % and 36 % (OpenSTA's by 15 % and 17 %), the far sinks' delay by 7.5 % and 13.1 %, and Ceff by 5.8 % and 6.8 %, while the driver-pin delay stays within 2.2 %. Each of these eight figures stands on the pending list as `spec:verify:CELL/long/FIGURE` and is not claimed. On the stress set, which gates nothing, 16 of the 60 trees are within every bound, and each cell's misses stand on the pending list in one row, `spec:verify:CELL/stress`, that names the trees and the worst figure. The report is `reports/verify.md`.
+The long runs test the method where the wire is strong beside the driver. On dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 the runs reach at least 90 % of the shielding factor that a met2 run at `max_capacitance` gives (0.15 falling on dfrtp_1, `make nets` in `reports/nets.md`), so real routing cannot shield those cells further and the set is a heavy-load test for them. dfrtp_1 and edfxtp_1 pass every bound there, and dlxtn_2 and dfxbp_2 miss only on the falling driver-pin slew, by 5.5 % and 5.9 % (dfxbp_2's on its Q run l_dfxbp_2_3, from `gipicap verify --corner tt_025C_1v80 --nets tests/cases/nets/tt_025C_1v80/long.spef --cell sky130_fd_sc_hd__dfxbp_2`). The slew limit stops every one of the 14 runs before `max_capacitance`, as the nets report says run by run; on sdfxtp_4 and dlclkp_4 it stops them at 2.5 to 3.1 mm, with factors up to 1.50 and 1.53 falling, and there the falling edge misses: driver-pin slew by 34 % and 36 % (OpenSTA's by 15 % and 17 %), the far sinks' delay by 7.5 % and 13.1 %, and Ceff by 5.8 % and 6.8 %, while the driver-pin delay stays within 2.2 %. Each of these eight figures stands on the pending list as `spec:verify:CELL/long/FIGURE` and is not claimed. On the stress set, which gates nothing, 16 of the 60 trees are within every bound, and each cell's misses stand on the pending list in one row, `spec:verify:CELL/stress`, that names the trees and the worst figure. The report is `reports/verify.md`.
 
 All three netlists lean fast against the kit at ss. With the combined models, the plain inv_1 and buf_2 run 11.0 and 13.6 points further fast from tt_025C_1v80 to ss_100C_1v60, while the temperature alone (tt_100C_1v80) moves them 1.0 and 2.1 points, and with the discrete models of `libs.tech/ngspice` they move 1.4 and 1.7 points the other way (`tests/cases/ss_cause/run`, which `make kit-reference` runs). The extracted variant is not built yet, so no extracted corner is written. The costs are in `reports/performance.md`.
 
@@ -90,11 +90,11 @@ The nets that the Ceff stage and its proof run on are grown by `gipicap nets` (`
 | Set | Trees | Shape | In CI |
 |---|---|---|---|
 | acceptance | ten a cell | routed in li1 and met1 to met4, one to six sinks, loads spread from just above the pins to the driver's `max_capacitance` | verify, gating |
-| long | two a cell | one straight run at minimum width in met1 and in met2, with li1 stubs to the pins, as long as `max_capacitance` and `default_max_transition` allow | verify, gating |
+| long | one met1 and one met2 run on each output, 14 in all | one straight run at minimum width in met1 or met2, with li1 stubs to the pins, as long as `max_capacitance` and `default_max_transition` allow | verify, gating |
 | short | one | the clock gate driving eight dfrtp_1 clock pins over 4 fF of wire | verify on the receivers' transistors, gating |
 | stress | ten a cell | long li1 runs and far loads behind several kOhm, beyond real routing | not run; `make verify-report` scores it |
 
-The seeds file gives each part of a set its seed and a draw version. Under draw 1 a tree's load, sink count and receivers follow from its cell and number, so a new seed moves only its geometry. The committed acceptance and short sets and the first stress tree of each cell keep draw 1, so that they stay byte for byte as committed. Under draw 2 the seed draws every free choice of a tree within its cell's range (the driving output, one to six sinks, the receivers, the load on a log scale between its bounds, and the geometry), so a new seed gives a new set. Every layer's resistance and capacitance per micron and every via's resistance come from `$FLOW_HOME/platforms/sky130hd/setRC.tcl`; routed trees use sections of at most 10 µm and long runs sections of at most 50 µm, which move the pi model by under 0.06 % and the sinks' crossings by under 0.01 % on a 3.1 mm met2 run ("generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um", `unit/test_generate.cpp`). A long run's length is the longest whole number of microns at which the wire and the larger of the rising and falling pins stay within the driver's `max_capacitance`, and the slew at the driving pin and at every sink stays within the library's `default_max_transition` as the Ceff stage times it at the input slew of verify (0.1 ns) over every written arc to the pin and both edges, because no repaired route leaves a slower net. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`; `make rebuilt` grows them afresh and compares every committed file byte for byte, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes to `reports/nets.md` the difference of the driving-point delays and the shielding factor R_pi·C2/(R_d·C_total) of every tree of every set, with R_d the r_DS seed of the edge.
+The seeds file gives each part of a set its seed and a draw version. Under draw 1 a tree's load, sink count and receivers follow from its cell and number, so a new seed moves only its geometry. The committed acceptance and short sets and the first stress tree of each cell keep draw 1, so that they stay byte for byte as committed. Under draw 2 the seed draws every free choice of a tree within its cell's range (the driving output, one to six sinks, the receivers, the load on a log scale between its bounds, and the geometry), so a new seed gives a new set. Draw 3 serves the long set only and takes no count of trees: it gives each output that the set's earlier parts left without a met1 or a met2 run one run in met1 and one in met2, numbered after the cell's earlier runs, and draws the sinks, receivers, taps and stubs from its seed as draw 2 does. The long set's draw-2 part gives each cell one met1 and one met2 run, each on a drawn output, and on dfxbp_2 it drew Q_N for both (l_dfxbp_2_0 and l_dfxbp_2_1), so its draw-3 part adds l_dfxbp_2_2 in met1 and l_dfxbp_2_3 in met2 on Q and nothing on the other five cells. Every layer's resistance and capacitance per micron and every via's resistance come from `$FLOW_HOME/platforms/sky130hd/setRC.tcl`; routed trees use sections of at most 10 µm and long runs sections of at most 50 µm, which move the pi model by under 0.06 % and the sinks' crossings by under 0.01 % on a 3.1 mm met2 run ("generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um", `unit/test_generate.cpp`). A long run's length is the longest whole number of microns at which the wire and the larger of the rising and falling pins stay within the driver's `max_capacitance`, and the slew at the driving pin and at every sink stays within the library's `default_max_transition` as the Ceff stage times it at the input slew of verify (0.1 ns) over every written arc to the pin and both edges, because no repaired route leaves a slower net. The sets are written as SPEF, which holds wire capacitance only, with a Verilog netlist each, under `tests/cases/nets/CORNER/`; `make rebuilt` grows them afresh and compares every committed file byte for byte, and `scripts/sta-nets` has OpenSTA read every one with the written library. Each net is reduced per edge to a pi model from the first three moments of its driving-point admittance, with each receiver's measured `rise_capacitance` or `fall_capacitance` added at its sink (O'Brien and Savarino, "Modeling the driving-point characteristic of resistive interconnect for accurate delay estimation"). C1 sits at the driver, so OpenSTA's near capacitor, which it calls C2, is our C1. `make nets` also drives each tree and its pi model in ngspice from the driving cell's r_DS seed behind a 100 ps ramp, and writes to `reports/nets.md` the difference of the driving-point delays and the shielding factor R_pi·C2/(R_d·C_total) of every tree of every set, with R_d the r_DS seed of the edge.
 
 The SPEF reader takes the files a router writes: the header with its units, `*NAME_MAP`, `*PORTS`, and `*D_NET` sections whose `*CONN` lists cell pins (`*I`) and ports (`*P`) with the attributes `*C`, `*L`, `*S` and `*D`. A coupling capacitor is grounded at its full value at the node of the net it is listed under, as OpenSTA does by default. A net driven by a port is read and left out of verify, and a port sink carries no pin load, as in OpenSTA without `set_load`. A node without capacitance, often the driver pin of a routed net, stays in the tree; the sink response removes it by Kron reduction of the conductance matrix before the eigen-decomposition, so that it follows its neighbours and the source ramp without lag, because a small stand-in capacitance would spread the rates past what double precision holds. `tests/cases/spef/routed.spef` is a net of dfrtp_1 in OpenROAD's form, with a name map, ports, coupling capacitors and no capacitor at the driver pin, and `make verify` runs it beside the acceptance set. The reader's tests also read the SPEF that OpenROAD writes for the flow's own routed gcd design (`tests/fixtures/openroad/gcd_sky130hd.spef`, made by `tests/fixtures/openroad/make-gcd-spef`): its 504 nets, 36 of them driven by ports, with 7544 coupling capacitors, pass the tree checks, and the sink response solves every net that a cell drives.
 

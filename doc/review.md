@@ -94,8 +94,10 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Part | Covered by | State |
 |---|---|---|
 | Acceptance, long, short and stress sets from committed seeds, as SPEF with their netlists | `make nets` writes `tests/cases/nets/CORNER/`; "sets: the seeds give byte-identical SPEF on two runs, equal to the committed files" (`unit/test_sets.cpp`) for the sets that need no timing; CI grows every set afresh and compares every committed SPEF and netlist byte for byte (`make rebuilt`) | built, tested |
-| Draw versions of the seeds | "sets: under draw 1 a seed moves the geometry only, under draw 2 the whole tree" and "sets: garbled seeds fail", one case file each under `tests/cases/nets_seeds/` (`unit/test_sets.cpp`) | built, tested |
-| Long runs in met1 and met2 | "generate: a run's wire and resistance to each pin, worked out in the test", "generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um" and "generate: a garbled run fails" (`unit/test_generate.cpp`); "sets: the longest run stops at one micron under each limit" and "sets: long runs stop at the slew limit or at max_capacitance, whichever comes first" (`unit/test_sets.cpp`); the slew that sizes them, "slew limit: …" (`unit/test_slew_limit.cpp`), which verify sets against ngspice | built, tested |
+| Draw versions of the seeds | "sets: under draw 1 a seed moves the geometry only, under draw 2 the whole tree", "sets: a long part under draw 3 reads with no trees", "sets: a draw other than 1, 2 or 3, or draw 3 outside the long set, does not grow" and "sets: garbled seeds fail", one case file each under `tests/cases/nets_seeds/` (`unit/test_sets.cpp`) | built, tested |
+| Long runs in met1 and met2 | "generate: a run's wire and resistance to each pin, worked out in the test", "generate: a long run's pi model and sink delays hardly move from 10 um sections to 50 um" and "generate: a garbled run fails" (`unit/test_generate.cpp`); "sets: the longest run stops at one micron under each limit", "sets: long runs stop at the slew limit or at max_capacitance, whichever comes first" and "sets: the committed long set regrows byte for byte on the Ceff stage's slew limit" (`unit/test_sets.cpp`); the slew that sizes them, "slew limit: …" (`unit/test_slew_limit.cpp`), which verify sets against ngspice | built, tested |
+| A met1 and a met2 run on every output | draw 3 of the long set: "sets: under draw 3 exactly the outputs without a met1 and a met2 run get one of each", "sets: a draw-3 part grows nothing for a cell whose outputs all have both runs" and "sets: draw 3 draws sinks, receivers, taps and stubs from its seed and sizes runs as draw 2" (`unit/test_sets.cpp`); dfxbp_2 Q gets l_dfxbp_2_2 and l_dfxbp_2_3 | built, tested |
+| The bound of every long run in the nets report's prose | composed from each run's bound, as the table is: "nets command: the report names every long run by the bound that stops it" (`unit/test_nets_command.cpp`) | built, tested |
 | Shielding factor of every tree | R_pi C2 / (R_d C_total) per edge in `reports/nets.md`: "pi: the shielding factor of one resistor into one capacitor is R over R_d" (`unit/test_pi.cpp`); the largest of a set, "nets command: the greatest figure of a set, in both orders, the first on a tie" (`unit/test_nets_command.cpp`) | built, tested |
 | SPEF writer and reader, tree checks | "spef: …" and "tree: …" (`unit/test_spef.cpp`), with units, a name map and each garbled file and tree error | built, tested |
 | SPEF as routers write it | OpenROAD's `*NAME_MAP`, `*PORTS`, `*CONN` with `*I`, `*P` and attributes, coupling capacitors grounded at their own net's node, and nodes without capacitance: "spef: …" (`unit/test_spef.cpp`) on the cases of `tests/cases/spef/` with a garbled file of each kind; ports in verify, "verify: …" (`unit/test_verify_direct.cpp`) and "verify command: …" (`unit/test_verify_command.cpp`); `tests/cases/spef/routed.spef` runs in `make verify`; OpenROAD's own SPEF of the flow's routed gcd reads whole, "spef: the flow's routed gcd, as OpenROAD writes it, reads whole and every cell's net solves" (`unit/test_spef.cpp`, fixture and its script under `tests/fixtures/openroad/`) | built, tested |
@@ -118,7 +120,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
 | The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss stands on the pending list | built, tested; one figure listed |
 | The stress set as a score | `gipicap verify --score-nets` in `make verify-report` on ten stress trees a cell: each cell's count of trees within every bound, each missing tree in the report, and one row a cell on `signoff/pending` as `spec:verify:CELL/stress`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" and "claims: a whole-set row must still miss somewhere, and only a score set takes one" and "claims: the worst figure is the one of largest share of its bound, in both orders" (`unit/test_verify_claims.cpp`) | built, tested |
-| The long set in CI | `make verify` runs the two long runs of every cell at the same bounds as the acceptance set; each figure that misses stands on `signoff/pending` as `spec:verify:CELL/long/FIGURE` with its error | built; figures listed |
+| The long set in CI | `make verify` runs the long runs, one in met1 and one in met2 on each output of every cell, at the same bounds as the acceptance set; each figure that misses stands on `signoff/pending` as `spec:verify:CELL/long/FIGURE` with its error | built; figures listed |
 
 ## Repairs of the third review
 
