@@ -259,7 +259,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
   std::map<TreeEdge, Direct> direct = direct_figures(run, stimulus, these, written.edges, range, kCopiesPerDeck);
 
   // A figure this close to its bound could pass or miss with the copy beside it in the deck.
-  std::set<std::size_t> alone;
+  std::map<std::size_t, std::vector<Edge>> alone;
   if (!group.score)
     for (std::size_t k = 0; k < these.size(); ++k)
       for (Edge edge : written.edges) {
@@ -275,12 +275,12 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
           near = near || near_bound(figures.sink_delay.at(sink), measured.run.sinks.at(j).delay, kDelayBound) ||
                  near_bound(figures.sink_slew.at(sink), measured.run.sinks.at(j).slew, kDelayBound);
         }
-        if (near) alone.insert(k);
+        if (near) alone[k].push_back(edge);
       }
-  for (std::size_t k : alone) {
-    std::map<TreeEdge, Direct> own = direct_figures(run, stimulus, {these[k]}, written.edges, range, 1);
-    for (Edge edge : written.edges) direct[{k, edge}] = own.at({0, edge});
-    std::string what = these[k].net.name + " " + arc.label();
+  for (const auto& [k, edges] : alone) {
+    std::map<TreeEdge, Direct> own = direct_figures(run, stimulus, {these[k]}, edges, range, 1);
+    for (Edge edge : edges) direct[{k, edge}] = own.at({0, edge});
+    std::string what = these[k].net.name + " " + arc.label() + " " + edge_list(edges);
     std::printf("verify %s: a figure lies within 0.5 %% of its bound, so the tree is judged on runs of its own\n",
                 what.c_str());
     result.alone.push_back(what);
@@ -364,7 +364,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
             format_number("%+.2f", amounts * 1e12) + " ps of table delay");
 
       std::string state = arc.side_states[measured.state].label();
-      bool own_run = alone.count(k) != 0;
+      bool own_run = alone.count(k) && std::find(alone.at(k).begin(), alone.at(k).end(), edge_kind) != alone.at(k).end();
       result.tree_rows += "| " + group.set + " | " + rc.name + " | " + arc.label() + " | " + edge + " | " + state +
                           (own_run ? ", run alone" : "") + " | " + percent(figures.delay, copy.driver.delay) + " | " +
                           percent(figures.slew, copy.driver.slew) + " | " + percent(figures.ceff, measured.lumped) +

@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "liberty/liberty_parser.h"
+#include "liberty/cell_files.h"
 #include "net/sets.h"
 #include "net/spef.h"
 #include "timing/table.h"
@@ -355,8 +356,9 @@ TEST_CASE("opensta: the dfrtp_1 clear arc on the fanout net gives its own cell_f
 TEST_CASE("opensta: the routed net times at its port sink as at its cell sinks", "[verify][opensta]") {
   StaRun run = fanout_run("routed");
   run.liberty.clear();
+  CellFiles files(kSource / "liberty/tt_025C_1v80", kSource / "left-out/tt_025C_1v80");
   for (const char* cell : {"dfrtp_1", "dfxbp_2", "sdfxtp_4"})
-    run.liberty.push_back(kSource / ("liberty/tt_025C_1v80/sky130_fd_sc_hd__" + std::string(cell) + ".lib"));
+    run.liberty.push_back(files.file("sky130_fd_sc_hd__" + std::string(cell), ".lib"));
   run.verilog = kCase / "routed.v";
   run.spef = kCase / "routed.spef";
   run.design = "spef_routed";

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "cell/cell.h"
+#include "liberty/cell_files.h"
 #include "liberty/corner.h"
 #include "timing/crossings.h"
 #include "verify/run.h"
@@ -24,7 +25,7 @@ const fs::path kSource = GIPICAP_SOURCE_DIR;
 CellSpec cell(const std::string& name) { return read_cell(kSource / "cells" / (name + ".toml")); }
 
 Crossings crossings(const std::string& name) {
-  return read_crossings(kSource / "liberty/tt_025C_1v80" / (name + ".crossings"));
+  return read_crossings(CellFiles(kSource / "liberty/tt_025C_1v80", kSource / "left-out/tt_025C_1v80").file(name, ".crossings"));
 }
 
 std::vector<std::string> labels(const std::vector<WrittenArc>& arcs) {
