@@ -76,7 +76,7 @@ def read_devices(path):
             corner = value
         elif name in ("rise_r_ds", "fall_r_ds") and pin is not None:
             seeds[pin][name] = float(value)
-        elif name != "vdd":
+        elif name not in ("vdd", "temperature"):
             raise ReportError(f"{path}:{number}: unexpected attribute {name}")
     if cell is None or corner is None or not groups:
         raise ReportError(f"{path} names no cell, corner or group")

@@ -1,6 +1,7 @@
 #include "device/seed.h"
 
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -26,6 +27,38 @@ DeviceUnderTest device_of(const Group& group) {
 
 DeviceConditions conditions_of(const SeedOptions& options, const Corner& corner) {
   return {options.models, corner.spec.section, corner.spec.vdd, corner.spec.temperature, options.decks};
+}
+
+// the one value of a top-level attribute, or InputError naming the file and the attribute
+std::string attribute_text(const liberty::Group& file, const std::filesystem::path& devices, const std::string& name) {
+  const liberty::Attribute* attribute = file.find(name);
+  if (!attribute || attribute->values.size() != 1 || attribute->values.front().empty())
+    throw InputError(devices.string() + ": no " + name);
+  return attribute->values.front();
+}
+
+// Numbers are compared with the corner's as the writer prints them, to ten digits, so that a
+// file written at this corner always matches it.
+void check_corner(const liberty::Group& file, const std::filesystem::path& devices, const CornerSpec& corner) {
+  std::string where = devices.string() + ": ";
+  std::string name = attribute_text(file, devices, "corner");
+  if (name != corner.name) throw InputError(where + "corner " + name + " against corner " + corner.name);
+
+  const std::vector<std::pair<std::string, double>> conditions = {{"vdd", corner.vdd},
+                                                                  {"temperature", corner.temperature}};
+  for (const auto& [field, value] : conditions) {
+    std::string text = attribute_text(file, devices, field);
+    std::vector<double> numbers;
+    try {
+      numbers = liberty::parse_numbers(text);
+    } catch (const liberty::ParseError& error) {
+      throw InputError(where + field + ": " + error.what());
+    }
+    if (numbers.size() != 1) throw InputError(where + field + " must hold one number, not '" + text + "'");
+    std::string written = format_number("%.10g", value);
+    if (numbers.front() != std::strtod(written.c_str(), nullptr))
+      throw InputError(where + field + " " + text + " against corner " + corner.name + "'s " + written);
+  }
 }
 
 }  // namespace
@@ -128,8 +161,11 @@ std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::v
   return seeds;
 }
 
-double read_seed_r_ds(const std::filesystem::path& devices, const std::string& pin, const std::string& edge) {
+double read_seed_r_ds(const std::filesystem::path& devices, const std::string& pin, const std::string& edge,
+                      const CornerSpec& corner) {
   liberty::Group file = liberty::parse_file(devices);
+  check_corner(file, devices, corner);
+
   const liberty::Group* group = file.child("pin", pin);
   if (!group) throw std::runtime_error(devices.string() + " has no pin " + pin);
   const liberty::Attribute* value = group->find(edge + "_r_ds");
@@ -149,6 +185,7 @@ std::string write_devices(const CellSeed& seed, const std::string& provenance) {
   out << "devices (\"" << cell.name << "\") {\n";
   out << "  corner : \"" << seed.corner->spec.name << "\";\n";
   out << "  vdd : " << format_number("%.10g", seed.corner->spec.vdd) << ";\n";
+  out << "  temperature : " << format_number("%.10g", seed.corner->spec.temperature) << ";\n";
   for (const PinSpec& pin : cell.pins) {
     if (pin.direction != "output") continue;
     out << "  pin (\"" << pin.name << "\") {\n";

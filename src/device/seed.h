@@ -44,8 +44,10 @@ struct SeedOptions {
 std::vector<CellSeed> fit_seeds(const std::vector<CellSpec>& cells, const std::vector<Corner>& corners,
                                 const SeedOptions& options, const spice::PoolOptions& pool);
 
-// rise_r_ds or fall_r_ds of an output from a written .devices file, ohms; throws when it is missing
-double read_seed_r_ds(const std::filesystem::path& devices, const std::string& pin, const std::string& edge);
+// rise_r_ds or fall_r_ds of an output from a written .devices file, ohms; throws when it is missing,
+// and throws InputError when the file's corner, vdd or temperature is missing or not the corner's
+double read_seed_r_ds(const std::filesystem::path& devices, const std::string& pin, const std::string& edge,
+                      const CornerSpec& corner);
 
 // The generated file beside a Liberty file, in Liberty syntax, with the first comment given.
 std::string write_devices(const CellSeed& seed, const std::string& provenance);

@@ -103,7 +103,7 @@ int nets_command(const NetsArguments& args) {
 
   // PI MODEL AGAINST THE WHOLE TREE AND THE SHIELDING FACTOR, PER EDGE
   // Each net is driven by its cell's r_DS seed for the edge and a 100 ps ramp, the scale of the cell's own edges.
-  double vdd = read_corner_spec(fs::path("corners") / (args.corner + ".toml")).vdd;
+  CornerSpec corner = read_corner_spec(fs::path("corners") / (args.corner + ".toml"));
   fs::path runs = fs::path(args.build) / "pi-check";
   fs::create_directories(runs);
   int index = 0;
@@ -117,7 +117,7 @@ int nets_command(const NetsArguments& args) {
       figures.pins[node] = edge == "rise" ? load.rise : load.fall;
       figures.total += figures.pins[node];
     }
-    figures.r_driver = device::read_seed_r_ds(files.file(rc.driver.cell, ".devices"), rc.driver.pin, edge);
+    figures.r_driver = device::read_seed_r_ds(files.file(rc.driver.cell, ".devices"), rc.driver.pin, edge, corner);
     PiModel pi = pi_model(rc, figures.pins);
     figures.factor = shielding_factor(pi, figures.r_driver, figures.total);
     return figures;
@@ -127,7 +127,7 @@ int nets_command(const NetsArguments& args) {
       TreeRow row{&rc, largest_resistance_to_sink(rc), {}};
       for (const char* edge : {"rise", "fall"}) {
         EdgeFigures figures = shielding(rc, edge);
-        PiCheck check = check_pi(rc, figures.pins, figures.r_driver, 100e-12, vdd, runs / std::to_string(index++));
+        PiCheck check = check_pi(rc, figures.pins, figures.r_driver, 100e-12, corner.vdd, runs / std::to_string(index++));
         figures.pi_error = (check.pi_delay - check.tree_delay) / check.tree_delay;
         row.edges[edge] = figures;
       }

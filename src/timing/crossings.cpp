@@ -36,7 +36,7 @@ double one_number(const liberty::Attribute& attribute, const std::string& text, 
   return values.front();
 }
 
-double threshold(const liberty::Group& group, const std::string& name, const std::string& where) {
+double number_attribute(const liberty::Group& group, const std::string& name, const std::string& where) {
   std::string value = text(group, name, where);
   return one_number(*group.find(name), value, where);
 }
@@ -102,6 +102,9 @@ Crossings read_crossings(const std::filesystem::path& path) {
   out.source = path;
   out.cell = top.name();
   out.library = text(top, "library", where);
+  out.corner = text(top, "corner", where);
+  out.voltage = number_attribute(top, "voltage", where);
+  out.temperature = number_attribute(top, "temperature", where);
   out.time_unit = text(top, "time_unit", where);
   if (out.time_unit == "1ns") out.time_unit_seconds = 1e-9;
   else if (out.time_unit == "1ps") out.time_unit_seconds = 1e-12;
@@ -120,14 +123,14 @@ Crossings read_crossings(const std::filesystem::path& path) {
 
   // THRESHOLDS
   Thresholds& t = out.thresholds;
-  t.input_rise = threshold(top, "input_threshold_pct_rise", where);
-  t.input_fall = threshold(top, "input_threshold_pct_fall", where);
-  t.output_rise = threshold(top, "output_threshold_pct_rise", where);
-  t.output_fall = threshold(top, "output_threshold_pct_fall", where);
-  t.slew_lower_rise = threshold(top, "slew_lower_threshold_pct_rise", where);
-  t.slew_upper_rise = threshold(top, "slew_upper_threshold_pct_rise", where);
-  t.slew_lower_fall = threshold(top, "slew_lower_threshold_pct_fall", where);
-  t.slew_upper_fall = threshold(top, "slew_upper_threshold_pct_fall", where);
+  t.input_rise = number_attribute(top, "input_threshold_pct_rise", where);
+  t.input_fall = number_attribute(top, "input_threshold_pct_fall", where);
+  t.output_rise = number_attribute(top, "output_threshold_pct_rise", where);
+  t.output_fall = number_attribute(top, "output_threshold_pct_fall", where);
+  t.slew_lower_rise = number_attribute(top, "slew_lower_threshold_pct_rise", where);
+  t.slew_upper_rise = number_attribute(top, "slew_upper_threshold_pct_rise", where);
+  t.slew_lower_fall = number_attribute(top, "slew_lower_threshold_pct_fall", where);
+  t.slew_upper_fall = number_attribute(top, "slew_upper_threshold_pct_fall", where);
 
   for (const liberty::Group* timing : top.children("timing")) {
     CrossingArc arc;
@@ -175,6 +178,18 @@ Crossings read_crossings(const std::filesystem::path& path) {
 void check_corner(const Crossings& file, const Corner& corner) {
   std::string where = file.source.string() + ": ";
   std::string against = " against corner " + corner.spec.name + "'s ";
+
+  // CORNER
+  // sky130's tt and ss headers share every unit and threshold, so only these tell the corners apart.
+  if (file.corner != corner.spec.name)
+    throw InputError(where + "corner " + file.corner + " against corner " + corner.spec.name);
+  const std::vector<std::pair<const char*, std::pair<double, double>>> conditions = {
+      {"voltage", {file.voltage, corner.spec.vdd}}, {"temperature", {file.temperature, corner.spec.temperature}}};
+  for (const auto& [name, values] : conditions) {
+    std::string written = header_number(values.second);
+    if (values.first != std::strtod(written.c_str(), nullptr))
+      throw InputError(where + name + " " + shown(values.first) + against + written);
+  }
 
   // UNITS
   if (file.time_unit != corner.time_unit)

@@ -21,6 +21,9 @@ struct Crossings {
   std::filesystem::path source;
   std::string cell;
   std::string library;
+  std::string corner;    // as corners/*.toml names it
+  double voltage = 0;    // V
+  double temperature = 0;  // C
   std::string time_unit;
   double time_unit_seconds = 0;
   double capacitive_load_value = 0;
@@ -36,8 +39,8 @@ struct Crossings {
 // file and line on anything garbled
 Crossings read_crossings(const std::filesystem::path& path);
 
-// throws InputError with the file, the field and both values when the time unit, the load unit
-// or a threshold is not what the writer would write for this corner
+// throws InputError with the file, the field and both values when the corner's name, voltage,
+// temperature, time unit, load unit or a threshold is not what the writer would write for it
 void check_corner(const Crossings& file, const Corner& corner);
 
 }  // namespace gipicap

@@ -250,7 +250,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
       std::string where = rc.name + " " + arc.label() + " " + edge;
       std::map<std::string, double> pins;
       for (const auto& [node, load] : these[k].pins) pins[node] = rising ? load.rise : load.fall;
-      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge);
+      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge, corner.spec);
       EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
       CeffResult ours;
       try {

@@ -35,7 +35,7 @@ double SlewLimit::worst_slew(const net::RcNet& net) {
       std::string edge = edge_name(edge_kind);
       std::map<std::string, double> added;
       for (const auto& [node, load] : pins) added[node] = edge_kind == Edge::rise ? load.rise : load.fall;
-      double r_driver = device::read_seed_r_ds(files_.file(net.driver.cell, ".devices"), net.driver.pin, edge);
+      double r_driver = device::read_seed_r_ds(files_.file(net.driver.cell, ".devices"), net.driver.pin, edge, corner_.spec);
       EdgeTables tables = edge_tables(*written.crossings, cell.crossings, corner_, edge);
       CeffResult result = effective_capacitance(net, added, tables, input_slew_, r_driver);
       worst = std::max(worst, result.slew);

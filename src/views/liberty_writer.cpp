@@ -202,6 +202,9 @@ std::string write_crossings(const LibertyCell& input) {
          "threshold crossing, not derated. */\n";
   out << "crossings (\"" << cell.name << "\") {\n";
   out << "  library : \"" << library_name(cell, corner) << "\";\n";
+  out << "  corner : \"" << corner.spec.name << "\";\n";
+  out << "  voltage : " << header_number(corner.spec.vdd) << ";\n";
+  out << "  temperature : " << header_number(corner.spec.temperature) << ";\n";
   out << "  time_unit : \"" << corner.time_unit << "\";\n";
   out << "  capacitive_load_unit (" << header_number(corner.capacitive_load_value) << ", \""
       << corner.capacitive_load_unit << "\");\n";

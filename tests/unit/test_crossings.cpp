@@ -165,6 +165,49 @@ TEST_CASE("crossings: the good file passes the tt corner and each edited field f
   }
 }
 
+TEST_CASE("crossings: a file without its corner, voltage or temperature fails at read", "[crossings]") {
+  for (const std::string& line : {"  corner : \"tt_025C_1v80\";\n", "  voltage : 1.8;\n", "  temperature : 25;\n"}) {
+    std::string name = line.substr(2, line.find(' ', 2) - 2);
+    CAPTURE(name);
+    fs::path path = variant("no_" + name, line, "");
+    fails_with(path, path.string() + ":2: no " + name);
+  }
+  fails_with(variant("garbled_voltage", "voltage : 1.8;", "voltage : 1.8V;"), "voltage: not a number: '1.8V'");
+}
+
+TEST_CASE("crossings: a file of another corner name, voltage or temperature fails the check", "[crossings][kit]") {
+  Corner tt = read_corner(read_corner_spec(kSource / "corners/tt_025C_1v80.toml"));
+  CHECK(read_crossings(kGood).corner == "tt_025C_1v80");
+  CHECK_NOTHROW(check_corner(read_crossings(variant("spelt_corner", "voltage : 1.8;", "voltage : 1.80;")), tt));
+
+  mismatches(variant("name", "\"tt_025C_1v80\";", "\"ss_100C_1v60\";"), tt,
+             "corner ss_100C_1v60 against corner tt_025C_1v80");
+  mismatches(variant("voltage", "voltage : 1.8;", "voltage : 1.6;"), tt, "voltage 1.6 against corner tt_025C_1v80's 1.8");
+  mismatches(variant("temperature", "temperature : 25;", "temperature : 100;"), tt,
+             "temperature 100 against corner tt_025C_1v80's 25");
+  // just past what ten digits of the corner's numbers allow
+  mismatches(variant("voltage_past", "voltage : 1.8;", "voltage : 1.8000000001;"), tt,
+             "voltage 1.8000000001000001 against corner tt_025C_1v80's 1.8");
+  mismatches(variant("temperature_past", "temperature : 25;", "temperature : 25.00000001;"), tt,
+             "temperature 25.00000001 against corner tt_025C_1v80's 25");
+}
+
+TEST_CASE("crossings: the committed ss file of dfrtp_1 is refused at tt", "[crossings][ceff][kit]") {
+  Corner tt = read_corner(read_corner_spec(kSource / "corners/tt_025C_1v80.toml"));
+  fs::path path = kSource / "left-out/ss_100C_1v60/sky130_fd_sc_hd__dfrtp_1.crossings";
+  Crossings ss = read_crossings(path);
+  CHECK(ss.corner == "ss_100C_1v60");
+  CHECK(ss.voltage == 1.6);
+  CHECK(ss.temperature == 100);
+  std::string words = path.string() + ": corner ss_100C_1v60 against corner tt_025C_1v80";
+  CHECK_THROWS_MATCHES(check_corner(ss, tt), InputError, Catch::Matchers::MessageMatches(ContainsSubstring(words)));
+  for (const char* edge : {"rise", "fall"}) {
+    CAPTURE(edge);
+    CHECK_THROWS_MATCHES(edge_tables(ss.arc("CLK", "Q", "rising_edge"), ss, tt, edge), InputError,
+                         Catch::Matchers::MessageMatches(ContainsSubstring(words)));
+  }
+}
+
 TEST_CASE("crossings: a file written at a corner passes its check where ten digits round the corner's numbers",
           "[crossings][kit]") {
   CellSpec cell = read_cell(kSource / "cells/sky130_fd_sc_hd__dfrtp_1.toml");
@@ -239,6 +282,9 @@ TEST_CASE("crossings: written tables read back in Liberty's time unit", "[crossi
     CHECK(clear.tables.at(name).values == arc.crossings.at(name).values);
   }
   CHECK(back.library == "gipicap_tt_025C_1v80_sky130_fd_sc_hd__dfrtp_1");
+  CHECK(back.corner == "tt_025C_1v80");
+  CHECK(back.voltage == 1.8);
+  CHECK(back.temperature == 25);
 }
 
 TEST_CASE("crossings: a missing or garbled file fails with its place", "[crossings]") {

@@ -53,7 +53,7 @@ CeffResult one_arc(const net::RcNet& net, const std::string& related, const std:
   double pin = edge == "rise" ? d.rise_capacitance : d.fall_capacitance;
   std::map<std::string, double> pins = {{"u1:D", pin}, {"u2:D", pin}};
   return effective_capacitance(net, pins, edge_tables(*arc, crossings, tt(), edge), 0.1,
-                               device::read_seed_r_ds(kLiberty / (kFlop + ".devices"), "Q", edge));
+                               device::read_seed_r_ds(kLiberty / (kFlop + ".devices"), "Q", edge, tt().spec));
 }
 
 double worst_of(const CeffResult& result) {

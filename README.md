@@ -81,7 +81,7 @@ Each point is judged on its own. A point with a missing, garbled or non-finite m
 
 The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals. The count is four splits of the grid, and the cap is 25 points on either axis. The middles of the grid after the last split are simulated and judged like the others, and an arc that still misses, or whose next split would pass the cap, is left out of the written library and listed under its arc key with its worst miss. The refined grid is written to the Liberty file.
 
-Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept.
+Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept. Each crossings file, like each device file below, names the corner it was made at with its voltage and temperature, and the Ceff stage refuses a file of another corner, because sky130's tt and ss headers share every unit and threshold and so cannot tell the two apart.
 
 The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated. `gipicap common-source` biases the fitted pull-down of dfrtp_1 Q at tt as the common-source stage of steps C7 and C10, with the gate and the drain at VDD/2, and sets its predicted operating point and gain against ngspice's `.op` and `.ac` on the kit device. The fit predicts a gain of −4.02 where ngspice gives −4.94, because the fit's g_m at that bias, 124.17 µS, is 29.0 % below the kit device's own 174.84 µS (`make device-report`, which writes the figures beside the fit and gates nothing).
 
