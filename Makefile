@@ -15,7 +15,8 @@ left_out_cells = $(shell sed -n 's#^gipicap:liberty:\([A-Za-z0-9_]*\)/$(1)/prese
 written_cells = $(filter-out $(call left_out_cells,$(1)),$(CELLS))
 
 # CI sample, rebuilt afresh at two workers and compared byte for byte below the first comment
-# with the committed files, which were built at eight: the clock gate's one arc at tt. dfrtp_1
+# with the committed files, the Liberty built at eight and the crossings and device files at
+# three: the clock gate's one arc at tt. dfrtp_1
 # at tt left the sample when verify came to run every arc, and the clock gate at ss left it to
 # leave room for the work still planned, as the budget in reports/performance.md says.
 SAMPLE_JOBS := 2

@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, verify, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees and the two long runs of each cell, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today those are the clock gate's Ceff on the short net and eight figures of four cells on the long runs, so every figure on the acceptance trees and the routed net is claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed Liberty files were built at eight, and the crossings and device files beside them at three. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees and the two long runs of each cell, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today those are the clock gate's Ceff on the short net and eight figures of four cells on the long runs, so every figure on the acceptance trees and the routed net is claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
