@@ -243,7 +243,7 @@ void run_arc(Context& run, const Group& group, const CellSpec& cell, const Cross
       const std::string edge = edge_name(edge_kind);
       std::map<std::string, double> pins;
       for (const auto& [node, load] : these[k].pins) pins[node] = edge_kind == Edge::rise ? load.rise : load.fall;
-      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge);
+      double r_driver = device::read_seed_r_ds(run.files.file(cell.name, ".devices"), pin, edge, corner.spec);
       EdgeTables tables = edge_tables(*written.crossings, crossings, corner, edge);
       try {
         ours[{k, edge_kind}] = effective_capacitance(these[k].net, pins, tables, args.slew, r_driver);
