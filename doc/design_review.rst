@@ -225,8 +225,12 @@ was read at tt without a word and gave rise_output 0.426 ns against 0.272 ns at 
 Rule: each crossings and devices file names its corner, voltage and temperature, and the Ceff
 stage refuses a file of another corner or one without them.
 
-Covered by: the crossings and devices tests named in the review table, among them the committed
-ss files of dfrtp_1 offered at tt.
+Covered by: "crossings: a file without its corner, voltage or temperature fails at read",
+"crossings: a file of another corner name, voltage or temperature fails the check" and
+"crossings: the committed ss file of dfrtp_1 is refused at tt" (``unit/test_crossings.cpp``);
+"devices file: the committed ss file of dfrtp_1 is refused at tt", "devices file: a file
+without its corner, vdd or temperature is refused" and "devices file: a file of another vdd or
+temperature is refused, just past ten digits too" (``unit/test_seed_file.cpp``).
 
 W3. dfxbp_2's Q had no long run
 -------------------------------
@@ -237,8 +241,11 @@ Rule: every output of every cell has its own met1 and met2 run. Runs added to th
 come under draw 3, which gives each output that lacks one a met1 and a met2 run, so the
 committed trees stay byte for byte.
 
-Covered by: the draw-3 tests of ``unit/test_sets.cpp``; ``make rebuilt`` regrows every set and
-compares it byte for byte; ``make verify`` runs l_dfxbp_2_2 and l_dfxbp_2_3.
+Covered by: "sets: under draw 3 exactly the outputs without a met1 and a met2 run get one of
+each", "sets: a draw-3 part grows nothing for a cell whose outputs all have both runs" and "sets:
+draw 3 draws sinks, receivers, taps and stubs from its seed and sizes runs as draw 2"
+(``unit/test_sets.cpp``); ``make rebuilt`` regrows every set and compares it byte for byte;
+``make verify`` runs l_dfxbp_2_2 and l_dfxbp_2_3.
 
 W4. Verdicts near a bound depended on which trees shared a deck
 ---------------------------------------------------------------
@@ -267,5 +274,6 @@ Rule: the verdict is MISS wherever a figure misses, the verify report gives ever
 edge with each sink's delay and slew, and the nets report's prose names every run from the same
 figures as its table.
 
-Covered by: the "Every tree" section of the verify report (``make verify-report``); the test of
-the nets report's prose in ``unit/test_nets_command.cpp``.
+Covered by: the "Every tree" section of the verify report (``make verify-report``); "nets
+command: the report names every long run by the bound that stops it"
+(``unit/test_nets_command.cpp``).

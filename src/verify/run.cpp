@@ -523,7 +523,7 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
          << gipicap::describe(git_state(fs::current_path(), {args.build})) << "); do not edit. -->\n\n";
   report << "# Verify against direct runs\n\n";
   report << "ngspice runs each cell's transistor netlist on every whole tree of " << sets << " at an input slew of "
-         << slew << " ns, for every written arc to the tree's driving pin and each output edge of the arc, and "
+         << slew << " ns, for every arc of the cell's tables to the tree's driving pin and each output edge of the arc, and "
          << "finds the lumped load of equal driver-pin delay by a bracketed secant search. Every side state of an arc "
          << "is run on the trees, and each tree and edge is judged in the state whose driver-pin delay is largest, "
          << "because the tables keep the slowest state; its equal-delay load is searched in that state. "
@@ -562,7 +562,7 @@ std::string report_text(const VerifyOptions& args, const ReportRows& rows) {
            << "| Cell | Measured | Row |\n|---|---|---|\n" << left_out;
   }
   report << "\n## Arcs and side states\n\n";
-  report << "Each written arc run on the set, with the side state kept for each edge and the number of trees on "
+  report << "Each arc of the tables run on the set, with the side state kept for each edge and the number of trees on "
          << "which it was the slowest.\n\n";
   report << "| Set | Cell | Arc | Edges | Side states run | Kept state, trees |\n|---|---|---|---|---|---|\n"
          << rows.arcs.str();

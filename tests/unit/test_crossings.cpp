@@ -234,6 +234,7 @@ TEST_CASE("crossings: a file written at a corner passes its check where ten digi
 TEST_CASE("crossings: the committed files pass the check against their own corners", "[crossings][kit]") {
   const std::vector<std::pair<fs::path, fs::path>> sets = {
       {"liberty/tt_025C_1v80", "corners/tt_025C_1v80.toml"},
+      {"left-out/tt_025C_1v80", "corners/tt_025C_1v80.toml"},
       {"left-out/ss_100C_1v60", "corners/ss_100C_1v60.toml"}};
   for (const auto& [folder, spec] : sets) {
     Corner corner = read_corner(read_corner_spec(kSource / spec));

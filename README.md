@@ -13,7 +13,7 @@ make library    # builds gipicap and characterises the written library into libe
 make check      # unit tests, the rebuilt CI sample, OpenSTA on the nets, verify, signoff run, and the pending list
 ```
 
-`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed library was built at eight. `make check` rebuilds its fixed sample, the clock gate dlclkp_4 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every written cell at every written corner through `gipicap verify` on the ten acceptance trees of each cell and its long runs, one in met1 and one in met2 on each output, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the written library to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff is claimed, except a figure listed on `signoff/pending` as `spec:verify:CELL/SET/FIGURE`, which is run and reported and must still miss. Today those are the clock gate's Ceff on the short net and eight figures of four cells on the long runs, so every figure on the acceptance trees and the routed net is claimed. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
+`.ci/run` calls `make check`. `JOBS=N` sets the number of ngspice runs at once (default: every hardware thread). The committed Liberty, crossings and device files were built at eight. `make check` rebuilds its fixed sample, the enable flop edfxtp_1 at tt_025C_1v80, at two workers, refits the output devices of dfrtp_1 at tt_025C_1v80, grows the nets afresh, and fails unless the sample's Liberty and crossings files and the device file equal the committed ones byte for byte below their first comment and every committed SPEF and netlist of the nets equals its regrown copy. It then runs `make verify`, which takes every cell of every written corner through `gipicap verify` on the ten acceptance trees of each cell and its long runs, one in met1 and one in met2 on each output, on the routed net of `tests/cases/spef/routed.spef`, and on the short net, where the clock gate drives eight dfrtp_1 clock pins that ngspice runs as their own transistors. Each tree is run for every arc of the cell's tables to its driving pin, on each output edge of the arc, in every side state of the arc, and judged in the state whose delay the table keeps. Every driver-pin and sink delay and slew and every Ceff of a written cell gates, and a miss fails CI. A cell left out of the written library is run and reported in the same way and gates nothing, but its row on `signoff/pending` must give the figures that the run measures, and the run fails when such a cell passes every figure, because it must then return to the library. The stress set is not run in CI. Two runs never share a build folder, because the job pool locks its run folders.
 
 The project needs these tools on the machine, where `make` does not install them:
 
@@ -45,7 +45,7 @@ The clock gate has no timing path from GATE to GCLK. Its latch holds GATE while 
 | tt_025C_1v80 | tt | 1.80 V | 25 C | sky130_fd_sc_hd__tt_025C_1v80.lib |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | sky130_fd_sc_hd__ss_100C_1v60.lib |
 
-A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median, and a cell that misses its arcs check at a corner stands there as `gipicap:liberty:CELL/CORNER/present`. `make library` reads those rows and writes only the rest. `make left-out` characterises what is left out into `left-out/CORNER/`, which is committed so that its errors can be measured again, and which nothing downstream reads.
+A corner whose median error against the kit misses the specification's bound is left out of the written library and stands on the pending list as `gipicap:liberty:CORNER/present` with its measured median. A cell that misses signoff's arcs check at a corner, or a figure of verify on a set that gates, stands there as `gipicap:liberty:CELL/CORNER/present`, with the worst figure of each set that it misses. `make library` reads those rows and writes only the rest. `make left-out` characterises what is left out into `left-out/CORNER/`, which is committed so that its errors can be measured again. signoff reads only the written library. `gipicap nets`, `scripts/sta-nets` and `gipicap verify` also read a left-out cell's files at a written corner, because the cell still drives and receives nets of the committed sets.
 
 ## Results
 
@@ -81,7 +81,7 @@ Each point is judged on its own. A point with a missing, garbled or non-finite m
 
 The grid of each arc starts as the kit's own delay axes. The middle of every interval and the centre of every grid square are simulated, and a geometric middle is added wherever linear interpolation misses the simulated value by more than a quarter of the arc bound (1.25 % or 0.5 ps, whichever is larger). This repeats on the new intervals. The count is four splits of the grid, and the cap is 25 points on either axis. The middles of the grid after the last split are simulated and judged like the others, and an arc that still misses, or whose next split would pass the cap, is left out of the written library and listed under its arc key with its worst miss. The refined grid is written to the Liberty file.
 
-Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept.
+Beside each delay, the decks measure the output's crossings of the two slew thresholds, timed like the delay from the related pin's input threshold. They are written on the same grid as crossing tables (`rise_slew_lower`, `rise_output` and `rise_slew_upper` for a rising output, `fall_slew_upper`, `fall_output` and `fall_slew_lower` for a falling one), in Liberty syntax and in the library's time unit. Where several side states are simulated, each Liberty table keeps its largest value, and the crossings of an edge come from the state whose delay of that edge is kept. Each crossings file, like each device file below, names the corner it was made at with its voltage and temperature, and the Ceff stage refuses a file of another corner, because sky130's tt and ss headers share every unit and threshold and so cannot tell the two apart.
 
 The device fit seeds the driver of the Ceff stage. `gipicap devices` finds the transistors whose drain or source is an output net, groups them by model, W and L, and simulates each group alone as one finger at its drawn size with `m` equal to its finger count, because the sky130 models are binned by width. Lambda comes from two drain voltages (0.75 VDD and VDD) at a gate voltage of 0.6 VDD, and k and Vt from a least-squares line through sqrt(i/(1 + λv)) of the diode-mode sweep in 10 mV steps, over a window from 0.2 V above the first-pass intercept (a fit of the points above VDD/2) to VDD. The triode resistance r_DS = 1/(k (VDD − Vt)) of the pull-up groups in parallel seeds the rising driver and that of the pull-down groups the falling one. A level-1 `.model` card with the fitted k, Vt and λ is played back in ngspice at V_GS = V_DS = VDD and must give the square-law current within 1 %. The fit follows "Lab 5: MOSFET Characteristics and Applications", Part II, steps MC1, MC2, M3, C4, M5, C6 and S9. `make library` writes the result beside each Liberty file as `liberty/CORNER/CELL.devices`, and `make device-report` lists every group in `reports/device-fit.md`, with the RMS error of the square law over the window, which is reported and not gated. `gipicap common-source` biases the fitted pull-down of dfrtp_1 Q at tt as the common-source stage of steps C7 and C10, with the gate and the drain at VDD/2, and sets its predicted operating point and gain against ngspice's `.op` and `.ac` on the kit device. The fit predicts a gain of −4.02 where ngspice gives −4.94, because the fit's g_m at that bias, 124.17 µS, is 29.0 % below the kit device's own 174.84 µS (`make device-report`, which writes the figures beside the fit and gates nothing).
 
@@ -98,7 +98,7 @@ The seeds file gives each part of a set its seed and a draw version. Under draw 
 
 The SPEF reader takes the files a router writes: the header with its units, `*NAME_MAP`, `*PORTS`, and `*D_NET` sections whose `*CONN` lists cell pins (`*I`) and ports (`*P`) with the attributes `*C`, `*L`, `*S` and `*D`. A coupling capacitor is grounded at its full value at the node of the net it is listed under, as OpenSTA does by default. A net driven by a port is read and left out of verify, and a port sink carries no pin load, as in OpenSTA without `set_load`. A node without capacitance, often the driver pin of a routed net, stays in the tree; the sink response removes it by Kron reduction of the conductance matrix before the eigen-decomposition, so that it follows its neighbours and the source ramp without lag, because a small stand-in capacitance would spread the rates past what double precision holds. `tests/cases/spef/routed.spef` is a net of dfrtp_1 in OpenROAD's form, with a name map, ports, coupling capacitors and no capacitor at the driver pin, and `make verify` runs it beside the acceptance set. The reader's tests also read the SPEF that OpenROAD writes for the flow's own routed gcd design (`tests/fixtures/openroad/gcd_sky130hd.spef`, made by `tests/fixtures/openroad/make-gcd-spef`): its 504 nets, 36 of them driven by ports, with 7544 coupling capacitors, pass the tree checks, and the sink response solves every net that a cell drives.
 
-The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on the worst tree. A figure that misses stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error; `gipicap verify --pending` reads those rows and leaves each listed figure out of what it claims for that cell and set, while the cell's Liberty stays written and its other figures are claimed. A set that gates but drives no tree of a cell run fails. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, a listed figure that passes fails the run, and so does a miss of the stress set without its row. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the side states kept on each arc, and the stress set's score to `reports/verify.md`.
+The Ceff stage drives each net through its pi model. The driver is a ramp behind the r_DS seed of the switching side, fitted so that into the lumped Ceff it crosses the table's 20 % and 50 % points (read from the crossing tables at the input slew and Ceff), and Ceff starts at C1 + C2 and moves, damped by half, to the charge that the pi model's driving point has taken at its 50 % crossing, until it moves by less than 0.1 % (at most 30 steps). The driver-pin delay is that 50 % crossing, and the Ceff reported is the load at which the table gives the same delay. The driver-pin slew is read from the crossing tables one part of the edge at a time: the time from the 20 % to the 50 % crossing at the load that takes the same charge over that part of the edge in the pi model under the fitted ramp, and the time from 50 % to 80 % likewise, since the far capacitor catches up after the 50 % crossing (a load past the grid's last one is read along its end interval). Each sink's waveform comes from the whole tree's state equations, behind R_d and the fitted ramp, by symmetric eigen-decomposition; its delay is its 50 % crossing, and its slew the driver-pin slew scaled by the sink's slew over the driving point's in that response. `gipicap verify` (`make verify`) runs each written cell's transistor netlist on every acceptance tree of its corner in ngspice, with the receivers' pin capacitance of the edge at the sinks, at an input slew of 0.1 ns, for every written arc to the tree's driving pin and each output edge of that arc. An arc with several side states (the scan flop's four, the clear's four levels of CLK and D) is run in each of them, and each tree and edge is judged in the state whose driver-pin delay is largest, because the tables keep the slowest state. The lumped load of equal driver-pin delay is found in that state by a bracketed secant search. The short net runs the same way with the receivers' own transistor netlists at its sinks, their other inputs held at the levels of `tests/cases/verify/receivers.toml`. Verify fails unless every driver-pin and sink delay and slew of a written cell is within 5 % or 2 ps of ngspice's, and every Ceff within 5 % or 0.5 fF of the load of equal delay, on every tree of the acceptance, long, routed and short sets; no row of the pending list excuses such a figure, and a `spec:verify:` row that names one of those sets is an error. A verify deck runs two trees or loads in one transient, to keep two workers busy, and copies that share a transient share its time steps: going from eight copies a deck to two moved a delay by up to 0.09 ps and an equal-delay load by up to 0.30 % (`reports/performance.md`). So a figure on those sets whose error lies within 0.5 % of ngspice's value from its bound (4.5 % to 5.5 % where the 5 % applies) is run again on its tree alone, in every side state of the arc and edge, and judged on that run; the report lists every tree so judged. A cell left out of the written library at the corner (its files in `left-out/CORNER/` and its row `gipicap:liberty:CELL/CORNER/present` on the pending list) is run on the same sets and reported beside the written ones, and gates nothing. Its row names, for each set that gates and that the cell misses, the worst figure in the form `misses SET: FIGURE at TREE ARC EDGE POINT, ours X ps, ngspice Y ps (+Z %)` (Ceff in fF), and verify prints the row it measured. With `--check-listed`, which `make verify` and `make verify-report` pass because they run the committed sets, the run fails when a left-out cell has no row, when its row's figures differ from what the run measures to the digits the row prints, when the row names a set on which the cell passes or leaves out one on which it misses, and when a left-out cell passes every figure, so that it returns to the library. A set that gates but drives no tree of a cell run fails, and so does a run in which no cell is written. The stress set is a score: a miss there stands in one row a cell, `spec:verify:CELL/stress`, which must still miss. OpenSTA's own `dmp_ceff_elmore` figures on the same SPEF and Liberty (read by `sta/dcalc.tcl`, one arc at a time with the instance's other arcs to the pin disabled and OpenSTA's clear and preset arcs enabled) are set against the same ngspice runs as a comparison; OpenSTA's delay graph leaves out the latch's D→Q arc, which it times only behind a clocked arrival, so that arc has no OpenSTA figures. `make verify-report` writes the worst figures per cell, ours and OpenSTA's, the left-out cells with the figures their rows must give, the side states kept on each arc, the trees judged on runs of their own, the stress set's score, and every tree, arc and edge with the delay and slew of each sink to `reports/verify.md`.
 
 The first comment of each written file names the command, the worker count, the git commit (with a note when the tree had uncommitted changes outside the output folders) and a SHA-256 over every input of the run: the cell and corner descriptions, the deck templates and `.spiceinit`, the limits, the kit's Liberty and LEF, and the digests of the netlist and of the model files that the cell's devices need.
 

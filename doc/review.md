@@ -51,7 +51,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 | No. | Finding | Covered by | State |
 |---|---|---|---|
 | V1 | The long-net set could not shield the weak cells | `reports/nets.md` sets each cell's long runs beside a met2 run at its `max_capacitance`, and names the cells that routing cannot shield further | built |
-| V2 | Strong cells on the longest runs leave the slew limit | Runs are sized to `default_max_transition` as well as `max_capacitance`; a miss is keyed by cell, set and figure and the Liberty stays written | built, tested |
+| V2 | Strong cells on the longest runs leave the slew limit | Runs are sized to `default_max_transition` as well as `max_capacitance`. The second half of the fix, a miss keyed by cell, set and figure with the Liberty still written, is withdrawn by W1: a cell that misses on a set that gates leaves the written library | built, tested; fix changed by W1 |
 | V3 | Regrowing the committed sets would drop failing cases | Draw versions in the seeds file; CI compares every committed SPEF and netlist | built, tested |
 | V4 | A 0 F node cannot simply stand in the tree | Kron reduction before the eigen-decomposition (see the nets section) | built, tested |
 | V5 | CI would run past 60 minutes | The stress set runs in `make verify-report` only; the CI steps are timed in the performance report | built |
@@ -62,7 +62,7 @@ Each finding of the design review of the first plan, and each repair that the fi
 |---|---|---|---|
 | S1 | Constraint searches accepted the first sight of capture | `tests/cases/constraint_pushout/run`; the constraint rule of the design notes; `spec:review:constraint_pushout` | rule written, pending |
 | S2 | The two-pole sink model is unstable on mid-line sinks | `tests/cases/sink_two_pole/run`; the sinks come from the eigen-decomposition of the whole tree: "response: the middle-sink tree …" (`unit/test_response.cpp`) crosses 50 % at 55.6 ps after a step, within 0.5 ps of ngspice | built, tested |
-| S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; `gipicap verify --transistor-nets` runs the short net of the clock gate driving eight dfrtp_1 clock pins with the receivers' own transistor netlists, "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails" (`unit/test_verify_direct.cpp`). There the Ceff misses by 18.1 %, because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`), so the clock gate is left out of what verify claims | built, tested; one cell left out |
+| S3 | No stage owned the receivers' pin capacitance | SPEF holds wire capacitance only, and the pi reduction adds each receiver's measured rise or fall capacitance at its sink, per edge: "pi: receiver pins of unequal capacitance land on their own sinks, in both sink orders" (`unit/test_pi.cpp`) and "pi: OpenSTA's report_dcalc drives the same pi model for each edge" (`unit/test_pi_opensta.cpp`); `tests/cases/receiver_pins/run`; `gipicap verify --transistor-nets` runs the short net of the clock gate driving eight dfrtp_1 clock pins with the receivers' own transistor netlists, "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails" (`unit/test_verify_direct.cpp`). There the Ceff misses by 18.1 %, because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`), so the clock gate is left out of the written library at tt_025C_1v80 | built, tested; one cell left out |
 | S4 | Driver-pin and sink slews were never bounded | `tests/cases/driver_slew/run`; verify bounds the driver-pin and every sink slew at 5 % or 2 ps on every acceptance tree, with the slew rule of the design notes; the driver-pin slew is read from the tables one part of the edge at a time, "ceff: each part of the edge is read from the tables at the load that takes its charge" (`unit/test_ceff.cpp`) | built, tested |
 | S5 | A planted fault could count as caught where the correct program also misses | signoff's faults check runs each fault's command on a clean copy too; `spec:review:fault_control` | rule written, pending |
 
@@ -115,18 +115,18 @@ Each finding of the design review of the first plan, and each repair that the fi
 | Driver-pin delay by a second simulation | "ceff: the driver-pin delay against ngspice playing the fitted driver into the pi model" | built, tested |
 | Direct runs of the cell on whole trees and the lumped load of equal delay | "verify: …" (`unit/test_verify_direct.cpp`), with a real dfrtp_1 run on two acceptance trees | built, tested |
 | The bounds of the worst tree | "bounds: …" (`unit/test_bounds.cpp`) | built, tested |
-| Every written cell at every written corner, gating CI | `make verify` in `make check` runs every written cell on the acceptance trees and the clock gate on the short net, on every written arc and edge; the verify report from `make verify-report`. All six cells pass on the acceptance trees on every arc. The clock gate's Ceff on the short net misses (18.07 % against 5 %) and stands on `signoff/pending` as `spec:verify:sky130_fd_sc_hd__dlclkp_4/short/ceff`; its delays and slews there are claimed. Until the driver-pin slew was read one part of the edge at a time, sdfxtp_4 and dlclkp_4 missed the falling driver-pin slew (6.21 % and 6.51 %, `make verify-report` at commit fa8b132) | built; one figure listed |
+| Every cell of every written corner, gating CI | `make verify` in `make check` runs every cell of the corner on the acceptance trees, the long runs and the routed net, and the clock gate on the short net, on every arc of its tables and every edge. Every figure of a written cell gates; a cell that misses on a set that gates is left out of the written library and stands on `signoff/pending` as `gipicap:liberty:CELL/CORNER/present` with the figures that the run must give again (W1 below). The verify report from `make verify-report` | built, tested; four cells left out at tt_025C_1v80 |
 | Driver-pin slew one part of the edge at a time | The first-to-half and half-to-last parts are read from the crossing tables at the load that takes each part's charge in the pi model: "ceff: each part of the edge is read from the tables at the load that takes its charge" and "ceff: a part of the edge past the grid's last load is read along the end interval" (`unit/test_ceff.cpp`), worked out from the table values off the grid in both axes | built, tested |
 | OpenSTA's own delay calculation beside ours | `sta/dcalc.tcl` reads `dmp_ceff_elmore`'s figures from the timing graph and `report_dcalc` on the same SPEF, netlist and Liberty, and the verify report sets them against the same ngspice runs: "opensta: …" (`unit/test_opensta.cpp`), among them dfrtp_1 on a fanout net against the cell_rise and cell_fall tables at OpenSTA's own Ceff, and every garbled or missing figure | built, tested |
-| The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it, and its Ceff miss stands on the pending list | built, tested; one figure listed |
+| The short net with the receivers' own transistor netlists | `gipicap verify --transistor-nets`, with the held levels of `tests/cases/verify/receivers.toml`: "verify: transistor receivers replace the pin capacitors, their other inputs tied to the rails", "verify: receivers need their cell and exactly their other inputs held", "verify: held levels read from TOML, and a level other than 0 or 1 fails" (`unit/test_verify_direct.cpp`) and "verify command: transistor receivers without held levels fail before any run" (`unit/test_verify_command.cpp`); `make verify` and `make verify-report` run it; the clock gate's Ceff misses there, and the clock gate stands on the pending list as left out | built, tested; one cell left out |
 | The stress set as a score | `gipicap verify --score-nets` in `make verify-report` on ten stress trees a cell: each cell's count of trees within every bound, each missing tree in the report, and one row a cell on `signoff/pending` as `spec:verify:CELL/stress`, gating nothing in CI; "claims: a score set fails nothing, and with the committed sets its misses must be listed" and "claims: a whole-set row must still miss somewhere, and only a score set takes one" and "claims: the worst figure is the one of largest share of its bound, in both orders" (`unit/test_verify_claims.cpp`) | built, tested |
-| The long set in CI | `make verify` runs the long runs, one in met1 and one in met2 on each output of every cell, at the same bounds as the acceptance set; each figure that misses stands on `signoff/pending` as `spec:verify:CELL/long/FIGURE` with its error | built; figures listed |
+| The long set in CI | `make verify` runs the long runs, one in met1 and one in met2 on each output of every cell, at the same bounds as the acceptance set; a written cell that misses there fails CI, and sdfxtp_4, dlxtn_2, dlclkp_4 and dfxbp_2, which miss, stand on `signoff/pending` as left out with their figures | built; four cells left out |
 
 ## Repairs of the third review
 
 | No. | Repair | Covered by | State |
 |---|---|---|---|
-| 1 | One list of misses | `tests/cases/verify/left-out` is gone. Every verify miss stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error, and `gipicap verify --pending` leaves each listed figure out of what it claims for that cell and set; a gating set that runs no tree fails; with `--check-listed` (the committed sets) a listed figure that passes, a stress miss without its row and a row never judged fail: "claims: …" (`unit/test_verify_claims.cpp`), "verify command: a set that gates but runs no tree fails before any run" and "verify command: a garbled spec:verify row of the pending list fails before any run" (`unit/test_verify_command.cpp`); CI runs the clock gate on the acceptance trees and on the short net | built, tested |
+| 1 | One list of misses | `tests/cases/verify/left-out` is gone. Every verify miss stands on `signoff/pending` as `spec:verify:CELL/SET/FIGURE` with its measured error, and `gipicap verify --pending` leaves each listed figure out of what it claims for that cell and set; a gating set that runs no tree fails; with `--check-listed` (the committed sets) a listed figure that passes, a stress miss without its row and a row never judged fail: "claims: …" (`unit/test_verify_claims.cpp`), "verify command: a set that gates but runs no tree fails before any run" and "verify command: a garbled spec:verify row of the pending list fails before any run" (`unit/test_verify_command.cpp`); CI runs the clock gate on the acceptance trees and on the short net | built, tested; changed by W1, which takes every row of a set that gates off the list |
 | 2 | Every arc and the kept side state | Verify runs every written arc to the driving pin (the dfrtp_1 clear arc, the latch's D→Q beside GATE_N→Q) on each of its output edges, every side state of the arc, and judges each tree and edge in the state of largest driver-pin delay: "verify run: an output with two written arcs gets both, each with its own edges", "verify run: an arc left out of the written library is not run, and a garbled pairing fails" (`unit/test_verify_run.cpp`), "verify: the slowest side state is the one of largest driver-pin delay, in either order", "verify: the clear deck times the falling output after RESET_B falls, in each side state", "verify: the latch's D->Q deck follows D with the gate held open" (`unit/test_verify_direct.cpp`) and "verify command: both written arcs of the latch's output run through verify on a tree" (`unit/test_verify_command.cpp`), which runs ngspice; the side states kept on each arc are in the verify report | built, tested |
 | 3 | Crossings files checked | The reader takes the load unit and every threshold, and the Ceff stage fails on a file whose units or thresholds are not its corner's: "crossings: …" (`unit/test_crossings.cpp`), among them a file edited to `capacitive_load_unit (1, "ff")` and one edited to `slew_lower_threshold_pct_rise : 10` | built, tested |
 | 4 | Ceff tests as wide as their names | "ceff: …" (`unit/test_ceff.cpp`): the charge-matched, early and late Ceff of a two-node line worked out in closed form in the test, a falling edge with 20/70 slew and 40 % output thresholds that expects its fractions, and the bounds just inside and just past with ours above and below ngspice (`unit/test_bounds.cpp`) | tested |
@@ -134,3 +134,13 @@ Each finding of the design review of the first plan, and each repair that the fi
 | 6 | Progress of a long run | `gipicap characterise` prints one line a finished deck to standard error, with the count of its batch, the cell, arc, corner and elapsed time: "progress: …" (`unit/test_engine.cpp`) | built, tested |
 | 7 | Layout | `src/main.cpp` parses options and calls the stage of each command (`src/timing/characterise_command.cpp`, `src/device/devices_command.cpp`, `src/device/common_source_command.cpp`, `src/net/nets_command.cpp`, `src/verify/run.cpp`); the secant search stands in `src/verify/search.cpp`; one number formatter (`src/util/text.cpp`) and one `netlist_of` (`src/cell/cell.cpp`) | done |
 | 8 | The third review's cases | U1 to U5 in the cases of the reviews (`doc/design_review.rst`), each with the test or run that will cover it and its pending row; none is built yet | written, pending |
+
+## Findings of the fourth review
+
+| No. | Finding | Covered by | State |
+|---|---|---|---|
+| W1 | Accuracy misses stood on the pending list while CI stayed green | Every figure of a written cell on the acceptance, long, routed and short sets gates, a `spec:verify:` row that names such a set is an error, and a left-out cell is run and reported and its row must give what the run measures: "claims: a figure of a written cell on a set that gates fails just past its bound", "claims: no row excuses a set that gates, and a spec:verify row naming one fails", "claims: left-out rows of a corner and the figures they name", "claims: the segment of each set a left-out cell misses takes its worst figure, in both orders" and "claims: a left-out cell gates nothing, and its row must give what the run measures" (`unit/test_verify_claims.cpp`); "verify command: a left-out row of a written cell fails before any run" and "verify command: a run of left-out cells alone fails before any run" (`unit/test_verify_command.cpp`); "cell files: a cell is found in the written or the left-out folder, never both or neither" (`unit/test_cell_files.cpp`); `make verify` with the rows of sdfxtp_4, dlxtn_2, dlclkp_4 and dfxbp_2 | built, tested; four cells left out |
+| W2 | The corner check could not tell ss from tt | Each crossings and devices file names its corner, voltage and temperature: "crossings: a file without its corner, voltage or temperature fails at read", "crossings: a file of another corner name, voltage or temperature fails the check" and "crossings: the committed ss file of dfrtp_1 is refused at tt" (`unit/test_crossings.cpp`); "devices file: the committed ss file of dfrtp_1 is refused at tt", "devices file: a file without its corner, vdd or temperature is refused" and "devices file: a file of another vdd or temperature is refused, just past ten digits too" (`unit/test_seed_file.cpp`) | built, tested |
+| W3 | dfxbp_2's Q had no long run | Draw 3 of the long set, in the rows on the nets above; `make rebuilt` compares every committed net file byte for byte | built, tested |
+| W4 | Verdicts near a bound depended on which trees shared a deck | The verify decks' comments give the measured shift; a figure within 0.5 % of ngspice's value from its bound is judged on runs of its tree alone: "bounds: a figure within 0.5 % of ngspice's value from its bound is near it, on either side" (`unit/test_bounds.cpp`); the verify report lists the trees so judged | built, tested |
+| W5 | The report's verdicts hid misses and sinks | The verdict is MISS wherever a figure misses, and the verify report's "Every tree" section gives each tree, arc and edge with each sink's delay and slew (`make verify-report`); the nets report's prose names every run by its bound, "nets command: the report names every long run by the bound that stops it" (`unit/test_nets_command.cpp`) | built, tested |
