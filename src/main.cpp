@@ -61,6 +61,8 @@ int main(int argc, char** argv) {
   characterise->add_option("--points-per-deck", args.points_per_deck, "points of one deck")->check(CLI::PositiveNumber);
   characterise->add_flag("--kit-grid", args.kit_grid, "the kit's own grid, without refinement");
   characterise->add_flag("--no-cache", args.no_cache, "neither read nor write the cache");
+  characterise->add_flag("--whole-models", args.whole_models,
+                          "load the models' whole section, not the include trimmed to the deck's devices");
   characterise->add_option("--keep-decks", args.keep_decks, "folder that keeps every deck as it ran, as KEY.sp");
 
   device::DevicesArguments device_args;

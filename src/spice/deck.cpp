@@ -40,7 +40,8 @@ DeckTemplates load_deck_templates(const fs::path& folder, const std::string& nam
 }
 
 DeckSources deck_sources(const std::string& models, const std::string& section, const std::string& netlist,
-                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit) {
+                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit,
+                         ModelLoading loading) {
   DeckSources sources{models, section, netlist, "", {}, ""};
   std::ostringstream out;
   out << "* simulator " << ngspice_version << "\n";
@@ -51,7 +52,7 @@ DeckSources deck_sources(const std::string& models, const std::string& section, 
 
   std::set<std::string> devices = netlist_devices(netlist, {cell});
   sources.devices.assign(devices.begin(), devices.end());
-  for (const IncludedFile& file : model_include(models, section, devices, ModelLoading::trimmed).files)
+  for (const IncludedFile& file : model_include(models, section, devices, loading).files)
     sources.model_digests += "* sha256 " + file.sha256 + " " + file.shown + "\n";
   return sources;
 }

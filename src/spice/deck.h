@@ -8,6 +8,7 @@
 #include "cell/cell.h"
 #include "liberty/corner.h"
 #include "spice/digest.h"
+#include "spice/models.h"
 #include "spice/template.h"
 
 namespace gipicap::spice {
@@ -38,7 +39,8 @@ struct DeckSources {
 };
 
 DeckSources deck_sources(const std::string& models, const std::string& section, const std::string& netlist,
-                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit);
+                         const std::string& cell, const std::string& ngspice_version, const std::string& spiceinit,
+                         ModelLoading loading = ModelLoading::trimmed);
 
 // ports of .subckt CELL in the netlist, in order
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell);

@@ -209,8 +209,6 @@ std::shared_ptr<const KitFile> parse_kit_file(const std::string& shown, const fs
   if (!found) throw std::runtime_error(shown + " has no section " + section);
   if (inside && !section.empty()) throw std::runtime_error("section " + section + " of " + shown + " has no .endl");
   if (depth != 0) throw std::runtime_error(shown + " ends inside a .subckt");
-  if (file->includes && !file->defines.empty())
-    throw std::runtime_error(shown + " both defines devices and includes files, which the trimmed models do not follow");
   return file;
 }
 
@@ -295,6 +293,10 @@ ModelInclude model_include(const std::string& library, const std::string& sectio
     for (const auto& file : all) add_file(listed, *file);
     include.files = listed.files;
   } else {
+    for (const auto& file : all)
+      if (file->includes && !file->defines.empty())
+        throw std::runtime_error(file->shown +
+                                 " both defines devices and includes files, which the trimmed models do not follow");
     std::set<std::string> defined;
     for (const auto& file : all) defined.insert(file->defines.begin(), file->defines.end());
     std::vector<std::string> missing;

@@ -85,7 +85,8 @@ std::vector<CellCornerResult> characterise(const std::vector<CellSpec>& cells, c
     for (const Corner& corner : corners)
       sources.emplace(cell.name + " " + corner.spec.name,
                       spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
-                                          cell.name, options.ngspice_version, options.spiceinit));
+                                          cell.name, options.ngspice_version, options.spiceinit,
+                                          options.model_loading));
 
   // WORK, BY CELL, ARC AND CORNER
   std::map<std::string, std::shared_ptr<spice::DeckTemplates>> templates;

@@ -17,6 +17,7 @@ namespace gipicap {
 struct CharacteriseOptions {
   std::filesystem::path decks = "decks";
   std::string models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice";
+  spice::ModelLoading model_loading = spice::ModelLoading::trimmed;
   std::string netlist;          // as decks name it, with $PDK_ROOT or $GIPICAP_ROOT; {cell} is the cell name
   std::string ngspice_version;
   std::string spiceinit;        // text of the .spiceinit that every run folder gets

@@ -66,6 +66,7 @@ int characterise_command(const CharacteriseArguments& args) {
   CharacteriseOptions options;
   options.decks = args.decks;
   options.models = args.models;
+  options.model_loading = args.whole_models ? spice::ModelLoading::whole : spice::ModelLoading::trimmed;
   options.netlist = args.netlist;
   options.ngspice_version = spice::ngspice_version("ngspice");
   options.spiceinit = spice::read_text(fs::path(args.decks) / "spiceinit");
@@ -79,6 +80,7 @@ int characterise_command(const CharacteriseArguments& args) {
   pool.runs = fs::path(args.build) / "runs";
   pool.project_root = fs::current_path();
   pool.spiceinit = options.spiceinit;
+  pool.models = options.model_loading;
   fs::path cache = args.cache.empty() ? fs::path(args.build) / "cache" : fs::path(args.cache);
   spice::Engine engine(pool, spice::Cache(cache, !args.no_cache));
   if (!args.keep_decks.empty()) engine.keep_decks(args.keep_decks);
@@ -102,7 +104,8 @@ int characterise_command(const CharacteriseArguments& args) {
     const CellSpec& cell = *result.cell;
     const Corner& corner = *result.corner;
     pin_sources.push_back(spice::deck_sources(options.models, corner.spec.section, netlist_of(options.netlist, cell),
-                                              cell.name, options.ngspice_version, options.spiceinit));
+                                              cell.name, options.ngspice_version, options.spiceinit,
+                                              options.model_loading));
     const ArcSpec& first = cell.arcs.front();
     PinCapacitanceDeck deck;
     deck.cell = &cell;

@@ -25,6 +25,7 @@ struct CharacteriseArguments {
   int points_per_deck = 48;
   bool kit_grid = false;
   bool no_cache = false;
+  bool whole_models = false;  // the models' whole section, for a library whose files the trimmed include cannot follow
   std::string keep_decks;  // folder that keeps a copy of every deck run, named by its key
 };
 

@@ -142,6 +142,9 @@ TEST_CASE("models: a missing section or file and a garbled model file fail", "[m
                        MessageMatches(ContainsSubstring(".ends outside")));
   CHECK_THROWS_MATCHES(trimmed(garbled, "mixed"), std::runtime_error,
                        MessageMatches(ContainsSubstring("both defines devices and includes files")));
+  // the whole section takes such a file as it stands, and names it among the files it reads
+  spice::ModelInclude whole = spice::model_include(garbled, "mixed", {}, spice::ModelLoading::whole);
+  CHECK(whole.files.size() >= 2);
   CHECK_THROWS_MATCHES(trimmed(garbled, "missing_file"), std::runtime_error,
                        MessageMatches(ContainsSubstring("absent.spice does not exist")));
 }

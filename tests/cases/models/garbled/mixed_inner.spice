@@ -1,0 +1,1 @@
+.model nokit_inner nmos level=1
