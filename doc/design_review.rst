@@ -266,9 +266,9 @@ W5. The report's verdicts hid misses and sinks
 ----------------------------------------------
 
 A listed figure showed "pass" in the verdict column, and the report gave only the worst figure
-of a cell, so a held-out long run's sink slews at -12.6 % stood behind a +34.6 % driver-pin
-slew. The nets report's prose named two cells as stopped by the slew limit, while its table said
-that all twelve runs were.
+of a cell, so on a long run grown from new seeds the sink slews at -12.6 % stood behind a
++34.6 % driver-pin slew. The nets report's prose named two cells as stopped by the slew limit,
+while its table said that all twelve runs were.
 
 Rule: the verdict is MISS wherever a figure misses, the verify report gives every tree, arc and
 edge with each sink's delay and slew, and the nets report's prose names every run from the same

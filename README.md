@@ -49,7 +49,7 @@ A corner whose median error against the kit misses the specification's bound is 
 
 ## Results
 
-`make kit-reference` runs signoff's reference and arcs checks on the written library and on every other set of tables below, and writes the medians, the arcs verdicts, each cell's median and the histograms per arc class to `reports/kit-reference.md`. At tt_025C_1v80 all six cells are written. Their 84 arc, slew and capacitance items, at grid points and between them, pass in fresh ngspice runs, and the median error against the kit's tables is 20.6 % (bound 25 %). The ss_100C_1v60 corner is left out, because its plain median is 32.0 %, although its own 84 items pass as well. Its files are characterised by `make left-out` and committed under `left-out/`, so that the figures can be made again.
+`make kit-reference` runs signoff's reference and arcs checks on the written library and on every other set of tables below, and writes the medians, the arcs verdicts, each cell's median and the histograms per arc class to `reports/kit-reference.md`. At tt_025C_1v80 dfrtp_1 and edfxtp_1 are written. Their 26 arc, slew and capacitance items, at grid points and between them, pass in fresh ngspice runs, and the median error against the kit's tables is 22.2 % (bound 25 %; 21.7 % and 23.2 % for the two cells). The four cells left out of that corner by verify (below) have a median of 19.4 %, and their 58 items pass as well. The ss_100C_1v60 corner is left out, because its plain median is 32.0 %, although its own 84 items pass. The left-out files are characterised by `make left-out` and committed under `left-out/`, so that the figures can be made again.
 
 The same run measures the six cells on the kit's own 7 × 7 grid with three netlists.
 

@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab, 786744e and 026b3f1 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab, 786744e and 026b3f1 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commit 15de4fc `make verify-report JOBS=6` and `make kit-reference JOBS=5` ran there, and at commit 91b9f9e the same two again; at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -48,24 +48,28 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | 786744e, two copies a deck | dlclkp_4 at tt (70.8 s wall) | the same, 1174.3 s wall | 32 min 47.1 s |
 | 6bef3c4, reports and pending reasons only since 786744e | dlclkp_4 at tt (64.9 s wall) | the same, 1150.3 s wall | 29 min 27.1 s |
 | 026b3f1, shared unit and list helpers, output unchanged | dlclkp_4 at tt (75.3 s wall) | the same, 1219.6 s wall | 33 min 20.6 s |
+| 15de4fc, four cells left out at tt and run as such, l_dfxbp_2_2 and l_dfxbp_2_3 added, near-bound trees run alone | edfxtp_1 at tt (160.8 s wall) | six cells, 14 long runs, 1310.7 s wall | 35 min 12.7 s |
+| 91b9f9e, `--whole-models` for the ss cause study, verify unchanged | edfxtp_1 at tt (167.6 s wall) | the same, 1237.7 s wall | 34 min 44.5 s |
 
-Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 786744e, with `make verify-report` on the other six cores; at commit 6bef3c4, on a quiet machine, the compile steps took 184.0 s and 171.4 s, ctest 158.0 s, the sample 64.9 s, `make verify` 1150.4 s (the long runs 238 s of it) and `signoff run` 31.7 s.
+Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 91b9f9e, with `make verify-report` and `make kit-reference` on the other six cores; at commit 6bef3c4, on a quiet machine, the compile steps took 184.0 s and 171.4 s, ctest 158.0 s, the sample 64.9 s, `make verify` 1150.4 s (the long runs 238 s of it) and `signoff run` 31.7 s.
 
 | Step | Time |
 |---|---|
-| `scripts/install-deps`, with every package installed | 0.3 s |
-| configure | 2.1 s |
-| build `gipicap` | 244.3 s |
-| build `unit_tests` | 232.0 s |
-| ctest, 425 tests | 214.4 s |
-| rebuilt sample, dlclkp_4 at tt | 70.9 s |
-| device refit of dfrtp_1 at tt | 1.7 s |
+| `scripts/install-deps`, with every package installed | 0.2 s |
+| configure | 1.3 s |
+| build `gipicap` | 225.6 s |
+| build `unit_tests` | 232.7 s |
+| ctest, 447 tests | 201.6 s |
+| rebuilt sample, edfxtp_1 at tt | 167.7 s |
+| device refit of dfrtp_1 at tt | 2.1 s |
 | comparison of the sample | 0.0 s |
-| nets grown, every committed net file compared | 2.5 s |
-| `scripts/sta-nets` | 0.7 s |
-| `make verify` | 1174.4 s |
-| `signoff run` | 23.5 s |
+| nets grown, every committed net file compared | 2.6 s |
+| `scripts/sta-nets` | 0.6 s |
+| `make verify` | 1237.7 s |
+| `signoff run` | 12.3 s |
 | the pending list | 0.0 s |
+
+At commit 91b9f9e `make verify` ran 166 decks of 314 tree copies (674.4 s of ngspice) and 520 decks of 978 equal-delay copies (1389.5 s). By the times at which its log prints each cell's row, the acceptance set took 856 s, the long runs 343 s, the routed net 19.5 s and the short net 18.8 s. The long runs cost more than the 225 to 238 s of commits 786744e and 6bef3c4 for two reasons. dfxbp_2's Q gained two runs, and seven tree and arc pairs of six runs had a figure within 0.5 % of its bound, so their edges ran again alone, in every side state, with an equal-delay search of one copy a deck. No tree of the acceptance set, the routed net or the short net ran alone. The sample moved from the clock gate (571 points, 49 to 80 s) to the enable flop (587 points, 160.8 and 167.6 s), because the clock gate left the written library and the sample is always a written cell. Of the two cells written at tt, dfrtp_1 took 784 s at commit 730ea31, and the enable flop has one arc and one side state. Its flop decks run longer transients than the clock gate's combinational deck, so a point costs about twice as much.
 
 Of the ctest time, the test that runs every deck kind with the whole section and with the trimmed include took 126.5 s, because each of its 13 whole-section decks loads the section in some 10 s; in the runs at commits 7e01835 and 02c5075 it took 164.2 s and 162.0 s. With the trimmed include, `make verify` ran the same 40 decks of 242 tree copies in 591.0 to 642.5 s of ngspice over the three runs and the same 134 decks of 763 equal-delay copies in 1315.9 to 1379.3 s, against 1004.9 s and 2119.2 s at commit 730ea31, so loading the whole section had cost those decks some 1150 to 1190 s, less than the 1740 s that ten seconds a deck gives. At commit 7e01835 the rebuilt clock gate took 72.1 s at tt and 126.4 s at ss, against 139.5 s and 209.4 s at commit 5338413. The same 571 points of the sample took 72.1 s, 79.6 s and 48.7 s in the three runs, so the machine's speed itself varies by a third from run to run.
 
@@ -77,19 +81,19 @@ When verify came to run every written arc in every side state, with the clock ga
 
 ## Budget of the work still planned
 
-The parts still to be built add three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from CI with the clock gate at tt as the whole sample and with the long runs and the routed net in verify.
+The parts still to be built add three planted faults, constraint arcs, the Verilog models and the small design, SPEF, SDF and whole paths, and datasheets. CI must stay within 50 minutes after all of them, so each has an allowance. The allowances start from CI with the enable flop at tt as the whole sample, the four left-out cells still run by verify, and the 14 long runs and the routed net in verify.
 
 | Part | Allowance | Basis |
 |---|---|---|
-| CI as it is now | 32.8 min | the slower of the two runs at commits 786744e (with `make verify-report` on the other six cores) and 6bef3c4 (29.5 min, quiet); the long runs took 3.8 and 4.0 min of them against their allowance of 4.5 min, and growing and comparing every set 2.5 s |
+| CI as it is now | 35.2 min | the slower of the two runs at commits 15de4fc and 91b9f9e, both with `make verify-report` and `make kit-reference` on the other six cores; the long runs took 5.7 min of the second against their former allowance of 4.5 min, and the sample 2.8 min |
 | three planted faults | 5 min | a fresh build of `gipicap` alone took 200 to 244 s on two cores, so three fresh builds would take 10 to 12 min; the fault builds must share the main build's compiled objects so that each compiles only its patched file and links, and six one-net verifies at some 20 s each take about 2 min |
-| constraint arcs | 2 min | the sample gains the clock gate's GATE setup and hold at tt, some 360 bisection points at the 0.09 to 0.14 s a point that the sample took here on two workers (at most 50 s), and `signoff run` gains its arcs check of each constraint, not measured |
+| constraint arcs | 2 min | the sample gains the enable flop's setup and hold of D and DE at tt, not measured; the estimate was made for the clock gate's GATE, some 360 bisection points at the 0.09 to 0.14 s a point that its sample took on two workers (at most 50 s), and the enable flop's points cost about twice as much; `signoff run` gains its arcs check of each constraint, not measured |
 | Verilog models and the small design | 1.5 min | not measured: Yosys, OpenSTA and Icarus on a design of eight instances, and signoff's logic check of each cell |
 | SPEF, SDF and whole paths | 2 min | not measured: the whole-design transient, budgeted in the design at a few minutes of one core, on two cores, with the SDF, OpenSTA and Icarus steps |
 | datasheets | 0.4 min | not measured: gnuplot and the Ceff stage, with no ngspice |
-| total | 43.7 min | |
+| total | 46.1 min | |
 
-The allowances leave 6.3 min of the 50. CI itself took 32.3 min and 34.6 min in two runs of the same work at commits 42cbb00 and 02c5075, so the spread between runs is about a third of that slack. The sample now holds one arc at one corner, 49 to 80 s of CI, so shrinking it further can win at most that. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the constraints are where the time goes.
+The allowances leave 3.9 min of the 50. CI itself took 32.3 min and 34.6 min in two runs of the same work at commits 42cbb00 and 02c5075, so the spread between runs is more than half that slack. The sample holds one arc at one corner, some 165 s of CI, and it must be a written cell, so the enable flop is the smallest sample left while dfrtp_1 and edfxtp_1 are the only cells written at tt. A part that passes its allowance has to find the time in its own steps, and verify, the faults and the constraints are where the time goes.
 
 ## Verify
 
