@@ -18,7 +18,7 @@ The test case is R_d = 1 kΩ with three 20 fF nodes joined by two 500 Ω segment
 
 A SPEF written by Gipicap holds wire capacitance only. The input pin capacitance of each receiver is measured in ngspice (charge over swing), written to its Liberty, and added at its sink node before the net is reduced, per edge. OpenSTA adds the same pin capacitance to a net read from SPEF. On a made-up library with 2.5 fF pins, two receivers and 10 fF of SPEF wire, OpenSTA 3.1.0 reports 15 fF for the net and drives a pi model of 15 fF in all, and a SPEF that already holds the pins gives 20 fF (`tests/cases/receiver_pins/run`). Verify runs one short net with many receivers (the clock gate dlclkp_4 driving eight dfrtp_1 clock pins over 4 fF of wire) with the receivers' own transistor netlists in the deck, their other inputs held at the levels of `tests/cases/verify/receivers.toml`.
 
-On that net the pin capacitance proves right for delay and wrong for Ceff. The driver-pin and sink delays of the Ceff stage are within 1.9 % of ngspice and the slews within 1.8 %, but our Ceff is 18.1 % above the lumped load of equal delay on the falling edge and 7.3 % on the rising one (bound 5 %), and OpenSTA's is 17.5 % above (`make verify-report`). The cause is the definition of pin capacitance. Charge over the full swing is the same 1.3312 fF for every level of D and RESET_B, but a good part of that charge flows after the pin has passed 50 %, where the driver's delay no longer sees it. At a 0.1 ns input edge the dfrtp_1 clock pin takes only 1.2165 fF (rising) and 1.0585 fF (falling) of charge up to its 50 % crossing, 0.11 and 0.27 fF below the written figure (`tests/cases/receiver_charge/run`). Over eight pins that is 0.92 and 2.18 fF, against the 0.98 and 2.21 fF by which the equal-delay load falls short of our Ceff. The charge to 50 % depends on the edge's slew, so one Liberty `capacitance` cannot carry it. A receiver model per edge and slew (Liberty's `receiver_capacitance` groups) is the field's answer and is not built, so the clock gate misses on the short net. Every figure of a set that gates gates, so the clock gate is left out of the written library at tt_025C_1v80 and stands on `signoff/pending` as `gipicap:liberty:sky130_fd_sc_hd__dlclkp_4/tt_025C_1v80/present`, whose row gives this Ceff beside its miss on the long runs.
+On that net the pin capacitance proves right for delay and wrong for Ceff. The driver-pin and sink delays of the Ceff stage are within 1.9 % of ngspice and the slews within 1.8 %, but our Ceff is 18.1 % above the lumped load of equal delay on the falling edge and 7.3 % on the rising one (bound 5 %), and OpenSTA's is 17.5 % above (`make verify-report`). The cause is the definition of pin capacitance. Charge over the full swing is the same 1.3312 fF for every level of D and RESET_B, but a good part of that charge flows after the pin has passed 50 %, where the driver's delay no longer sees it. At a 0.1 ns input edge the dfrtp_1 clock pin takes only 1.2165 fF (rising) and 1.0585 fF (falling) of charge up to its 50 % crossing, 0.11 and 0.27 fF below the written figure (`tests/cases/receiver_charge/run`). Over eight pins that is 0.92 and 2.18 fF, against the 0.98 and 2.21 fF by which the equal-delay load falls short of our Ceff. The charge to 50 % depends on the edge's slew, so one Liberty `capacitance` cannot carry it. A receiver model per edge and slew (Liberty's `receiver_capacitance` groups) is the field's answer and is not built, so the clock gate misses on the short net. Every figure on a set that gates must pass, so the clock gate is left out of the written library at tt_025C_1v80 and stands on `signoff/pending` as `gipicap:liberty:sky130_fd_sc_hd__dlclkp_4/tt_025C_1v80/present`, whose row gives this Ceff beside its miss on the long runs.
 
 ## Driver-pin and sink slew
 

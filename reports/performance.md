@@ -33,7 +33,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 
 ## CI
 
-`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab, 786744e and 026b3f1 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commit 15de4fc `make verify-report JOBS=6` and `make kit-reference JOBS=5` ran there, and at commit 91b9f9e the same two again; at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
+`.ci/run` ran on a clean clone, under `taskset -c 0,1` with an empty HOME. At commits 730ea31, 5338413, e7f26ab, 786744e and 026b3f1 `make verify-report JOBS=6` ran on the other six cores of the machine at the same time (under `taskset -c 2-7` at the last two); at commit 15de4fc `make verify-report JOBS=6` and `make kit-reference JOBS=5` ran there, at commit 91b9f9e the same two again, and at commit 8136b55 `make verify-report JOBS=6` alone; at commits 79bde22, 7e01835, 02c5075, 42cbb00, e4fe9f6 and 6bef3c4 nothing else ran. The runs from commit 42cbb00 on were made by `scripts/time_ci.py`, which clones HEAD, runs `.ci/run` in the same way and times each recipe line that make echoes.
 
 | Commit | CI sample | `make verify` | Total |
 |---|---|---|---|
@@ -50,6 +50,7 @@ The second and third rows are the first builds of the six cells, whose cache `ma
 | 026b3f1, shared unit and list helpers, output unchanged | dlclkp_4 at tt (75.3 s wall) | the same, 1219.6 s wall | 33 min 20.6 s |
 | 15de4fc, four cells left out at tt and run as such, l_dfxbp_2_2 and l_dfxbp_2_3 added, near-bound trees run alone | edfxtp_1 at tt (160.8 s wall) | six cells, 14 long runs, 1310.7 s wall | 35 min 12.7 s |
 | 91b9f9e, `--whole-models` for the ss cause study, verify unchanged | edfxtp_1 at tt (167.6 s wall) | the same, 1237.7 s wall | 34 min 44.5 s |
+| 8136b55, reports, README and pending reasons only since 91b9f9e | edfxtp_1 at tt (164.8 s wall) | the same, 1293.1 s wall | 34 min 39.9 s |
 
 Each figure in the table is the log's own (`ngspice:` lines of `gipicap characterise` and `gipicap verify`, and the shell's time or the script's for the total). Every run ended with `SIGNOFF OPEN` and exit status 0. `scripts/time_ci.py` gave these steps at commit 91b9f9e, with `make verify-report` and `make kit-reference` on the other six cores; at commit 6bef3c4, on a quiet machine, the compile steps took 184.0 s and 171.4 s, ctest 158.0 s, the sample 64.9 s, `make verify` 1150.4 s (the long runs 238 s of it) and `signoff run` 31.7 s.
 
@@ -97,7 +98,7 @@ The allowances leave 3.9 min of the 50. CI itself took 32.3 min and 34.6 min in 
 
 ## Verify
 
-`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees and 12 long runs on every written arc and side state, the routed net, the short net on its receivers' own transistors and the 60 stress trees, with OpenSTA's delay calculation on each arc. At commit 786744e it took 25 min 8 s (build included), with 270 decks of 536 tree copies (1326.8 s of ngspice) and 958 decks of 1864 equal-delay copies (3363.0 s). At commit 026b3f1, which wrote the verify report with the same figures, it took 24 min 47 s. At commit e7f26ab, with eight copies a deck, the same target took 50 min 10 s, with 98 decks of 536 copies (1718.9 s) and 351 decks of 1857 copies (4025.6 s). At commit 5338413, with six stress trees and no long runs, it took 40 min 52 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most two copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window.
+`make verify-report JOBS=6` on six cores of a clean clone, while CI used the other two, runs the six cells on their 60 acceptance trees and 12 long runs on every written arc and side state, the routed net, the short net on its receivers' own transistors and the 60 stress trees, with OpenSTA's delay calculation on each arc. At commit 786744e it took 25 min 8 s (build included), with 270 decks of 536 tree copies (1326.8 s of ngspice) and 958 decks of 1864 equal-delay copies (3363.0 s). At commit 026b3f1, which wrote the verify report with the same figures, it took 24 min 47 s. At commit e7f26ab, with eight copies a deck, the same target took 50 min 10 s, with 98 decks of 536 copies (1718.9 s) and 351 decks of 1857 copies (4025.6 s). At commit 5338413, with six stress trees and no long runs, it took 40 min 52 s. Each tree is run for each output edge of each arc in every side state, and each equal-delay search step runs the open copies of one arc and side state in decks of at most two copies. The verify decks take steps of at most 10 ps. The stress trees cost the most per tree, because their slow far sinks lengthen the stimulus window. At commit 8136b55, run in the project tree with nothing uncommitted rather than in a clone, it took 1420.9 s of `gipicap verify` wall time with 286 decks of 554 tree copies (1278.4 s of ngspice) and 1007 decks of 1922 equal-delay copies (3306.4 s), now with the four left-out cells, the 14 long runs and the trees run alone near a bound; its report equals the one of the same command at commit 91b9f9e below the first line.
 
 ## Netlists on the kit grid
 
