@@ -277,3 +277,12 @@ figures as its table.
 Covered by: the "Every tree" section of the verify report (``make verify-report``); "nets
 command: the report names every long run by the bound that stops it"
 (``unit/test_nets_command.cpp``).
+
+W6. README tree figures hid the sink model
+------------------------------------------
+
+Results omitted that each sink was a capacitor of its pin capacitance.
+
+Rule: it says so, and that these Ceff figures do not hold for real receivers.
+
+Covered by: README, Results.

@@ -59,7 +59,7 @@ The same run measures the six cells on the kit's own 7 × 7 grid with three netl
 | Magic extraction, capacitance only | 4.8 % | 14.9 % | 10 % |
 | Magic extraction, resistance and capacitance | 13.5 % | 8.7 % | 10 % |
 
-At tt_025C_1v80 only dfrtp_1 and edfxtp_1 are written. On the ten acceptance trees of each, their long runs and the routed net in OpenROAD's form, `make verify-report` puts every figure of the Ceff stage within its bound against direct ngspice runs of their transistors on the whole trees, on every written arc (the dfrtp_1 clear arc among them) and in the side state that each table keeps: the worst driver-pin or sink delay is 0.74 % off, the worst slew 1.49 % and the worst Ceff 0.89 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 0.52 % on delay, 4.80 % on slew and 0.32 % on Ceff.
+At tt_025C_1v80 only dfrtp_1 and edfxtp_1 are written. On the ten acceptance trees of each, their long runs and the routed net in OpenROAD's form, `make verify-report` puts every figure of the Ceff stage within its bound against direct ngspice runs of their transistors on the whole trees with each receiver as a capacitor of its written pin capacitance, on every written arc (the dfrtp_1 clear arc among them) and in the side state that each table keeps: the worst driver-pin or sink delay is 0.74 % off, the worst slew 1.49 % and the worst Ceff 0.89 %. OpenSTA's `dmp_ceff_elmore` on the same SPEF and Liberty is within 0.52 % on delay, 4.80 % on slew and 0.32 % on Ceff. With the receivers' own transistors at the sinks the load of equal delay is lower, because a pin takes part of its charge after its 50 % crossing, so these Ceff figures do not hold on such nets (the short net below).
 
 The four other cells are left out of the written library at tt_025C_1v80, because each misses on a set that gates. Their tables stand in `left-out/tt_025C_1v80/`, and each one's row on the pending list gives its worst figure on each set that it misses, as `make verify` measures it. All four pass every bound on the acceptance trees (worst delay 1.81 %, slew 2.42 % and Ceff 1.73 %). The long runs test the method where the wire is strong beside the driver. On dfrtp_1, edfxtp_1, dlxtn_2 and dfxbp_2 the runs reach at least 90 % of the shielding factor that a met2 run at `max_capacitance` gives (0.15 falling on dfrtp_1, `make nets` in `reports/nets.md`), so real routing cannot shield those cells further and the set is a heavy-load test for them. The slew limit stops every one of the 14 runs before `max_capacitance`, as the nets report says run by run. dfrtp_1 and edfxtp_1 pass every bound there, while dlxtn_2 and dfxbp_2 miss on the falling driver-pin slew, by 5.46 % and 5.86 % (dfxbp_2's on its Q run l_dfxbp_2_3). On sdfxtp_4 and dlclkp_4 the runs stop at 2.5 to 3.1 mm, with factors up to 1.50 and 1.53 falling, and there the falling edge misses: the driver-pin slew by 34.00 % and 35.98 % (OpenSTA's worst slew there, at a far sink, by 25.38 % and 25.29 %), the far sinks' delay by 7.53 % and 13.09 %, and Ceff by 5.81 % and 6.84 %, while the driver-pin delay stays within 2.2 %. On the short net, where the clock gate drives eight dfrtp_1 clock pins and ngspice runs the receivers' own transistors, the clock gate's delays and slews stay within 1.89 %, but its Ceff is 18.07 % above the lumped load of equal delay (OpenSTA's 17.47 %), because the pins take part of their charge after their 50 % crossing (`tests/cases/receiver_charge/run`). The clock gate's row gives both its misses. On six long runs, seven arcs had a figure within 0.5 % of its bound on some edge, and those were judged again on runs of their own trees, as the report lists. On the stress set, which gates nothing, 16 of the 60 trees are within every bound, and each cell's misses stand on the pending list in one row, `spec:verify:CELL/stress`, that names the trees and the worst figure. The report is `reports/verify.md`.
 
