@@ -278,11 +278,11 @@ Covered by: the "Every tree" section of the verify report (``make verify-report`
 command: the report names every long run by the bound that stops it"
 (``unit/test_nets_command.cpp``).
 
-W6. README tree figures hid the sink model
-------------------------------------------
+W6. Results hid the sink model
+------------------------------
 
 Results omitted that each sink was a capacitor of its pin capacitance.
 
-Rule: it says so, and that these Ceff figures do not hold for real receivers.
+Rule: Results says so, and that these Ceff figures do not hold for real receivers.
 
-Covered by: README, Results.
+Covered by: no test (text only).
